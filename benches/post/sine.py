@@ -1,0 +1,42 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# The package sits at the project root, which is not on the path of a script.
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from hairzdac import bench, fitting, spectrum, timing  # noqa: E402
+
+
+def measure(arguments):
+    waves = bench.load("bench.raw", "time")
+    codes = bench.read_codes(arguments.codes)
+    samples = bench.coded_samples(waves, arguments.rz, codes, arguments.skip)
+    time = waves["time"]
+
+    period = float(np.median(np.diff(bench.clock_edges(waves))))
+    power = (bench.voltage(waves, "avdd_src") * -bench.current(waves, "vavdd")
+             + bench.voltage(waves, "dvdd_src") * -bench.current(waves, "vdvdd"))
+    mean_power = timing.average(time, power, samples.start[0], samples.start[-1] + period)
+
+    fundamental = int(np.argmax(np.abs(np.fft.rfft(samples.code))[1:])) + 1
+    bench.report({
+        "sample_error_lsb": fitting.worst_line_error(samples.code, samples.value),
+        "power_mw": mean_power * 1e3,
+        "sfdr_dbc": spectrum.sfdr(samples.value, fundamental),
+        "ideal_sfdr_dbc": spectrum.sfdr(samples.code, fundamental),
+    })
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Coherent sine: mid-track line error, power, measured and ideal SFDR.")
+    parser.add_argument("--codes", required=True, help="code file, start-up codes and then the record")
+    parser.add_argument("--rz", required=True, help="hierarchical prefix of the rz_core instance, such as xdut.xrz")
+    parser.add_argument("--skip", type=int, default=0, help="start-up tracks before the record")
+    arguments = parser.parse_args()
+    bench.run(lambda: measure(arguments))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,66 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# The package sits at the project root, which is not on the path of a script.
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from hairzdac import bench, fitting, timing  # noqa: E402
+
+FULL_SCALE = 255
+
+
+def vlow_droop(waves, node, codes, samples):
+    """Largest drop of the node below its level at the clk edge of the first 0 to 255 step, up to mid-track."""
+    steps = [k for k in range(1, len(codes)) if codes[k] == FULL_SCALE and codes[k - 1] == 0]
+    if not steps:
+        raise ValueError("the code file has no full-scale step from 0 to 255")
+    edge = steps[0]
+    if edge not in samples.edge:
+        raise ValueError(f"the full-scale step at clock edge {edge} has no track")
+    start = bench.clock_edges(waves)[edge]
+    stop = samples.middle[list(samples.edge).index(edge)]
+
+    time = waves["time"]
+    level = bench.voltage(waves, node)
+    inside = (time > start) & (time < stop)
+    window = np.concatenate((timing.sample(time, level, [start, stop]), level[inside]))
+    return window[0] - window.min()
+
+
+def measure(arguments):
+    waves = bench.load("bench.raw", "time")
+    codes = bench.read_codes(arguments.codes)
+    samples = bench.coded_samples(waves, arguments.rz, codes, arguments.skip)
+
+    slope, _ = fitting.line(samples.code, samples.value)
+    track_error = fitting.worst_line_error(samples.code, samples.value)
+    residue = bench.residues(waves, arguments.rz, samples)
+    residue_error = np.max(np.abs(residue - residue.mean())) / abs(slope)
+
+    all_samples = bench.coded_samples(waves, arguments.rz, codes)
+    droop = vlow_droop(waves, arguments.vlow, codes, all_samples)
+    stress = bench.device_stress(waves)
+
+    bench.report({
+        "function_error_lsb": max(track_error, residue_error),
+        "track_error_lsb": track_error,
+        "residue_lsb": residue_error,
+        "max_terminal_v": stress.volts,
+        "vlow_droop_mv": droop * 1e3,
+    }, [bench.stress_words(stress)])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Code steps: mid-track line error, end-of-reset residue, device voltage, vlow droop.")
+    parser.add_argument("--codes", required=True, help="code file, one code per clk rising edge")
+    parser.add_argument("--rz", required=True, help="hierarchical prefix of the rz_core instance, such as xdut.xrz")
+    parser.add_argument("--skip", type=int, default=0, help="start-up tracks left out of the errors")
+    parser.add_argument("--vlow", default="xdut.vlow", help="node of the vlow rail")
+    arguments = parser.parse_args()
+    bench.run(lambda: measure(arguments))
+
+
+if __name__ == "__main__":
+    main()

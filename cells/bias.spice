@@ -1,0 +1,88 @@
+.subckt bias avdd dvdd gnd iref bias_en vbp vcas1 vcas2 vbleed vlow vdrv vboot
+
+* ENABLE LEVEL SHIFTER
+* Long, narrow devices give the avdd-side edges of more than 1 ns, because these
+* devices sit on avdd and may only switch at power-down entry and exit.
+xeni_n en_l bias_en gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xeni_p en_l bias_en dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xens_n1 en_hb bias_en gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xens_n2 en_h en_l gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xens_p1 en_hb en_h avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xens_p2 en_h en_hb avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* REFERENCE INPUT
+* mos.csv hv_nmos L=1 tt Vov=0.3: 4.6 uA/um, so 10.9 um for the 50 uA reference
+* In power-down the pin is switched to gnd and the gate line is grounded, so the
+* reference no longer flows through any mirror.
+xref_sw iref en_h vbn gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xref_pd iref en_hb gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xref vbn vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
+xvbn_pd vbn en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xvbn_c vbn gnd cap_cmim w=20u l=20u
+
+* NMOS MIRROR BRANCHES
+* one series switch a branch opens it in power-down
+xmn_bp nbp vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
+xsw_bp vbp en_h nbp gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmn_bl nbl vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
+xsw_bl vbleed en_h nbl gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmn_lw nlw vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
+xsw_lw glow en_h nlw gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmn_dr ndr vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
+xsw_dr vdrv en_h ndr gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmn_bt nbt vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
+xsw_bt vboot en_h nbt gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* VBP
+* a diode of 3.19 units of the unit source (5.28 um, L=1.4) at 50 uA gives the unit its 15.69 uA
+xdp_bp vbp vbp avdd avdd sg13_hv_pmos w=16.83u l=1.4u ng=3 as=3.4p ad=3.4p ps=14u pd=14u
+xpu_bp vbp en_h avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xvbp_c avdd vbp cap_cmim w=58u l=58u
+
+* VBLEED
+* one tenth of a bleeder (246 um, L=2) at 50 uA gives each bleeder 0.5 mA
+xdp_bl vbleed vbleed avdd avdd sg13_hv_pmos w=24.6u l=2u ng=3 as=4p ad=4p ps=18u pd=18u
+xpu_bl vbleed en_h avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xvbl_c avdd vbleed cap_cmim w=58u l=58u
+
+* CASCODE GATES
+* 50 uA from a vbp mirror into a resistor string: vcas2 = 0.25 V, vcas1 = 0.75 V
+* rppd 260 ohm/sq at w=1u; the string falls to gnd by itself once vbp is pulled up
+xpc vcas1 vbp avdd avdd sg13_hv_pmos w=16.83u l=1.4u ng=3 as=3.4p ad=3.4p ps=14u pd=14u
+xrc_b vcas1 vcas2 gnd rppd w=1u l=38.5u
+xrc_a vcas2 gnd gnd rppd w=1u l=19.2u
+xvc1_c vcas1 gnd cap_cmim w=82u l=82u
+xvc2_c vcas2 gnd cap_cmim w=82u l=82u
+
+* VLOW REPLICA
+* avdd less one source-side diode and one steering-switch replica at the switch's density,
+* so the on switch sits exactly where the cells' switches sit
+* mos.csv hv_pmos L=0.6 tt Vov=0.2: 1.46 uA/um, 34 um at 50 uA, leaves the source 0.85 V
+xda na na avdd avdd sg13_hv_pmos w=34u l=0.6u ng=4 as=6p ad=6p ps=30u pd=30u
+* mos.csv hv_pmos L=0.4 tt Vov=0.4: 7.2 uA/um, as the steering switches, bulk at avdd as theirs
+xdb nb nb na avdd sg13_hv_pmos w=7u l=0.4u as=2.1p ad=2.1p ps=15u pd=15u
+* level shift down by one follower Vsg at the follower's density, undone by the follower
+xdc glow glow nb nb sg13_hv_pmos w=10u l=0.4u as=3p ad=3p ps=21u pd=21u
+xglow_pd glow en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* VLOW FOLLOWER
+* sinks the steering gates' charge; 200 uA of standing current from a vbp mirror
+xpl vlow vbp avdd avdd sg13_hv_pmos w=67.3u l=1.4u ng=12 as=13p ad=13p ps=90u pd=90u
+xfl gnd glow vlow vlow sg13_hv_pmos w=40u l=0.4u ng=4 as=7p ad=7p ps=44u pd=44u
+xvlow_c vlow gnd cap_cmim w=316u l=316u
+
+* VDRV AND VBOOT FOLLOWERS
+* NMOS followers one body-affected Vgs under avdd; the gate is grounded in power-down
+xgd_p gfol en_hb avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xgd_n gfol en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xfd avdd gfol vdrv gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u
+xvdrv_c vdrv gnd cap_cmim w=183u l=183u
+xfb avdd gfol vboot gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u
+xvboot_c vboot gnd cap_cmim w=183u l=183u
+
+* RAIL CLAMPS
+* the rails are discharged in power-down so that no switching stage floats
+xvdrv_pd vdrv en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xvboot_pd vboot en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xvlow_pd vlow en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+.ends bias

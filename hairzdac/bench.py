@@ -1,0 +1,173 @@
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from hairzdac import netlist, rawfile, terminals, timing
+
+GATE_SWING = 0.5  # V, below this a gate or the clock never switched
+RESIDUE_ADVANCE = 100e-12  # s, residue read before the reset switch starts to turn off
+SUFFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9}
+
+
+@dataclass
+class Samples:
+    edge: np.ndarray  # index of the clk rising edge that launched the code
+    start: np.ndarray
+    stop: np.ndarray
+    middle: np.ndarray
+    value: np.ndarray  # differential output at mid-track
+    code: np.ndarray
+
+
+# INPUTS
+
+def number(text):
+    """A SPICE number such as 250n or 1.5u."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+))(?:e([-+]?\d+))?(meg|[fpnumkg])?s?", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    exponent = int(match[2] or 0) + SUFFIXES.get(match[3], 0)
+    return float(f"{match[1]}e{exponent}")
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+    if not Path(folder).is_dir():
+        raise ValueError(f"run folder {folder} does not exist")
+    return Path(folder)
+
+
+def load(name, scale=None):
+    path = run_folder() / name
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    waves = rawfile.read(path)
+    first = next(iter(waves))
+    if scale and first != scale:
+        raise ValueError(f"{path} is swept over {first}, not {scale}")
+    return waves
+
+
+def read_codes(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read code file {path}: {error.strerror}") from None
+    codes = []
+    for line_number, line in enumerate(lines, 1):
+        if line.startswith("#"):
+            continue
+        if not re.fullmatch(r"\s*\d+\s*", line) or int(line) > 255:
+            raise ValueError(f"{path} line {line_number}: {line!r} is not a code from 0 to 255")
+        codes.append(int(line))
+    if not codes:
+        raise ValueError(f"{path} lists no codes")
+    return np.array(codes)
+
+
+def voltage(waves, node):
+    return terminals.node_voltage(waves, node)
+
+
+def current(waves, source):
+    for key in (f"i({source})", f"{source}#branch"):
+        if key in waves:
+            return waves[key]
+    raise KeyError(f"current of {source} is not in the waveforms")
+
+
+def differential(waves):
+    return voltage(waves, "outp") - voltage(waves, "outn")
+
+
+# CLOCK AND TRACKS
+
+def clock_edges(waves):
+    clock = voltage(waves, "clk")
+    low, high = timing.swing(clock, GATE_SWING)
+    return timing.crossings(waves["time"], clock, 0.5 * (low + high), "rising")
+
+
+def tracks(waves, rz):
+    """Track intervals with the index of the clk rising edge last before each."""
+    intervals = timing.on_intervals(waves["time"], voltage(waves, f"{rz}.gtp"), GATE_SWING)
+    edges = np.searchsorted(clock_edges(waves), intervals[:, 0], side="left") - 1
+
+    # A track before the first clock edge carries no code.
+    intervals, edges = intervals[edges >= 0], edges[edges >= 0]
+    if len(edges) == 0:
+        raise ValueError("no track interval follows a clock edge")
+    if np.any(np.diff(edges) != 1):
+        raise ValueError("track intervals are not one per clock period")
+    return edges, intervals
+
+
+def coded_samples(waves, rz, codes, skip=0):
+    edges, intervals = tracks(waves, rz)
+    if edges[-1] != len(codes) - 1:
+        raise ValueError(f"last track follows clock edge {edges[-1]}, but the code file ends at edge {len(codes) - 1}")
+    if not 0 <= skip < len(edges):
+        raise ValueError(f"cannot skip {skip} of {len(edges)} tracks")
+    edges, intervals = edges[skip:], intervals[skip:]
+    middle = timing.middles(intervals)
+    value = timing.sample(waves["time"], differential(waves), middle)
+    return Samples(edges, intervals[:, 0], intervals[:, 1], middle, value, codes[edges])
+
+
+def residues(waves, rz, samples):
+    """Differential output 100 ps before the turn-off of the reset that follows each track."""
+    time = waves["time"]
+    gate = voltage(waves, f"{rz}.grp")
+    resets = timing.on_intervals(time, gate, GATE_SWING)
+    chosen = []
+    for index, stop in enumerate(samples.stop):
+        later = resets[resets[:, 0] >= stop]
+        if len(later) == 0:
+            raise ValueError(f"no complete reset after the track that ends at {stop:.4g} s")
+        if index + 1 < len(samples.start) and later[0, 0] >= samples.start[index + 1]:
+            raise ValueError(f"no reset between the tracks at {stop:.4g} s and {samples.start[index + 1]:.4g} s")
+        chosen.append(later[0])
+    reads = timing.turn_off_starts(time, gate, np.array(chosen)) - RESIDUE_ADVANCE
+    return timing.sample(time, differential(waves), reads)
+
+
+# DEVICE VOLTAGE
+
+def device_stress(waves):
+    folder = run_folder()
+    devices = netlist.flatten([folder / "run.sp", folder / "cells.spice"])
+    return terminals.worst_stress(devices, waves)
+
+
+def stress_words(stress):
+    return (f"worst device {stress.device.name} ({stress.device.model}), "
+            f"{stress.high} above {stress.low} at {stress.time * 1e9:.3f} ns")
+
+
+# OUTPUT
+
+def report(figures, words=()):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.8g}")
+    for line in words:
+        print(line)
+
+
+def run(measure):
+    """Call measure; any failure exits 1 with a one-line reason."""
+    try:
+        measure()
+    except Exception as error:  # a post that cannot measure must fail, whatever the cause
+        reason = error.args[0] if isinstance(error, KeyError) and error.args else error
+        print(f"{Path(sys.argv[0]).stem}: {reason}".replace("\n", " "), file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,46 @@
+import numpy as np
+
+RECORD = 64
+CYCLES = 25
+MIDSCALE = 127.5
+FULL_SCALE_AMPLITUDE = 127.5  # LSB
+LOWEST_AMPLITUDE = 120.0
+AMPLITUDE_STEP = 0.01
+PHASE_STEPS = 64
+
+
+def sfdr(record, fundamental=None):
+    """SFDR in dBc of a coherent record, rectangular window, bins 1 to Nyquist."""
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 1 or record.size < 4 or not np.all(np.isfinite(record)):
+        raise ValueError("record must be at least 4 finite samples")
+    magnitude = np.abs(np.fft.rfft(record))[1:]
+    if fundamental is None:
+        fundamental = int(np.argmax(magnitude)) + 1
+    if not 1 <= fundamental <= len(magnitude):
+        raise ValueError(f"fundamental bin {fundamental} is outside 1 to {len(magnitude)}")
+    signal = magnitude[fundamental - 1]
+    spur = np.max(np.delete(magnitude, fundamental - 1))
+    if signal == 0 or spur == 0:
+        raise ValueError("record has no signal or no spur to compare")
+    return float(20 * np.log10(signal / spur))
+
+
+def best_sine_codes(record=RECORD, cycles=CYCLES):
+    """Codes of the quantised sine with the highest ideal SFDR over amplitude and phase."""
+    if np.gcd(record, cycles) != 1:
+        raise ValueError(f"{cycles} cycles in {record} samples do not visit every phase")
+    amplitudes = np.arange(FULL_SCALE_AMPLITUDE, LOWEST_AMPLITUDE - AMPLITUDE_STEP / 2, -AMPLITUDE_STEP)
+    # With the cycle count and record length coprime, a phase step of
+    # 2 pi / record only rotates the record, so one such step is searched.
+    phases = 2 * np.pi / record * np.arange(PHASE_STEPS) / PHASE_STEPS
+    angle = 2 * np.pi * cycles * np.arange(record) / record
+    codes = np.floor(MIDSCALE + amplitudes[:, None, None] * np.sin(angle + phases[:, None]) + 0.5)
+    codes = np.clip(codes, 0, 255)
+
+    magnitude = np.abs(np.fft.rfft(codes, axis=-1))[..., 1:]
+    signal = magnitude[..., cycles - 1].copy()
+    magnitude[..., cycles - 1] = 0
+    figure = 20 * np.log10(signal / magnitude.max(axis=-1))
+    best = np.unravel_index(np.argmax(figure), figure.shape)
+    return codes[best].astype(int), float(figure[best])

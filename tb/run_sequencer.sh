@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+out="${1:-$root/build/sequencer}"
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+log="$out/sequencer_tb.log"
+cd "$root"
+
+# BUILD
+iverilog -g2012 -Wall -o "$out/sequencer_tb.vvp" rtl/sequencer.sv tb/sequencer_tb.sv
+
+# SIMULATE
+if ! vvp -n "$out/sequencer_tb.vvp" > "$log" 2>&1; then
+    cat "$log" >&2
+    echo "sequencer testbench did not finish" >&2
+    exit 1
+fi
+
+# FIGURES
+status=0
+for figure in failures unknown_outputs; do
+    found=$(grep -cE "^$figure = [0-9]+$" "$log" || true)
+    if [ "$found" -ne 1 ]; then
+        echo "expected one '$figure = N' line in $log, found $found" >&2
+        status=1
+    else
+        grep -E "^$figure = [0-9]+$" "$log"
+    fi
+done
+grep -vE "^(failures|unknown_outputs) = |finish called at" "$log" >&2 || true
+exit $status

@@ -1,0 +1,397 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hairzdac import rawfile, spectrum
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "meas"
+
+PERIOD = 5e-9
+FIRST_EDGE = 1e-9
+STEP = 5e-12
+EDGE = 50e-12
+LSB = 3e-3
+OFFSET = 0.01
+RESET_LEVEL = 0.002
+STRESS_TIME = 33.3e-9  # y dips to -0.3 V, so xboot sees 3.6 V
+STEPS = [0, 0, 0, 255, 0, 1, 0, 127, 128, 127, 143, 127, 255, 254, 255, 239, 0, 128]
+
+
+# SYNTHETIC RUNS
+
+def pulses(time, intervals, high, rise=EDGE, fall=EDGE):
+    points, levels = [time[0]], [0.0]
+    for start, stop in intervals:
+        points += [start, start + rise, stop, stop + fall]
+        levels += [0.0, high, high, 0.0]
+    points.append(time[-1])
+    levels.append(0.0)
+    return np.interp(time, points, levels)
+
+
+def triangles(time, base, features):
+    """base plus triangles of (centre, height, half width)."""
+    wave = np.full_like(time, base)
+    for centre, height, half in features:
+        wave += height * np.clip(1 - np.abs(time - centre) / half, 0, None)
+    return wave
+
+
+def transient(targets, track_edges=None, bumps=None, vlow=(), extra_edges=1, tail=2.95e-9):
+    """Waveforms of a run with one track per target, each started 2.85 ns after its clk edge."""
+    count = len(targets)
+    track_edges = list(range(count)) if track_edges is None else list(track_edges)
+    edges = FIRST_EDGE + PERIOD * np.arange(track_edges[-1] + 1 + extra_edges)
+    time = np.arange(0, edges[-1] + tail, STEP)
+
+    clock = np.interp(time, *zip(*[(0, 0)] + [point for edge in edges for point in (
+        (edge - 10e-12, 0), (edge + 10e-12, 1.2), (edge + 2.49e-9, 1.2), (edge + 2.51e-9, 0))]))
+    tracks = [(0.1e-9, FIRST_EDGE + 0.2e-9)] if track_edges[0] == 0 else []
+    tracks += [(edges[k] + 2.85e-9, edges[k + 1] + 0.2e-9) for k in track_edges]
+    tracks.append((edges[-1] + 2.85e-9, time[-1] + 1e-9))
+    resets = [(edge + 0.35e-9, edge + 2.7e-9) for edge in edges[track_edges[0] + 1:]]
+
+    difference = np.full_like(time, RESET_LEVEL)
+    for target, k in zip(targets, track_edges):
+        start, stop = edges[k] + 2.85e-9, edges[k + 1] + 0.2e-9
+        on = (time >= start) & (time < stop)
+        difference[on] = target + (RESET_LEVEL - target) * np.exp(-(time[on] - start) / 100e-12)
+        after = (time >= stop) & (time < stop + 2.6e-9)
+        difference[after] = RESET_LEVEL + (target - RESET_LEVEL) * np.exp(-(time[after] - stop) / 50e-12)
+    for k, size in (bumps or {}).items():
+        read = edges[k + 1] + 2.604e-9
+        difference[np.abs(time - read) < 40e-12] += size
+
+    return {
+        "time": time,
+        "v(clk)": clock,
+        "v(outp)": 0.05 + difference / 2,
+        "v(outn)": 0.05 - difference / 2,
+        "v(xdut.xrz.gtp)": pulses(time, tracks, 2.5),
+        "v(xdut.xrz.grp)": pulses(time, resets, 2.0, fall=200e-12),
+        "v(xdut.xrz.x)": np.full_like(time, 0.3),
+        "v(xdut.xrz.y)": triangles(time, 0.0, [(STRESS_TIME, -0.3, 0.2e-9)]),
+        "v(xdut.vlow)": triangles(time, 1.0, vlow),
+        "v(avdd_src)": np.full_like(time, 3.3),
+        "v(dvdd_src)": np.full_like(time, 1.2),
+        "i(vavdd)": np.full_like(time, -7.6e-3),
+        "i(vdvdd)": np.full_like(time, -0.4e-3),
+    }, edges
+
+
+def folder_with(tmp_path, waves, codes=None, name="bench.raw"):
+    folder = tmp_path / "run"
+    folder.mkdir(exist_ok=True)
+    if waves is not None:
+        rawfile.write(folder / name, waves)
+    shutil.copy(CASES / "post_run.sp", folder / "run.sp")
+    shutil.copy(CASES / "post_cells.spice", folder / "cells.spice")
+    if codes is not None:
+        (tmp_path / "bench.codes").write_text("# test codes\n" + "".join(f"{code}\n" for code in codes))
+    return folder
+
+
+def run_post(script, folder, *arguments, environment=None):
+    if environment is None:
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, f"benches/post/{script}", *arguments], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    return result.returncode, {name: float(value) for name, value in figures.items()}, result
+
+
+def assert_fails(result, words):
+    code, figures, process = result
+    assert code != 0
+    assert not figures and not process.stdout.strip()
+    assert len(process.stderr.strip().splitlines()) == 1
+    assert words in process.stderr
+
+
+# STEPS
+
+def steps_targets(track=0.4, residue=0.7, startup=6.0):
+    targets = OFFSET + LSB * np.array(STEPS, dtype=float)
+    targets[0] += startup * LSB
+    targets[7] += track * LSB
+    targets[11] -= track * LSB
+    bumps = {0: 3 * LSB, 5: residue * LSB, 13: -residue * LSB}
+    return targets, bumps
+
+
+VLOW = [(FIRST_EDGE + 3 * PERIOD + 1e-9, -0.030, 0.1e-9),   # droop inside the step's period
+        (FIRST_EDGE + 3 * PERIOD + 0.5e-9, 0.080, 0.1e-9),  # a rise, which is no droop
+        (FIRST_EDGE + 3 * PERIOD + 4.6e-9, -0.060, 0.1e-9),  # after mid-track
+        (FIRST_EDGE + 10 * PERIOD + 1e-9, -0.070, 0.1e-9)]  # another period
+
+
+def steps_run(tmp_path, track=0.4, residue=0.7, codes=STEPS):
+    targets, bumps = steps_targets(track, residue)
+    waves, _ = transient(targets, bumps=bumps, vlow=VLOW)
+    return folder_with(tmp_path, waves, codes)
+
+
+def steps_arguments(tmp_path, skip="1"):
+    return ["--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", skip]
+
+
+def test_steps_known_answer(tmp_path):
+    code, figures, process = run_post("steps.py", steps_run(tmp_path), *steps_arguments(tmp_path))
+    assert code == 0, process.stderr
+    assert figures["track_error_lsb"] == pytest.approx(0.4, abs=0.01)
+    assert figures["residue_lsb"] == pytest.approx(0.7, abs=0.01)
+    assert figures["function_error_lsb"] == pytest.approx(0.7, abs=0.01)
+    assert figures["max_terminal_v"] == pytest.approx(3.6, abs=1e-6)
+    assert figures["vlow_droop_mv"] == pytest.approx(30.0, abs=0.5)
+    assert "xdut.xrz.xboot (cap_cmim), plus above minus at 33.300 ns" in process.stdout
+
+
+def test_steps_track_error_larger(tmp_path):
+    code, figures, process = run_post("steps.py", steps_run(tmp_path, track=0.9, residue=0.2), *steps_arguments(tmp_path))
+    assert code == 0, process.stderr
+    assert figures["function_error_lsb"] == pytest.approx(0.9, abs=0.01)
+    assert figures["residue_lsb"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_steps_counts_start_up_without_skip(tmp_path):
+    code, figures, process = run_post("steps.py", steps_run(tmp_path), *steps_arguments(tmp_path, "0"))
+    assert code == 0, process.stderr
+    assert figures["track_error_lsb"] > 4
+    assert figures["residue_lsb"] > 2
+
+
+@pytest.mark.parametrize("codes, words", [
+    (STEPS + [0], "ends at edge 18"),
+    (STEPS[:-1], "ends at edge 16"),
+    (STEPS[:7] + [300] + STEPS[8:], "not a code"),
+    ([0, 0, 0, 254] + STEPS[4:], "no full-scale step"),
+])
+def test_steps_bad_codes_fail(tmp_path, codes, words):
+    folder = steps_run(tmp_path, codes=codes)
+    assert_fails(run_post("steps.py", folder, *steps_arguments(tmp_path)), words)
+
+
+@pytest.mark.parametrize("missing, words", [
+    ("v(xdut.xrz.grp)", "xdut.xrz.grp"),
+    ("v(xdut.vlow)", "xdut.vlow"),
+    ("v(xdut.xrz.y)", "xdut.xrz.y"),
+    ("v(clk)", "clk"),
+])
+def test_steps_missing_vector_fails(tmp_path, missing, words):
+    targets, bumps = steps_targets()
+    waves, _ = transient(targets, bumps=bumps, vlow=VLOW)
+    del waves[missing]
+    folder = folder_with(tmp_path, waves, STEPS)
+    assert_fails(run_post("steps.py", folder, *steps_arguments(tmp_path)), words)
+
+
+def test_steps_missing_files_fail(tmp_path):
+    folder = steps_run(tmp_path)
+    (folder / "cells.spice").unlink()
+    assert_fails(run_post("steps.py", folder, *steps_arguments(tmp_path)), "cells.spice")
+    (folder / "bench.raw").unlink()
+    assert_fails(run_post("steps.py", folder, *steps_arguments(tmp_path)), "bench.raw")
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    assert_fails(run_post("steps.py", folder, *steps_arguments(tmp_path), environment=environment), "SIGNOFF_DIR")
+
+
+def test_steps_truncated_raw_fails(tmp_path):
+    folder = steps_run(tmp_path)
+    raw = folder / "bench.raw"
+    raw.write_bytes(raw.read_bytes()[:-1000])
+    assert_fails(run_post("steps.py", folder, *steps_arguments(tmp_path)), "truncated")
+
+
+def test_steps_missing_track_fails(tmp_path):
+    targets, bumps = steps_targets()
+    edges = list(range(len(STEPS)))
+    edges.remove(9)
+    waves, _ = transient(np.delete(targets, 9), track_edges=edges)
+    folder = folder_with(tmp_path, waves, STEPS)
+    assert_fails(run_post("steps.py", folder, *steps_arguments(tmp_path)), "one per clock period")
+
+
+# SETTLE
+
+SETTLE = [0] * 4 + [255] * 8
+
+
+def settle_run(tmp_path, first=0.6, swap=False):
+    errors = np.zeros(len(SETTLE))
+    errors[0] = 40.0   # start-up, not the settled zero scale
+    errors[4] = first
+    errors[5] = 0.9    # later and larger, but not the first full-scale track
+    errors[8] = 0.5    # before the last three
+    waves, _ = transient(OFFSET + LSB * (np.array(SETTLE) + errors))
+    if swap:
+        waves["v(outp)"], waves["v(outn)"] = waves["v(outn)"], waves["v(outp)"]
+    return folder_with(tmp_path, waves, SETTLE)
+
+
+@pytest.mark.parametrize("first", [0.6, -0.35])
+def test_settle_known_answer(tmp_path, first):
+    folder = settle_run(tmp_path, first)
+    code, figures, process = run_post("settle.py", folder, "--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz")
+    assert code == 0, process.stderr
+    assert figures["error_lsb"] == pytest.approx(abs(first), abs=0.01)
+
+
+def test_settle_swapped_outputs_fail(tmp_path):
+    folder = settle_run(tmp_path, swap=True)
+    result = run_post("settle.py", folder, "--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz")
+    assert_fails(result, "not above zero scale")
+
+
+def test_settle_short_full_scale_fails(tmp_path):
+    codes = [0] * 9 + [255] * 3
+    waves, _ = transient(OFFSET + LSB * np.array(codes, dtype=float))
+    folder = folder_with(tmp_path, waves, codes)
+    result = run_post("settle.py", folder, "--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz")
+    assert_fails(result, "at least 4 tracks")
+
+
+# WAKE
+
+RELEASE = 20.05e-9
+WAKE_DEVIATIONS = [4, 2, 1, 0.45, -0.3, -0.6, 0.2, -0.1] + [0.03, -0.03] * 11
+
+
+def wake_run(tmp_path, deviations=WAKE_DEVIATIONS, pd=True):
+    wake_lsb = 0.8 / 255
+    waves, edges = transient(0.4 + wake_lsb * np.array(deviations), track_edges=range(20, 20 + len(deviations)))
+    if pd:
+        waves["v(pd)"] = np.interp(waves["time"], [0, 20e-9, 20.1e-9, 1], [1.2, 1.2, 0, 0])
+    return folder_with(tmp_path, waves), edges
+
+
+def test_wake_known_answer(tmp_path):
+    folder, edges = wake_run(tmp_path)
+    code, figures, process = run_post("wake.py", folder, "--rz", "xdut.xrz")
+    assert code == 0, process.stderr
+    # sixth excursion is the last, so the output has woken at the seventh track
+    middle = edges[26] + (2.85e-9 + 5.2e-9) / 2 + EDGE / 2
+    assert figures["time_us"] == pytest.approx((middle - RELEASE) * 1e6, abs=1e-5)
+    assert figures["max_terminal_v"] == pytest.approx(3.6, abs=1e-6)
+
+
+def test_wake_unsettled_fails(tmp_path):
+    deviations = list(WAKE_DEVIATIONS)
+    deviations[-3] = 0.25
+    folder, _ = wake_run(tmp_path, deviations)
+    assert_fails(run_post("wake.py", folder, "--rz", "xdut.xrz"), "not settled")
+
+
+def test_wake_without_pd_fails(tmp_path):
+    folder, _ = wake_run(tmp_path, pd=False)
+    assert_fails(run_post("wake.py", folder, "--rz", "xdut.xrz"), "node pd")
+
+
+# POWERDOWN
+
+def powerdown_run(tmp_path):
+    time = np.concatenate((np.linspace(0, 98e-9, 99), np.linspace(99e-9, 110e-9, 11001), np.linspace(111e-9, 200e-9, 90)))
+    avdd = np.where(time < 99e-9, -1e-3, np.where(time <= 110e-9, -10e-6, -1e-6))
+    constant = np.ones_like(time)
+    waves = {"time": time, "i(vavdd)": avdd, "i(vdvdd)": -0.5e-6 * constant}
+    for node, level in (("clk", 0), ("outp", 0), ("outn", 0), ("xdut.xrz.gtp", 0), ("xdut.xrz.grp", 0),
+                        ("xdut.xrz.x", 0), ("xdut.xrz.y", -0.2), ("xdut.vlow", 0), ("avdd_src", 3.3)):
+        waves[f"v({node})"] = level * constant
+    return folder_with(tmp_path, waves)
+
+
+def test_powerdown_time_weighted_mean(tmp_path):
+    code, figures, process = run_post("powerdown.py", powerdown_run(tmp_path), "--from", "100n", "--to", "200n")
+    assert code == 0, process.stderr
+    # 10 uA for 10 ns, a 1 ns ramp to 1 uA, 1 uA for 89 ns, and 0.5 uA from dvdd
+    assert figures["current_ua"] == pytest.approx((100 + 5.5 + 89) / 100 + 0.5, abs=1e-3)
+    assert figures["max_terminal_v"] == pytest.approx(3.5)
+
+
+def test_powerdown_window_outside_run_fails(tmp_path):
+    assert_fails(run_post("powerdown.py", powerdown_run(tmp_path), "--from", "150n", "--to", "250n"), "not inside the run")
+
+
+def test_powerdown_bad_window_fails(tmp_path):
+    code, figures, process = run_post("powerdown.py", powerdown_run(tmp_path), "--from", "100n", "--to", "two")
+    assert code != 0 and not figures
+
+
+# SINE
+
+@pytest.fixture(scope="module")
+def sine_codes(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("vectors")
+    result = subprocess.run([sys.executable, "tools/vectors.py", "sine", "--folder", str(folder)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return [int(line) for line in (folder / "sine.codes").read_text().splitlines() if not line.startswith("#")]
+
+
+def test_sine_vector_is_periodic(sine_codes):
+    codes, figure = spectrum.best_sine_codes()
+    assert sine_codes == list(codes[-3:]) + list(codes)
+
+
+def test_sine_known_answer(tmp_path, sine_codes):
+    record = np.arange(64)
+    tone = 4 * np.cos(2 * np.pi * 11 * record / 64)
+    errors = np.concatenate(([20.0, -20.0, 20.0], tone))
+    waves, edges = transient(OFFSET + LSB * (np.array(sine_codes) + errors))
+    time = waves["time"]
+    inside = (time > edges[3] + 2.8e-9) & (time < edges[66] + 7.9e-9)
+    burst = (time > edges[66] + 6e-9) & (time < edges[66] + 7e-9)
+    waves["i(vavdd)"] = np.where(inside, np.where(burst, -20e-3, -7.6e-3), -50e-3)
+    waves["i(vdvdd)"] = np.where(inside, -0.4e-3, -50e-3)
+    folder = folder_with(tmp_path, waves, sine_codes)
+
+    arguments = ["--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz"]
+    code, figures, process = run_post("sine.py", folder, *arguments, "--skip", "3")
+    assert code == 0, process.stderr
+    amplitude = 2 * np.abs(np.fft.rfft(sine_codes[3:]))[25] / 64
+    assert figures["sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
+    assert figures["ideal_sfdr_dbc"] == pytest.approx(spectrum.best_sine_codes()[1], abs=1e-4)
+    # the last period carries 12.4 mA more for 1 ns of the 320 ns record
+    assert figures["power_mw"] == pytest.approx(3.3 * (7.6 + 12.4 / 320) + 1.2 * 0.4, rel=1e-4)
+    slope, intercept = np.polyfit(sine_codes[3:], tone + sine_codes[3:], 1)
+    expected = np.max(np.abs(tone + sine_codes[3:] - slope * np.array(sine_codes[3:]) - intercept)) / slope
+    assert figures["sample_error_lsb"] == pytest.approx(expected, abs=0.01)
+
+    code, without, process = run_post("sine.py", folder, *arguments)
+    assert code == 0, process.stderr
+    assert without["sample_error_lsb"] > 15
+    assert without["power_mw"] > 30
+
+
+def test_sine_missing_supply_fails(tmp_path, sine_codes):
+    waves, _ = transient(OFFSET + LSB * np.array(sine_codes, dtype=float))
+    del waves["v(dvdd_src)"]
+    folder = folder_with(tmp_path, waves, sine_codes)
+    result = run_post("sine.py", folder, "--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", "3")
+    assert_fails(result, "dvdd_src")
+
+
+# LINEARITY
+
+def linearity_run(tmp_path, scale):
+    levels = 4e-3 * np.arange(256)
+    levels[100] += 0.3 * 4e-3
+    waves = {"v(v-sweep)": scale, "v(xdut.x_p)": 0.05 + levels[:len(scale)], "v(xdut.x_n)": np.full(len(scale), 0.05)}
+    return folder_with(tmp_path, waves, name="linearity.raw")
+
+
+def test_linearity_known_answer(tmp_path):
+    code, figures, process = run_post("linearity.py", linearity_run(tmp_path, np.arange(256.0)), "--prefix", "xdut")
+    assert code == 0, process.stderr
+    assert figures == pytest.approx({"inl_lsb": 0.3, "dnl_lsb": 0.3})
+
+
+@pytest.mark.parametrize("scale", [np.arange(255.0), np.arange(255.0, -1, -1), np.linspace(0, 2.55, 256)])
+def test_linearity_wrong_sweep_fails(tmp_path, scale):
+    assert_fails(run_post("linearity.py", linearity_run(tmp_path, scale), "--prefix", "xdut"), "sweep")

@@ -1,4 +1,4 @@
-hairzdac static transfer, all 256 codes
+hairzdac static transfer, all 256 codes with the clock stopped
 .include ../cells/dac_core.spice
 .param dvdd=1.2
 
@@ -10,35 +10,19 @@ rdvdd dvdd_src dvdd 0.1
 vrefsup refsup 0 {vdd}
 iref refsup iref 50u
 
-* CONTROL
+* CLOCK AND CONTROL
 * clk held high parks the phases in reset with every latch open, so x shows the static transfer
 vclk clk_src 0 {dvdd}
 rclk clk_src clk 50
 ven en 0 {dvdd}
-vhold hold 0 {dvdd}
+vhold hold 0 0
 
 * CODE
-* the sweep source carries the code; each bit reaches its pin through 1 kohm
-vcode code 0 0
-bt0 t0_s 0 v = {dvdd} * (v(code) > 15.5 ? 1 : 0)
-bt1 t1_s 0 v = {dvdd} * (v(code) > 31.5 ? 1 : 0)
-bt2 t2_s 0 v = {dvdd} * (v(code) > 47.5 ? 1 : 0)
-bt3 t3_s 0 v = {dvdd} * (v(code) > 63.5 ? 1 : 0)
-bt4 t4_s 0 v = {dvdd} * (v(code) > 79.5 ? 1 : 0)
-bt5 t5_s 0 v = {dvdd} * (v(code) > 95.5 ? 1 : 0)
-bt6 t6_s 0 v = {dvdd} * (v(code) > 111.5 ? 1 : 0)
-bt7 t7_s 0 v = {dvdd} * (v(code) > 127.5 ? 1 : 0)
-bt8 t8_s 0 v = {dvdd} * (v(code) > 143.5 ? 1 : 0)
-bt9 t9_s 0 v = {dvdd} * (v(code) > 159.5 ? 1 : 0)
-bt10 t10_s 0 v = {dvdd} * (v(code) > 175.5 ? 1 : 0)
-bt11 t11_s 0 v = {dvdd} * (v(code) > 191.5 ? 1 : 0)
-bt12 t12_s 0 v = {dvdd} * (v(code) > 207.5 ? 1 : 0)
-bt13 t13_s 0 v = {dvdd} * (v(code) > 223.5 ? 1 : 0)
-bt14 t14_s 0 v = {dvdd} * (v(code) > 239.5 ? 1 : 0)
-bb0 b0_s 0 v = {dvdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
-bb1 b1_s 0 v = {dvdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bb2 b2_s 0 v = {dvdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bb3 b3_s 0 v = {dvdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+* codes 0 to 255 held 3 ns each, 100 ps edges, 1 kohm into each pin
+acode [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 e0 e1 e2 e3] codes
+.model codes d_source(input_file="$ROOT/benches/vectors/linearity.vec")
+abridge [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 e0 e1 e2 e3] [t0_s t1_s t2_s t3_s t4_s t5_s t6_s t7_s t8_s t9_s t10_s t11_s t12_s t13_s t14_s b0_s b1_s b2_s b3_s] bridge
+.model bridge dac_bridge(out_low=0 out_high={dvdd} t_rise=100p t_fall=100p)
 rt0 t0_s t0 1k
 rt1 t1_s t1 1k
 rt2 t2_s t2 1k
@@ -65,7 +49,7 @@ xln outn 0 cap_cmim w=18.26u l=18.26u
 
 .control
 save v(xdut.x_p) v(xdut.x_n)
-dc vcode 0 255 1
+tran 100p 769.3n
 write linearity.raw v(xdut.x_p) v(xdut.x_n)
 .endc
 .end

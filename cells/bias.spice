@@ -66,9 +66,12 @@ xdc glow glow nb nb sg13_hv_pmos w=10u l=0.4u as=3p ad=3p ps=21u pd=21u
 xglow_pd glow en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * VLOW FOLLOWER
-* sinks the steering gates' charge; 200 uA of standing current from a vbp mirror
-xpl vlow vbp avdd avdd sg13_hv_pmos w=67.3u l=1.4u ng=12 as=13p ad=13p ps=90u pd=90u
-xfl gnd glow vlow vlow sg13_hv_pmos w=40u l=0.4u ng=4 as=7p ad=7p ps=44u pd=44u
+* sinks the steering gates' charge; 1 mA of standing current from a vbp mirror also
+* charges the 150 pF in under 0.2 us at wake-up (mos.csv hv_pmos L=0.5 is not tabled,
+* L=0.6 tt Vov=0.45: about 6 uA/um)
+xpl vlow vbp avdd avdd sg13_hv_pmos w=170u l=0.6u ng=20 as=26p ad=26p ps=200u pd=200u
+* replica density 5 uA/um (xdc), so 200 um at 1 mA
+xfl gnd glow vlow vlow sg13_hv_pmos w=200u l=0.4u ng=20 as=30p ad=30p ps=240u pd=240u
 xvlow_c vlow gnd cap_cmim w=316u l=316u
 
 * VDRV AND VBOOT FOLLOWERS

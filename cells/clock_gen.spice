@@ -1,15 +1,16 @@
 .subckt clock_gen dvdd gnd clk clk_en hold phi_t phi_r phi_l
 
 * INPUT GATE
-* clk_g is high for reset; a low clk_en parks the phases in reset with the latches open
-xi1_n ckb clk gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xi1_p ckb clk dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xg_n1 clk_g ckb ng1 gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xg_n2 ng1 clk_en gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xg_p1 clk_g ckb dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xg_p2 clk_g clk_en dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xgb_n clk_gb clk_g gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xgb_p clk_gb clk_g dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* clk meets only the gate of a NOR, so nothing inside toggles while clk_en is low;
+* clk_g is high for reset, and a low clk_en parks the phases in reset with the latches open
+xen_n en_b clk_en gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xen_p en_b clk_en dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xg_n1 clk_gb clk gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xg_n2 clk_gb en_b gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xg_p1 ng1 en_b dvdd dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xg_p2 clk_gb clk ng1 dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xgb_n clk_g clk_gb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xgb_p clk_g clk_gb dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * RESET PHASE NOR
 * r_pre = nor(clk_gb, t_del)

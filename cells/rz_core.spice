@@ -1,8 +1,8 @@
 .subckt rz_core dvdd gnd vdrv vboot phi_t phi_r hold x_p x_n outp outn
 
 * OUTPUT LEGS
-* A switch's drain (the inner diffusions) faces out, where the junction loads the track time constant.
-xtrack_p outp gtp x_p gnd sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; mos.csv hv_nmos L=0.45 slow Vgs=1.8: Ron*W = vdsat/(2 Id) = 2.0 kohm um
+* The inner diffusions (drain) of each switch face out, whose junction load sets the track time constant.
+xtrack_p outp gtp x_p gnd sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; mos.csv hv_nmos L=0.45 slow Vgs=1.8: vdsat/(2 Id) = 2.0 kohm um, 25 ohm at 80 um
 xreset_p outp grp y_p gnd sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 xtrack_n outn gtn x_n gnd sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 xreset_n outn grn y_n gnd sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
@@ -19,9 +19,15 @@ xdrive_rp phi_r grp y_p dvdd vdrv vboot gnd rz_driver
 xdrive_rn phi_r grn y_n dvdd vdrv vboot gnd rz_driver
 
 * OUTPUT CLAMPS
-xshift_hold hold dvdd vdrv gnd hold_lo hold_hi rz_level_shifter wn=2u ; delay.csv level_shifter wn=2u: 0.37 ns tt, hold is static
-xbuffer_hold hold_lo clamp vdrv gnd rz_inverter wn=1u wp=2u
-xclamp_p outp clamp gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mos.csv hv_nmos L=0.45 slow Vgs=2.0: 0.9 kohm, holds out against leakage only
+* hold changes only at power-down entry and exit, so a plain ratioed shifter is fast enough here.
+xhold_invert_n hold_b hold gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhold_invert_p hold_b hold dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_pull_lo hold_lo hold gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; delay.csv level_shifter wn=2u: 0.37 ns tt
+xhold_pull_hi hold_hi hold_b gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_keep_lo hold_lo hold_hi vdrv vdrv sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhold_keep_hi hold_hi hold_lo vdrv vdrv sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhold_buffer hold_lo clamp vdrv gnd rz_inverter wn=1u wp=2u ; delay.csv level_shifter output stage
+xclamp_p outp clamp gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mos.csv hv_nmos L=0.45 slow Vgs=2.0: 0.9 kohm, against leakage only
 xclamp_n outn clamp gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE LOADS
@@ -39,55 +45,47 @@ xwire_grn grn gnd cparasitic c=20f
 .subckt rz_driver phase gate source dvdd vdrv vboot gnd
 
 * LEVEL SHIFTER
-* Both edges come from NMOS with the 1.2 V phase on their gates, so neither waits for a
-* ratioed PMOS pull-up. set_b is a pulse: it falls with the phase, and once off has fallen
-* the stack opens and set_restore pulls it back to vdrv long before the phase falls again.
-xinvert_n phase_b phase gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mos.csv lv_nmos L=0.13 slow Vgs=1.08: 0.25 mA, 24 fF in 50 ps
-xinvert_p phase_b phase dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xset_arm set_b off set_mid gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Both edges start at an NMOS with the 1.2 V phase on its gate, so neither waits for a ratioed
+* PMOS pull-up. set_b only pulses low: the stack opens as soon as off falls, and set_restore
+* lifts it back to vdrv long before the phase falls again. set_mid then floats, and the falling
+* phase kicks it below gnd, which puts 3.3 V across xset_arm at the fast corner.
+xinvert_n phase_b phase gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinvert_p phase_b phase dvdd dvdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mos.csv lv_pmos L=0.13 slow Vgs=1.05: 0.38 mA into 60 fF
+xset_arm set_b off set_mid gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mos.csv hv_nmos L=0.45 slow Vgs=2.0: 0.8 mA, twice the pull
 xset_pull set_mid phase gnd gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; mos.csv hv_nmos L=0.45 slow Vgs=1.1: 24 uA/um, 0.4 mA into 25 fF
-xset_restore set_b off vdrv vdrv sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xset_keep set_b gnd vdrv vdrv sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mos.csv hv_pmos L=2 slow Vgs=2.0: 6 uA, holds set_b in a DC run
+xset_restore set_b off vdrv vdrv sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mos.csv hv_pmos L=0.4 slow Vgs=2.0: 0.13 mA
+xset_keep set_b gnd vdrv vdrv sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mos.csv hv_pmos L=2 slow Vgs=2.0: 6 uA, defines set_b in a DC run
 
 * STATE
 xset on set_b vdrv vdrv sg13_hv_pmos w=12u l=0.4u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; mos.csv hv_pmos L=0.4 slow Vgs=2.0: 0.75 mA into 35 fF
-xreset on phase_b gnd gnd sg13_hv_nmos w=24u l=0.45u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u ; mos.csv hv_nmos L=0.45 slow Vgs=1.1: 0.6 mA against 31 uA of hold
-xhold on off vdrv vdrv sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreset on phase_b gnd gnd sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; mos.csv hv_nmos L=0.45 slow Vgs=1.1: 0.8 mA
+xhold on off vdrv vdrv sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mos.csv hv_pmos L=0.4 slow Vgs=2.0: 31 uA, a 25th of xreset
+
+* GATE DRIVE
+xbuffer_transfer on transfer_off vdrv gnd rz_inverter wn=3u wp=8u ; delay.csv hv_inverter_fo4: 0.15 ns tt a stage, 45 fF of xtransfer gate
+xbuffer_off on off vdrv gnd rz_inverter wn=4u wp=12u ; delay.csv hv_inverter_fo4: 0.15 ns tt a stage, 60 fF
 
 * PLATE SEQUENCE
-* The bottom plate stays on gnd for two gate delays after the transfer PMOS opens, so the
-* gate charge comes from the capacitor and not from the source. link then joins the plate
-* to the source, and drops before the plate returns to gnd.
-xbuffer_transfer on transfer_off vdrv gnd rz_inverter wn=3u wp=8u
-xbuffer_off on off vdrv gnd rz_inverter wn=4u wp=10u
-xdelay_late1 off late_b vdrv gnd rz_inverter wn=1u wp=2u
-xdelay_late2 late_b late vdrv gnd rz_inverter wn=2u wp=4u
-xlink_p1 link_mid off vdrv vdrv sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlink_p2 link late link_mid vdrv sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlink_n1 link off gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The bottom plate stays on gnd until late falls, two gate delays after off, so the gate
+* charge comes from the capacitor and not from the source. link then joins the plate to the
+* source, and drops before the plate returns to gnd.
+xdelay_late1 off late_b vdrv gnd rz_inverter wn=1u wp=6u
+xdelay_late2 late_b late vdrv gnd rz_inverter wn=4u wp=4u ; delay.csv hv_inverter_fo4: two stages, 0.2 ns tt
+xlink_p1 link_mid off vdrv vdrv sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; mos.csv hv_pmos L=0.4 slow Vgs=2.0: 0.38 mA, 0.1 ns into 20 fF as a stack
+xlink_p2 link late link_mid vdrv sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xlink_n1 link off gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlink_n2 link late gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BOOTSTRAP
-* Off: gate held at gnd, capacitor charged from vboot with its bottom plate on gnd.
-* On: capacitor between source and gate. PMOS bulks sit on top, the highest node in both phases.
+* PMOS bulks sit on top, which is the highest node in both phases.
 xcapacitor top bottom cap_cmim w=36.5u l=36.5u ; 2.0 pF, 8 times the 0.25 pF on gate (mos.csv hv_nmos L=0.45 tt Vgs=2.0: Cgg = gm/(2 pi ft) = 1.5 fF/um)
 xcharge vboot gate top top sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; mos.csv hv_pmos L=0.4 slow Vgs=2.0: 330 ohm, 0.7 ns against 2 pF
 xtransfer gate transfer_off top top sg13_hv_pmos w=30u l=0.4u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u ; mos.csv hv_pmos L=0.4 slow Vgs=2.0: 220 ohm, 60 ps into gate
 xdischarge gate off gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; mos.csv hv_nmos L=0.45 slow Vgs=2.0: 4 mA, gate below Vth in 0.1 ns
-xground bottom late gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; mos.csv hv_nmos L=0.45 tt Vgs=2.4: 180 ohm under the gate charge current
+xground bottom late gnd gnd sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; mos.csv hv_nmos L=0.45 tt Vgs=2.4: 150 ohm under the gate charge current
 xlink bottom link source gnd sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mos.csv hv_nmos L=0.45 slow Vgs=1.5: 330 ohm, 25 ps against the plate load
 xwire_bottom bottom gnd cparasitic c=20f ; bottom plate to substrate
 .ends rz_driver
-
-
-.subckt rz_level_shifter in dvdd vdrv gnd lo hi wn=4u
-xinvert_n in_b in gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xinvert_p in_b in dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpull_lo lo in gnd gnd sg13_hv_nmos w={wn} l=0.45u as={0.34u*wn} ad={0.34u*wn} ps={2*wn+0.68u} pd={2*wn+0.68u}
-xpull_hi hi in_b gnd gnd sg13_hv_nmos w={wn} l=0.45u as={0.34u*wn} ad={0.34u*wn} ps={2*wn+0.68u} pd={2*wn+0.68u}
-xkeep_lo lo hi vdrv vdrv sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xkeep_hi hi lo vdrv vdrv sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends rz_level_shifter
 
 
 .subckt rz_inverter in out supply gnd wn=1u wp=2u

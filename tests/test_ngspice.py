@@ -33,11 +33,25 @@ def run_post(script, folder, *arguments):
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ngspice")
-    for name in ("hier.sp", "hier_cells.spice", "lin.sp"):
+    for name in ("hier.sp", "hier_cells.spice"):
         shutil.copy(CASES / name, folder)
     simulate(folder, "hier.sp")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def static_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("static")
+    result = subprocess.run([sys.executable, "tools/vectors.py", "linearity", "--offset", "1n", "--folder", str(folder)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    shutil.copy(CASES / "lin.sp", folder)
     simulate(folder, "lin.sp")
     return folder
+
+
+def static_arguments(folder, prefix="xdut", start="1.3n"):
+    return ["--prefix", prefix, "--codes", str(folder / "linearity.codes"), "--start", start, "--period", "3n"]
 
 
 def test_binary_and_ascii_agree(run):
@@ -78,18 +92,24 @@ def test_hierarchical_names_match_ngspice(run):
     assert stress.time == pytest.approx(14e-9)
 
 
-def test_linearity_post_on_ngspice_sweep(run):
-    code, figures, error = run_post("linearity.py", run, "--prefix", "xdut")
+def test_linearity_post_on_ngspice_transient(static_run):
+    code, figures, error = run_post("linearity.py", static_run, *static_arguments(static_run))
     assert code == 0, error
-    lsb = (4e-3 * 255 + 1.2e-3) / 255
-    assert figures["dnl_lsb"] == pytest.approx(5.2e-3 / lsb - 1, rel=1e-5)
-    assert figures["inl_lsb"] == pytest.approx(127 - 127 * 4e-3 / lsb, rel=1e-5)
+
+    # x_p - x_n steps 8 mV per code and 9.2 mV into code 128; x_p alone would give about twice these
+    lsb = (8e-3 * 255 + 1.2e-3) / 255
+    assert figures["dnl_lsb"] == pytest.approx(9.2e-3 / lsb - 1, rel=1e-5)
+    assert figures["inl_lsb"] == pytest.approx(127 - 127 * 8e-3 / lsb, rel=1e-5)
 
 
-def test_linearity_post_wrong_prefix_fails(run):
-    code, figures, error = run_post("linearity.py", run, "--prefix", "xcore")
+@pytest.mark.parametrize("prefix, start, words", [
+    ("xcore", "1.3n", "xcore.x_p"),
+    ("xdut", "2.3n", "before the last code is read"),
+])
+def test_linearity_post_wrong_arguments_fail(static_run, prefix, start, words):
+    code, figures, error = run_post("linearity.py", static_run, *static_arguments(static_run, prefix, start))
     assert code != 0 and not figures
-    assert "xcore.x_p" in error and len(error.strip().splitlines()) == 1
+    assert words in error and len(error.strip().splitlines()) == 1
 
 
 def test_vectors_read_by_d_source(tmp_path):

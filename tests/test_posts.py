@@ -379,19 +379,110 @@ def test_sine_missing_supply_fails(tmp_path, sine_codes):
 
 # LINEARITY
 
-def linearity_run(tmp_path, scale):
-    levels = 4e-3 * np.arange(256)
-    levels[100] += 0.3 * 4e-3
-    waves = {"v(v-sweep)": scale, "v(xdut.x_p)": 0.05 + levels[:len(scale)], "v(xdut.x_n)": np.full(len(scale), 0.05)}
-    return folder_with(tmp_path, waves, name="linearity.raw")
+LAUNCH = 1.3e-9
+HOLD = 3e-9
+FULL_SCALE = 0.8
+HEAVY_CODE = 160
 
 
-def test_linearity_known_answer(tmp_path):
-    code, figures, process = run_post("linearity.py", linearity_run(tmp_path, np.arange(256.0)), "--prefix", "xdut")
+def linearity_waves(end=LAUNCH + 256 * HOLD, swap=False):
+    """Staircase whose step into code 160 is 1.5 LSB, on a common mode that bows by 50 mV."""
+    codes = np.arange(256)
+    target = FULL_SCALE * ((codes + 0.5 * (codes >= HEAVY_CODE)) / 255 - 0.5)
+    common = 0.6 + 0.05 * np.sin(np.pi * codes / 255)
+    # 0.5 LSB per toggled bit, so a read at or after a launch is wrong
+    glitch = 0.5 * FULL_SCALE / 255 * np.array([bin(code ^ (code - 1)).count("1") if code else 0 for code in codes])
+
+    time = np.linspace(0, end, round(end / 10e-12) + 1)
+    code = np.clip(np.floor((time - LAUNCH) / HOLD), 0, 255).astype(int)
+    decay = np.exp(-np.clip(time - LAUNCH - HOLD * code, 0, None) / 100e-12)
+    difference = target[code] + (target[np.maximum(code - 1, 0)] - target[code] + glitch[code]) * decay
+    x_p, x_n = common[code] + difference / 2, common[code] - difference / 2
+    if swap:
+        x_p, x_n = x_n, x_p
+    return {"time": time, "v(xdut.x_p)": x_p, "v(xdut.x_n)": x_n}
+
+
+def linearity_arguments(codes):
+    return ["--prefix", "xdut", "--codes", str(codes), "--start", "1.3n", "--period", "3n"]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_linearity_known_answer(tmp_path, swap):
+    folder = folder_with(tmp_path, linearity_waves(swap=swap), range(256), name="linearity.raw")
+    code, figures, process = run_post("linearity.py", folder, *linearity_arguments(tmp_path / "bench.codes"))
     assert code == 0, process.stderr
-    assert figures == pytest.approx({"inl_lsb": 0.3, "dnl_lsb": 0.3})
+
+    # The endpoint line takes the sign of the full-scale step, so swapped outputs give the same figures.
+    lsb = 255.5 / 255
+    assert figures["dnl_lsb"] == pytest.approx(1.5 / lsb - 1, abs=1e-6)
+    assert figures["inl_lsb"] == pytest.approx(159 - 159 / lsb, abs=1e-6)
 
 
-@pytest.mark.parametrize("scale", [np.arange(255.0), np.arange(255.0, -1, -1), np.linspace(0, 2.55, 256)])
-def test_linearity_wrong_sweep_fails(tmp_path, scale):
-    assert_fails(run_post("linearity.py", linearity_run(tmp_path, scale), "--prefix", "xdut"), "sweep")
+@pytest.mark.parametrize("codes, words", [
+    (range(255), "not the codes 0 to 255 in order"),
+    (range(255, -1, -1), "not the codes 0 to 255 in order"),
+    (list(range(128)) + [129, 128] + list(range(130, 256)), "not the codes 0 to 255 in order"),
+    (list(range(256)) + [255], "not the codes 0 to 255 in order"),
+    (list(range(255)) + [256], "not a code from 0 to 255"),
+])
+def test_linearity_bad_codes_fail(tmp_path, codes, words):
+    folder = folder_with(tmp_path, linearity_waves(), codes, name="linearity.raw")
+    assert_fails(run_post("linearity.py", folder, *linearity_arguments(tmp_path / "bench.codes")), words)
+
+
+def test_linearity_missing_code_file_fails(tmp_path):
+    folder = folder_with(tmp_path, linearity_waves(), name="linearity.raw")
+    assert_fails(run_post("linearity.py", folder, *linearity_arguments(tmp_path / "bench.codes")), "cannot read code file")
+
+
+def test_linearity_short_run_fails(tmp_path):
+    # the last code is read at 769.25 ns
+    folder = folder_with(tmp_path, linearity_waves(end=769.24e-9), range(256), name="linearity.raw")
+    result = run_post("linearity.py", folder, *linearity_arguments(tmp_path / "bench.codes"))
+    assert_fails(result, "before the last code is read")
+
+
+def test_linearity_dc_sweep_fails(tmp_path):
+    waves = linearity_waves()
+    sweep = {"v(v-sweep)": np.arange(256.0)}
+    sweep.update({name: np.interp(LAUNCH + HOLD * np.arange(1, 257) - 50e-12, waves["time"], waves[name])
+                  for name in ("v(xdut.x_p)", "v(xdut.x_n)")})
+    folder = folder_with(tmp_path, sweep, range(256), name="linearity.raw")
+    assert_fails(run_post("linearity.py", folder, *linearity_arguments(tmp_path / "bench.codes")), "time")
+
+
+def test_linearity_missing_vector_fails(tmp_path):
+    waves = linearity_waves()
+    del waves["v(xdut.x_n)"]
+    folder = folder_with(tmp_path, waves, range(256), name="linearity.raw")
+    assert_fails(run_post("linearity.py", folder, *linearity_arguments(tmp_path / "bench.codes")), "xdut.x_n")
+
+
+def test_linearity_missing_or_truncated_raw_fails(tmp_path):
+    folder = folder_with(tmp_path, linearity_waves(), range(256), name="linearity.raw")
+    raw = folder / "linearity.raw"
+    raw.write_bytes(raw.read_bytes()[:-1000])
+    assert_fails(run_post("linearity.py", folder, *linearity_arguments(tmp_path / "bench.codes")), "truncated")
+    raw.unlink()
+    assert_fails(run_post("linearity.py", folder, *linearity_arguments(tmp_path / "bench.codes")), "linearity.raw")
+
+
+@pytest.mark.parametrize("offset, seconds", [("0", 0.0), ("1n", 1e-9), ("-0.2n", -0.2e-9)])
+def test_linearity_vector_holds_each_code_3ns(tmp_path, offset, seconds):
+    result = subprocess.run([sys.executable, "tools/vectors.py", "linearity", f"--offset={offset}", "--folder", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    codes = [int(line) for line in (tmp_path / "linearity.codes").read_text().splitlines() if not line.startswith("#")]
+    assert codes == list(range(256))
+
+    rows = [line.split() for line in (tmp_path / "linearity.vec").read_text().splitlines() if not line.startswith("*")]
+    assert len(rows) == 256
+    assert rows[0][0] == "0"
+    for k, row in enumerate(rows):
+        if k:
+            assert row[0].endswith("n")
+            assert float(row[0][:-1]) * 1e-9 == pytest.approx(k * 3e-9 + 0.3e-9 + seconds, abs=1e-15)
+        thermometer = ["1s" if index < k >> 4 else "0s" for index in range(15)]
+        binary = ["1s" if k >> bit & 1 else "0s" for bit in range(4)]
+        assert row[1:] == thermometer + binary, f"code {k}"

@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT))
 from hairzdac import bench, spectrum  # noqa: E402
 
 PERIOD = 5e-9
+STATIC_PERIOD = 3e-9  # code hold time of the static sweep, with the clock stopped
 LAUNCH = 0.3e-9  # code change after the clk rising edge
 THERMOMETER = 15
 BINARY = 4
@@ -23,7 +24,9 @@ def sine():
     return [int(code) for code in codes[-SINE_START_UP:]] + [int(code) for code in codes]
 
 
-VECTORS = {"steps": lambda: STEPS, "settle": lambda: SETTLE, "sine": sine, "wake": lambda: WAKE}
+VECTORS = {"steps": lambda: STEPS, "settle": lambda: SETTLE, "sine": sine, "wake": lambda: WAKE,
+           "linearity": lambda: list(range(256))}
+PERIODS = {"linearity": STATIC_PERIOD}
 
 
 def states(code):
@@ -34,14 +37,14 @@ def states(code):
     return thermometer + binary
 
 
-def rows(codes, offset):
+def rows(codes, offset, period=PERIOD):
     """The first code from time 0, then one row per change at its launch time."""
-    if LAUNCH + offset + PERIOD <= 0:
+    if LAUNCH + offset + period <= 0:
         raise ValueError(f"offset {offset:.3g} s puts the second code before time 0")
     lines = ["0 " + " ".join(states(codes[0]))]
     for k in range(1, len(codes)):
         if codes[k] != codes[k - 1]:
-            time = k * PERIOD + LAUNCH + offset
+            time = k * period + LAUNCH + offset
             lines.append(f"{time * 1e9:.4f}n " + " ".join(states(codes[k])))
     return lines
 
@@ -56,7 +59,7 @@ def write(name, folder, offset):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.codes").write_text(f"# {origin}\n" + "".join(f"{code}\n" for code in codes))
     # d_source takes a comment only with the star in the first column.
-    vector = [f"* {origin}", "* time " + " ".join(pins)] + rows(codes, offset)
+    vector = [f"* {origin}", "* time " + " ".join(pins)] + rows(codes, offset, PERIODS.get(name, PERIOD))
     (folder / f"{name}.vec").write_text("\n".join(vector) + "\n")
 
 

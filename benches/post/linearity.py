@@ -10,18 +10,29 @@ from hairzdac import bench, linearity  # noqa: E402
 
 
 def measure(arguments):
+    codes = bench.read_codes(arguments.codes)
+    if list(codes) != list(range(linearity.LEVELS)):
+        raise ValueError(f"{arguments.codes} is not the codes 0 to {linearity.LEVELS - 1} in order")
     waves = bench.load("linearity.raw")
-    scale = next(iter(waves.values()))
-    if len(scale) != linearity.LEVELS or not np.allclose(scale, np.arange(linearity.LEVELS), atol=1e-3):
-        raise ValueError(f"sweep of {len(scale)} points is not the codes 0 to {linearity.LEVELS - 1} in order")
-    levels = bench.voltage(waves, f"{arguments.prefix}.x_p") - bench.voltage(waves, f"{arguments.prefix}.x_n")
+    time = waves["time"]
+
+    # each code is read at the end of its hold, just before the next code is launched
+    ends = arguments.start + arguments.period * np.arange(1, linearity.LEVELS + 1) - arguments.before
+    if ends[-1] > time[-1] * (1 + 1e-9):
+        raise ValueError(f"the run ends at {time[-1]:.4g} s, before the last code is read at {ends[-1]:.4g} s")
+    difference = bench.voltage(waves, f"{arguments.prefix}.x_p") - bench.voltage(waves, f"{arguments.prefix}.x_n")
+    levels = np.interp(ends, time, difference)
     inl, dnl = linearity.inl_dnl(levels)
     bench.report({"inl_lsb": inl, "dnl_lsb": dnl})
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Static INL and DNL from a DC sweep of all 256 codes.")
+    parser = argparse.ArgumentParser(description="Static INL and DNL from a slow sweep of all 256 codes with the clock stopped.")
     parser.add_argument("--prefix", required=True, help="hierarchical prefix of the DAC core, such as xdut")
+    parser.add_argument("--codes", required=True, help="code file of the sweep, relative to the project root")
+    parser.add_argument("--start", type=bench.number, required=True, help="launch time of the first code, such as 1.3n")
+    parser.add_argument("--period", type=bench.number, required=True, help="hold time of each code, such as 3n")
+    parser.add_argument("--before", type=bench.number, default=50e-12, help="read time ahead of the next launch")
     arguments = parser.parse_args()
     bench.run(lambda: measure(arguments))
 

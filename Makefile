@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CONFIG := signoff/hairzdac.toml
+BENCHES := steps settle linearity sine powerdown wake
+
+.PHONY: all test tables vectors cosim bench-tt signoff clean
+
+all: cosim
+
+# CO-SIMULATION
+cosim: build/sequencer/sequencer.vvp
+
+build/sequencer/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s sequencer -o $@ $<
+
+# TESTS
+test: cosim
+	bash tb/run_sequencer.sh build/sequencer
+	$(PYTHON) -m pytest -q tests
+
+# GENERATED INPUTS
+tables:
+	$(PYTHON) tools/tables.py
+
+vectors:
+	$(PYTHON) tools/vectors.py steps settle sine wake --offset 1n
+	$(PYTHON) tools/vectors.py linearity --offset 1n
+
+# BENCHES AT THE TYPICAL CORNER
+bench-tt: cosim
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+hairzdac wake-up from power-down, sequencer included
+.include ../cells/dac_core.spice
+.include ../cells/hairzdac.spice
+.param dvdd=1.2
+
+* SUPPLIES
+vavdd avdd_src 0 {vdd}
+ravdd avdd_src avdd 0.1
+vdvdd dvdd_src 0 {dvdd}
+rdvdd dvdd_src dvdd 0.1
+* The outside reference restarts at most 200 ns after ref_en rises; it is stopped until
+* 225 ns, which is pd release plus the synchroniser plus that restart time.
+vrefsup refsup 0 {vdd}
+iref refsup iref pwl(0 0 225n 0 235n 50u)
+
+* CLOCK AND CONTROL
+* pd is released at 10.4 ns; rst_n stays high
+vclk clk_a 0 pulse(0 {dvdd} 1n 50p 50p 2.45n 5n)
+vclk0 clk_src clk_a pwl(0 {dvdd} 0.45n {dvdd} 0.5n 0)
+rclk clk_src clk 50
+vpd pd_src 0 pwl(0 {dvdd} 10.4n {dvdd} 10.5n 0)
+rpd pd_src pd 1k
+vrst rst_src 0 {dvdd}
+rrst rst_src rst_n 1k
+
+* CODE
+* full scale held, 100 ps edges, 1 kohm into each pin
+acode [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 e0 e1 e2 e3] codes
+.model codes d_source(input_file="$ROOT/benches/vectors/wake.vec")
+abridge [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 e0 e1 e2 e3] [t0_s t1_s t2_s t3_s t4_s t5_s t6_s t7_s t8_s t9_s t10_s t11_s t12_s t13_s t14_s b0_s b1_s b2_s b3_s] bridge
+.model bridge dac_bridge(out_low=0 out_high={dvdd} t_rise=100p t_fall=100p)
+rt0 t0_s t0 1k
+rt1 t1_s t1 1k
+rt2 t2_s t2 1k
+rt3 t3_s t3 1k
+rt4 t4_s t4 1k
+rt5 t5_s t5 1k
+rt6 t6_s t6 1k
+rt7 t7_s t7 1k
+rt8 t8_s t8 1k
+rt9 t9_s t9 1k
+rt10 t10_s t10 1k
+rt11 t11_s t11 1k
+rt12 t12_s t12 1k
+rt13 t13_s t13 1k
+rt14 t14_s t14 1k
+rb0 b0_s b0 1k
+rb1 b1_s b1 1k
+rb2 b2_s b2 1k
+rb3 b3_s b3 1k
+
+xdut avdd dvdd 0 iref clk pd rst_n t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 outp outn ready ref_en hairzdac
+xlp outp 0 cap_cmim w=18.26u l=18.26u
+xln outn 0 cap_cmim w=18.26u l=18.26u
+
+.control
+tran 50p 872n
+write bench.raw
+.endc
+.end

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design work by reads that had only the specification, the plan and
+the locked limits, and each finding came with a worked failing case. The plan was then fixed.
+This table keeps each finding with the test or run that covers it now. Where nothing covers a
+finding yet, the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Fast corner, avdd at 3.63 V: a level shifter or driver swinging 0 to avdd holds its off
+       NMOS at 3.63 V to the substrate, and Cgd coupling lifts the node above avdd on every edge.
+     - high
+     - Every stage that switches in normal operation runs from vdrv or vboot (NMOS followers one
+       Vgs under avdd). Only DC-biased and power-down switches sit on avdd, with slow edges.
+     - rows device_voltage (steps), device_voltage_wake (wake), device_voltage_powerdown
+       (powerdown); the figure scans every device and its bulk and names the worst device
+   * - R2
+     - Power-down at fast with the clock running: PMOS gate lines clamped to avdd while the NMOS
+       mirror outputs still conduct draw about 0.2 mA.
+     - high
+     - Each bias branch opens at a series switch, the NMOS gate line goes to gnd, iref is
+       switched to gnd, and the rails are clamped to gnd.
+     - row powerdown_current
+   * - R3
+     - Power-down bench with iref hung on avdd counts the reference's 50 uA as the macro's.
+     - medium
+     - iref comes from a bench source on its own supply; ref_en lets the chip stop its reference;
+       the datasheet states the reference current in power-down.
+     - powerdown and wake bench netlists; datasheet
+   * - R4
+     - A wake run with 100 clocked cycles of the whole circuit takes 9 to 24 minutes.
+     - medium
+     - The sequencer keeps the clock generator gated until 8 cycles before hold falls; the bench
+       holds one code and ends about 100 ns after hold falls, taking the settled value from its
+       last 20 mid-track samples, which must agree within 0.1 LSB.
+     - row wake; the CPU time of each bench is recorded in the README
+   * - R5
+     - A full-scale step dumps several pC of gate charge into vlow; as a mirror output vlow
+       jumps about 1 V.
+     - medium
+     - vlow is a sinking PMOS follower with 150 pF of MIM and 1 mA of standing current.
+     - rows settle and function; the steps bench prints the vlow excursion after the full-scale step
+   * - R6
+     - Zero-code side after a full-scale step, 85 C: with 0.2 mA of bleed the summing node
+       settles too slowly for the reset phase.
+     - medium
+     - 0.5 mA bleeders on each summing node; the swing of the summing node is stated as about
+       0.25 V; the model carries the residual at track start.
+     - row settle; the model's residual term is not built yet
+   * - R7
+     - The reset switch's turn-off charge leaves out 0.24 to 0.38 V below ground, so a residue
+       read after phi_r falls reads 150 to 240 LSB.
+     - medium
+     - The residue is read 100 ps before the reset switch's gate starts to fall; the pedestal is
+       a constant offset.
+     - row function (the steps post reads the residue from the gate waveform)
+   * - R8
+     - The kit draws W and L with 3 nm sigma that no area averages; a 16-unit cell at L = 0.5 um
+       loses SFDR margin.
+     - low
+     - Unit length 1.4 um; tools/tables.py includes the W and L draws in its mismatch table.
+     - rows inl and dnl (20 mismatch samples); row sfdr is not built yet
+   * - R9
+     - Slow corner: vboot of 2.4 V cannot come from an NMOS follower under avdd of 2.97 V.
+     - medium
+     - vboot is a second follower one Vgs under avdd, with its own decoupling.
+     - rows settle and device_voltage
+   * - R10
+     - A 64-sample record at 25/64 fs limits an ideal 8-bit DAC to 51.6 to 59.4 dBc, depending on
+       amplitude and phase.
+     - low
+     - The sine vector is chosen by a search for the best ideal SFDR; the bench prints that figure
+       beside the measured ones.
+     - sine bench output (ideal_sfdr_dbc); row model_agreement is not built yet
+   * - R11
+     - The RZ error terms sit near -90 dBc, so removing the cancellation does not move the model's
+       SFDR; a model fault must be a weight error.
+     - low
+     - Recorded for the planted faults.
+     - not covered yet (the model and its fault are not built)
+
+Later cases
+-----------
+
+These were found after the plan's review, by a second reading of the plan and while the blocks
+were designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A reference that the chip stops with ref_en restarts after ref_en rises. With 100 counted
+       cycles and a reference that takes 0.3 us, tracking is released about 0.2 us before the
+       currents settle, and about 40 wrong samples are flagged as valid.
+     - medium
+     - The datasheet states a maximum restart time of 200 ns after ref_en rises, and
+       WAKE_CYCLES = 144 covers that plus 0.4 us of bias settling with 20% margin. The wake bench
+       applies iref 200 ns after the synchroniser releases.
+     - row wake
+   * - R13
+     - In power-down the sequencer's clock still runs. Each of its 17 flops, held in reset, still
+       draws about 3.6 uA from dvdd at 200 MHz in the kit's typical library, about 60 uA in all,
+       which no dac_core bench sees.
+     - medium
+     - Not fixed yet. A latch-based clock gate enabled by the synchronised inverse of pd, or a
+       datasheet rule that the chip stops clk in power-down.
+     - not covered (listed in signoff/pending)
+   * - R14
+     - The plan's timing table gives the RZ gate drivers no budget. Each bootstrapped gate moves
+       0.34 to 0.64 ns after its phase edge, so a fixed 2.6 ns residue read or a 4.0 ns mid-track
+       read lands at the wrong place at the slow corner.
+     - medium
+     - The benches read mid-track and the end-of-reset residue from the gate waveforms of the
+       switches themselves, not from fixed times.
+     - rows function and settle

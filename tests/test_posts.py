@@ -385,18 +385,21 @@ FULL_SCALE = 0.8
 HEAVY_CODE = 160
 
 
-def linearity_waves(end=LAUNCH + 256 * HOLD, swap=False):
+def linearity_waves(end=LAUNCH + 256 * HOLD, swap=False, order=range(256)):
     """Staircase whose step into code 160 is 1.5 LSB, on a common mode that bows by 50 mV."""
     codes = np.arange(256)
+    order = np.asarray(order)
     target = FULL_SCALE * ((codes + 0.5 * (codes >= HEAVY_CODE)) / 255 - 0.5)
     common = 0.6 + 0.05 * np.sin(np.pi * codes / 255)
     # 0.5 LSB per toggled bit, so a read at or after a launch is wrong
-    glitch = 0.5 * FULL_SCALE / 255 * np.array([bin(code ^ (code - 1)).count("1") if code else 0 for code in codes])
+    previous_codes = np.concatenate(([order[0]], order[:-1]))
+    glitch = 0.5 * FULL_SCALE / 255 * np.array([bin(code ^ before).count("1") for code, before in zip(order, previous_codes)])
 
     time = np.linspace(0, end, round(end / 10e-12) + 1)
-    code = np.clip(np.floor((time - LAUNCH) / HOLD), 0, 255).astype(int)
-    decay = np.exp(-np.clip(time - LAUNCH - HOLD * code, 0, None) / 100e-12)
-    difference = target[code] + (target[np.maximum(code - 1, 0)] - target[code] + glitch[code]) * decay
+    slot = np.clip(np.floor((time - LAUNCH) / HOLD), 0, 255).astype(int)
+    code, before = order[slot], previous_codes[slot]
+    decay = np.exp(-np.clip(time - LAUNCH - HOLD * slot, 0, None) / 100e-12)
+    difference = target[code] + (target[before] - target[code] + glitch[slot]) * decay
     x_p, x_n = common[code] + difference / 2, common[code] - difference / 2
     if swap:
         x_p, x_n = x_n, x_p
@@ -419,11 +422,32 @@ def test_linearity_known_answer(tmp_path, swap):
     assert figures["inl_lsb"] == pytest.approx(159 - 159 / lsb, abs=1e-6)
 
 
+def test_linearity_any_order_same_answer(tmp_path):
+    # the bench visits the codes in Gray order; the answer must not depend on the order
+    gray = [value ^ (value >> 1) for value in range(16)]
+    order = [16 * level + binary for level in range(16) for binary in (gray if level % 2 == 0 else gray[::-1])]
+    folder = folder_with(tmp_path, linearity_waves(order=order), order, name="linearity.raw")
+    code, figures, process = run_post("linearity.py", folder, *linearity_arguments(tmp_path / "bench.codes"))
+    assert code == 0, process.stderr
+    lsb = 255.5 / 255
+    assert figures["dnl_lsb"] == pytest.approx(1.5 / lsb - 1, abs=1e-6)
+    assert figures["inl_lsb"] == pytest.approx(159 - 159 / lsb, abs=1e-6)
+
+
+def test_linearity_wrong_order_file_misreads(tmp_path):
+    # the same run read against the plain order must give another answer
+    gray = [value ^ (value >> 1) for value in range(16)]
+    order = [16 * level + binary for level in range(16) for binary in (gray if level % 2 == 0 else gray[::-1])]
+    folder = folder_with(tmp_path, linearity_waves(order=order), range(256), name="linearity.raw")
+    code, figures, process = run_post("linearity.py", folder, *linearity_arguments(tmp_path / "bench.codes"))
+    assert code == 0, process.stderr
+    assert figures["dnl_lsb"] > 1
+
+
 @pytest.mark.parametrize("codes, words", [
-    (range(255), "not the codes 0 to 255 in order"),
-    (range(255, -1, -1), "not the codes 0 to 255 in order"),
-    (list(range(128)) + [129, 128] + list(range(130, 256)), "not the codes 0 to 255 in order"),
-    (list(range(256)) + [255], "not the codes 0 to 255 in order"),
+    (range(255), "does not hold each of the codes 0 to 255 once"),
+    (list(range(255)) + [254], "does not hold each of the codes 0 to 255 once"),
+    (list(range(256)) + [255], "does not hold each of the codes 0 to 255 once"),
     (list(range(255)) + [256], "not a code from 0 to 255"),
 ])
 def test_linearity_bad_codes_fail(tmp_path, codes, words):
@@ -474,15 +498,17 @@ def test_linearity_vector_holds_each_code_3ns(tmp_path, offset, seconds):
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     codes = [int(line) for line in (tmp_path / "linearity.codes").read_text().splitlines() if not line.startswith("#")]
-    assert codes == list(range(256))
+    assert sorted(codes) == list(range(256))
 
     rows = [line.split() for line in (tmp_path / "linearity.vec").read_text().splitlines() if not line.startswith("*")]
     assert len(rows) == 256
     assert rows[0][0] == "0"
-    for k, row in enumerate(rows):
+    for k, (row, code) in enumerate(zip(rows, codes)):
         if k:
             assert row[0].endswith("n")
             assert float(row[0][:-1]) * 1e-9 == pytest.approx(k * 3e-9 + 0.3e-9 + seconds, abs=1e-15)
-        thermometer = ["1s" if index < k >> 4 else "0s" for index in range(15)]
-        binary = ["1s" if k >> bit & 1 else "0s" for bit in range(4)]
-        assert row[1:] == thermometer + binary, f"code {k}"
+            # one cell toggles a step
+            assert sum(a != b for a, b in zip(row[1:], rows[k - 1][1:])) == 1, f"step {k}"
+        thermometer = ["1s" if index < code >> 4 else "0s" for index in range(15)]
+        binary = ["1s" if code >> bit & 1 else "0s" for bit in range(4)]
+        assert row[1:] == thermometer + binary, f"code {code}"

@@ -24,8 +24,18 @@ def sine():
     return [int(code) for code in codes[-SINE_START_UP:]] + [int(code) for code in codes]
 
 
+def static_sweep():
+    """Every code once, one cell toggling per step.
+
+    The binary part runs in Gray order, forward and backward on alternate thermometer
+    levels, so each step flips exactly one cell.
+    """
+    gray = [value ^ (value >> 1) for value in range(16)]
+    return [16 * level + binary for level in range(16) for binary in (gray if level % 2 == 0 else gray[::-1])]
+
+
 VECTORS = {"steps": lambda: STEPS, "settle": lambda: SETTLE, "sine": sine, "wake": lambda: WAKE,
-           "linearity": lambda: list(range(256))}
+           "linearity": static_sweep}
 PERIODS = {"linearity": STATIC_PERIOD}
 
 

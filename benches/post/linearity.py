@@ -11,8 +11,8 @@ from hairzdac import bench, linearity  # noqa: E402
 
 def measure(arguments):
     codes = bench.read_codes(arguments.codes)
-    if list(codes) != list(range(linearity.LEVELS)):
-        raise ValueError(f"{arguments.codes} is not the codes 0 to {linearity.LEVELS - 1} in order")
+    if sorted(codes) != list(range(linearity.LEVELS)):
+        raise ValueError(f"{arguments.codes} does not hold each of the codes 0 to {linearity.LEVELS - 1} once")
     waves = bench.load("linearity.raw")
     time = waves["time"]
 
@@ -21,7 +21,8 @@ def measure(arguments):
     if ends[-1] > time[-1] * (1 + 1e-9):
         raise ValueError(f"the run ends at {time[-1]:.4g} s, before the last code is read at {ends[-1]:.4g} s")
     difference = bench.voltage(waves, f"{arguments.prefix}.x_p") - bench.voltage(waves, f"{arguments.prefix}.x_n")
-    levels = np.interp(ends, time, difference)
+    levels = np.empty(linearity.LEVELS)
+    levels[np.asarray(codes)] = np.interp(ends, time, difference)
     inl, dnl = linearity.inl_dnl(levels)
     bench.report({"inl_lsb": inl, "dnl_lsb": dnl})
 

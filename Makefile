@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/hairzdac.toml
-BENCHES := steps settle linearity sine powerdown wake
+BENCHES := steps settle sine powerdown wake
 
-.PHONY: all test tables vectors cosim bench-tt signoff clean
+.PHONY: all test tables vectors cosim bench-tt signoff clean linearity linearity-mismatch
 
 all: cosim
 
@@ -35,3 +35,10 @@ signoff: cosim
 
 clean:
 	rm -rf build
+
+# LONG SWEEPS, OUTSIDE CI
+linearity: cosim
+	signoff sim sweeps/hairzdac.toml linearity --corner tt --samples 0
+
+linearity-mismatch: cosim
+	signoff sim sweeps/hairzdac.toml linearity --corner tt

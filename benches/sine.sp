@@ -49,8 +49,10 @@ xdut avdd dvdd 0 iref clk en hold en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t
 xlp outp 0 cap_cmim w=18.26u l=18.26u
 xln outn 0 cap_cmim w=18.26u l=18.26u
 
+* only what the post reads, to keep the raw file small
 .control
-tran 50p 339.5n
+save v(outp) v(outn) v(clk) v(xdut.xrz.gtp) v(xdut.xrz.grp) v(avdd_src) v(dvdd_src) i(vavdd) i(vdvdd)
+tran 50p 340.5n
 write bench.raw
 .endc
 .end

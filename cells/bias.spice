@@ -9,13 +9,24 @@ xens_n1 en_hb bias_en gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=
 xens_n2 en_h en_l gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xens_p1 en_hb en_h avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xens_p2 en_h en_hb avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* While the shifter turns over, the side whose input device has just opened floats, and the
+* falling input kicked it 0.18 V below gnd through Cgd. 100 fF on each side holds the kick
+* to a few mV and keeps the edges slow.
+xen_h_c en_h gnd cap_cmim w=8.2u l=8.2u
+xen_hb_c en_hb gnd cap_cmim w=8.2u l=8.2u
 
 * REFERENCE INPUT
 * mos.csv hv_nmos L=1 tt Vov=0.3: 4.6 uA/um, so 10.9 um for the 50 uA reference
 * In power-down the pin is switched to gnd and the gate line is grounded, so the
 * reference no longer flows through any mirror.
+* The diverter closes before the series switch opens, both ways, so the pin never floats
+* under a running reference: en_l closes it at entry at once, en_hi_b holds it closed at exit
+* until en_h is high.
 xref_sw iref en_h vbn gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xref_pd iref en_hb gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xref_pd1 iref en_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xref_pd2 iref en_hi_b gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xenb_n en_hi_b en_h gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xenb_p en_hi_b en_h avdd avdd sg13_hv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xref vbn vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
 xvbn_pd vbn en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xvbn_c vbn gnd cap_cmim w=20u l=20u
@@ -63,7 +74,8 @@ xda na na avdd avdd sg13_hv_pmos w=34u l=0.6u ng=4 as=6p ad=6p ps=30u pd=30u
 xdb nb nb na avdd sg13_hv_pmos w=7u l=0.4u as=2.1p ad=2.1p ps=15u pd=15u
 * level shift down by one follower Vsg at the follower's density, undone by the follower
 xdc glow glow nb nb sg13_hv_pmos w=10u l=0.4u as=3p ad=3p ps=21u pd=21u
-xglow_pd glow en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* glow goes to avdd in power-down, so the replica chain carries no current
+xglow_pd glow en_h avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * VLOW FOLLOWER
 * sinks the steering gates' charge; 1 mA of standing current from a vbp mirror also
@@ -76,7 +88,8 @@ xvlow_c vlow gnd cap_cmim w=316u l=316u
 
 * VDRV AND VBOOT FOLLOWERS
 * NMOS followers one body-affected Vgs under avdd; the gate is grounded in power-down
-xgd_p gfol en_hb avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* wide enough that the followers' Cgs cannot lift gfol above avdd when vdrv moves
+xgd_p gfol en_hb avdd avdd sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=21u pd=21u
 xgd_n gfol en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xfd avdd gfol vdrv gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u
 xvdrv_c vdrv gnd cap_cmim w=183u l=183u

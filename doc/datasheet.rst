@@ -1,0 +1,109 @@
+hairzdac datasheet
+==================
+
+hairzdac is an 8-bit, 200 MS/s differential current-steering DAC macro on IHP SG13G2 for the
+pre-emphasis path of an optical-link transmitter. A return-to-zero output stage follows a
+segmented PMOS current array. Its track and reset switches are identical NMOS devices whose gates
+are bootstrapped to a constant Vgs, so the error of each switch during track is repeated during
+reset, and every sample starts from the same state.
+
+Topologies
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Topology
+   * - current_cell
+     - PMOS unit current source (L = 1.4 um) with a PMOS differential steering pair held in
+       saturation, a clocked-CMOS retiming latch transparent on phi_l, a cross-coupled level
+       shifter to vdrv, and an all-PMOS driver swinging each steering gate between vdrv and vlow.
+       Segmentation is 15 thermometer cells of 16 units and binary cells of 1, 2, 4 and 8 units.
+   * - cascode
+     - Common double PMOS cascode a side, bulks on their own sources, with a 0.5 mA PMOS bleeder
+       into each summing node.
+   * - rz_core
+     - Return-to-zero switch quad: a 100 ohm rppd track resistor, an NMOS track switch, an NMOS
+       reset switch and a 100 ohm rppd reset resistor a side. Each switch has its own bootstrap
+       driver (2 pF MIM capacitor precharged from vboot, self-timed level shifter from its 1.2 V
+       phase, bottom plate joined to the switch's source once the gate is charged). NMOS clamps
+       hold the outputs at gnd while hold is asserted.
+   * - clock_gen
+     - NOR-based nonoverlapping two-phase generator with four-inverter feedback delays, clock gate
+       on clk_en, track phase blocked by hold, phi_l buffer for the latches.
+   * - bias
+     - NMOS reference mirror from the 50 uA input, PMOS diode references for vbp and vbleed, a
+       resistor string for the cascode gates, a replica chain and sinking PMOS follower for vlow
+       (150 pF), NMOS source followers for vdrv and vboot (50 pF each), and power-down switches
+       on every branch.
+   * - sequencer
+     - Synchronous SystemVerilog state machine (OFF, WAKE, RUN) with a two-flop reset
+       synchroniser and falling-edge launch of clk_en and hold.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - avdd, dvdd, gnd
+     - supply
+     - 3.3 V, 1.2 V, 0
+     - analog and logic supplies; gnd is also the substrate tap
+   * - clk
+     - in
+     - dvdd
+     - 200 MHz sample clock
+   * - t[14:0], b[3:0]
+     - in
+     - dvdd
+     - segmented code, launched on the rising clk edge, at most 0.5 ns after it
+   * - pd
+     - in
+     - dvdd
+     - power-down, active high, asynchronous
+   * - rst_n
+     - in
+     - dvdd
+     - sequencer reset, active low
+   * - iref
+     - in
+     - 50 uA
+     - reference current into the pin; switched to gnd in power-down
+   * - outp, outn
+     - out
+     - about -0.3 to 0.45 V
+     - return-to-zero outputs, 0.5 pF load each
+   * - ready
+     - out
+     - dvdd
+     - tracking released
+   * - ref_en
+     - out
+     - dvdd
+     - high while the bias runs
+
+Operating conditions
+--------------------
+
+- avdd 3.3 V and dvdd 1.2 V, both within 10%, from -40 to 85 C.
+- The reference keeps its 50 uA at all times unless the chip stops it with ref_en. A stopped
+  reference must be back at 50 uA within 200 ns of ref_en rising. The wake-up count
+  (WAKE_CYCLES = 144) covers that time plus 0.4 us of bias settling with 20% margin.
+- In power-down the reference current flows from the pin to gnd through the macro's own switch
+  and is not counted as the macro's current.
+- The clock should be stopped by the chip in power-down until the sequencer gates its own clock
+  (the sequencer's flops otherwise draw about 60 uA from dvdd, an estimate from the kit's typical
+  Liberty data that no transistor run includes).
+- The end-of-reset output sits 0.16 to 0.33 V below ground (the reset switch's turn-off charge).
+  It is the same every sample and appears as a constant offset.
+
+Results
+-------
+
+See the table of results in the README, which names the run behind each figure.

@@ -422,10 +422,14 @@ def test_linearity_known_answer(tmp_path, swap):
     assert figures["inl_lsb"] == pytest.approx(159 - 159 / lsb, abs=1e-6)
 
 
+def static_sweep_order():
+    gray = [value ^ (value >> 1) for value in range(16)]
+    return [16 * level + binary for level in range(16) for binary in (gray if level % 2 == 0 else gray[::-1])]
+
+
 def test_linearity_any_order_same_answer(tmp_path):
     # the bench visits the codes in Gray order; the answer must not depend on the order
-    gray = [value ^ (value >> 1) for value in range(16)]
-    order = [16 * level + binary for level in range(16) for binary in (gray if level % 2 == 0 else gray[::-1])]
+    order = static_sweep_order()
     folder = folder_with(tmp_path, linearity_waves(order=order), order, name="linearity.raw")
     code, figures, process = run_post("linearity.py", folder, *linearity_arguments(tmp_path / "bench.codes"))
     assert code == 0, process.stderr
@@ -436,8 +440,7 @@ def test_linearity_any_order_same_answer(tmp_path):
 
 def test_linearity_wrong_order_file_misreads(tmp_path):
     # the same run read against the plain order must give another answer
-    gray = [value ^ (value >> 1) for value in range(16)]
-    order = [16 * level + binary for level in range(16) for binary in (gray if level % 2 == 0 else gray[::-1])]
+    order = static_sweep_order()
     folder = folder_with(tmp_path, linearity_waves(order=order), range(256), name="linearity.raw")
     code, figures, process = run_post("linearity.py", folder, *linearity_arguments(tmp_path / "bench.codes"))
     assert code == 0, process.stderr

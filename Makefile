@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/hairzdac.toml
 BENCHES := steps settle sine powerdown wake
 
-.PHONY: all test tables vectors cosim bench-tt signoff clean linearity linearity-mismatch
+.PHONY: all test tables vectors cosim bench-tt signoff clean linearity linearity-mismatch plots
 
 all: cosim
 
@@ -42,3 +42,10 @@ linearity: cosim
 
 linearity-mismatch: cosim
 	signoff sim sweeps/hairzdac.toml linearity --corner tt
+
+# DATASHEET PLOTS, from the run folders of signoff sim at tt
+plots:
+	$(PYTHON) tools/plots.py --steps build/signoff/hairzdac.sim.steps/spec/steps/tt \
+		--sine build/signoff/hairzdac.sim.sine/spec/sine/tt_sample_1 \
+		--steps-label "schematic at tt, signoff sim steps" \
+		--sine-label "schematic at tt, signoff sim sine, mismatch sample 1"

@@ -38,6 +38,13 @@ sharing its 8 cores.
 | SFDR of the 64 mid-track samples | none (information) | 59.6 dBc, ideal codes 60.3 dBc | sine, tt, mismatch sample 1 | schematic | (same run) |
 | power-down current, fast corner | 10 uA | 7.9 uA | powerdown, fast | schematic | 4.3 min |
 
+![Code steps at tt](doc/plots/steps_tt.png)
+
+![64-sample sine at tt](doc/plots/sine_tt.png)
+
+The two plots are made by `make plots` (tools/plots.py) from the run folders of the steps run and
+of mismatch sample 1 of the sine run named in the table.
+
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`,
 which CI prints. Design failures met so far are in `doc/design_notes.rst`, the review findings in
 `doc/design_review.rst` and the block topologies and pins in `doc/datasheet.rst`.

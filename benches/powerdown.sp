@@ -14,7 +14,7 @@ iref refsup iref 50u
 * the macro runs for four cycles, then takes the sequencer's power-down levels at 20.6 ns
 * (hold rises, clk_en and bias_en fall together), while clk keeps running
 vclk clk_a 0 pulse(0 {dvdd} 1n 50p 50p 2.45n 5n)
-vclk0 clk_src clk_a pwl(0 {dvdd} 0.45n {dvdd} 0.5n 0)
+vclk0 clk_src clk_a pwl(0 {dvdd} 0.85n {dvdd} 0.9n 0)
 rclk clk_src clk 50
 ven en 0 pwl(0 {dvdd} 20.6n {dvdd} 20.7n 0)
 vhold hold 0 pwl(0 0 20.6n 0 20.7n {dvdd})

@@ -11,10 +11,10 @@ vrefsup refsup 0 {vdd}
 iref refsup iref 50u
 
 * CLOCK AND CONTROL
-* clk starts high, so that the operating point has the phases in reset and every latch open;
-* the first rising edge is at 1 ns
+* clk starts high, so that the operating point has the phases in reset and every latch open.
+* Its low time before the first rising edge at 1 ns is kept too short to open a track phase.
 vclk clk_a 0 pulse(0 {dvdd} 1n 50p 50p 2.45n 5n)
-vclk0 clk_src clk_a pwl(0 {dvdd} 0.45n {dvdd} 0.5n 0)
+vclk0 clk_src clk_a pwl(0 {dvdd} 0.85n {dvdd} 0.9n 0)
 rclk clk_src clk 50
 ven en 0 {dvdd}
 vhold hold 0 0

@@ -16,7 +16,7 @@ iref refsup iref pwl(0 0 225n 0 235n 50u)
 * CLOCK AND CONTROL
 * pd is released at 10.4 ns; rst_n stays high
 vclk clk_a 0 pulse(0 {dvdd} 1n 50p 50p 2.45n 5n)
-vclk0 clk_src clk_a pwl(0 {dvdd} 0.45n {dvdd} 0.5n 0)
+vclk0 clk_src clk_a pwl(0 {dvdd} 0.85n {dvdd} 0.9n 0)
 rclk clk_src clk 50
 vpd pd_src 0 pwl(0 {dvdd} 10.4n {dvdd} 10.5n 0)
 rpd pd_src pd 1k

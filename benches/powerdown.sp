@@ -50,7 +50,7 @@ xlp outp 0 cap_cmim w=18.26u l=18.26u
 xln outn 0 cap_cmim w=18.26u l=18.26u
 
 .control
-tran 50p 250n
+tran 50p 400n
 write bench.raw
 .endc
 .end

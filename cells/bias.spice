@@ -47,13 +47,13 @@ xsw_bt vboot en_h nbt gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8
 * VBP
 * a diode of 3.19 units of the unit source (5.28 um, L=1.4) at 50 uA gives the unit its 15.69 uA
 xdp_bp vbp vbp avdd avdd sg13_hv_pmos w=16.83u l=1.4u ng=3 as=3.4p ad=3.4p ps=14u pd=14u
-xpu_bp vbp en_h avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpu_bp vbp en_h avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xvbp_c avdd vbp cap_cmim w=58u l=58u
 
 * VBLEED
 * one tenth of a bleeder (246 um, L=2) at 50 uA gives each bleeder 0.5 mA
 xdp_bl vbleed vbleed avdd avdd sg13_hv_pmos w=24.6u l=2u ng=3 as=4p ad=4p ps=18u pd=18u
-xpu_bl vbleed en_h avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpu_bl vbleed en_h avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xvbl_c avdd vbleed cap_cmim w=58u l=58u
 
 * CASCODE GATES
@@ -91,6 +91,9 @@ xvlow_c vlow gnd cap_cmim w=316u l=316u
 * wide enough that the followers' Cgs cannot lift gfol above avdd when vdrv moves
 xgd_p gfol en_hb avdd avdd sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=21u pd=21u
 xgd_n gfol en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* pulls the follower gates down at power-down entry before the sinks let go, so vdrv cannot
+* rise and lift gfol above avdd through Cgs
+xgd_n2 gfol en_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xfd avdd gfol vdrv gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u
 xvdrv_c vdrv gnd cap_cmim w=183u l=183u
 xfb avdd gfol vboot gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u

@@ -86,3 +86,49 @@ The sequencer's registers are held in reset in power-down, but its clock still r
 typical library a reset flop still takes about 0.022 pJ a cycle, about 60 uA for the 17 flops at
 200 MHz, against the 10 uA limit. No dac_core bench sees this. It is open and listed in
 signoff/pending (design review R13).
+
+Operating points of mismatch samples
+------------------------------------
+
+The operating point of the whole macro converges only through gmin stepping at tt, and for some
+mismatch samples not at all. In the first full sign-off run, sample 1 of the sine bench failed
+every fallback ('timestep too small' in ngspice's transient operating point), and sample 2 came
+out of the transient operating point with its code inputs inert, so its outputs never followed
+the code (sample error of 16,279 LSB). More iterations (itl1 = 1000), more gmin steps and
+nodesets on the bias and summing nodes did not make sample 2 converge. The cause is not found
+yet. The same Newton-iteration trouble that defeats the DC sweep (the cascode block) is the
+first suspect. Until it is mended, rows whose runs fail this way are listed in signoff/pending.
+
+Wake-up settles too slowly
+--------------------------
+
+In the wake bench at tt the output still moved 0.78 LSB over the last 20 mid-track samples, so
+the settled value cannot be taken and the figure fails. The tail has a time constant of about
+60 ns. It starts when the clock generator is enabled, 8 cycles before hold falls: the switching
+cells kick vbp through the sources' Cgd, and vbp is held only by its 50 uA diode (about 0.18 mS)
+against about 14 pF of gate and decoupling capacitance. The cascode gate string (15 kohm, 10 pF)
+is also still rising then. The planned fix is a four times stronger vbp diode and cascode string
+(about 0.3 mW more). It is not made yet.
+
+Device voltage at the fast corner
+---------------------------------
+
+At the fast corner avdd sits within about 1 mV of the 3.63 V limit, so any node tied to avdd
+through a switch that is kicked above avdd, or any gate that is kicked below gnd under a PMOS
+whose source is on avdd, exceeds the limit.
+
+- Steps bench: the follower gate line gfol, held at avdd by a PMOS, is lifted 9 mV above avdd by
+  the followers' Cgs when vdrv moves with the load (3.639 V across xgd_n).
+- Power-down bench: at entry the enable shifter's low side floats while its input device opens
+  and is kicked below gnd, 3.657 V to 3.671 V across xgd_p and xens_p1.
+
+Both want the same kind of fix: gfol held a little below avdd (a series resistor with a small
+sink and a capacitor to avdd), and enable lines that are driven on both sides at all times. These
+are not made yet, and the two rows stand in signoff/pending with these figures.
+
+Slow corner run time
+--------------------
+
+At the slow corner the steps, settle and wake runs did not finish within their time limits (20 to
+25 minutes), where the same runs take 4 to 7 minutes at tt. Their rows have no figure at the
+slow corner yet.

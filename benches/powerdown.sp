@@ -1,5 +1,7 @@
 hairzdac power-down entry with the clock running
 .include ../cells/dac_core.spice
+* starting guesses for the operating point, without which Newton iteration fails at tt
+.include nodeset.spice
 .param dvdd=1.2
 
 * SUPPLIES

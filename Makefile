@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/hairzdac.toml
 BENCHES := steps settle sine powerdown wake
 
-.PHONY: all test tables vectors cosim bench-tt signoff clean linearity linearity-mismatch plots
+.PHONY: all test tables vectors cosim bench-tt signoff clean linearity linearity-mismatch plots nodeset
 
 all: cosim
 
@@ -49,3 +49,7 @@ plots:
 		--sine build/signoff/hairzdac.sim.sine/spec/sine/tt_sample_1 \
 		--steps-label "schematic at tt, signoff sim steps" \
 		--sine-label "schematic at tt, signoff sim sine, mismatch sample 1"
+
+# OPERATING-POINT GUESSES, from a converged steps run at tt with every node saved
+nodeset:
+	$(PYTHON) tools/nodeset.py build/signoff/hairzdac.sim.steps/spec/steps/tt/bench.raw --source "the steps bench at tt"

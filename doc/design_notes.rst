@@ -97,7 +97,14 @@ out of the transient operating point with its code inputs inert, so its outputs 
 the code (sample error of 16,279 LSB). More iterations (itl1 = 1000), more gmin steps and
 nodesets on the bias and summing nodes did not make sample 2 converge. The cause is not found
 yet. The same Newton-iteration trouble that defeats the DC sweep (the cascode block) is the
-first suspect. Until it is mended, rows whose runs fail this way are listed in signoff/pending.
+first suspect.
+
+The dac_core benches now include benches/nodeset.spice, starting guesses for 432 inner nodes
+taken from the first point of a converged steps run at tt and scaled with vdd (tools/nodeset.py,
+make nodeset). With it the operating point of the settle bench at tt converged with no gmin
+stepping in 12 s, where without it every fallback had failed, and the fast corner converged too.
+The two mismatch samples of the sine bench and the slow corner still failed, so rows whose runs
+fail this way are listed in signoff/pending.
 
 Wake-up settles too slowly
 --------------------------

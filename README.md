@@ -23,30 +23,39 @@ it, and the clock path, latches and the power-down sequencer from dvdd (1.2 V).
 
 ## Results
 
-All figures below come from the transistor schematic (no block is drawn yet) at the typical
-corner, from runs of `signoff sim signoff/hairzdac.toml BENCH --corner tt` on this tree unless the
-row says otherwise. The CPU time is that of one ngspice run at tt on this machine, with other runs
-sharing its 8 cores.
+All figures come from the transistor schematic (no block is drawn yet). Unless a row says
+otherwise they are from the `signoff run signoff/hairzdac.toml` of commit 5d84836, whose circuits
+are those of this tree. The CPU time is that of one ngspice run in that run, with up to eight runs
+sharing the machine's 8 cores. `signoff/pending` lists every row not met, with its reason.
 
-| Figure | Limit | Result | Run | Source | CPU |
+| Row | Limit | tt | slow | fast | CPU a run |
 |---|---|---|---|---|---|
-| function, steps (worst of mid-track line error and end-of-reset residue) | 1 LSB | 0.19 LSB | steps, tt | schematic | 6.4 min |
-| device voltage, code steps | 3.63 V | 3.316 V | steps, tt | schematic | (same run) |
-| settling of a full-scale step at mid-track | 1 LSB | 0.26 LSB | settle, tt (schematic core, not the extracted one the row asks for) | schematic | 4.4 min |
-| function_typical, 64-sample sine | 1 LSB | 0.24 LSB | sine, tt, mismatch sample 1 | schematic | 23 min |
-| power, full-scale sine | 35 mW | 30.6 mW | sine, tt, mismatch sample 1 (averaged to the last track start) | schematic | (same run) |
-| SFDR of the 64 mid-track samples | none (information) | 59.6 dBc, ideal codes 60.3 dBc | sine, tt, mismatch sample 1 | schematic | (same run) |
-| power-down current, fast corner | 10 uA | 7.9 uA | powerdown, fast | schematic | 4.3 min |
+| function, code steps | 1 LSB | 0.19 LSB | no figure (run ends before the last reset) | 0.37 LSB | 6 to 9 min |
+| device_voltage, code steps | 3.63 V | 3.306 V | no figure | 3.639 V, missed | (same runs) |
+| settle, schematic core | 1 LSB | 0.25 LSB | 123 LSB (operating point from ngspice's transient fallback) | 0.41 LSB | 3 to 6 min |
+| wake | 1 us | no figure (output still moving 0.78 LSB) | did not finish in 25 min | no figure (0.87 LSB) | 21 to 25 min |
+| powerdown_current | 10 uA | | | 2.65 uA | 6 min |
+| device_voltage_powerdown | 3.63 V | | | 3.671 V, missed | (same run) |
+| function_typical, power | 1 LSB, 35 mW | no figure (operating points of both mismatch samples fail) | | | 21 min |
+| sequencer_bench, sequencer_reset | 0, 0 | 0 failures, 0 unknown outputs (Icarus) | | | seconds |
+
+One earlier run of the sine bench, `signoff sim signoff/hairzdac.toml sine --corner tt` on the
+tree before the power-down changes to the bias block, converged for mismatch sample 1 and gave a
+sample error of 0.24 LSB, 30.6 mW and an SFDR of 59.6 dBc on its 64 mid-track samples (60.3 dBc
+for the ideal codes). That run took 23 minutes.
+
+The static sweep of all 256 codes (inl, dnl) takes more than 10 minutes a sample, so it is not in
+CI. `make linearity` runs it once at tt and `make linearity-mismatch` runs the 20 samples of the
+rows; neither has been run to the end yet.
 
 ![Code steps at tt](doc/plots/steps_tt.png)
 
 ![64-sample sine at tt](doc/plots/sine_tt.png)
 
-The two plots are made by `make plots` (tools/plots.py) from the run folders of the steps run and
-of mismatch sample 1 of the sine run named in the table.
+The two plots are made by `make plots` (tools/plots.py) from the run folders of a
+`signoff sim` steps run at tt and of the earlier sine run (mismatch sample 1) named above.
 
-Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`,
-which CI prints. Design failures met so far are in `doc/design_notes.rst`, the review findings in
+Parts not built yet are listed in `signoff/pending` too. Design failures met so far are in `doc/design_notes.rst`, the review findings in
 `doc/design_review.rst` and the block topologies and pins in `doc/datasheet.rst`.
 
 ## Setting up

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reads that had only the specification, the plan and
-the locked limits, and each finding came with a worked failing case. The plan was then fixed.
+Before design work, reads that had only the specification, the plan and the locked limits looked
+for faults in the plan, and each finding came with a worked failing case. The plan was then fixed.
 This table keeps each finding with the test or run that covers it now. Where nothing covers a
 finding yet, the table says so.
 

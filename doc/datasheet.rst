@@ -100,8 +100,10 @@ Operating conditions
 - The clock should be stopped by the chip in power-down until the sequencer gates its own clock
   (the sequencer's flops otherwise draw about 60 uA from dvdd, an estimate from the kit's typical
   Liberty data that no transistor run includes).
-- The end-of-reset output sits 0.16 to 0.33 V below ground (the reset switch's turn-off charge).
-  It is the same every sample and appears as a constant offset.
+- The end-of-reset output sits below ground by the reset switch's turn-off charge, 0.16 to
+  0.33 V from slow to fast in a block testbench of the rz_core schematic with ideal current
+  sources on x (a design run, not in the project). It is the same every sample and appears as a
+  constant offset.
 
 Results
 -------

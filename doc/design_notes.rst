@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each design failure met while the first cut was built, with its cause and the fix that was
-taken. Figures name the run that gave them.
+taken. Every figure here comes from the transistor schematic, in runs of the benches at the
+corner named or in short trial decks derived from them.
 
 Steering driver with no overdrive at the slow corner
 ----------------------------------------------------
@@ -139,3 +140,30 @@ Slow corner run time
 At the slow corner the steps, settle and wake runs did not finish within their time limits (20 to
 25 minutes), where the same runs take 4 to 7 minutes at tt. Their rows have no figure at the
 slow corner yet.
+
+Reference pin driven to 7 V at power-down entry
+-----------------------------------------------
+
+The first power-down bench at fast gave 7.24 V across the reference series switch. At entry the
+series switch (on en_h) opened before the diverter to gnd (on en_hb) closed, and the bench's
+50 uA source charged the floating pin. The diverter is now two devices: one on en_l, which closes
+at once at entry, and one on the inverse of en_h, which stays closed at exit until the series
+switch is on.
+
+Replica chain conducting in power-down
+--------------------------------------
+
+The same run drew 127 uA from avdd in power-down. The vlow replica chain (two diodes from avdd)
+ran into its gate node glow, which power-down pulled to gnd. glow is now pulled to avdd
+instead, so the chain carries no current. The next run read 10.7 uA between 150 and 250 ns,
+still falling as vbp crept up to avdd through a 1 um pull-up. With 4 um pull-ups on vbp and
+vbleed and the current read from 300 to 400 ns it reads 2.65 uA at fast.
+
+Track pulse before the first clock edge
+---------------------------------------
+
+The benches start with clk high and let it fall 0.5 ns before the first rising edge at 1 ns.
+At the fast corner that low time opened a short track phase, so two track intervals fell in the
+first clock period and the steps and settle posts refused the run. clk now stays high until
+0.85 ns. A run of clock_gen alone at fast then showed no track phase before 3 ns (phi_t at most
+0.5 mV).

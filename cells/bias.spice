@@ -57,33 +57,36 @@ xpu_bl vbleed en_h avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u p
 xvbl_c avdd vbleed cap_cmim w=58u l=58u
 
 * CASCODE GATES
-* 50 uA from a vbp mirror into a resistor string: vcas2 = 0.25 V, vcas1 = 0.75 V
+* 50 uA from a vbp mirror into a resistor string: vcas2 = 0.05 V, vcas1 = 0.45 V
+* The second cascode is twice as wide as the first, so with both gates this low the
+* summing node sits vcas1 - vcas2 plus the difference of their Vsg above mid: 1.66 V at slow.
 * rppd 260 ohm/sq at w=1u; the string falls to gnd by itself once vbp is pulled up
 xpc vcas1 vbp avdd avdd sg13_hv_pmos w=16.83u l=1.4u ng=3 as=3.4p ad=3.4p ps=14u pd=14u
-xrc_b vcas1 vcas2 gnd rppd w=1u l=38.5u
-xrc_a vcas2 gnd gnd rppd w=1u l=19.2u
+xrc_b vcas1 vcas2 gnd rppd w=1u l=28.5u
+xrc_a vcas2 gnd gnd rppd w=1u l=3.7u
 xvc1_c vcas1 gnd cap_cmim w=82u l=82u
 xvc2_c vcas2 gnd cap_cmim w=82u l=82u
 
 * VLOW REPLICA
-* avdd less one source-side diode and one steering-switch replica at the switch's density,
-* so the on switch sits exactly where the cells' switches sit
-* mos.csv hv_pmos L=0.6 tt Vov=0.2: 1.46 uA/um, 34 um at 50 uA, leaves the source 0.85 V
-xda na na avdd avdd sg13_hv_pmos w=34u l=0.6u ng=4 as=6p ad=6p ps=30u pd=30u
+* avdd less the unit source's drop and one steering-switch replica at the switch's density,
+* so the on switch sits where the cells' switches sit. The source's drop is a resistor, not a
+* diode: three diodes in series left the sink no headroom at slow (glow at 36 mV).
+* 11.9 kohm at 50 uA leaves the source 0.52 V at slow, 0.15 V above its Vdsat at fast
+xda avdd na gnd rppd w=1u l=46u
 * mos.csv hv_pmos L=0.4 tt Vov=0.4: 7.2 uA/um, as the steering switches, bulk at avdd as theirs
 xdb nb nb na avdd sg13_hv_pmos w=7u l=0.4u as=2.1p ad=2.1p ps=15u pd=15u
-* level shift down by one follower Vsg at the follower's density, undone by the follower
-xdc glow glow nb nb sg13_hv_pmos w=10u l=0.4u as=3p ad=3p ps=21u pd=21u
+* level shift down by one follower Vsg at the follower's density, undone by the follower;
+* 1.25 uA/um keeps the shift near Vth (mos.csv hv_pmos L=0.4 slow: 0.87 V)
+xdc glow glow nb nb sg13_hv_pmos w=40u l=0.4u ng=4 as=6p ad=6p ps=48u pd=48u
 * glow goes to avdd in power-down, so the replica chain carries no current
 xglow_pd glow en_h avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * VLOW FOLLOWER
-* sinks the steering gates' charge; 1 mA of standing current from a vbp mirror also
-* charges the 150 pF in under 0.2 us at wake-up (mos.csv hv_pmos L=0.5 is not tabled,
-* L=0.6 tt Vov=0.45: about 6 uA/um)
-xpl vlow vbp avdd avdd sg13_hv_pmos w=170u l=0.6u ng=20 as=26p ad=26p ps=200u pd=200u
-* replica density 5 uA/um (xdc), so 200 um at 1 mA
-xfl gnd glow vlow vlow sg13_hv_pmos w=200u l=0.4u ng=20 as=30p ad=30p ps=240u pd=240u
+* sinks the steering gates' charge; 0.5 mA of standing current from a vbp mirror charges
+* the 150 pF in 0.4 us at wake-up (mos.csv hv_pmos L=0.6 tt Vov=0.45: about 6 uA/um)
+xpl vlow vbp avdd avdd sg13_hv_pmos w=85u l=0.6u ng=10 as=13p ad=13p ps=100u pd=100u
+* replica density 1.25 uA/um (xdc), so 400 um at 0.5 mA
+xfl gnd glow vlow vlow sg13_hv_pmos w=400u l=0.4u ng=40 as=60p ad=60p ps=480u pd=480u
 xvlow_c vlow gnd cap_cmim w=316u l=316u
 
 * VDRV AND VBOOT FOLLOWERS

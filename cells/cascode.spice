@@ -13,9 +13,10 @@ xc1_p mid_p vcas1 sum_p sum_p sg13_hv_pmos w=500u l=0.4u ng=50 as=80p ad=80p ps=
 xc1_n mid_n vcas1 sum_n sum_n sg13_hv_pmos w=500u l=0.4u ng=50 as=80p ad=80p ps=600u pd=600u
 
 * SECOND CASCODE
-* same density as the first, so mid sits one Vsg above vcas2 and x keeps 0.5 V of swing
-xc2_p x_p vcas2 mid_p mid_p sg13_hv_pmos w=500u l=0.4u ng=50 as=80p ad=80p ps=600u pd=600u
-xc2_n x_n vcas2 mid_n mid_n sg13_hv_pmos w=500u l=0.4u ng=50 as=80p ad=80p ps=600u pd=600u
+* half the first's density (mos.csv hv_pmos L=0.4 slow: Vsg 1.08 V against 1.22 V), so mid
+* sits 1.1 V above gnd at slow and the first cascode keeps its Vdsat plus 0.2 V
+xc2_p x_p vcas2 mid_p mid_p sg13_hv_pmos w=1000u l=0.4u ng=100 as=160p ad=160p ps=1200u pd=1200u
+xc2_n x_n vcas2 mid_n mid_n sg13_hv_pmos w=1000u l=0.4u ng=100 as=160p ad=160p ps=1200u pd=1200u
 
 * WIRE LOADS
 * summing rails run past all 19 cells

@@ -121,6 +121,17 @@ def coded_samples(waves, rz, codes, skip=0):
     return Samples(edges, intervals[:, 0], intervals[:, 1], middle, value, codes[edges])
 
 
+def period_areas(waves, samples, period):
+    """Area of the differential output over each whole period, from the start of its track."""
+    time, difference = waves["time"], differential(waves)
+    if not period > 0:
+        raise ValueError(f"period {period:.4g} s is not positive")
+    if np.any(np.diff(samples.start) < period * (1 - 1e-3)):
+        raise ValueError("tracks start less than one period apart")
+    return np.array([timing.average(time, difference, start, start + period) * period
+                     for start in samples.start])
+
+
 def residues(waves, rz, samples):
     """Differential output 100 ps before the turn-off of the reset that follows each track."""
     time = waves["time"]

@@ -356,6 +356,7 @@ def test_sine_known_answer(tmp_path, sine_codes):
     assert code == 0, process.stderr
     amplitude = 2 * np.abs(np.fft.rfft(sine_codes[3:]))[25] / 64
     assert figures["sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
+    assert figures["midtrack_sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
     assert figures["ideal_sfdr_dbc"] == pytest.approx(spectrum.best_sine_codes()[1], abs=1e-4)
     # the last period carries 12.4 mA more for 1 ns of the 320 ns record
     assert figures["power_mw"] == pytest.approx(3.3 * (7.6 + 12.4 / 320) + 1.2 * 0.4, rel=1e-4)
@@ -367,6 +368,33 @@ def test_sine_known_answer(tmp_path, sine_codes):
     assert code == 0, process.stderr
     assert without["sample_error_lsb"] > 15
     assert without["power_mw"] > 30
+
+
+def test_sine_areas_see_track_error_that_mid_track_misses(tmp_path, sine_codes):
+    # A code-dependent bump early in each track, over by mid-track, as a tone of 4 LSB of area.
+    record = np.arange(64)
+    tone = np.concatenate(([0.0, 0.0, 0.0], 4 * np.cos(2 * np.pi * 11 * record / 64)))
+    waves, edges = transient(OFFSET + LSB * np.array(sine_codes, dtype=float))
+    area_per_lsb = LSB * (2.35e-9 - 100e-12 + 50e-12)
+    bumps = [(edge + 2.85e-9 + 0.6e-9, size * area_per_lsb / 0.2e-9, 0.2e-9) for edge, size in zip(edges, tone)]
+    difference = waves["v(outp)"] - waves["v(outn)"] + triangles(waves["time"], 0.0, bumps)
+    waves["v(outp)"], waves["v(outn)"] = 0.05 + difference / 2, 0.05 - difference / 2
+    folder = folder_with(tmp_path, waves, sine_codes)
+
+    arguments = ["--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", "3"]
+    code, figures, process = run_post("sine.py", folder, *arguments)
+    assert code == 0, process.stderr
+    amplitude = 2 * np.abs(np.fft.rfft(sine_codes[3:]))[25] / 64
+    assert figures["sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
+    assert figures["midtrack_sfdr_dbc"] == pytest.approx(figures["ideal_sfdr_dbc"], abs=0.01)
+
+
+def test_sine_run_ending_inside_last_period_fails(tmp_path, sine_codes):
+    waves, edges = transient(OFFSET + LSB * np.array(sine_codes, dtype=float), tail=2.95e-9)
+    keep = waves["time"] < edges[-2] + 6e-9
+    folder = folder_with(tmp_path, {name: wave[keep] for name, wave in waves.items()}, sine_codes)
+    result = run_post("sine.py", folder, "--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", "3")
+    assert_fails(result, "not inside the run")
 
 
 def test_sine_missing_supply_fails(tmp_path, sine_codes):

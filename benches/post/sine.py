@@ -20,11 +20,15 @@ def measure(arguments):
              + bench.voltage(waves, "dvdd_src") * -bench.current(waves, "vdvdd"))
     mean_power = timing.average(time, power, samples.start[0], samples.start[-1] + period)
 
+    # the last area needs a whole period after its track starts
+    areas = bench.period_areas(waves, samples, period)
+
     fundamental = int(np.argmax(np.abs(np.fft.rfft(samples.code))[1:])) + 1
     bench.report({
         "sample_error_lsb": fitting.worst_line_error(samples.code, samples.value),
         "power_mw": mean_power * 1e3,
-        "sfdr_dbc": spectrum.sfdr(samples.value, fundamental),
+        "sfdr_dbc": spectrum.sfdr(areas, fundamental),
+        "midtrack_sfdr_dbc": spectrum.sfdr(samples.value, fundamental),
         "ideal_sfdr_dbc": spectrum.sfdr(samples.code, fundamental),
     })
 

@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/hairzdac.toml
-BENCHES := steps settle sine powerdown wake
+BENCHES := steps settle sine powerdown wake linearity
 
-.PHONY: all test tables vectors cosim bench-tt signoff clean linearity linearity-mismatch plots nodeset
+.PHONY: all test tables vectors guesses cosim bench-tt signoff clean plots
 
 all: cosim
 
@@ -26,9 +26,16 @@ vectors:
 	$(PYTHON) tools/vectors.py steps settle sine wake --offset 1n
 	$(PYTHON) tools/vectors.py linearity --offset 1n
 
+guesses: vectors
+	$(PYTHON) tools/guesses.py
+
 # BENCHES AT THE TYPICAL CORNER
+# each bench has its own run folder, so they run side by side
 bench-tt: cosim
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	status=0; pids=; for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt > build/$$bench.tt.log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(BENCHES); do cat build/$$bench.tt.log; done; exit $$status
 
 signoff: cosim
 	signoff run $(CONFIG)
@@ -36,20 +43,9 @@ signoff: cosim
 clean:
 	rm -rf build
 
-# LONG SWEEPS, OUTSIDE CI
-linearity: cosim
-	signoff sim sweeps/hairzdac.toml linearity --corner tt --samples 0
-
-linearity-mismatch: cosim
-	signoff sim sweeps/hairzdac.toml linearity --corner tt
-
 # DATASHEET PLOTS, from the run folders of signoff sim at tt
 plots:
 	$(PYTHON) tools/plots.py --steps build/signoff/hairzdac.sim.steps/spec/steps/tt \
 		--sine build/signoff/hairzdac.sim.sine/spec/sine/tt_sample_1 \
 		--steps-label "schematic at tt, signoff sim steps" \
 		--sine-label "schematic at tt, signoff sim sine, mismatch sample 1"
-
-# OPERATING-POINT GUESSES, from a converged steps run at tt with every node saved
-nodeset:
-	$(PYTHON) tools/nodeset.py build/signoff/hairzdac.sim.steps/spec/steps/tt/bench.raw --source "the steps bench at tt"

@@ -1,5 +1,6 @@
 hairzdac static transfer, all 256 codes with the clock stopped
 .include ../cells/dac_core.spice
+.include guesses/code0.spice
 .param dvdd=1.2
 
 * SUPPLIES
@@ -49,7 +50,8 @@ xln outn 0 cap_cmim w=18.26u l=18.26u
 
 .control
 save v(xdut.x_p) v(xdut.x_n)
-tran 100p 769.3n
+* the print step would cap the time step; between code edges 1 ns is enough
+tran 100p 769.3n 0 1n
 write linearity.raw v(xdut.x_p) v(xdut.x_n)
 .endc
 .end

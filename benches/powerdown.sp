@@ -1,7 +1,6 @@
 hairzdac power-down entry with the clock running
 .include ../cells/dac_core.spice
-* starting guesses for the operating point, without which Newton iteration fails at tt
-.include nodeset.spice
+.include guesses/code255.spice
 .param dvdd=1.2
 
 * SUPPLIES

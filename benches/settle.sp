@@ -1,7 +1,6 @@
 hairzdac full-scale step after zero scale
 .include ../cells/dac_core.spice
-* starting guesses for the operating point, without which Newton iteration fails at tt
-.include nodeset.spice
+.include guesses/code0.spice
 .param dvdd=1.2
 
 * SUPPLIES

@@ -1,7 +1,6 @@
 hairzdac 64-sample sine through the whole circuit
 .include ../cells/dac_core.spice
-* starting guesses for the operating point, without which Newton iteration fails at tt
-.include nodeset.spice
+.include guesses/code19.spice
 .param dvdd=1.2
 
 * SUPPLIES

@@ -1,7 +1,6 @@
 hairzdac code steps through the whole circuit
 .include ../cells/dac_core.spice
-* starting guesses for the operating point, without which Newton iteration fails at tt
-.include nodeset.spice
+.include guesses/code0.spice
 .param dvdd=1.2
 
 * SUPPLIES
@@ -52,7 +51,7 @@ xlp outp 0 cap_cmim w=18.26u l=18.26u
 xln outn 0 cap_cmim w=18.26u l=18.26u
 
 .control
-tran 50p 94.5n
+tran 50p 96n
 write bench.raw
 .endc
 .end

@@ -29,7 +29,8 @@ xb3 avdd dvdd gnd vbp vdrv vlow b3 phi_l sum_p sum_n current_cell units=8
 
 * CASCODE AND OUTPUT STAGE
 xcas avdd gnd vcas1 vcas2 vbleed sum_p sum_n x_p x_n cascode
-xrz dvdd gnd vdrv vboot phi_t phi_r hold x_p x_n outp outn rz_core
+xrz dvdd gnd vdrv vboot phi_t phi_r x_p x_n y_p y_n outp outn rz_core
+xrzl dvdd gnd vdrv hold x_p x_n y_p y_n outp outn rz_load
 
 * WIRE LOADS
 * bias and rail lines run the length of the 19-cell array

@@ -122,14 +122,17 @@ def coded_samples(waves, rz, codes, skip=0):
 
 
 def period_areas(waves, samples, period):
-    """Area of the differential output over each whole period, from the start of its track."""
-    time, difference = waves["time"], differential(waves)
+    """Area of the differential output over each whole period, from the start of its track.
+
+    The windows follow the clock edges, each offset by the median delay from edge to track
+    start, so they tile the record with no gap or overlap whatever the jitter of the gates.
+    """
     if not period > 0:
         raise ValueError(f"period {period:.4g} s is not positive")
-    if np.any(np.diff(samples.start) < period * (1 - 1e-3)):
-        raise ValueError("tracks start less than one period apart")
-    return np.array([timing.average(time, difference, start, start + period) * period
-                     for start in samples.start])
+    time, difference = waves["time"], differential(waves)
+    launches = clock_edges(waves)[samples.edge]
+    starts = launches + float(np.median(samples.start - launches))
+    return np.array([timing.average(time, difference, start, start + period) * period for start in starts])
 
 
 def residues(waves, rz, samples):

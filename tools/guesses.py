@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 from hairzdac import rawfile  # noqa: E402
 
 LIMITS = ROOT / "signoff/hairzdac.limits.toml"
-CELLS = ("bias", "clock_gen", "current_cell", "cascode", "rz_core", "dac_core")
+CELLS = ("bias", "clock_gen", "current_cell", "cascode", "rz_core", "rz_load", "dac_core")
 VECTORS = {"steps": "steps", "settle": "settle", "sine": "sine", "linearity": "linearity", "powerdown": "wake"}
 PINS = [f"t{index}" for index in range(15)] + [f"b{index}" for index in range(4)]
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice"

@@ -14,6 +14,10 @@ xens_p2 en_h en_hb avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u 
 * to a few mV and keeps the edges slow.
 xen_h_c en_h gnd cap_cmim w=8.2u l=8.2u
 xen_hb_c en_hb gnd cap_cmim w=8.2u l=8.2u
+* Cross-coupled keepers hold the low side to gnd until the other side falls, so the falling
+* input cannot kick it below gnd, where xens_p1 saw 3.67 V at the fast corner.
+xenk_h en_h en_hb gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xenk_hb en_hb en_h gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * REFERENCE INPUT
 * mos.csv hv_nmos L=1 tt Vov=0.3: 4.6 uA/um, so 10.9 um for the 50 uA reference
@@ -33,8 +37,8 @@ xvbn_c vbn gnd cap_cmim w=20u l=20u
 
 * NMOS MIRROR BRANCHES
 * one series switch a branch opens it in power-down
-xmn_bp nbp vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
-xsw_bp vbp en_h nbp gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmn_bp nbp vbn gnd gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
+xsw_bp vbp en_h nbp gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
 xmn_bl nbl vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
 xsw_bl vbleed en_h nbl gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmn_lw nlw vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
@@ -45,8 +49,9 @@ xmn_bt nbt vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=
 xsw_bt vboot en_h nbt gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * VBP
-* a diode of 3.19 units of the unit source (5.28 um, L=1.4) at 50 uA gives the unit its 15.69 uA
-xdp_bp vbp vbp avdd avdd sg13_hv_pmos w=16.83u l=1.4u ng=3 as=3.4p ad=3.4p ps=14u pd=14u
+* a diode of 12.75 units of the unit source (5.28 um, L=1.4) at 200 uA gives the unit its 15.69 uA;
+* four times the reference, so that vbp slews and recovers from the cells' kicks within wake-up
+xdp_bp vbp vbp avdd avdd sg13_hv_pmos w=67.3u l=1.4u ng=12 as=10.1p ad=10.1p ps=80u pd=80u
 xpu_bp vbp en_h avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xvbp_c avdd vbp cap_cmim w=58u l=58u
 
@@ -57,13 +62,14 @@ xpu_bl vbleed en_h avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u p
 xvbl_c avdd vbleed cap_cmim w=58u l=58u
 
 * CASCODE GATES
-* 50 uA from a vbp mirror into a resistor string: vcas2 = 0.05 V, vcas1 = 0.45 V
+* 200 uA from a vbp mirror into a resistor string: vcas2 = 0.05 V, vcas1 = 0.45 V, 25 ns
+* against the decoupling
 * The second cascode is twice as wide as the first, so with both gates this low the
 * summing node sits vcas1 - vcas2 plus the difference of their Vsg above mid: 1.66 V at slow.
 * rppd 260 ohm/sq at w=1u; the string falls to gnd by itself once vbp is pulled up
-xpc vcas1 vbp avdd avdd sg13_hv_pmos w=16.83u l=1.4u ng=3 as=3.4p ad=3.4p ps=14u pd=14u
-xrc_b vcas1 vcas2 gnd rppd w=1u l=28.5u
-xrc_a vcas2 gnd gnd rppd w=1u l=3.7u
+xpc vcas1 vbp avdd avdd sg13_hv_pmos w=67.3u l=1.4u ng=12 as=10.1p ad=10.1p ps=80u pd=80u
+xrc_b vcas1 vcas2 gnd rppd w=4u l=28.5u
+xrc_a vcas2 gnd gnd rppd w=4u l=3.7u
 xvc1_c vcas1 gnd cap_cmim w=82u l=82u
 xvc2_c vcas2 gnd cap_cmim w=82u l=82u
 
@@ -71,8 +77,9 @@ xvc2_c vcas2 gnd cap_cmim w=82u l=82u
 * avdd less the unit source's drop and one steering-switch replica at the switch's density,
 * so the on switch sits where the cells' switches sit. The source's drop is a resistor, not a
 * diode: three diodes in series left the sink no headroom at slow (glow at 36 mV).
-* 11.9 kohm at 50 uA leaves the source 0.52 V at slow, 0.15 V above its Vdsat at fast
-xda avdd na gnd rppd w=1u l=46u
+* 15.5 kohm at 50 uA leaves the source 0.76 V at tt; at 0.55 V the sources' output
+* conductance doubled the settling error (0.43 against 0.25 LSB)
+xda avdd na gnd rppd w=1u l=60u
 * mos.csv hv_pmos L=0.4 tt Vov=0.4: 7.2 uA/um, as the steering switches, bulk at avdd as theirs
 xdb nb nb na avdd sg13_hv_pmos w=7u l=0.4u as=2.1p ad=2.1p ps=15u pd=15u
 * level shift down by one follower Vsg at the follower's density, undone by the follower;
@@ -82,11 +89,11 @@ xdc glow glow nb nb sg13_hv_pmos w=40u l=0.4u ng=4 as=6p ad=6p ps=48u pd=48u
 xglow_pd glow en_h avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * VLOW FOLLOWER
-* sinks the steering gates' charge; 0.5 mA of standing current from a vbp mirror charges
-* the 150 pF in 0.4 us at wake-up (mos.csv hv_pmos L=0.6 tt Vov=0.45: about 6 uA/um)
-xpl vlow vbp avdd avdd sg13_hv_pmos w=85u l=0.6u ng=10 as=13p ad=13p ps=100u pd=100u
-* replica density 1.25 uA/um (xdc), so 400 um at 0.5 mA
-xfl gnd glow vlow vlow sg13_hv_pmos w=400u l=0.4u ng=40 as=60p ad=60p ps=480u pd=480u
+* sinks the steering gates' charge; 1 mA of standing current from a vbp mirror charges
+* the 150 pF in 0.2 us at wake-up (mos.csv hv_pmos L=0.6 tt Vov=0.45: about 6 uA/um)
+xpl vlow vbp avdd avdd sg13_hv_pmos w=170u l=0.6u ng=20 as=26p ad=26p ps=200u pd=200u
+* replica density 1.25 uA/um (xdc), so 800 um at 1 mA
+xfl gnd glow vlow vlow sg13_hv_pmos w=800u l=0.4u ng=80 as=120p ad=120p ps=960u pd=960u
 xvlow_c vlow gnd cap_cmim w=316u l=316u
 
 * VDRV AND VBOOT FOLLOWERS
@@ -97,6 +104,9 @@ xgd_n gfol en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.
 * pulls the follower gates down at power-down entry before the sinks let go, so vdrv cannot
 * rise and lift gfol above avdd through Cgs
 xgd_n2 gfol en_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* The followers' Cgs lifted gfol 9 mV above avdd at the fast corner when vdrv moved; 5 pF to
+* gnd holds the kick to about 1 mV.
+xgfol_c gfol gnd cap_cmim w=58u l=58u
 xfd avdd gfol vdrv gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u
 xvdrv_c vdrv gnd cap_cmim w=183u l=183u
 xfb avdd gfol vboot gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u

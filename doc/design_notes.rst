@@ -88,24 +88,94 @@ typical library a reset flop still takes about 0.022 pJ a cycle, about 60 uA for
 200 MHz, against the 10 uA limit. No dac_core bench sees this. It is open and listed in
 signoff/pending (design review R13).
 
-Operating points of mismatch samples
-------------------------------------
+Operating points of mismatch samples and the slow corner
+--------------------------------------------------------
 
 The operating point of the whole macro converges only through gmin stepping at tt, and for some
 mismatch samples not at all. In the first full sign-off run, sample 1 of the sine bench failed
 every fallback ('timestep too small' in ngspice's transient operating point), and sample 2 came
 out of the transient operating point with its code inputs inert, so its outputs never followed
-the code (sample error of 16,279 LSB). More iterations (itl1 = 1000), more gmin steps and
-nodesets on the bias and summing nodes did not make sample 2 converge. The cause is not found
-yet. The same Newton-iteration trouble that defeats the DC sweep (the cascode block) is the
-first suspect.
+the code (sample error of 16,279 LSB). The first fix, benches/nodeset.spice (432 guesses from a
+code-0 run at tt, scaled with vdd), made the tt and fast points of the code-0 benches converge,
+but its cell states contradicted the sine bench's first code (19), and at slow it failed down to
+NaN.
 
-The dac_core benches now include benches/nodeset.spice, starting guesses for 432 inner nodes
-taken from the first point of a converged steps run at tt and scaled with vdd (tools/nodeset.py,
-make nodeset). With it the operating point of the settle bench at tt converged with no gmin
-stepping in 12 s, where without it every fallback had failed, and the fast corner converged too.
-The two mismatch samples of the sine bench and the slow corner still failed, so rows whose runs
-fail this way are listed in signoff/pending.
+We then looked for the cause in op-only decks of dac_core with plain sources on the code pins:
+
+- Without guesses, tt and fast converge through dynamic gmin stepping and slow falls back to the
+  transient operating point. The bias block alone converges at every corner.
+- At slow the vlow replica had no headroom: three diodes in series (source replica, switch
+  replica, follower shift) took 2.94 V of the 2.97 V supply and left the 50 uA sink with 36 mV,
+  so vlow sat 0.23 V above its target. That is a circuit fault and is fixed (next note).
+- ngspice reports singular rows at nodes that have no DC path in the starting state: the keeper
+  midpoint of each cell's latch, the off drivers' link stack, the top plate and gate of the two
+  bootstrap drivers that are on, and tn2 in the clock generator. Holding all of them with .ic did
+  not make slow converge. Neither did gmin of 1e-10 or 1e-11, rshunt = 1e12, more gmin and source
+  steps, Sparse in place of KLU, nor a bench reference made of a PMOS mirror in place of the ideal
+  50 uA source.
+- Guesses at the exact point of the corner converge with no stepping at all, also at slow. Subsets
+  showed why: the rails (vdrv, vboot, vlow, vbp) must be close to their level at the corner and
+  every logic node must agree with the first code. Guesses with the rails 50 mV off, given as
+  lines in vdd, still failed at slow.
+
+So the benches now start from the solved point itself. tools/guesses.py (make guesses) solves
+dac_core at each locked corner for each first code that a bench uses (0, 19 and 255), with clk
+high, hold low and bias_en high, and writes benches/guesses/codeN.spice, whose nodesets pick the
+corner's value by vdd. A point that does not converge from nothing starts from another solved code
+of its corner, less the cells whose input differs. The slow points are found only through
+ngspice's transient fallback in that generator run; the benches then reach them by plain Newton.
+With these files the steps, settle and sine runs at tt and slow converged with no gmin stepping.
+A mismatch sample starts from the nominal point of its corner. The guesses must be made again
+whenever a cell changes.
+
+Headroom at the slow corner
+---------------------------
+
+The cascode gates sat at 0.29 V and 0.87 V, which put the summing node at 2.04 V at slow. Each
+unit source kept only 0.1 V above its Vdsat, the on steering switch was in triode, and full scale
+fell 2.3% between 3.3 V and 2.97 V. Together with the replica fault above, vlow sat 0.23 V high
+and lifted com with it.
+
+- The vlow replica takes the source's drop from an 11.9 kohm rppd resistor in place of a diode,
+  and the follower's level shift runs at 1.25 uA/um (xdc 40 um, xfl 400 um at 0.5 mA), so the
+  sink keeps its Vdsat at slow.
+- vcas2 is 0.05 V and vcas1 0.45 V, and the second cascode is twice as wide as the first, so mid
+  sits near one Vsg of the wide device and the first cascode keeps about 0.2 V above its Vdsat.
+
+Operating points at full scale (code 255, p side, op-only decks of dac_core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sum_p
+     - Source Vds less Vdsat
+     - Switch Vds less Vdsat
+     - First cascode
+     - Second cascode
+   * - slow
+     - 1.66 V
+     - 0.20 V
+     - 0.50 V
+     - 0.24 V
+     - 0.35 V
+   * - tt
+     - 1.54 V
+     - 0.19 V
+     - 0.89 V
+     - 0.20 V
+     - 0.25 V
+   * - fast
+     - 1.41 V
+     - 0.14 V
+     - 1.35 V
+     - 0.16 V
+     - 0.16 V
+
+The resistor does not track the source's Vdsat as a diode would, so the source's margin is
+smallest at fast (0.14 V) where its Vdsat is largest. With these changes the settle figure at tt
+went from 0.25 to 0.43 LSB and the function figure from 0.19 to 0.45 LSB, both within 1 LSB. The
+wider second cascode loads mid with twice the capacitance, which is the first suspect.
 
 Wake-up settles too slowly
 --------------------------

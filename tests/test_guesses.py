@@ -14,6 +14,17 @@ def evaluate(expression, vdd):
     return eval(python, {"vdd": vdd})
 
 
+def test_pick_agrees_with_the_ternary():
+    expression = guesses.choice([2.97, 3.3, 3.63], [-0.5, 1.53, 1.99])
+    for vdd in (2.97, 3.3, 3.63):
+        assert guesses.pick(expression, vdd) == evaluate(expression, vdd)
+
+
+def test_pick_refuses_garbled_expression():
+    with pytest.raises(ValueError):
+        guesses.pick("(vdd>3.1 ? 1.2 : oops)", 2.97)
+
+
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
 def test_choice_picks_each_corner(order):
     levels, values = [2.97, 3.3, 3.63], [1.14, 1.53, 1.99]

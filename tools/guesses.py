@@ -77,6 +77,19 @@ def deck(corner, code, guesses=None):
     return "\n".join(lines) + "\n"
 
 
+def net_names():
+    """Nets named in the project's own cells; nodes inside the kit's devices are left out."""
+    names = set()
+    for cell in CELLS:
+        for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+            words = line.split(";")[0].split()
+            if words and words[0].lower().startswith("x"):
+                names.update(word for word in words[1:] if "=" not in word)
+            elif words and words[0].lower() == ".subckt":
+                names.update(words[2:])
+    return names
+
+
 def solve(corner, code, folder, guesses=None):
     work = folder / f"{corner['name']}_{code}"
     work.mkdir(parents=True, exist_ok=True)
@@ -91,10 +104,11 @@ def solve(corner, code, folder, guesses=None):
     if result.returncode != 0 or not (work / "op.raw").is_file() or "DC solution failed" in result.stdout:
         return None
     waves = rawfile.read(work / "op.raw")
+    nets = net_names()
     values = {}
     for name, value in waves.items():
         match = re.fullmatch(r"v\((xdut\.[^)#]+)\)", name)
-        if match:
+        if match and match[1].split(".")[-1] in nets:
             values[match[1]] = float(value[0])
     return values
 
@@ -110,6 +124,28 @@ def start(values, solved_code, code):
             continue
         keep[node] = value
     return keep
+
+
+def previous(code, vdd, folder):
+    """Guesses of the last generated file for this code, at the corner of level vdd."""
+    path = folder / f"code{code}.spice"
+    if not path.is_file():
+        return None
+    values = {}
+    for node, expression in re.findall(r"^\.nodeset v\((\S+)\)=\{(.*)\}$", path.read_text(), re.MULTILINE):
+        values[node] = pick(expression, vdd)
+    return values
+
+
+def pick(expression, vdd):
+    """Value of a nested ternary over vdd, as choice writes it."""
+    while True:
+        match = re.fullmatch(r"\(vdd>([-\d.]+) \? ([-\d.]+) : (.*)\)", expression)
+        if not match:
+            return float(expression)
+        if vdd > float(match[1]):
+            return float(match[2])
+        expression = match[3]
 
 
 # OUTPUT
@@ -143,8 +179,14 @@ def main():
     codes = sorted({first_code(bench) for bench in VECTORS})
     jobs = [(name, code) for name in table for code in codes]
     arguments.work.mkdir(parents=True, exist_ok=True)
+    def first(job):
+        name, code = job
+        old = previous(code, table[name]["vdd"], arguments.folder)
+        values = solve(table[name], code, arguments.work, old) if old else None
+        return values if values is not None else solve(table[name], code, arguments.work)
+
     with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
-        results = list(pool.map(lambda job: solve(table[job[0]], job[1], arguments.work), jobs))
+        results = list(pool.map(first, jobs))
 
         # A point that failed from no guess starts from a solved code of its corner, less the
         # cells whose input differs, whose guesses would contradict them.

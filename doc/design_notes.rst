@@ -136,13 +136,21 @@ unit source kept only 0.1 V above its Vdsat, the on steering switch was in triod
 fell 2.3% between 3.3 V and 2.97 V. Together with the replica fault above, vlow sat 0.23 V high
 and lifted com with it.
 
-- The vlow replica takes the source's drop from an 11.9 kohm rppd resistor in place of a diode,
-  and the follower's level shift runs at 1.25 uA/um (xdc 40 um, xfl 400 um at 0.5 mA), so the
-  sink keeps its Vdsat at slow.
+- The vlow replica takes the source's drop from an rppd resistor in place of a diode, and the
+  follower's level shift runs at 1.25 uA/um (xdc 40 um, xfl 800 um at 1 mA).
 - vcas2 is 0.05 V and vcas1 0.45 V, and the second cascode is twice as wide as the first, so mid
   sits near one Vsg of the wide device and the first cascode keeps about 0.2 V above its Vdsat.
 
-Operating points at full scale (code 255, p side, op-only decks of dac_core):
+The first resistor dropped 0.59 V at tt. It left the sources 0.19 V above Vdsat, and their output
+conductance then let the charge that the steering gates dump into vlow move the full-scale
+current. The settle figure at tt went from 0.25 to 0.43 LSB and the function figure from 0.19 to
+0.45 LSB. Trial settle runs at tt put the cause in the resistor: 0.26 LSB with the old replica
+and the new cascode gates, 0.44 LSB with the new replica and the old gates, and 0.26 and 0.25 LSB
+with drops of 0.76 V and 0.92 V. The resistor now drops 0.76 V at tt (15.5 kohm). At slow the
+replica's sink then runs in triode (glow at 0.16 V), which only lowers the chain's current.
+
+Operating points at full scale (code 255, p side, op-only decks of dac_core from the generated
+guesses):
 
 .. list-table::
    :header-rows: 1
@@ -155,27 +163,22 @@ Operating points at full scale (code 255, p side, op-only decks of dac_core):
      - Second cascode
    * - slow
      - 1.66 V
-     - 0.20 V
-     - 0.50 V
+     - 0.26 V
+     - 0.44 V
      - 0.24 V
      - 0.35 V
    * - tt
      - 1.54 V
-     - 0.19 V
-     - 0.89 V
+     - 0.34 V
+     - 0.74 V
      - 0.20 V
-     - 0.25 V
+     - 0.26 V
    * - fast
      - 1.41 V
-     - 0.14 V
-     - 1.35 V
+     - 0.29 V
+     - 1.19 V
      - 0.16 V
      - 0.16 V
-
-The resistor does not track the source's Vdsat as a diode would, so the source's margin is
-smallest at fast (0.14 V) where its Vdsat is largest. With these changes the settle figure at tt
-went from 0.25 to 0.43 LSB and the function figure from 0.19 to 0.45 LSB, both within 1 LSB. The
-wider second cascode loads mid with twice the capacitance, which is the first suspect.
 
 Wake-up settles too slowly
 --------------------------

@@ -14,11 +14,6 @@ xdrive_tn phi_t gtn outn dvdd vdrv vboot gnd rz_driver
 xdrive_rp phi_r grp y_p dvdd vdrv vboot gnd rz_driver
 xdrive_rn phi_r grn y_n dvdd vdrv vboot gnd rz_driver
 
-* WIRE LOADS
-xwire_gtp gtp gnd cparasitic c=20f
-xwire_gtn gtn gnd cparasitic c=20f
-xwire_grp grp gnd cparasitic c=20f
-xwire_grn grn gnd cparasitic c=20f
 .ends rz_core
 
 
@@ -64,7 +59,6 @@ xtransfer gate transfer_off top top sg13_hv_pmos w=30u l=0.4u ng=2 as=10.2p ad=5
 xdischarge gate off gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; mos.csv hv_nmos L=0.45 slow Vgs=2.0: 4 mA, gate below Vth in 0.1 ns
 xground bottom late gnd gnd sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; mos.csv hv_nmos L=0.45 tt Vgs=2.4: 150 ohm under the gate charge current
 xlink bottom link source gnd sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mos.csv hv_nmos L=0.45 slow Vgs=1.5: 330 ohm, 25 ps against the plate load
-xwire_bottom bottom gnd cparasitic c=20f ; bottom plate to substrate
 .ends rz_driver
 
 

@@ -1,0 +1,30 @@
+rz_core track switch on-resistance
+.param dvdd=1.2
+.param follow=0.9 ; follower Vgs under avdd, an estimate for vdrv and vboot
+
+* SUPPLIES
+vdvdd dvdd 0 {dvdd}
+vvdrv vdrv 0 {vdd-follow}
+vvboot vboot 0 {vdd-follow}
+
+* PHASES
+* Both phases start low, so the operating point has every bootstrap capacitor precharged.
+vphi_t phi_t 0 pulse(0 {dvdd} 2n 50p 50p 20n 40n)
+vphi_r phi_r 0 0
+
+* LOADS
+* The outputs are held, and each switch source returns to gnd through 100 ohm as in rz_load.
+voutp outp 0 0.4
+voutn outn 0 0.4
+rx_p x_p 0 100
+rx_n x_n 0 100
+ry_p y_p 0 100
+ry_n y_n 0 100
+
+xdut dvdd 0 vdrv vboot phi_t phi_r x_p x_n y_p y_n outp outn rz_core
+
+.tran 10p 9n
+.meas tran x_v find v(x_p) at=8n
+.meas tran ron_ohm find par('100*(0.4-v(x_p))/v(x_p)') at=8n
+.meas tran gate_v find v(xdut.gtp) at=8n
+.end

@@ -318,13 +318,14 @@ SIDES = {  # driver ports to core nets, track driver below reset driver
 SPINE = ["gnd", "dvdd", "vdrv", "vboot", "phi_t", "phi_r", "source", "source_reset", "gate", "gate_reset"]
 
 
-def dummy(cell, x):
+def dummy(cell, x, y, side):
     """Two 10 um fingers with every terminal on the substrate tap."""
-    device = Device(cell, pcell("nmosHV", w="20u", l="0.45u", ng=2), x, SWITCH_Y)
+    device = Device(cell, pcell("nmosHV", w="20u", l="0.45u", ng=2), x, y)
+    rail = y - 1.05 if side > 0 else device.y1 + 1.15
     for index in range(len(device.strips)):
-        device.rail(index, SWITCH_Y - 1.05)
-    side, middle = device.gate(+1, via=False)
-    box(cell, METAL1, side - 0.08, SWITCH_Y - 1.05, side + 0.08, middle)
+        device.rail(index, rail)
+    tie, middle = device.gate(side, via=False)
+    box(cell, METAL1, tie - 0.08, rail, tie + 0.08, middle)
     return device
 
 
@@ -335,18 +336,28 @@ def top():
     drive, width, tracks = driver()
     height = PMOS_Y + 20.0
 
-    # SWITCH ROW
+    # SWITCH ARRAY
+    # Each switch is two halves, one in each row, in mirrored order about the centre, so that
+    # every switch has the same centroid and every half has a dummy on either side.
     channel = Channel(cell, SWITCH_NETS, SWITCH_Y + 11.3)
-    ends = [dummy(cell, width + 1.0 + len(SPINE) * 0.6 + 2.0)]
-    for name, source, gate, drain in SWITCHES:
-        switch = Device(cell, pcell("nmosHV", w="80u", l="0.45u", ng=8), ends[-1].x1 + GAP + 0.5, SWITCH_Y)
-        channel.below(gate, switch.gate(+1))
-        for index in range(len(switch.strips)):
-            channel.below(source if index % 2 == 0 else drain, switch.strip(index, +1))
-        ends.append(dummy(cell, switch.x1 + GAP + 0.5))
-    channel.below("gnd", ends[2].strip(0, +1))
-    tap(cell, ends[0].x0 - 0.3, ends[-1].x1 + 0.8, SWITCH_Y - 1.3, "p")
-    box(cell, THICKOX, ends[0].x0 - 1.0, SWITCH_Y - 1.9, ends[-1].x1 + 1.5, ends[0].y1 + 0.9)
+    upper = SWITCH_Y + 11.3 + len(SWITCH_NETS) * PITCH + 1.2
+    start = width + 1.0 + len(SPINE) * 0.6 + 2.0
+    for y, side, order in ((SWITCH_Y, +1, SWITCHES), (upper, -1, SWITCHES[::-1])):
+        pin = channel.below if side > 0 else channel.above
+        ends = [dummy(cell, start, y, side)]
+        for name, source, gate, drain in order:
+            half = Device(cell, pcell("nmosHV", w="40u", l="0.45u", ng=4), ends[-1].x1 + GAP + 0.5, y)
+            pin(gate, half.gate(side))
+            for index in range(len(half.strips)):
+                pin(source if index % 2 == 0 else drain, half.strip(index, side))
+            ends.append(dummy(cell, half.x1 + GAP + 0.5, y, side))
+        pin("gnd", ends[2].strip(0, side))
+        if side > 0:
+            tap(cell, ends[0].x0 - 0.8, ends[-1].x1 + 0.8, y - 1.3, "p")
+            box(cell, THICKOX, ends[0].x0 - 1.5, y - 1.9, ends[-1].x1 + 1.5, ends[0].y1 + 0.9)
+        else:
+            tap(cell, ends[0].x0 - 0.8, ends[-1].x1 + 0.8, ends[0].y1 + 0.9, "p")
+            box(cell, THICKOX, ends[0].x0 - 1.5, y - 0.9, ends[-1].x1 + 1.5, ends[0].y1 + 2.0)
     centre = (ends[0].x0 + ends[-1].x1) / 2
 
     # DRIVERS AND SPINES
@@ -385,6 +396,7 @@ def top():
 
 
 top()
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(str(OUTPUT))
-print(f"wrote {OUTPUT.relative_to(ROOT)}")
+output = Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT
+output.parent.mkdir(parents=True, exist_ok=True)
+library.write_gds(str(output))
+print(f"wrote {output}")

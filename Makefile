@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/hairzdac.toml
 BENCHES := steps settle sine powerdown wake linearity
 
-.PHONY: all test tables vectors guesses cosim bench-tt signoff clean plots
+.PHONY: all test tables vectors guesses cosim bench-tt signoff clean plots layout
 
 all: cosim
 
@@ -12,6 +12,16 @@ cosim: build/sequencer/sequencer.vvp
 build/sequencer/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s sequencer -o $@ $<
+
+# LAYOUT
+# PCells come from KLayout's own Python, which PYTHON_EXE names.
+layout: build/gds/rz_core.gds
+
+build/gds/rz_core.gds: layout/rz_core.py layout/pcells.py
+	$(PYTHON) layout/rz_core.py $@
+
+doc/plots/rz_core_layout.png: build/gds/rz_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ --size 1200 680
 
 # TESTS
 test: cosim

@@ -306,16 +306,21 @@ def driver():
 
 
 # SWITCHES
-SWITCH_Y = -13.0  # below the drivers' tracks, so the spines' Metal3 never meets the switches' tracks
 SWITCHES = [("reset_p", "y_p", "grp", "outp"), ("track_p", "x_p", "gtp", "outp"),
             ("track_n", "x_n", "gtn", "outn"), ("reset_n", "y_n", "grn", "outn")]
 SWITCH_NETS = ["gnd", "dvdd", "vdrv", "vboot", "phi_t", "phi_r", "outp", "x_p", "y_p", "gtp", "grp",
                "grn", "gtn", "y_n", "x_n", "outn"]
-SIDES = {  # driver ports to core nets, track driver below reset driver
+SIDES = {  # driver ports to core nets, track driver below the axis and reset driver above it
     "p": ({"phase": "phi_t", "gate": "gtp", "source": "outp"}, {"phase": "phi_r", "gate": "grp", "source": "y_p"}),
     "n": ({"phase": "phi_t", "gate": "gtn", "source": "outn"}, {"phase": "phi_r", "gate": "grn", "source": "y_n"}),
 }
 SPINE = ["gnd", "dvdd", "vdrv", "vboot", "phi_t", "phi_r", "source", "source_reset", "gate", "gate_reset"]
+
+
+def place(parent, cell, x, y, mirror_x, mirror_y):
+    """A reference that maps (u, v) to (x + mirror_x u, y + mirror_y v)."""
+    turn = math.pi if mirror_x < 0 else 0.0
+    parent.add(gdstk.Reference(cell, (x, y), rotation=turn, x_reflection=mirror_x * mirror_y < 0))
 
 
 def dummy(cell, x, y, side):
@@ -334,15 +339,17 @@ def top():
     cell = gdstk.Cell("rz_core")
     library.add(cell)
     drive, width, tracks = driver()
-    height = PMOS_Y + 20.0
+    axis = PMOS_Y + 20.0
 
     # SWITCH ARRAY
     # Each switch is two halves, one in each row, in mirrored order about the centre, so that
     # every switch has the same centroid and every half has a dummy on either side.
-    channel = Channel(cell, SWITCH_NETS, SWITCH_Y + 11.3)
-    upper = SWITCH_Y + 11.3 + len(SWITCH_NETS) * PITCH + 1.2
+    # The array's tracks straddle the axis, clear of the drivers' port tracks.
+    lower = axis - 11.3 - (len(SWITCH_NETS) - 1) * PITCH / 2
+    channel = Channel(cell, SWITCH_NETS, lower + 11.3)
+    upper = lower + 11.3 + len(SWITCH_NETS) * PITCH + 1.2
     start = width + 1.0 + len(SPINE) * 0.6 + 2.0
-    for y, side, order in ((SWITCH_Y, +1, SWITCHES), (upper, -1, SWITCHES[::-1])):
+    for y, side, order in ((lower, +1, SWITCHES), (upper, -1, SWITCHES[::-1])):
         pin = channel.below if side > 0 else channel.above
         ends = [dummy(cell, start, y, side)]
         for name, source, gate, drain in order:
@@ -361,20 +368,17 @@ def top():
     centre = (ends[0].x0 + ends[-1].x1) / 2
 
     # DRIVERS AND SPINES
-    # The n side is the p side mirrored about the centre line.
+    # The n side is the p side mirrored about the centre line, and each reset driver is its
+    # track driver mirrored about the axis.
     for side, mirror in (("p", 1), ("n", -1)):
         track_ports, reset_ports = SIDES[side]
         names = {"source": track_ports["source"], "source_reset": reset_ports["source"],
                  "gate": track_ports["gate"], "gate_reset": reset_ports["gate"]}
         taps = {}
-        for row, ports in enumerate(SIDES[side]):
-            y = row * height
-            if mirror > 0:
-                cell.add(gdstk.Reference(drive, (0.0, y)))
-            else:
-                cell.add(gdstk.Reference(drive, (2 * centre, y), rotation=math.pi, x_reflection=True))
+        for (y, flip), ports in zip(((0.0, 1), (2 * axis, -1)), SIDES[side]):
+            place(cell, drive, 0.0 if mirror > 0 else 2 * centre, y, mirror, flip)
             for port in PORTS:
-                taps.setdefault(ports.get(port, port), []).append(y + tracks[port])
+                taps.setdefault(ports.get(port, port), []).append(y + flip * tracks[port])
         edge = width if mirror > 0 else 2 * centre - width
         for index, line in enumerate(SPINE):
             net = names.get(line, line)

@@ -5,7 +5,7 @@ import pya
 
 pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [pdk, os.path.join(pdk, "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+import sg13g2_pycell_lib  # registers SG13_dev
 
 # name pcell key=value ... output
 name, pcell, *pairs, output = sys.argv[1:]

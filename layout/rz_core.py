@@ -64,12 +64,9 @@ def pcell(kind, **params):
 
 
 class Device:
-    """A placed MOS PCell: source and drain strips, gate fingers and finger width, in the parent's coordinates."""
-
     def __init__(self, parent, cell, x, y):
         self.parent = parent
-        reference = gdstk.Reference(cell, (x, y))
-        parent.add(reference)
+        parent.add(gdstk.Reference(cell, (x, y)))
         metal = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == METAL1]
         poly = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == GATPOLY]
         active = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == ACTIV]
@@ -81,7 +78,6 @@ class Device:
         self.y1 = y + max(b[1] for a, b in metal)
 
     def strip(self, index, side):
-        """Via1 on the end of a strip that faces the channel."""
         x = self.strips[index]
         y = self.y1 - 0.15 if side > 0 else self.y0 + 0.15
         box(self.parent, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
@@ -89,7 +85,7 @@ class Device:
         return x, y
 
     def gate(self, side, via=True):
-        """Poly bar over every finger on the channel side, with its Metal1 strap run out to a via beside the device."""
+        # The Metal1 strap runs out past the last strip, so its via clears the strips' vias.
         edge = self.y1 if side > 0 else self.y0
         centres = [(a + b) / 2 for a, b in self.fingers]
         near, far = edge + side * 0.16, edge + side * 0.56
@@ -104,21 +100,18 @@ class Device:
         return x, middle
 
     def rail(self, index, y):
-        """Metal1 from a strip to a tap rail."""
         x = self.strips[index]
         box(self.parent, METAL1, x - 0.08, y, x + 0.08, (self.y0 + self.y1) / 2)
 
 
 # ROUTING
 def up(cell, point, y):
-    """From a Via1 below the channel, Metal2 up to a Metal3 track."""
     x, start = point
     box(cell, METAL2, x - 0.1, start - 0.145, x + 0.1, y + 0.145)
     square(cell, VIA2, x, y, 0.095)
 
 
 def down(cell, point, y):
-    """From a Via1 above the channel, stacked vias to Metal4 and down to a Metal3 track."""
     x, start = point
     box(cell, METAL2, x - 0.13, start - 0.28, x + 0.13, start + 0.28)
     square(cell, VIA2, x, start, 0.095)
@@ -133,8 +126,7 @@ def track(cell, y, x0, x1):
 
 
 class Channel:
-    """Metal3 tracks, one a net, fed by Metal2 from below and Metal4 from above."""
-
+    # one Metal3 track a net, Metal2 from below, Metal4 from above
     def __init__(self, cell, nets, y):
         self.cell = cell
         self.y = {net: y + index * PITCH for index, net in enumerate(nets)}
@@ -160,7 +152,6 @@ class Channel:
 
 
 def tap(cell, x0, x1, y, kind):
-    """A substrate or well tap rail: 0.5 um of active under Metal1, contacts on a 0.5 um pitch."""
     box(cell, ACTIV, x0, y, x1, y + 0.5)
     if kind == "p":
         box(cell, PSD, x0 - 0.1, y - 0.1, x1 + 0.1, y + 0.6)
@@ -192,7 +183,7 @@ NMOS_ROW = [  # name, kind, w, l, ng, drain, gate, source
     ("ground", "nmosHV", "12u", "0.45u", 1, "bottom", "late", "gnd"),
     ("link", "nmosHV", "8u", "0.45u", 1, "bottom", "link", "source"),
 ]
-PMOS_ROW = [  # name, kind, w, l, ng, drain, gate, source, well
+PMOS_ROW = [  # name, kind, w, l, ng, drain, gate, source
     ("invert_p", "pmos", "4u", "0.13u", 1, "phase_b", "phase", "dvdd"),
     ("set_restore", "pmosHV", "2u", "0.4u", 1, "set_b", "off", "vdrv"),
     ("set_keep", "pmosHV", "0.5u", "2u", 1, "set_b", "gnd", "vdrv"),
@@ -215,10 +206,6 @@ PMOS_Y = TRACKS_Y + len(DRIVER_NETS) * PITCH + 1.2
 CAP_X = -41.0  # MIM lower left corner, left of the rows
 
 
-def fingers(kind, w, l, ng):
-    return pcell(kind, w=w, l=l, ng=ng)
-
-
 def driver():
     cell = gdstk.Cell("rz_driver")
     library.add(cell)
@@ -231,7 +218,7 @@ def driver():
         if kind == "nmosHV" and hv_start is None:
             lv_end, hv_start = x - GAP, x + 1.5
             x = hv_start + 0.8
-        device = Device(cell, fingers(kind, w, l, ng), x, 0.0)
+        device = Device(cell, pcell(kind, w=w, l=l, ng=ng), x, 0.0)
         nmos.append((device, drain, gate, source))
         x = device.x1 + GAP
     nmos_end = x - GAP
@@ -255,7 +242,7 @@ def driver():
         well = WELLS.get(name, "vdrv")
         if groups and well not in groups:
             x += 1.8 + 2 * 0.62
-        device = Device(cell, fingers(kind, w, l, ng), x, PMOS_Y)
+        device = Device(cell, pcell(kind, w=w, l=l, ng=ng), x, PMOS_Y)
         groups.setdefault(well, []).append(device)
         pmos.append((device, drain, gate, source, well))
         x = device.x1 + GAP
@@ -324,7 +311,6 @@ def place(parent, cell, x, y, mirror_x, mirror_y):
 
 
 def dummy(cell, x, y, side):
-    """Two 10 um fingers with every terminal on the substrate tap."""
     device = Device(cell, pcell("nmosHV", w="20u", l="0.45u", ng=2), x, y)
     rail = y - 1.05 if side > 0 else device.y1 + 1.15
     for index in range(len(device.strips)):

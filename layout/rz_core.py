@@ -295,8 +295,8 @@ def driver():
 # SWITCHES
 SWITCHES = [("reset_p", "y_p", "grp", "outp"), ("track_p", "x_p", "gtp", "outp"),
             ("track_n", "x_n", "gtn", "outn"), ("reset_n", "y_n", "grn", "outn")]
-SWITCH_NETS = ["gnd", "dvdd", "vdrv", "vboot", "phi_t", "phi_r", "outp", "x_p", "y_p", "gtp", "grp",
-               "grn", "gtn", "y_n", "x_n", "outn"]
+SWITCH_NETS = ["outp", "x_p", "y_p", "gtp", "grp", "gnd", "dvdd", "vdrv", "vboot", "phi_t", "phi_r",
+               "grn", "gtn", "y_n", "x_n", "outn"]  # p side under the axis, n side over it in reverse order
 SIDES = {  # driver ports to core nets, track driver below the axis and reset driver above it
     "p": ({"phase": "phi_t", "gate": "gtp", "source": "outp"}, {"phase": "phi_r", "gate": "grp", "source": "y_p"}),
     "n": ({"phase": "phi_t", "gate": "gtn", "source": "outn"}, {"phase": "phi_r", "gate": "grn", "source": "y_n"}),

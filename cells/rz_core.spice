@@ -13,7 +13,6 @@ xdrive_tp phi_t gtp outp dvdd vdrv vboot gnd rz_driver
 xdrive_tn phi_t gtn outn dvdd vdrv vboot gnd rz_driver
 xdrive_rp phi_r grp y_p dvdd vdrv vboot gnd rz_driver
 xdrive_rn phi_r grn y_n dvdd vdrv vboot gnd rz_driver
-
 .ends rz_core
 
 

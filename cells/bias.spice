@@ -98,14 +98,16 @@ xvlow_c vlow gnd cap_cmim w=316u l=316u
 
 * VDRV AND VBOOT FOLLOWERS
 * NMOS followers one body-affected Vgs under avdd; the gate is grounded in power-down
-* wide enough that the followers' Cgs cannot lift gfol above avdd when vdrv moves
-xgd_p gfol en_hb avdd avdd sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=21u pd=21u
+* gfol sits 25 mV under avdd (2.5 uA from a vbn mirror through 10 kohm), so a kick from the
+* followers' Cgs cannot lift it past avdd, which is the device limit at the fast corner
+xgd_p gfol_top en_hb avdd avdd sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=21u pd=21u
+xgd_r gfol_top gfol gnd rppd w=1u l=38.5u
+xgd_s gfol vbn gnd gnd sg13_hv_nmos w=0.55u l=1u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 xgd_n gfol en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * pulls the follower gates down at power-down entry before the sinks let go, so vdrv cannot
 * rise and lift gfol above avdd through Cgs
 xgd_n2 gfol en_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* The followers' Cgs lifted gfol 9 mV above avdd at the fast corner when vdrv moved; 5 pF to
-* gnd holds the kick to about 1 mV.
+* 5 pF to gnd holds the followers' kick on gfol to a few mV
 xgfol_c gfol gnd cap_cmim w=58u l=58u
 xfd avdd gfol vdrv gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u
 xvdrv_c vdrv gnd cap_cmim w=183u l=183u

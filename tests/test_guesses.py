@@ -42,3 +42,12 @@ def test_start_drops_cells_whose_input_differs():
 def test_bits_of_a_segmented_code():
     assert guesses.bits(19) == [1] + [0] * 14 + [1, 1, 0, 0]
     assert guesses.bits(255) == [1] * 19
+
+
+def test_drawn_names_flatten_and_return():
+    drawn = {"xrz"}
+    assert guesses.extracted_name("xdut.xrz.xdrive_tp.late_b", drawn) == "xdut.xrz.xdrive_tp_late_b"
+    assert guesses.extracted_name("xdut.xbias.na", drawn) == "xdut.xbias.na"
+    assert guesses.extracted_name("xdut.xrz.gtp", drawn) == "xdut.xrz.gtp"
+    assert guesses.schematic_name("xdut.xrz.xdrive_tp_late_b", drawn) == "xdut.xrz.xdrive_tp.late_b"
+    assert guesses.schematic_name("xdut.xrz.gtp", drawn) == "xdut.xrz.gtp"

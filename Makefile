@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/hairzdac.toml
 BENCHES := steps settle sine powerdown wake linearity
 
-.PHONY: all test tables vectors guesses cosim bench-tt signoff clean plots layout
+.PHONY: all test tables vectors guesses cosim bench-tt signoff clean plots layout crossings
 
 all: cosim
 
@@ -52,6 +52,12 @@ signoff: cosim
 
 clean:
 	rm -rf build
+
+# CROSSINGS OF THE RANGES, OUTSIDE CI
+crossings: cosim layout
+	signoff sim crossings/hairzdac.toml settle > build/crossings.settle.log 2>&1; status=$$?; \
+	signoff sim crossings/hairzdac.toml rz_ron > build/crossings.rz_ron.log 2>&1 || status=1; \
+	cat build/crossings.settle.log build/crossings.rz_ron.log; exit $$status
 
 # DATASHEET PLOTS, from the run folders of signoff sim at tt
 plots:

@@ -31,22 +31,27 @@ xref_pd1 iref en_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=
 xref_pd2 iref en_hi_b gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xenb_n en_hi_b en_h gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xenb_p en_hi_b en_h avdd avdd sg13_hv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xref vbn vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
+* the reference diode has the same source switch as the branches, 4 um for each 50 uA, so
+* the switches' drop cancels in the mirror ratios
+xref vbn vbn nref gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
+xref_deg nref en_h gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xvbn_pd vbn en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xvbn_c vbn gnd cap_cmim w=20u l=20u
 
 * NMOS MIRROR BRANCHES
-* one series switch a branch opens it in power-down
-xmn_bp nbp vbn gnd gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
-xsw_bp vbp en_h nbp gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
-xmn_bl nbl vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
-xsw_bl vbleed en_h nbl gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmn_lw nlw vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
-xsw_lw glow en_h nlw gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmn_dr ndr vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
-xsw_dr vdrv en_h ndr gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmn_bt nbt vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
-xsw_bt vboot en_h nbt gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* One series switch a branch opens it in power-down. The switch sits at the mirror's source,
+* where the node is quiet, because at its drain the rails' ripple coupled into en_h and lifted
+* it above avdd at the fast corner.
+xmn_bp vbp vbn nbp gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
+xsw_bp nbp en_h gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
+xmn_bl vbleed vbn nbl gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
+xsw_bl nbl en_h gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmn_lw glow vbn nlw gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
+xsw_lw nlw en_h gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmn_dr vdrv vbn ndr gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
+xsw_dr ndr en_h gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
+xmn_bt vboot vbn nbt gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
+xsw_bt nbt en_h gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
 
 * VBP
 * a diode of 12.75 units of the unit source (5.28 um, L=1.4) at 200 uA gives the unit its 15.69 uA;

@@ -128,3 +128,65 @@ were designed.
      - The benches read mid-track and the end-of-reset residue from the gate waveforms of the
        switches themselves, not from fixed times.
      - rows function and settle
+
+Review of the first landing
+---------------------------
+
+The landed tree was run on a clean clone and single decks were rerun by hand at the failing corners and samples. The findings and what covers each now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Sine bench at tt, mismatch sample 1: the 432 guesses of a code-0 run at tt contradict the
+       first code (19) and the operating point fails every fallback.
+     - high
+     - Generated guesses for each first code (0, 19 and 255) at each locked corner, picked by vdd
+       (tools/guesses.py). Cause and trials in doc/design_notes.rst.
+     - every dac_core bench; both sine samples converge with no stepping at tt
+   * - L2
+     - Slow corner: the operating point fails down to NaN even at code 0.
+     - high
+     - Root cause found in the vlow replica (three diodes left its sink 36 mV at slow), fixed in
+       bias. The rest is guess quality: from the solved slow point the benches converge by plain
+       Newton.
+     - steps, settle and sine at slow; the generator alone uses ngspice's transient fallback when
+       it starts from nothing
+   * - L3
+     - Slow corner headroom: cascode gates at 0.29 V and 0.87 V put the summing node at 2.04 V, the
+       source 0.1 V above Vdsat and the switch in triode.
+     - high
+     - vcas2 0.05 V and vcas1 0.45 V, second cascode twice as wide, a resistor source replica. At
+       slow the source keeps 0.26 V and the switch 0.44 V above Vdsat.
+     - op-only decks at the three corners (doc/design_notes.rst); rows function and settle at slow
+   * - L4
+     - XSPICE sources cut trtol to 1: the settle deck takes 297 s where the same deck with trtol 7
+       and KLU takes 124 s.
+     - medium
+     - set xtrtol=7 and KLU in the configuration's [spice] section for every run.
+     - CPU times in README.md
+   * - L5
+     - Static sweep by DC needs stepping at every point; as a transient it costs about 170 CPU-
+       minutes for 20 samples.
+     - medium
+     - Transient sweep with the clock held high and a 1 ns step cap between code edges, about 6
+       minutes a sample; the 20 samples run in CI.
+     - rows inl and dnl
+   * - L6
+     - The transistor SFDR from mid-track samples leaves out the track and reset error areas.
+     - medium
+     - The sine post takes each sample as the area of its whole period on clock-edge windows and
+       prints the mid-track SFDR beside it.
+     - sine bench output, tests/test_posts.py
+   * - L7
+     - Power-down at fast counts dac_core only; the sequencer's flops, clocked in power-down, draw
+       an estimated 60 uA from dvdd.
+     - medium
+     - Not fixed yet: a clock gate and the gate-level netlist in the power-down run.
+     - not covered (listed in signoff/pending)

@@ -1,23 +1,25 @@
 .subckt bias avdd dvdd gnd iref bias_en vbp vcas1 vcas2 vbleed vlow vdrv vboot
 
 * ENABLE LEVEL SHIFTER
-* Long, narrow devices give the avdd-side edges of more than 1 ns, because these
-* devices sit on avdd and may only switch at power-down entry and exit.
-xeni_n en_l bias_en gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xeni_p en_l bias_en dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xens_n1 en_hb bias_en gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* These devices sit on avdd and switch only at power-down entry and exit. The shifter's inputs
+* come from long-channel inverters loaded with 40 fF, so they move in about 2 ns. With a 100 ps
+* input the low side of the shifter was kicked 13 to 40 mV below gnd through Cgd, which put
+* more than avdd across the PMOS above it at the fast corner.
+xeni_n en_l bias_en gnd gnd sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xeni_p en_l bias_en dvdd dvdd sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xen_l_c en_l gnd cap_cmim w=5.2u l=5.2u
+xens_in_n en_s en_l gnd gnd sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xens_in_p en_s en_l dvdd dvdd sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xen_s_c en_s gnd cap_cmim w=5.2u l=5.2u
+xens_n1 en_hb en_s gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xens_n2 en_h en_l gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xens_p1 en_hb en_h avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xens_p2 en_h en_hb avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* While the shifter turns over, the side whose input device has just opened floats, and the
-* falling input kicked it 0.18 V below gnd through Cgd. 100 fF on each side holds the kick
-* to a few mV and keeps the edges slow.
 xen_h_c en_h gnd cap_cmim w=8.2u l=8.2u
 xen_hb_c en_hb gnd cap_cmim w=8.2u l=8.2u
-* Cross-coupled keepers hold the low side to gnd until the other side falls, so the falling
-* input cannot kick it below gnd, where xens_p1 saw 3.67 V at the fast corner.
-xenk_h en_h en_hb gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xenk_hb en_hb en_h gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* cross-coupled keepers hold the low side to gnd until the other side has fallen
+xenk_h en_h en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xenk_hb en_hb en_h gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * REFERENCE INPUT
 * mos.csv hv_nmos L=1 tt Vov=0.3: 4.6 uA/um, so 10.9 um for the 50 uA reference

@@ -46,8 +46,8 @@ xvbn_c vbn gnd cap_cmim w=20u l=20u
 * it above avdd at the fast corner.
 xmn_bp vbp vbn nbp gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
 xsw_bp nbp en_h gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
-xmn_bl vbleed vbn nbl gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
-xsw_bl nbl en_h gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmn_bl vbleed vbn nbl gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
+xsw_bl nbl en_h gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
 xmn_lw glow vbn nlw gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
 xsw_lw nlw en_h gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmn_dr vdrv vbn ndr gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
@@ -63,8 +63,9 @@ xpu_bp vbp en_h avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8
 xvbp_c avdd vbp cap_cmim w=58u l=58u
 
 * VBLEED
-* one tenth of a bleeder (246 um, L=2) at 50 uA gives each bleeder 0.5 mA
-xdp_bl vbleed vbleed avdd avdd sg13_hv_pmos w=24.6u l=2u ng=3 as=4p ad=4p ps=18u pd=18u
+* four tenths of a bleeder (246 um, L=2) at 200 uA gives each bleeder 0.5 mA; at 50 uA vbleed
+* was the last bias node to settle at wake-up
+xdp_bl vbleed vbleed avdd avdd sg13_hv_pmos w=98.4u l=2u ng=12 as=16p ad=16p ps=72u pd=72u
 xpu_bl vbleed en_h avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xvbl_c avdd vbleed cap_cmim w=58u l=58u
 

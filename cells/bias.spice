@@ -13,8 +13,13 @@ xens_in_p en_s en_l dvdd dvdd sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u
 xen_s_c en_s gnd cap_cmim w=5.2u l=5.2u
 xens_n1 en_hb en_s gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xens_n2 en_h en_l gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xens_p1 en_hb en_h avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xens_p2 en_h en_hb avdd avdd sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* The shifter's high side runs from ensup, 25 mV under avdd while the bias runs (2.5 uA from a
+* vbn mirror through 10 kohm), so the rails' ripple that couples into en_h through the branch
+* switches cannot lift it past avdd, the device limit at the fast corner.
+xens_r avdd ensup gnd rppd w=1u l=38.5u
+xens_s ensup vbn gnd gnd sg13_hv_nmos w=0.55u l=1u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xens_p1 en_hb en_h ensup avdd sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xens_p2 en_h en_hb ensup avdd sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xen_h_c en_h gnd cap_cmim w=8.2u l=8.2u
 xen_hb_c en_hb gnd cap_cmim w=8.2u l=8.2u
 * cross-coupled keepers hold the low side to gnd until the other side has fallen
@@ -33,27 +38,22 @@ xref_pd1 iref en_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=
 xref_pd2 iref en_hi_b gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xenb_n en_hi_b en_h gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xenb_p en_hi_b en_h avdd avdd sg13_hv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* the reference diode has the same source switch as the branches, 4 um for each 50 uA, so
-* the switches' drop cancels in the mirror ratios
-xref vbn vbn nref gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
-xref_deg nref en_h gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xref vbn vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
 xvbn_pd vbn en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xvbn_c vbn gnd cap_cmim w=20u l=20u
 
 * NMOS MIRROR BRANCHES
-* One series switch a branch opens it in power-down. The switch sits at the mirror's source,
-* where the node is quiet, because at its drain the rails' ripple coupled into en_h and lifted
-* it above avdd at the fast corner.
-xmn_bp vbp vbn nbp gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
-xsw_bp nbp en_h gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
-xmn_bl vbleed vbn nbl gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
-xsw_bl nbl en_h gnd gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
-xmn_lw glow vbn nlw gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
-xsw_lw nlw en_h gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmn_dr vdrv vbn ndr gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
-xsw_dr ndr en_h gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
-xmn_bt vboot vbn nbt gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
-xsw_bt nbt en_h gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
+* one series switch a branch opens it in power-down
+xmn_bp nbp vbn gnd gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
+xsw_bp vbp en_h nbp gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
+xmn_bl nbl vbn gnd gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
+xsw_bl vbleed en_h nbl gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
+xmn_lw nlw vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
+xsw_lw glow en_h nlw gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmn_dr ndr vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
+xsw_dr vdrv en_h ndr gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
+xmn_bt nbt vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
+xsw_bt vboot en_h nbt gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
 
 * VBP
 * a diode of 12.75 units of the unit source (5.28 um, L=1.4) at 200 uA gives the unit its 15.69 uA;

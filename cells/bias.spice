@@ -2,15 +2,16 @@
 
 * ENABLE LEVEL SHIFTER
 * These devices sit on avdd and switch only at power-down entry and exit. The shifter's inputs
-* come from long-channel inverters loaded with 40 fF, so they move in about 2 ns. With a 100 ps
-* input the low side of the shifter was kicked 13 to 40 mV below gnd through Cgd, which put
-* more than avdd across the PMOS above it at the fast corner.
+* come from long-channel inverters loaded with 150 fF, so they move in several ns. With a
+* 100 ps input the low side of the shifter was kicked 13 to 40 mV below gnd through Cgd, and
+* with 40 fF the inverter's own Miller kick took en_l 46 mV below gnd; either put more than
+* avdd across a device on the avdd side at the fast corner.
 xeni_n en_l bias_en gnd gnd sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xeni_p en_l bias_en dvdd dvdd sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xen_l_c en_l gnd cap_cmim w=5.2u l=5.2u
+xen_l_c en_l gnd cap_cmim w=10u l=10u
 xens_in_n en_s en_l gnd gnd sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xens_in_p en_s en_l dvdd dvdd sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xen_s_c en_s gnd cap_cmim w=5.2u l=5.2u
+xen_s_c en_s gnd cap_cmim w=10u l=10u
 xens_n1 en_hb en_s gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xens_n2 en_h en_l gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * The shifter's high side runs from ensup, 25 mV under avdd while the bias runs (2.5 uA from a

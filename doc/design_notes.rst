@@ -195,24 +195,37 @@ Device voltage at the fast corner
 ---------------------------------
 
 At the fast corner avdd sits within about 1 mV of the 3.63 V limit, so any node tied to avdd
-through a switch that is kicked above avdd, or any gate that is kicked below gnd under a PMOS
-whose source is on avdd, exceeds the limit.
+that is kicked above it, or any node under a PMOS on avdd that is kicked below gnd, exceeds the
+limit. The attempts, each run by ``signoff sim`` at fast:
 
-- Steps bench: the follower gate line gfol, held at avdd by a PMOS, is lifted 9 mV above avdd by
-  the followers' Cgs when vdrv moves with the load (3.639 V across xgd_n).
-- Power-down bench: at entry the enable shifter's low side floats while its input device opens
-  and is kicked below gnd, 3.657 V to 3.671 V across xgd_p and xens_p1.
+1. gfol, the follower gate line, was lifted 9 mV above avdd by the followers' Cgs (steps bench,
+   3.639 V across xgd_n). 5 pF from gfol to gnd cut that to 1.9 mV (3.6319 V), still over.
+   gfol now sits 25 mV under avdd: 2.5 uA from a vbn mirror flows through 10 kohm between its
+   pull-up and the line.
+2. At power-down entry the enable shifter's low side was kicked below gnd (powerdown bench,
+   3.671 V across xens_p1). Cross-coupled NMOS keepers cut that to 3.643 V. The shifter's
+   inputs now come from long-channel inverters with 40 fF each, which move in about 2 ns, so the
+   keepers follow the kick.
+3. With gfol fixed, en_h became the worst node in the steps bench (3.631 V across xens_n2): the
+   rails' ripple couples into it through the branch switches. Moving those switches to the
+   mirrors' sources fixed the steps bench (3.6297 V), but in power-down the open midpoint then
+   fell 90 mV below gnd (3.719 V across xmn_bl), so they are back at the drains and the shifter's
+   high side runs from ensup, 25 mV under avdd while the bias runs.
 
-Both want the same kind of fix: gfol held a little below avdd (a series resistor with a small
-sink and a capacitor to avdd), and enable lines that are driven on both sides at all times. These
-are not made yet, and the two rows stand in signoff/pending with these figures.
-
-Slow corner run time
---------------------
+Run time
+--------
 
 At the slow corner the steps, settle and wake runs did not finish within their time limits (20 to
-25 minutes), where the same runs take 4 to 7 minutes at tt. Their rows have no figure at the
-slow corner yet.
+25 minutes) as first landed. Two changes brought every run down:
+
+- ngspice cuts trtol from 7 to 1 for the whole circuit when the deck has XSPICE sources. The
+  configuration sets xtrtol back to 7 and uses KLU for every run.
+- From the generated guesses the operating point needs no gmin stepping and no transient
+  fallback.
+
+The static sweep holds the clock high, so its only events are the code edges. Its print step had
+also capped the time step at 100 ps; with a 1 ns cap it takes 27 time points a code and about
+7 minutes a sample. The CPU time of each bench is in the README.
 
 Reference pin driven to 7 V at power-down entry
 -----------------------------------------------

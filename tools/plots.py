@@ -43,25 +43,32 @@ def steps_plot(folder, out, label):
     figure.savefig(out)
 
 
+def decibels(record):
+    spectrum = np.abs(np.fft.rfft(record - record.mean()))
+    return 20 * np.log10(spectrum / spectrum.max() + 1e-12)
+
+
 def sine_plot(folder, out, label):
     waves = load(folder)
     codes = bench.read_codes(ROOT / "benches/vectors/sine.codes")
     samples = bench.coded_samples(waves, "xdut.xrz", codes, 3)
+    period = float(np.median(np.diff(bench.clock_edges(waves))))
     values = np.asarray(samples.value)
-
-    spectrum = np.abs(np.fft.rfft(values - values.mean()))
-    decibels = 20 * np.log10(spectrum / spectrum.max() + 1e-12)
+    areas = bench.period_areas(waves, samples, period)
+    bins = np.arange(len(values) // 2 + 1)
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=90)
     left.plot(np.arange(len(values)), values, ".-", lw=0.6, ms=4)
     left.set_xlabel("sample")
     left.set_ylabel("outp - outn at mid-track (V)")
     left.grid(alpha=0.3)
-    right.stem(np.arange(len(decibels)), decibels, bottom=-100, basefmt=" ")
+    right.plot(bins, decibels(areas), "o", ms=4, label="period areas")
+    right.plot(bins, decibels(values), "x", ms=4, label="mid-track")
     right.set_ylim(-100, 5)
     right.set_xlabel("bin (64-sample record, fin = 25/64 fs)")
     right.set_ylabel("dBc")
     right.grid(alpha=0.3)
+    right.legend(fontsize=7, loc="lower right")
     figure.suptitle(f"Sine, {label}", fontsize=10)
     figure.tight_layout()
     figure.savefig(out)

@@ -55,8 +55,8 @@ clean:
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 crossings: cosim layout
-	signoff sim crossings/hairzdac.toml settle > build/crossings.settle.log 2>&1; status=$$?; \
-	signoff sim crossings/hairzdac.toml rz_ron > build/crossings.rz_ron.log 2>&1 || status=1; \
+	signoff sim crossings/crossings.toml settle > build/crossings.settle.log 2>&1; status=$$?; \
+	signoff sim crossings/crossings.toml rz_ron > build/crossings.rz_ron.log 2>&1 || status=1; \
 	cat build/crossings.settle.log build/crossings.rz_ron.log; exit $$status
 
 # DATASHEET PLOTS, from the run folders of signoff sim at tt

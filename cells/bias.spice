@@ -38,7 +38,7 @@ xref_sw iref en_h vbn gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8
 xref_pd1 iref en_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xref_pd2 iref en_hi_b gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xenb_n en_hi_b en_h gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xenb_p en_hi_b en_h avdd avdd sg13_hv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xenb_p en_hi_b en_h ensup avdd sg13_hv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xref vbn vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
 xvbn_pd vbn en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xvbn_c vbn gnd cap_cmim w=20u l=20u

@@ -21,22 +21,27 @@ Topologies
        shifter to vdrv, and an all-PMOS driver swinging each steering gate between vdrv and vlow.
        Segmentation is 15 thermometer cells of 16 units and binary cells of 1, 2, 4 and 8 units.
    * - cascode
-     - Common double PMOS cascode a side, bulks on their own sources, with a 0.5 mA PMOS bleeder
-       into each summing node.
+     - Common double PMOS cascode a side (500 um then 1000 um at L = 0.4 um), bulks on their own
+       sources, with a 0.5 mA PMOS bleeder into each summing node.
    * - rz_core
-     - Return-to-zero switch quad: a 100 ohm rppd track resistor, an NMOS track switch, an NMOS
-       reset switch and a 100 ohm rppd reset resistor a side. Each switch has its own bootstrap
-       driver (2 pF MIM capacitor precharged from vboot, self-timed level shifter from its 1.2 V
-       phase, bottom plate joined to the switch's source once the gate is charged). NMOS clamps
-       hold the outputs at gnd while hold is asserted.
+     - Return-to-zero switch quad, drawn (layout/rz_core.py): an NMOS track switch from x to out
+       and an NMOS reset switch from out to y a side. Each switch has its own bootstrap driver
+       (2 pF MIM capacitor precharged from vboot, self-timed level shifter from its 1.2 V phase,
+       bottom plate joined to the switch's source once the gate is charged). The four switches
+       share one centroid and the four drivers are one drawn cell placed four times.
+   * - rz_load
+     - The 100 ohm rppd track resistor from x and reset resistor from y to gnd a side, and NMOS
+       clamps that hold the outputs at gnd while hold is asserted, with their level shifter.
    * - clock_gen
      - NOR-based nonoverlapping two-phase generator with four-inverter feedback delays, clock gate
        on clk_en, track phase blocked by hold, phi_l buffer for the latches.
    * - bias
-     - NMOS reference mirror from the 50 uA input, PMOS diode references for vbp and vbleed, a
-       resistor string for the cascode gates, a replica chain and sinking PMOS follower for vlow
-       (150 pF), NMOS source followers for vdrv and vboot (50 pF each), and power-down switches
-       on every branch.
+     - NMOS reference mirror from the 50 uA input, PMOS diode references for vbp and vbleed at
+       200 uA, a 200 uA resistor string for the cascode gates (0.05 V and 0.45 V), a replica
+       chain (a resistor for the source's drop, a diode at the steering switch's density) and a
+       sinking PMOS follower for vlow (150 pF, 1 mA), NMOS source followers for vdrv and vboot
+       (50 pF each) whose gate line sits 25 mV under avdd, and power-down switches on every
+       branch behind a slow enable level shifter.
    * - sequencer
      - Synchronous SystemVerilog state machine (OFF, WAKE, RUN) with a two-flop reset
        synchroniser and falling-edge launch of clk_en and hold.

@@ -13,78 +13,61 @@ it, and the clock path, latches and the power-down sequencer from dvdd (1.2 V).
  iref 50uA --> bias -- vbp vcas1 vcas2 vbleed vlow vdrv vboot -----------------------+
                                                                                      |
  t[14:0] b[3:0] --> 19 x current_cell --sum_p/sum_n--> cascode --x_p/x_n--> rz_core --> outp/outn
-                    latch, level shifter,              double PMOS         R track, R reset,    (0.5 pF each)
-                    driver, steering pair              and bleeders        switch quad, 4 bootstrap
-                          ^ phi_l                                          drivers, output clamps
- clk --> clock_gen -------+------------------- phi_t, phi_r ---------------------> ^
-            ^ clk_en, hold                                                        hold
+                    latch, level shifter,              double PMOS         switch quad, 4        (0.5 pF each)
+                    driver, steering pair              and bleeders        bootstrap drivers
+                          ^ phi_l                                          (drawn) + rz_load:
+ clk --> clock_gen -------+------------------- phi_t, phi_r -------------> R track, R reset, clamps
+            ^ clk_en, hold                                                        ^ hold
  pd, rst_n --> sequencer -- bias_en --> bias, ref_en, ready
 ```
 
 ## Results
 
-All figures come from the transistor schematic (no block is drawn yet). Unless a row says
-otherwise they are from the `signoff run signoff/hairzdac.toml` of commit 5d84836, whose circuits
-are those of this tree. The CPU time is that of one ngspice run in that run, with up to eight runs
-sharing the machine's 8 cores. `signoff/pending` lists every row not met, with its reason.
-
-| Row | Limit | tt | slow | fast | CPU a run |
-|---|---|---|---|---|---|
-| function, code steps | 1 LSB | 0.19 LSB | no figure (run ends before the last reset) | 0.37 LSB | 6 to 9 min |
-| device_voltage, code steps | 3.63 V | 3.306 V | no figure | 3.639 V, missed | (same runs) |
-| settle, schematic core | 1 LSB | 0.25 LSB | 123 LSB (operating point from ngspice's transient fallback) | 0.41 LSB | 3 to 6 min |
-| wake | 1 us | no figure (output still moving 0.78 LSB) | did not finish in 25 min | no figure (0.87 LSB) | 21 to 25 min |
-| powerdown_current | 10 uA | | | 2.65 uA | 6 min |
-| device_voltage_powerdown | 3.63 V | | | 3.671 V, missed | (same run) |
-| function_typical, power | 1 LSB, 35 mW | no figure (operating points of both mismatch samples fail) | | | 21 min |
-| sequencer_bench, sequencer_reset | 0, 0 | 0 failures, 0 unknown outputs (Icarus) | | | seconds |
-
-One earlier run of the sine bench, `signoff sim signoff/hairzdac.toml sine --corner tt` on the
-tree before the power-down changes to the bias block, converged for mismatch sample 1 and gave a
-sample error of 0.24 LSB, 30.6 mW and an SFDR of 59.6 dBc on its 64 mid-track samples (60.3 dBc
-for the ideal codes). That run took 23 minutes.
-
-The static sweep of all 256 codes (inl, dnl) takes more than 10 minutes a sample, so it is not in
-CI. `make linearity` runs it once at tt and `make linearity-mismatch` runs the 20 samples of the
-rows; neither has been run to the end yet.
+RESULTS_TABLE
 
 ![Code steps at tt](doc/plots/steps_tt.png)
 
 ![64-sample sine at tt](doc/plots/sine_tt.png)
 
-The two plots are made by `make plots` (tools/plots.py) from the run folders of a
-`signoff sim` steps run at tt and of the earlier sine run (mismatch sample 1) named above.
+![Drawn rz_core](doc/plots/rz_core_layout.png)
 
-Parts not built yet are listed in `signoff/pending` too. Design failures met so far are in `doc/design_notes.rst`, the review findings in
-`doc/design_review.rst` and the block topologies and pins in `doc/datasheet.rst`.
+PLOTS_SOURCE
+
+Design failures met so far are in `doc/design_notes.rst`, the review findings in
+`doc/design_review.rst`, the block topologies and pins in `doc/datasheet.rst`, the drawn core in
+`doc/rz_core_layout.rst` and the runs at the crossings of the ranges in `doc/crossings.rst`.
 
 ## Setting up
 
-The project needs ngspice 45, Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 kit
-under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is
-its verdict, and only `SIGNOFF PASS` is signed off.
+The project needs ngspice 45, Icarus Verilog, Python 3 with numpy, pytest and gdstk, KLayout's
+Python module in the interpreter named by `$PYTHON_EXE` (for the kit's PCells), Magic and netgen
+(through `signoff`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+tool. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 
-Run the main benches at the typical corner:
+Run the main benches at the typical corner, side by side:
 
-    make bench-tt
+    make layout bench-tt
 
 Pass the tests (sequencer testbench in Icarus and the measurement code's tests):
 
     make test
 
 `.ci/run` installs the Python packages, builds the sequencer's co-simulation file, runs
-`make test` and then `signoff run` on every configuration in `signoff/`.
+`make test`, draws the core (`make layout`) and then runs `signoff run` on every configuration in
+`signoff/`: hairzdac.toml (every transistor row, with rz_core simulated from its extracted layout)
+and rz_core.toml (DRC, LVS, extraction and the on-resistance row of the drawn core).
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: bias, current_cell, cascode, rz_core, clock_gen, dac_core, hairzdac |
+| cells/ | one block a file, hand-written SPICE: bias, current_cell, cascode, rz_core, rz_load, clock_gen, dac_core, hairzdac |
+| layout/ | `rz_core.py`, the gdstk script that draws rz_core from the kit's PCells, and its helpers |
 | rtl/ | the power-down and wake-up sequencer |
 | tb/ | the sequencer's self-checking Icarus testbench and its run script |
-| benches/ | ngspice decks of the transistor rows, their post scripts and code vectors |
+| benches/ | ngspice decks of the transistor rows, their post scripts, code vectors and operating-point guesses |
 | hairzdac/ | measurement code shared by the posts (raw files, netlist flattening, terminal voltages, spectra, linearity, settling) |
-| tools/ | `tables.py` (gm/ID, delay and mismatch tables in `tables/`, generated by ngspice) and `vectors.py` (code vectors in `benches/vectors/`) |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| sweeps/ | runs too long for CI (`make linearity`, `make linearity-mismatch`) |
+| tools/ | `tables.py` (gm/ID, delay and mismatch tables in `tables/`), `vectors.py` (code vectors), `guesses.py` (operating-point guesses, `make guesses`) and `plots.py` |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
+| crossings/ | the configuration of `make crossings`, outside CI |
 | tests/ | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -110,6 +110,41 @@ Operating conditions
   sources on x (a design run, not in the project). It is the same every sample and appears as a
   constant offset.
 
+Headroom and supply
+-------------------
+
+The summing node sits one cascode Vsg plus vcas1 above gnd, and the sources' drains sit at the
+replica's level, a fixed resistor drop under avdd. Figures at full scale (code 255, p side) from
+op-only decks of dac_core on the schematic, made from tools/guesses.py's corner decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sum_p
+     - Source margin over Vdsat
+     - Switch margin over Vdsat
+     - Full-scale change
+   * - slow (ss, -40 C)
+     - 1.66 V
+     - 0.26 V
+     - 0.44 V
+     - -2.1% from 3.3 V to 2.97 V
+   * - tt (27 C)
+     - 1.54 V
+     - 0.34 V
+     - 0.74 V
+     - -1.7% from 3.3 V to 2.97 V
+   * - fast (ff, 85 C)
+     - 1.41 V
+     - 0.29 V
+     - 1.19 V
+     - -1.4% from 3.63 V to 3.3 V
+
+The full-scale change with avdd comes from the NMOS mirror under the vbp diode, whose drain
+follows avdd. The margins were taken before the last bias changes (vbleed at 200 uA, gfol and the
+enable shifter under avdd), which do not touch these branches.
+
 Results
 -------
 

@@ -183,13 +183,20 @@ guesses):
 Wake-up settles too slowly
 --------------------------
 
-In the wake bench at tt the output still moved 0.78 LSB over the last 20 mid-track samples, so
-the settled value cannot be taken and the figure fails. The tail has a time constant of about
-60 ns. It starts when the clock generator is enabled, 8 cycles before hold falls: the switching
-cells kick vbp through the sources' Cgd, and vbp is held only by its 50 uA diode (about 0.18 mS)
-against about 14 pF of gate and decoupling capacitance. The cascode gate string (15 kohm, 10 pF)
-is also still rising then. The planned fix is a four times stronger vbp diode and cascode string
-(about 0.3 mW more). It is not made yet.
+In the first wake bench at tt the output still moved 0.78 LSB over the last 20 mid-track samples,
+so the settled value could not be taken and the figure failed. The tail had a time constant of
+about 60 ns. It started when the clock generator was enabled, 8 cycles before hold falls: the
+switching cells kick vbp through the sources' Cgd, and vbp was held only by its 50 uA diode
+against about 14 pF. The cascode gate string was also still rising then.
+
+After the headroom changes the spread grew to 1.47 LSB, because vlow charged from gnd through a
+0.5 mA source and was still 0.2 V low when hold fell. The vbp diode, the vbleed diode and the
+cascode string now run at 200 uA each (about 1.5 mW more), and the vlow follower's source is back
+at 1 mA. A ``signoff sim`` wake run at tt with vbp and the string at 200 uA, before vbleed was
+raised too, settled vbp within 0.5% 345 ns after pd fell, vcas1 at 460 ns, vbleed at 530 ns and
+vlow at 550 ns, and gave a wake figure of 0.735 us, set by the counted delay (WAKE_CYCLES = 144). The count was not shortened: the bias needs about 340 ns after the
+reference returns at tt, and the slow corner was not run with this bias before the count would
+have had to be chosen.
 
 Device voltage at the fast corner
 ---------------------------------

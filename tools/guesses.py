@@ -101,7 +101,7 @@ def deck(corner, code, guesses=None):
               f".lib {MODELS}/models/cornerCAP.lib cap_{cap}",
               f".lib {MODELS}/models/cornerHBT.lib hbt_{hbt}",
               f".lib {MODELS}/models/cornerDIO.lib dio_{process}",
-              ".option method=gear reltol=1e-3 klu",
+              ".option method=gear reltol=1e-3 klu rshunt=1e12",
               f".temp {corner['temp']}",
               f".param vdd={corner['vdd']}",
               f".param dvdd={corner['params']['dvdd']}"]

@@ -14,13 +14,14 @@ xens_in_p en_s en_l dvdd dvdd sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u
 xen_s_c en_s gnd cap_cmim w=10u l=10u
 xens_n1 en_hb en_s gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xens_n2 en_h en_l gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* The shifter's high side runs from ensup, 25 mV under avdd while the bias runs (2.5 uA from a
-* vbn mirror through 10 kohm), so the rails' ripple that couples into en_h through the branch
-* switches cannot lift it past avdd, the device limit at the fast corner.
-xens_r avdd ensup gnd rppd w=1u l=38.5u
-xens_s ensup vbn gnd gnd sg13_hv_nmos w=0.55u l=1u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xens_p1 en_hb en_h ensup avdd sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xens_p2 en_h en_hb ensup avdd sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* The shifter's high side runs from ensup, its wells too, 20 to 60 mV under avdd from slow to
+* fast: a sink of 0.4 to 1.2 uA on dvdd's gate through 50 kohm, on in power-down as well. The
+* rails' ripple and the bias start-up couple into en_h through the branch switches, and at avdd
+* they lifted it past the device limit at the fast corner.
+xens_r avdd ensup gnd rppd w=0.5u l=96u
+xens_s ensup dvdd gnd gnd sg13_hv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xens_p1 en_hb en_h ensup ensup sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xens_p2 en_h en_hb ensup ensup sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xen_h_c en_h gnd cap_cmim w=8.2u l=8.2u
 xen_hb_c en_hb gnd cap_cmim w=8.2u l=8.2u
 * cross-coupled keepers hold the low side to gnd until the other side has fallen
@@ -38,7 +39,7 @@ xref_sw iref en_h vbn gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8
 xref_pd1 iref en_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xref_pd2 iref en_hi_b gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xenb_n en_hi_b en_h gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xenb_p en_hi_b en_h ensup avdd sg13_hv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xenb_p en_hi_b en_h ensup ensup sg13_hv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xref vbn vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
 xvbn_pd vbn en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xvbn_c vbn gnd cap_cmim w=20u l=20u

@@ -128,6 +128,15 @@ With these files the steps, settle and sine runs at tt and slow converged with n
 A mismatch sample starts from the nominal point of its corner. The guesses must be made again
 whenever a cell changes.
 
+Once rz_core was simulated from its extracted layout, the steps and settle runs at slow fell back
+to the transient operating point again (settle then read 87 LSB), and the same op deck failed
+even from guesses at its own exact solution. ngspice stamps no gmin across the OSDI devices, so a
+node that only off devices reach (the keeper midpoints, the stack midpoints, the steering gate
+that a subthreshold PMOS holds near vlow) has almost no conductance at -40 C, and whether Newton
+iteration survives depends on the order of the matrix. rshunt = 1e12 puts 1 Tohm from every node
+to gnd (at most about 5 nA in all at 3.63 V), and with it the extracted core's op deck at slow
+converged from the guesses with no stepping. It is set for every run.
+
 Headroom at the slow corner
 ---------------------------
 

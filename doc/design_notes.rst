@@ -227,6 +227,19 @@ limit. The attempts, each run by ``signoff sim`` at fast:
    mirrors' sources fixed the steps bench (3.6297 V), but in power-down the open midpoint then
    fell 90 mV below gnd (3.719 V across xmn_bl), so they are back at the drains and the shifter's
    high side runs from ensup, 25 mV under avdd while the bias runs.
+4. The power-down bench then read 3.652 V across xens_n2: with 40 fF on its output, the slow
+   inverter's own Miller kick took en_l 46 mV below gnd. 150 fF on en_l and en_s brought it to
+   3.632 V, now across the PMOS of en_hi_b's inverter, whose drain dips 2 mV below gnd at entry
+   while its source and well sat on avdd. In the first clean-clone sign-off run the wake bench
+   also read 3.656 V across xens_n2 at fast: when the bias starts, the branch switches couple
+   vdrv's rise into en_h, and ensup was back at avdd because its sink ran from vbn, which is off
+   until the reference returns.
+5. ensup now has a sink of its own, a long NMOS on dvdd through 50 kohm that also runs in
+   power-down (about 1.2 uA at fast), and the wells of the shifter's PMOS and of en_hi_b's
+   inverter sit on ensup. The steps bench at fast then read 3.6294 V (met), the power-down bench
+   3.6315 V (vcas1 kicked 1.5 mV below gnd under xpc while powered down) and the wake bench
+   3.6346 V (vlow kicked 4.6 mV below gnd under xpl at 268 ns, when glow falls as the replica
+   starts and couples through the vlow follower's gate). Both rows stay open with these figures.
 
 Run time
 --------

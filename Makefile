@@ -59,9 +59,11 @@ crossings: cosim layout
 	signoff sim crossings/crossings.toml rz_ron > build/crossings.rz_ron.log 2>&1 || status=1; \
 	cat build/crossings.settle.log build/crossings.rz_ron.log; exit $$status
 
-# DATASHEET PLOTS, from the run folders of signoff sim at tt
+# DATASHEET PLOTS, from the run folders of a signoff run (RUN=... names another)
+RUN ?= build/signoff/hairzdac/spec
+RUN_LABEL ?= signoff run
 plots:
-	$(PYTHON) tools/plots.py --steps build/signoff/hairzdac.sim.steps/spec/steps/tt \
-		--sine build/signoff/hairzdac.sim.sine/spec/sine/tt_sample_1 \
-		--steps-label "schematic at tt, signoff sim steps" \
-		--sine-label "schematic at tt, signoff sim sine, mismatch sample 1"
+	$(PYTHON) tools/plots.py --steps $(RUN)/steps/tt --sine $(RUN)/sine/tt_sample_1 \
+		--steps-label "tt, extracted rz_core, $(RUN_LABEL)" \
+		--sine-label "tt, extracted rz_core, $(RUN_LABEL), mismatch sample 1"
+

@@ -256,6 +256,11 @@ The static sweep holds the clock high, so its only events are the code edges. It
 also capped the time step at 100 ps; with a 1 ns cap it takes 27 time points a code and about
 7 minutes a sample. The CPU time of each bench is in the README.
 
+We checked the sweep's accuracy once against reltol = 1e-4, with ``signoff sim`` of the nominal
+sample at tt on the same tree. The tighter run took 17,786 time points against 7,047 and did not
+finish within 15 minutes until its limit was raised. Its 256 levels differ from the reltol = 1e-3
+ones by at most 0.026 LSB, and INL and DNL read 0.016 and 0.019 LSB against 0.030 and 0.022 LSB.
+
 Reference pin driven to 7 V at power-down entry
 -----------------------------------------------
 

@@ -23,7 +23,48 @@ it, and the clock path, latches and the power-down sequencer from dvdd (1.2 V).
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the `signoff run signoff/hairzdac.toml` and `signoff run
+signoff/rz_core.toml` that `.ci/run` made on a clean clone of commit 9c8fa4c, whose circuits,
+benches and configuration are those of this tree. The blocks are transistor schematics with
+estimated wire loads, except rz_core, which is simulated from its extracted layout
+(capacitance only). `signoff/pending` lists every row not met, with its reason and best figure.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| function, code steps | 1 LSB | 0.31 LSB | 0.49 LSB | 0.66 LSB |
+| device_voltage, code steps | 3.63 V | 3.299 V | 2.969 V | 3.6294 V |
+| settle, extracted core | 1 LSB | 0.41 LSB | 0.75 LSB | 0.62 LSB |
+| wake | 1 us | 0.735 us | 0.736 us | 0.735 us |
+| device_voltage_wake | 3.63 V | 3.306 V | 2.990 V | 3.6346 V, missed |
+| powerdown_current | 10 uA | | | 7.51 uA |
+| device_voltage_powerdown | 3.63 V | | | 3.6315 V, missed |
+| function_typical (2 samples) | 1 LSB | 0.237, 0.248 LSB | | |
+| power (2 samples) | 35 mW | 32.6, 32.5 mW | | |
+| inl (20 samples, worst) | 0.8 LSB | 0.226 LSB | | |
+| dnl (20 samples, worst) | 0.5 LSB | 0.156 LSB | | |
+| sequencer_bench, sequencer_reset | 0, 0 | 0 failures, 0 unknown outputs (Icarus) | | |
+| track_ron, drawn core alone | 20 to 40 ohm | 24.6 ohm | 24.0 ohm | 25.1 ohm |
+
+The sine bench also prints the transistor SFDR of its 64-sample record: 58.3 and 55.5 dBc from
+the area of each whole period, 60.2 and 57.0 dBc from mid-track samples, against 60.35 dBc for
+the ideal codes. The sfdr and model_agreement rows wait for the model. The drawn core is DRC
+clean and LVS matched, and its planted short-finger fault is caught by LVS. The swapped
+thermometer cell is caught by the function row.
+
+Wall time of one run in that CI run, with eight runs sharing the machine's 8 cores, against the
+first landing (which ran with ngspice's trtol cut to 1 by the XSPICE sources and without KLU):
+
+| Bench | tt | slow | fast | first landing |
+|---|---|---|---|---|
+| steps | 2.5 min | 2.4 min | 2.5 min | 6 to 9 min |
+| settle | 1.9 min | 1.8 min | 1.9 min | 3 to 6 min |
+| wake | 15 min | 16 min | 15 min | 21 to 25 min, slow did not finish |
+| powerdown | | | 4.8 min | 6 min |
+| sine (each sample) | 11.2 min | | | 21 to 23 min |
+| linearity (each of 20 samples) | 8.0 to 8.9 min | | | more than 10 min, not in CI |
+
+The whole `.ci/run` took 47 minutes (user time 269 minutes), above the 30 minutes we aim at:
+the 20 static-sweep samples take about 170 CPU-minutes and the three wake runs start late.
 
 ![Code steps at tt](doc/plots/steps_tt.png)
 
@@ -31,7 +72,9 @@ RESULTS_TABLE
 
 ![Drawn rz_core](doc/plots/rz_core_layout.png)
 
-PLOTS_SOURCE
+The plots are made by `make plots` (tools/plots.py) from the run folders of that CI run
+(steps at tt, and sine at tt, mismatch sample 1). The layout picture is made by
+layout/plot.py from the GDS that `make layout` writes.
 
 Design failures met so far are in `doc/design_notes.rst`, the review findings in
 `doc/design_review.rst`, the block topologies and pins in `doc/datasheet.rst`, the drawn core in

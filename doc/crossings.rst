@@ -4,9 +4,9 @@ Crossings of the ranges
 The locked corners pair the slow process with low supply and cold, and the fast process with
 high supply and heat. We also ran the shortest benches where the specification's ranges cross:
 both processes hot at low supply, and each process with the passives (rppd, MIM) at the other
-extreme. ``make crossings`` runs them from crossings/crossings.toml, outside CI. The figures
-below are from that run on the tree of the commit that added this note, schematic blocks with
-rz_core extracted from its layout.
+extreme. ``make crossings`` runs them from crossings/crossings.toml, outside CI. The figures below are
+from that run on commit 9cf0629 (the circuits of the CI run in the README), with schematic blocks
+and rz_core extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -25,24 +25,25 @@ rz_core extracted from its layout.
      - 38.9 ohm
    * - ff_hot_low
      - ff, 2.97 V, 85 C, typical
-     - no figure: the operating point failed
+     - 0.56 LSB
      - 32.7 ohm
    * - ss_passives_bcs
      - ss, 2.97 V, -40 C, rppd and MIM at bcs
-     - 0.996 LSB
+     - 1.03 LSB, missed
      - 24.6 ohm
    * - ff_passives_wcs
      - ff, 3.63 V, 85 C, rppd and MIM at wcs
-     - 0.34 LSB
+     - 0.33 LSB
      - 24.7 ohm
 
-- ff_hot_low gave no settle figure. The bench's operating-point guesses are made at the locked
-  corners and picked by vdd, so at 2.97 V this case starts from the slow corner's point, and
-  Newton iteration, gmin and source stepping and the transient fallback all failed. The case is
-  listed in signoff/pending.
-- ss_passives_bcs meets the settle row by only 0.004 LSB. The vlow replica takes the sources'
-  drop from an rppd resistor, so low rppd leaves the sources closer to their Vdsat, and the
-  charge that the steering gates dump into vlow then moves the full-scale current more. The case
-  is listed in signoff/pending so that it can become a locked row.
+- ss_passives_bcs misses the settle row by 0.03 LSB. The vlow replica takes the sources' drop
+  from an rppd resistor, so low rppd leaves the sources closer to their Vdsat, and the charge
+  that the steering gates dump into vlow then moves the full-scale current more (the mechanism
+  in the design notes under headroom). It is not mended yet. A larger drop would help here and
+  cost the replica's sink more headroom at slow. The case is listed in signoff/pending so that it
+  can become a locked row.
+- An earlier run on commit 8577426, before rshunt was set, gave no settle figure at ff_hot_low:
+  its operating point failed from the slow corner's guesses, which the bench picks by vdd. With
+  rshunt it converges from them with no stepping.
 - The track switch's on-resistance rises to 38.9 ohm at ss, 2.97 V and 85 C, where the
   bootstrapped Vgs is lowest, close to the 40 ohm bound of the block's own row.

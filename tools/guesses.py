@@ -35,10 +35,15 @@ def corners():
     return {corner["name"]: corner for corner in table}
 
 
-def drawn_instances():
-    """dac_core instances of the cells that the configuration simulates from their layout."""
+def drawn_cells():
+    """Cells that the configuration simulates from their layout."""
     with CONFIG.open("rb") as file:
-        drawn = {cell["name"] for cell in tomllib.load(file).get("cell", []) if cell.get("layout")}
+        return {cell["name"] for cell in tomllib.load(file).get("cell", []) if cell.get("layout")}
+
+
+def drawn_instances():
+    """dac_core instances of the drawn cells."""
+    drawn = drawn_cells()
     instances = set()
     for line in (ROOT / "cells/dac_core.spice").read_text().splitlines():
         words = line.split()
@@ -67,8 +72,9 @@ def schematic_name(node, drawn):
 
 
 def sub_instances():
+    """Instance names inside the drawn cells, longest first."""
     names = set()
-    for cell in CELLS:
+    for cell in drawn_cells():
         for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
             words = line.split()
             if words and words[0].lower().startswith("x"):

@@ -82,10 +82,10 @@ Design failures met so far are in `doc/design_notes.rst`, the review findings in
 
 ## Setting up
 
-The project needs ngspice 45, Icarus Verilog, Python 3 with numpy, pytest and gdstk, KLayout's
-Python module in the interpreter named by `$PYTHON_EXE` (for the kit's PCells), Magic and netgen
-(through `signoff`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-tool. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
+The project needs ngspice 45, Icarus Verilog, Python 3 with numpy, pytest and gdstk (and
+matplotlib for `make plots`), KLayout's Python module in the interpreter named by `$PYTHON_EXE`
+(for the kit's PCells), Magic and netgen (through `signoff`), the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 
 Run the main benches at the typical corner, side by side:
 

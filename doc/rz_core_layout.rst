@@ -31,7 +31,7 @@ gnd is the only substrate net. Every port is labelled on its Metal3 track in the
 Results
 -------
 
-Figures from ``signoff run signoff/rz_core.toml``:
+Figures from ``signoff run signoff/rz_core.toml`` in the clean-clone ``.ci/run`` of commit 9c8fa4c (extracted layout, capacitance only):
 
 ============================== ==========================================
 Check                          Result

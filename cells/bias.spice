@@ -87,16 +87,22 @@ xvc2_c vcas2 gnd cap_cmim w=82u l=82u
 * avdd less the unit source's drop and one steering-switch replica at the switch's density,
 * so the on switch sits where the cells' switches sit. The source's drop is a resistor, not a
 * diode: three diodes in series left the sink no headroom at slow (glow at 36 mV).
-* 15.5 kohm at 50 uA leaves the source 0.76 V at tt; at 0.55 V the sources' output
-* conductance doubled the settling error (0.43 against 0.25 LSB)
-xda avdd na gnd rppd w=1u l=60u
+* 18.7 kohm at 50 uA leaves the source 0.87 V at tt and 0.66 V at ss, -40 C with rppd at bcs,
+* where 15.5 kohm (0.59 V) missed settle; at 0.55 V the sources' output conductance doubled
+* the settling error (0.43 against 0.25 LSB). At slow the sink is near triode and the drop
+* stays 0.71 V.
+* The chain's top switch opens in power-down so that glow can sit at gnd (17 mV at 50 uA)
+xda_sw avdd en_hb ntop avdd sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=21u pd=21u
+xda ntop na gnd rppd w=1u l=72u
 * mos.csv hv_pmos L=0.4 tt Vov=0.4: 7.2 uA/um, as the steering switches, bulk at avdd as theirs
 xdb nb nb na avdd sg13_hv_pmos w=7u l=0.4u as=2.1p ad=2.1p ps=15u pd=15u
 * level shift down by one follower Vsg at the follower's density, undone by the follower;
 * 1.25 uA/um keeps the shift near Vth (mos.csv hv_pmos L=0.4 slow: 0.87 V)
 xdc glow glow nb nb sg13_hv_pmos w=40u l=0.4u ng=4 as=6p ad=6p ps=48u pd=48u
-* glow goes to avdd in power-down, so the replica chain carries no current
-xglow_pd glow en_h avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* glow goes to gnd in power-down, with the chain cut at its top. At wake-up glow rises before
+* the sink starts and then falls only from about 2.6 V, so the follower's gate no longer drags
+* vlow below gnd (from avdd it took vlow 4.6 mV under gnd at fast).
+xglow_pd glow en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * VLOW FOLLOWER
 * sinks the steering gates' charge; 1 mA of standing current from a vbp mirror charges

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hairzdac.fitting import line, worst_line_error
+from measure.fitting import line, worst_line_error
 
 
 def test_symmetric_errors_on_one_code():

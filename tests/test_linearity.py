@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hairzdac.linearity import inl_dnl
+from measure.linearity import inl_dnl
 
 CODES = np.arange(256)
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from hairzdac import netlist
+from measure import netlist
 
 CASES = Path(__file__).parent / "cases" / "meas"
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hairzdac import rawfile
+from measure import rawfile
 
 CASES = Path(__file__).parent / "cases" / "meas"
 

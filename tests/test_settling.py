@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hairzdac.settling import error_lsb, wake_time
+from measure.settling import error_lsb, wake_time
 
 LSB = 3e-3
 TIMES = 100e-9 + 5e-9 * np.arange(30)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hairzdac.spectrum import best_sine_codes, sfdr
+from measure.spectrum import best_sine_codes, sfdr
 
 N = np.arange(64)
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from hairzdac.netlist import Device
-from hairzdac.terminals import worst_stress
+from measure.netlist import Device
+from measure.terminals import worst_stress
 
 TIME = np.linspace(0, 10e-9, 11)
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hairzdac import timing
+from measure import timing
 
 
 def trapezoids(time, pulses, low=0.0, high=2.0, edge=0.1):

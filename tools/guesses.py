@@ -19,7 +19,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from hairzdac import rawfile  # noqa: E402
+from measure import rawfile  # noqa: E402
 
 LIMITS = ROOT / "signoff/hairzdac.limits.toml"
 CONFIG = ROOT / "signoff/hairzdac.toml"

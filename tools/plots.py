@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from hairzdac import bench  # noqa: E402
+from measure import bench  # noqa: E402
 
 
 def load(folder):

@@ -5,7 +5,7 @@ from pathlib import Path
 # The package sits at the project root, which is not on the path of a script.
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from hairzdac import bench, spectrum  # noqa: E402
+from measure import bench, spectrum  # noqa: E402
 
 PERIOD = 5e-9
 STATIC_PERIOD = 3e-9  # code hold time of the static sweep, with the clock stopped

@@ -6,7 +6,7 @@ import numpy as np
 
 # The package sits at the project root, which is not on the path of a script.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from hairzdac import bench, linearity  # noqa: E402
+from measure import bench, linearity  # noqa: E402
 
 
 def measure(arguments):

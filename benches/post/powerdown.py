@@ -4,7 +4,7 @@ from pathlib import Path
 
 # The package sits at the project root, which is not on the path of a script.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from hairzdac import bench, timing  # noqa: E402
+from measure import bench, timing  # noqa: E402
 
 
 def measure(arguments):

@@ -6,7 +6,7 @@ import numpy as np
 
 # The package sits at the project root, which is not on the path of a script.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from hairzdac import bench, settling  # noqa: E402
+from measure import bench, settling  # noqa: E402
 
 FULL_SCALE = 255
 SETTLED_TRACKS = 3

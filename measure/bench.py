@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hairzdac import netlist, rawfile, terminals, timing
+from measure import netlist, rawfile, terminals, timing
 
 GATE_SWING = 0.5  # V, below this a gate or the clock never switched
 RESIDUE_ADVANCE = 100e-12  # s, residue read before the reset switch starts to turn off

@@ -109,7 +109,7 @@ and rz_core.toml (DRC, LVS, extraction and the on-resistance row of the drawn co
 | rtl/ | the power-down and wake-up sequencer |
 | tb/ | the sequencer's self-checking Icarus testbench and its run script |
 | benches/ | ngspice decks of the transistor rows, their post scripts, code vectors and operating-point guesses |
-| hairzdac/ | measurement code shared by the posts (raw files, netlist flattening, terminal voltages, spectra, linearity, settling) |
+| measure/ | measurement code shared by the posts (raw files, netlist flattening, terminal voltages, spectra, linearity, settling) |
 | tools/ | `tables.py` (gm/ID, delay and mismatch tables in `tables/`), `vectors.py` (code vectors), `guesses.py` (operating-point guesses, `make guesses`) and `plots.py` |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of `make crossings`, outside CI |

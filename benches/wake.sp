@@ -54,7 +54,7 @@ xlp outp 0 cap_cmim w=18.26u l=18.26u
 xln outn 0 cap_cmim w=18.26u l=18.26u
 
 .control
-tran 50p 872n
+tran 50p 752n
 write bench.raw
 .endc
 .end

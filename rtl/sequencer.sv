@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-    parameter int WAKE_CYCLES = 144,  // (200 ns reference restart + 400 ns bias settling) x 1.2 at 5 ns
+    parameter int WAKE_CYCLES = 120,  // (200 ns reference restart + 300 ns bias settling) x 1.2 at 5 ns
     parameter int CLK_LEAD = 8        // clocked cycles to load the latches and prime the bootstrap capacitors
 ) (
     input  logic clk,

@@ -3,11 +3,11 @@
 module sequencer_tb;
 
     localparam real PERIOD = 5.0;
-    localparam int WAKE_CYCLES = 144;
+    localparam int WAKE_CYCLES = 120;
     localparam int CLK_LEAD = 8;
     localparam int SYNC_EDGES = 3;     // rising edges from release to bias_en
     localparam int RESET_CYCLES = 200; // cycles watched for x and z after reset
-    localparam int MIN_CHECKS = 4000;
+    localparam int MIN_CHECKS = 3500;
     localparam int EXPECTED_WAKES = 11; // one hold release per scenario
 
     // CLOCK

@@ -99,10 +99,12 @@ xdb nb nb na avdd sg13_hv_pmos w=7u l=0.4u as=2.1p ad=2.1p ps=15u pd=15u
 * level shift down by one follower Vsg at the follower's density, undone by the follower;
 * 1.25 uA/um keeps the shift near Vth (mos.csv hv_pmos L=0.4 slow: 0.87 V)
 xdc glow glow nb nb sg13_hv_pmos w=40u l=0.4u ng=4 as=6p ad=6p ps=48u pd=48u
-* glow goes to gnd in power-down, with the chain cut at its top. At wake-up glow rises before
-* the sink starts and then falls only from about 2.6 V, so the follower's gate no longer drags
-* vlow below gnd (from avdd it took vlow 4.6 mV under gnd at fast).
-xglow_pd glow en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* glow is shorted to vlow in power-down, with the chain cut at its top, so the follower is off
+* and vlow falls only through its clamp. At wake-up glow rises before the sink starts and then
+* falls only from about 2.6 V, so the follower's gate no longer drags vlow below gnd (from avdd
+* it took vlow 4.6 mV under gnd at fast). With glow pulled to gnd instead, the follower emptied
+* vlow within ns at entry and the steering gates, left floating, were kicked to -0.12 V.
+xglow_pd glow en_hb vlow gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * VLOW FOLLOWER
 * sinks the steering gates' charge; 1 mA of standing current from a vbp mirror charges

@@ -54,7 +54,8 @@ xlp outp 0 cap_cmim w=18.26u l=18.26u
 xln outn 0 cap_cmim w=18.26u l=18.26u
 
 .control
-tran 50p 752n
+* the sequencer holds the output for most of the run, where a 250 ps cap on the step is enough
+tran 50p 752n 0 250p
 write bench.raw
 .endc
 .end

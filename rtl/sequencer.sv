@@ -26,15 +26,36 @@ module sequencer #(
     } state_t;
 
     logic                  reset_n;
+    logic                  sync_enable;    // gate latches
+    logic                  state_enable;
+    logic                  launch_enable;
+    logic                  sync_clk;       // gated clocks
+    logic                  state_clk;
+    logic                  launch_clk;
     logic [1:0]            release_sync;
     logic                  sync_reset_n;
     state_t                state;
     logic [COUNT_BITS-1:0] count;
 
-    // RESET SYNCHRONISER
-    assign reset_n = rst_n & ~pd;
+    // A procedure rather than an assignment, so a reset that is already asserted at time zero
+    // still reaches the flops in simulation. Their clocks are gated in reset, and no edge
+    // would repair a missed one.
+    always_comb
+        reset_n = rst_n & ~pd;
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    // SYNCHRONISER CLOCK GATE
+    // This gate opens on the raw release, so its latch can go metastable when pd falls at a
+    // rising clk edge. The short or late pulse that may follow reaches only the synchroniser,
+    // whose second flop holds a steady 0, and every other flop stays in reset behind the
+    // gates below, which open on the synchronised release.
+    always_latch
+        if (!clk)
+            sync_enable <= reset_n;
+
+    assign sync_clk = clk & sync_enable;
+
+    // RESET SYNCHRONISER
+    always_ff @(posedge sync_clk or negedge reset_n) begin
         if (!reset_n)
             release_sync <= 2'b00;
         else
@@ -43,8 +64,25 @@ module sequencer #(
 
     assign sync_reset_n = release_sync[1];
 
+    // STATE CLOCK GATE
+    always_latch
+        if (!sync_clk)
+            state_enable <= sync_reset_n;
+
+    assign state_clk = sync_clk & state_enable;
+
+    // LAUNCH CLOCK GATE
+    // The falling-edge flops have a gate of their own that holds their clock high when closed.
+    // Sharing the state gate would hand them the falling edge that ends the pulse in progress
+    // when pd rises in the high phase.
+    always_latch
+        if (sync_clk)
+            launch_enable <= sync_reset_n;
+
+    assign launch_clk = sync_clk | ~launch_enable;
+
     // STATE AND COUNTER
-    always_ff @(posedge clk or negedge sync_reset_n) begin
+    always_ff @(posedge state_clk or negedge sync_reset_n) begin
         if (!sync_reset_n) begin
             state   <= OFF;
             count   <= '0;
@@ -69,9 +107,9 @@ module sequencer #(
         end
     end
 
-    // CLOCK GATE AND HOLD
+    // CLOCK ENABLE AND HOLD
     // Launched on the falling edge to gate whole pulses in the clock generator.
-    always_ff @(negedge clk or negedge sync_reset_n) begin
+    always_ff @(negedge launch_clk or negedge sync_reset_n) begin
         if (!sync_reset_n) begin
             clk_en <= 1'b0;
             hold   <= 1'b1;
@@ -82,7 +120,7 @@ module sequencer #(
     end
 
     // READY
-    always_ff @(posedge clk or negedge sync_reset_n) begin
+    always_ff @(posedge state_clk or negedge sync_reset_n) begin
         if (!sync_reset_n)
             ready <= 1'b0;
         else

@@ -7,8 +7,10 @@ module sequencer_tb;
     localparam int CLK_LEAD = 8;
     localparam int SYNC_EDGES = 3;     // rising edges from release to bias_en
     localparam int RESET_CYCLES = 200; // cycles watched for x and z after reset
-    localparam int MIN_CHECKS = 3500;
-    localparam int EXPECTED_WAKES = 11; // one hold release per scenario
+    localparam int MIN_CHECKS = 9000;
+    localparam int MIN_FREE_EDGES = 100; // clk rising edges while pd is high, over all scenarios
+    localparam real HIGH_PHASE = 0.7;   // stimulus offsets after a rising edge
+    localparam real LOW_PHASE = 3.1;
 
     // CLOCK
     logic clk = 1'b0;
@@ -60,6 +62,7 @@ module sequencer_tb;
     int failures = 0;
     int checks = 0;
     int wakes = 0;
+    int expected_wakes = 0;
     bit checking = 1'b0;  // the outputs are unknown until the first reset
 
     task automatic compare(string where);
@@ -90,6 +93,47 @@ module sequencer_tb;
 
     always @(negedge hold) if (checking && !in_reset) wakes++;
 
+    // GATED CLOCK EDGES
+    // Counted at the clocks of the gated flops. While pd is high a flop may see no active edge,
+    // and a gated clock may make no move at all once clk has left the phase in which pd rose.
+    // The only move allowed is the fall that ends a high pulse in progress. The same window on
+    // clk itself must count edges, which shows that the window works.
+    int clk_moves = 0;  // clk edges since pd rose
+    int free_edges = 0;
+    int gated_edges = 0;
+    int early_edges = 0;
+
+    always @(posedge pd) clk_moves = 0;
+    always @(clk) if (pd) clk_moves++;
+    always @(posedge clk) if (pd) free_edges++;
+
+    task automatic gated_move(string name, bit active);
+        if (pd && (active || clk_moves > 1)) begin
+            gated_edges++;
+            if (gated_edges <= 20)
+                $display("%s at %t with pd high", name, $realtime);
+        end
+    endtask
+
+    always @(posedge dut.sync_clk) gated_move("sync_clk rise", 1'b1);
+    always @(negedge dut.sync_clk) gated_move("sync_clk fall", 1'b0);
+    always @(posedge dut.state_clk) gated_move("state_clk rise", 1'b1);
+    always @(negedge dut.state_clk) gated_move("state_clk fall", 1'b0);
+    always @(posedge dut.launch_clk) gated_move("launch_clk rise", 1'b0);
+    always @(negedge dut.launch_clk) gated_move("launch_clk fall", 1'b1);
+
+    // Behind the synchroniser no flop may see an edge until the release.
+    task automatic early_edge(string name);
+        if (checking && dut.sync_reset_n !== 1'b1) begin
+            early_edges++;
+            if (early_edges <= 20)
+                $display("%s at %t before the synchronised release", name, $realtime);
+        end
+    endtask
+
+    always @(posedge dut.state_clk) early_edge("state_clk rise");
+    always @(negedge dut.launch_clk) early_edge("launch_clk fall");
+
     // STIMULUS HELPERS
     task automatic cycles(int count);
         repeat (count) @(posedge clk);
@@ -102,6 +146,38 @@ module sequencer_tb;
 
     task automatic full_wake();
         cycles(SYNC_EDGES + WAKE_CYCLES + 20);
+        expected_wakes++;
+    endtask
+
+    typedef enum {IN_OFF, IN_WAKE, IN_LEAD, IN_RUN} stage_t;
+
+    // Starts from RUN, reaches the stage, and pulses pd at the given offset after a rising edge.
+    // A short pulse ends within the same clock phase, and a long one lasts six cycles.
+    task automatic pd_pulse_in(stage_t stage, real offset, bit long_pulse);
+        if (stage != IN_RUN) begin
+            after_rise(HIGH_PHASE);
+            pd = 1'b1;
+            cycles(2);
+            after_rise(LOW_PHASE);
+            pd = 1'b0;
+            case (stage)
+                IN_OFF: cycles(1);
+                IN_WAKE: cycles(40);
+                IN_LEAD: cycles(SYNC_EDGES + WAKE_CYCLES - 5);
+                default: ;
+            endcase
+        end
+
+        after_rise(offset);
+        pd = 1'b1;
+        if (long_pulse) begin
+            cycles(6);
+            after_rise(offset);
+        end else begin
+            #1.0;
+        end
+        pd = 1'b0;
+        full_wake();
     endtask
 
     // SCENARIOS
@@ -221,24 +297,43 @@ module sequencer_tb;
         pd = 1'b0;
         full_wake();
 
+        // pd in every stage, at both phases, short and long
+        for (int stage = IN_OFF; stage <= IN_RUN; stage++) begin
+            pd_pulse_in(stage_t'(stage), HIGH_PHASE, 1'b0);
+            pd_pulse_in(stage_t'(stage), LOW_PHASE, 1'b0);
+            pd_pulse_in(stage_t'(stage), HIGH_PHASE, 1'b1);
+            pd_pulse_in(stage_t'(stage), LOW_PHASE, 1'b1);
+        end
+
         if (checks < MIN_CHECKS) begin
             $display("too few comparisons: %0d", checks);
             failures++;
         end
-        if (wakes != EXPECTED_WAKES) begin
-            $display("hold fell %0d times, expected %0d", wakes, EXPECTED_WAKES);
+        if (wakes != expected_wakes) begin
+            $display("hold fell %0d times, expected %0d", wakes, expected_wakes);
             failures++;
         end
+        if (free_edges < MIN_FREE_EDGES) begin
+            $display("only %0d clk edges counted while pd was high", free_edges);
+            failures++;
+        end
+        failures += gated_edges + early_edges;
+        $display("clk rising edges while pd is high: %0d", free_edges);
+        $display("gated clock edges while pd is high: %0d", gated_edges);
+        $display("gated clock edges before the synchronised release: %0d", early_edges);
+        $display("comparisons: %0d", checks);
         $display("failures = %0d", failures);
         finish_unknown_check();
     end
 
     // OUTPUTS AFTER RESET
-    // Two more instances start from nothing, one reset by rst_n and one by pd,
-    // and every output is sampled at every clock edge.
+    // Three more instances start from nothing: one reset by rst_n, one by pd, and one powered up
+    // with pd high from time zero, whose gated flops see no clock edge before the release. Every
+    // output is sampled at every clock edge.
     logic rst_n_only = 1'b1;
     logic pd_only = 1'b0;
-    logic [4:0] after_rst_n, after_pd;
+    logic pd_from_start = 1'b1;
+    logic [4:0] after_rst_n, after_pd, after_power_up;
     int unknown_outputs = 0;
     int edges_watched = 0;
     bit watching = 1'b0;
@@ -255,15 +350,22 @@ module sequencer_tb;
         .hold(after_pd[1]), .ready(after_pd[0])
     );
 
+    sequencer powered_up (
+        .clk(clk), .pd(pd_from_start), .rst_n(1'b1),
+        .bias_en(after_power_up[4]), .ref_en(after_power_up[3]), .clk_en(after_power_up[2]),
+        .hold(after_power_up[1]), .ready(after_power_up[0])
+    );
+
     initial begin
         #1.1;
         rst_n_only = 1'b0;
         pd_only = 1'b1;
         watching = 1'b1;
         cycles(4);
-        after_rise(0.7);
+        after_rise(HIGH_PHASE);
         rst_n_only = 1'b1;
         pd_only = 1'b0;
+        pd_from_start = 1'b0;
         cycles(RESET_CYCLES);
         watching = 1'b0;
     end
@@ -275,6 +377,8 @@ module sequencer_tb;
                 if ($isunknown(after_rst_n[i]))
                     unknown_outputs++;
                 if ($isunknown(after_pd[i]))
+                    unknown_outputs++;
+                if ($isunknown(after_power_up[i]))
                     unknown_outputs++;
             end
         end

@@ -44,7 +44,8 @@ Topologies
        branch behind a slow enable level shifter.
    * - sequencer
      - Synchronous SystemVerilog state machine (OFF, WAKE, RUN) with a two-flop reset
-       synchroniser and falling-edge launch of clk_en and hold.
+       synchroniser, falling-edge launch of clk_en and hold, and latch-based clock gates that
+       stop every flop's clock in reset and power-down.
 
 Pins
 ----
@@ -102,9 +103,9 @@ Operating conditions
   (WAKE_CYCLES = 144) covers that time plus 0.4 us of bias settling with 20% margin.
 - In power-down the reference current flows from the pin to gnd through the macro's own switch
   and is not counted as the macro's current.
-- The clock should be stopped by the chip in power-down until the sequencer gates its own clock
-  (the sequencer's flops otherwise draw about 60 uA from dvdd, an estimate from the kit's typical
-  Liberty data that no transistor run includes).
+- In power-down no flop of the sequencer is clocked. The latch and AND gate of its first clock
+  gate still see clk, an estimated 3.6 uA from dvdd at 200 MHz from the kit's typical Liberty
+  data that no transistor run includes yet. A chip that stops clk in power-down saves it.
 - The end-of-reset output sits below ground by the reset switch's turn-off charge, 0.16 to
   0.33 V from slow to fast in a block testbench of the rz_core schematic with ideal current
   sources on x (a design run, not in the project). It is the same every sample and appears as a

@@ -83,10 +83,68 @@ then joined to the source, so that the gate charge does not come out of the outp
 Sequencer clock in power-down
 -----------------------------
 
-The sequencer's registers are held in reset in power-down, but its clock still runs. In the kit's
+The sequencer's registers were held in reset in power-down, but its clock still ran. In the kit's
 typical library a reset flop still takes about 0.022 pJ a cycle, about 60 uA for the 17 flops at
-200 MHz, against the 10 uA limit. No dac_core bench sees this. It is open and listed in
-signoff/pending (design review R13).
+200 MHz, against the 10 uA limit.
+
+The clock now passes three latch-based gates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Gate
+     - Flops
+     - Latch open while
+     - Enable
+   * - sync_clk
+     - AND on clk
+     - the two synchroniser flops
+     - clk low
+     - rst_n and not pd, unsynchronised
+   * - state_clk
+     - AND on sync_clk
+     - state, count, bias_en, ref_en, ready
+     - sync_clk low
+     - synchronised release
+   * - launch_clk
+     - OR on sync_clk
+     - clk_en and hold (falling edge)
+     - sync_clk high
+     - synchronised release
+
+No flop sees a clock edge while pd is high or rst_n is low. Only the first gate's latch and AND
+gate still see clk. From the typical Liberty data (0.015 pJ a cycle inside the latch, 4.7 fF on
+the two input pins) we estimate 3.6 uA from dvdd at 200 MHz. Added to the 7.51 uA that the
+powerdown bench read at fast without the sequencer, that passes the 10 uA limit, so the row is at
+risk once the gate-level sequencer joins the power-down run.
+
+A synchroniser on the free-running clock would have kept two flops and a latch on clk, about
+12 uA by the same estimate. The first gate therefore opens on the raw release, and its latch can
+go metastable when pd falls at a rising clk edge. The short or late pulse that may follow reaches
+only the synchroniser. Its first flop may go metastable in any case, its second holds a steady 0,
+and the other two gates stay closed until the synchronised release.
+
+The falling-edge flops have an OR gate of their own, which holds their clock high when closed.
+Behind the state gate they would see the falling edge that ends a pulse in progress when pd rises
+in the high phase. They are in reset then and no output moves, so only the testbench's count of
+gated clock edges while pd is high shows it (planted fault launch_gate_and).
+
+The outputs keep their timing. In Icarus a random sequence of 3000 pd and rst_n changes gave the
+same outputs on the gated and the ungated RTL, and a Yosys netlist on the kit's cells (16 flops,
+3 latches) gave the same outputs in a zero-delay run with the kit's cell models. In d_cosim, a
+trial deck with two wake-ups put every output edge at the same time for both.
+
+Reset at time zero missed behind the clock gate
+-----------------------------------------------
+
+With reset_n made by a continuous assignment, a testbench instance that powers up with pd high
+never reset its flops, and every output it gave after the release was unknown (458 unknown samples
+in the reset test). The assignment's fall at time zero came before the flops' processes were
+waiting, and no clock edge reached them in reset to make up for it, as the free-running clock had
+done before. reset_n now comes from an always_comb procedure, which runs at time zero after the
+other processes have started. d_cosim was not affected in the trial deck, because its inputs
+arrive after the start.
 
 Operating points of mismatch samples and the slow corner
 --------------------------------------------------------

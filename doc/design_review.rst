@@ -117,9 +117,12 @@ were designed.
        draws about 3.6 uA from dvdd at 200 MHz in the kit's typical library, about 60 uA in all,
        which no dac_core bench sees.
      - medium
-     - Not fixed yet. A latch-based clock gate enabled by the synchronised inverse of pd, or a
-       datasheet rule that the chip stops clk in power-down.
-     - not covered (listed in signoff/pending)
+     - Three latch-based clock gates. The synchroniser's gate closes at once on pd or rst_n, and
+       the gates of the other flops open on the synchronised release, so no flop is clocked in
+       power-down. The first gate's latch and AND gate still see clk, an estimated 3.6 uA.
+     - row sequencer_bench, which counts gated clock edges while pd is high and requires none,
+       and the planted fault launch_gate_and; the remaining current is in no run yet (listed in
+       signoff/pending)
    * - R14
      - The plan's timing table gives the RZ gate drivers no budget. Each bootstrapped gate moves
        0.34 to 0.64 ns after its phase edge, so a fixed 2.6 ns residue read or a 4.0 ns mid-track
@@ -188,5 +191,8 @@ The landed tree was run on a clean clone and single decks were rerun by hand at 
      - Power-down at fast counts dac_core only; the sequencer's flops, clocked in power-down, draw
        an estimated 60 uA from dvdd.
      - medium
-     - Not fixed yet: a clock gate and the gate-level netlist in the power-down run.
-     - not covered (listed in signoff/pending)
+     - The clock gate of R13 is built. The gate-level netlist is not in the power-down run yet,
+       and the estimate for what still sees clk (3.6 uA) added to the 7.51 uA at fast would pass
+       10 uA.
+     - row sequencer_bench for the gate; the sequencer's power-down current is not covered
+       (listed in signoff/pending)

@@ -50,7 +50,7 @@ module sequencer #(
     // gates below, which open on the synchronised release.
     always_latch
         if (!clk)
-            sync_enable <= reset_n;
+            sync_enable = reset_n;
 
     assign sync_clk = clk & sync_enable;
 
@@ -67,7 +67,7 @@ module sequencer #(
     // STATE CLOCK GATE
     always_latch
         if (!sync_clk)
-            state_enable <= sync_reset_n;
+            state_enable = sync_reset_n;
 
     assign state_clk = sync_clk & state_enable;
 
@@ -77,7 +77,7 @@ module sequencer #(
     // when pd rises in the high phase.
     always_latch
         if (sync_clk)
-            launch_enable <= sync_reset_n;
+            launch_enable = sync_reset_n;
 
     assign launch_clk = sync_clk | ~launch_enable;
 

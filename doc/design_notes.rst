@@ -119,6 +119,11 @@ the two input pins) we estimate 3.6 uA from dvdd at 200 MHz. Added to the 7.51 u
 powerdown bench read at fast without the sequencer, that passes the 10 uA limit, so the row is at
 risk once the gate-level sequencer joins the power-down run.
 
+The testbench counts the active edges of the three gated clocks while pd is high, and any other
+move once clk has left the phase in which pd rose, and requires none. The same window on clk
+itself counts 128 rising edges over the pd pulses, which shows that the window works. It also
+requires that state_clk and launch_clk make no active edge before the synchronised release.
+
 A synchroniser on the free-running clock would have kept two flops and a latch on clk, about
 12 uA by the same estimate. The first gate therefore opens on the raw release, and its latch can
 go metastable when pd falls at a rising clk edge. The short or late pulse that may follow reaches
@@ -127,8 +132,8 @@ and the other two gates stay closed until the synchronised release.
 
 The falling-edge flops have an OR gate of their own, which holds their clock high when closed.
 Behind the state gate they would see the falling edge that ends a pulse in progress when pd rises
-in the high phase. They are in reset then and no output moves, so only the testbench's count of
-gated clock edges while pd is high shows it (planted fault launch_gate_and).
+in the high phase. They are in reset then and no output moves, so only the testbench's counts of
+gated clock edges show it (planted fault launch_gate_and).
 
 The outputs keep their timing. In Icarus a random sequence of 3000 pd and rst_n changes gave the
 same outputs on the gated and the ungated RTL, and a Yosys netlist on the kit's cells (16 flops,

@@ -100,7 +100,7 @@ Operating conditions
 - avdd 3.3 V and dvdd 1.2 V, both within 10%, from -40 to 85 C.
 - The reference keeps its 50 uA at all times unless the chip stops it with ref_en. A stopped
   reference must be back at 50 uA within 200 ns of ref_en rising. The wake-up count
-  (WAKE_CYCLES = 144) covers that time plus 0.4 us of bias settling with 20% margin.
+  (WAKE_CYCLES = 120) covers that time plus 0.3 us of bias settling with 20% margin.
 - In power-down the reference current flows from the pin to gnd through the macro's own switch
   and is not counted as the macro's current.
 - In power-down no flop of the sequencer is clocked. The latch and AND gate of its first clock
@@ -127,24 +127,24 @@ op-only decks of dac_core on the schematic, made from tools/guesses.py's corner 
      - Switch margin over Vdsat
      - Full-scale change
    * - slow (ss, -40 C)
-     - 1.66 V
-     - 0.26 V
-     - 0.44 V
+     - 1.67 V
+     - 0.28 V
+     - 0.41 V
      - -2.1% from 3.3 V to 2.97 V
    * - tt (27 C)
      - 1.54 V
-     - 0.34 V
-     - 0.74 V
-     - -1.7% from 3.3 V to 2.97 V
+     - 0.47 V
+     - 0.60 V
+     - -1.8% from 3.3 V to 2.97 V
    * - fast (ff, 85 C)
      - 1.41 V
-     - 0.29 V
-     - 1.19 V
+     - 0.44 V
+     - 1.04 V
      - -1.4% from 3.63 V to 3.3 V
 
 The full-scale change with avdd comes from the NMOS mirror under the vbp diode, whose drain
-follows avdd. The margins were taken before the last bias changes (vbleed at 200 uA, gfol and the
-enable shifter under avdd), which do not touch these branches.
+follows avdd. The margins come from the cells of commit b4b8315, with the replica's resistor at
+18.7 kohm.
 
 Results
 -------

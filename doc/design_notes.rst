@@ -218,8 +218,9 @@ conductance then let the charge that the steering gates dump into vlow move the 
 current. The settle figure at tt went from 0.25 to 0.43 LSB and the function figure from 0.19 to
 0.45 LSB. Trial settle runs at tt put the cause in the resistor: 0.26 LSB with the old replica
 and the new cascode gates, 0.44 LSB with the new replica and the old gates, and 0.26 and 0.25 LSB
-with drops of 0.76 V and 0.92 V. The resistor now drops 0.76 V at tt (15.5 kohm). At slow the
-replica's sink then runs in triode (glow at 0.16 V), which only lowers the chain's current.
+with drops of 0.76 V and 0.92 V. The resistor then dropped 0.76 V at tt (15.5 kohm), and now
+drops 0.87 V (18.7 kohm, see the crossing with bcs passives below). At slow the replica's sink
+runs in triode (glow at 0.12 V), which only lowers the chain's current.
 
 Operating points at full scale (code 255, p side, op-only decks of dac_core from the generated
 guesses):
@@ -234,21 +235,21 @@ guesses):
      - First cascode
      - Second cascode
    * - slow
-     - 1.66 V
-     - 0.26 V
-     - 0.44 V
+     - 1.67 V
+     - 0.28 V
+     - 0.41 V
      - 0.24 V
      - 0.35 V
    * - tt
      - 1.54 V
-     - 0.34 V
-     - 0.74 V
+     - 0.47 V
+     - 0.60 V
      - 0.20 V
-     - 0.26 V
+     - 0.25 V
    * - fast
      - 1.41 V
-     - 0.29 V
-     - 1.19 V
+     - 0.44 V
+     - 1.04 V
      - 0.16 V
      - 0.16 V
 
@@ -266,9 +267,14 @@ After the headroom changes the spread grew to 1.47 LSB, because vlow charged fro
 cascode string now run at 200 uA each (about 1.5 mW more), and the vlow follower's source is back
 at 1 mA. A ``signoff sim`` wake run at tt with vbp and the string at 200 uA, before vbleed was
 raised too, settled vbp within 0.5% 345 ns after pd fell, vcas1 at 460 ns, vbleed at 530 ns and
-vlow at 550 ns, and gave a wake figure of 0.735 us, set by the counted delay (WAKE_CYCLES = 144). The count was not shortened: the bias needs about 340 ns after the
-reference returns at tt, and the slow corner was not run with this bias before the count would
-have had to be chosen.
+vlow at 550 ns, and gave a wake figure of 0.735 us, set by the counted delay (WAKE_CYCLES = 144).
+
+The clean-clone sign-off run of that bias then showed the bias nodes at every corner. Measured
+from the reference's return at 225 ns, vbp came within 1 mV of its final value after 235 to
+270 ns and within 0.2 mV after 260 to 330 ns, and the summing nodes within 1 mV after 270 to
+325 ns. vlow is the slowest node but moves the output least. WAKE_CYCLES is now 120, which
+covers 200 ns for the reference and 300 ns for the bias with 20% margin, so hold falls near
+625 ns.
 
 Device voltage at the fast corner
 ---------------------------------
@@ -323,6 +329,33 @@ We checked the sweep's accuracy once against reltol = 1e-4, with ``signoff sim``
 sample at tt on the same tree. The tighter run took 17,786 time points against 7,047 and did not
 finish within 15 minutes until its limit was raised. Its 256 levels differ from the reltol = 1e-3
 ones by at most 0.026 LSB, and INL and DNL read 0.016 and 0.019 LSB against 0.030 and 0.022 LSB.
+
+The clean-clone CI run of 9c8fa4c took 44 to 47 minutes, and its wake runs (15 to 16 minutes
+each) started late, after the static sweep's 20 samples. Three further changes:
+
+- The wake and power-down benches spent two thirds of their time points at the 50 ps print step
+  while nothing moved. Both now cap the step at 250 ps. At fast, the wake run gave the same
+  wake time (to 1 ps) and device voltage (to 1 uV) with either cap, and the power-down run the
+  same device voltage within 30 uV and current within 0.3%.
+- WAKE_CYCLES fell from 144 to 120 (wake-up above), which shortens the wake bench to 752 ns.
+- The static sweep integrates with the trapezoidal rule, as nothing rings with the clock stopped.
+  On its first 64 codes at tt (the nominal sample's deck from the CI run of 9c8fa4c, rerun by
+  hand) it took 1,550 time points against 2,356 with gear and 18% less time. Both read within 0.041 LSB of runs at
+  reltol = 1e-4 (gear 0.030 LSB, trapezoidal 0.035 to 0.041 LSB). A 2 ns hold a code was also
+  tried and dropped: the levels then differed by up to 0.38 LSB, because a 16-unit step still
+  moves x by 0.1 LSB between 2.45 and 2.95 ns after its edge.
+
+Settle at ss with bcs passives
+------------------------------
+
+``make crossings`` on 9cf0629 gave 1.03 LSB for settle at ss, 2.97 V, -40 C with rppd and MIM at
+bcs. The vlow replica takes the sources' drop from an rppd resistor, so at bcs the drop fell to
+0.59 V (0.66 V at the slow corner), the sources came closer to their Vdsat, and the charge that
+the steering gates dump into vlow moved the full-scale current more. The resistor is now
+18.7 kohm, which gives 0.66 V at that crossing, 0.71 V at slow and 0.87 V at tt, and a PMOS switch
+on en_hb cuts the chain at its top in power-down. ``signoff sim`` of the settle bench on a3dc8e8
+then read 0.38, 0.72 and 0.39 LSB at tt, slow and fast, and 0.97 LSB at the crossing. The larger
+drop takes the same amount from the on switch's margin, which keeps 0.41 V at slow.
 
 Reference pin driven to 7 V at power-down entry
 -----------------------------------------------

@@ -308,7 +308,26 @@ limit. The attempts, each run by ``signoff sim`` at fast:
    inverter sit on ensup. The steps bench at fast then read 3.6294 V (met), the power-down bench
    3.6315 V (vcas1 kicked 1.5 mV below gnd under xpc while powered down) and the wake bench
    3.6346 V (vlow kicked 4.6 mV below gnd under xpl at 268 ns, when glow falls as the replica
-   starts and couples through the vlow follower's gate). Both rows stay open with these figures.
+   starts and couples through the vlow follower's gate).
+6. The replica chain now opens at its top in power-down, and glow is shorted to vlow there
+   instead of pulled to avdd. At wake-up glow first rises with vlow and then falls only from
+   about 2.6 V, so in a deck of the bias block alone vlow stays 19 mV above gnd as the replica
+   starts. The wake bench at fast (b4b8315, step capped at 250 ps) then read 3.6342 V. xpl no longer appears, and the worst
+   device is xpc: vbp, which floats at avdd from the release of its pull-up until the reference
+   returns, is kicked 4.2 mV above avdd at 236 ns as the mirror starts. In the wake run of the
+   first version (a3dc8e8, which read the same 3.6342 V) six more devices sat between 3.6305 and
+   3.6318 V, on gfol_top, en_h and gfol, each a node held at a rail and kicked by a few mV. That
+   first version pulled glow to gnd in power-down; the follower then emptied vlow within ns at
+   entry, the steering gates were left floating, and the power-down bench read
+   3.747 V across a steering switch. With glow on vlow the power-down bench reads 3.6313 V (xpc,
+   vcas1 1.3 mV below gnd) and 3.47 uA.
+
+Both rows stay open with these figures. This is the third recorded attempt on the wake row and
+the sixth on the power-down row. At the fast corner avdd equals the limit, so every node that
+sits at gnd under a PMOS on avdd, or at avdd above an NMOS on gnd, must never move by even 1 mV
+past its rail. Each attempt removed the worst kick and uncovered the next of the same size from
+another node. Meeting the rows would take a margin between avdd and the limit, or rails for
+every such node that are held off both supplies.
 
 Run time
 --------

@@ -115,9 +115,10 @@ The clock now passes three latch-based gates:
 
 No flop sees a clock edge while pd is high or rst_n is low. Only the first gate's latch and AND
 gate still see clk. From the typical Liberty data (0.015 pJ a cycle inside the latch, 4.7 fF on
-the two input pins) we estimate 3.6 uA from dvdd at 200 MHz. Added to the 7.51 uA that the
-powerdown bench read at fast without the sequencer, that passes the 10 uA limit, so the row is at
-risk once the gate-level sequencer joins the power-down run.
+the two input pins) we estimate 3.6 uA from dvdd at 200 MHz. The powerdown bench read 7.51 uA
+at fast without the sequencer before the replica chain was cut in power-down, and 3.47 uA after
+(b4b8315), so the estimate leaves the row near 7 uA until the gate-level sequencer joins the
+power-down run.
 
 The testbench counts the active edges of the three gated clocks while pd is high, and any other
 move once clk has left the phase in which pd rose, and requires none. The same window on clk

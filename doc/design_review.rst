@@ -109,7 +109,7 @@ were designed.
        currents settle, and about 40 wrong samples are flagged as valid.
      - medium
      - The datasheet states a maximum restart time of 200 ns after ref_en rises, and
-       WAKE_CYCLES = 144 covers that plus 0.4 us of bias settling with 20% margin. The wake bench
+       WAKE_CYCLES = 120 covers that plus 0.3 us of bias settling with 20% margin. The wake bench
        applies iref 200 ns after the synchroniser releases.
      - row wake
    * - R13
@@ -166,7 +166,7 @@ The landed tree was run on a clean clone and single decks were rerun by hand at 
        source 0.1 V above Vdsat and the switch in triode.
      - high
      - vcas2 0.05 V and vcas1 0.45 V, second cascode twice as wide, a resistor source replica. At
-       slow the source keeps 0.26 V and the switch 0.44 V above Vdsat.
+       slow the source keeps 0.28 V and the switch 0.41 V above Vdsat.
      - op-only decks at the three corners (doc/design_notes.rst); rows function and settle at slow
    * - L4
      - XSPICE sources cut trtol to 1: the settle deck takes 297 s where the same deck with trtol 7
@@ -178,8 +178,8 @@ The landed tree was run on a clean clone and single decks were rerun by hand at 
      - Static sweep by DC needs stepping at every point; as a transient it costs about 170 CPU-
        minutes for 20 samples.
      - medium
-     - Transient sweep with the clock held high and a 1 ns step cap between code edges, about 6
-       minutes a sample; the 20 samples run in CI.
+     - Transient sweep with the clock held high, a 1 ns step cap between code edges and
+       trapezoidal integration, about 6 minutes a sample; the 20 samples run in CI.
      - rows inl and dnl
    * - L6
      - The transistor SFDR from mid-track samples leaves out the track and reset error areas.
@@ -191,8 +191,8 @@ The landed tree was run on a clean clone and single decks were rerun by hand at 
      - Power-down at fast counts dac_core only; the sequencer's flops, clocked in power-down, draw
        an estimated 60 uA from dvdd.
      - medium
-     - The clock gate of R13 is built. The gate-level netlist is not in the power-down run yet,
-       and the estimate for what still sees clk (3.6 uA) added to the 7.51 uA at fast would pass
-       10 uA.
+     - The clock gate of R13 is built. The gate-level netlist is not in the power-down run yet.
+       The estimate for what still sees clk (3.6 uA) added to the 3.47 uA of dac_core at fast
+       (power-down bench on b4b8315) gives about 7 uA.
      - row sequencer_bench for the gate; the sequencer's power-down current is not covered
        (listed in signoff/pending)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the run folders of the steps and sine benches."""
+"""Datasheet plots from the run folders of a sign-off run."""
 
 import argparse
 import os
@@ -14,12 +14,16 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure import bench  # noqa: E402
+from measure import bench, linearity, settling, timing  # noqa: E402
+
+SWEEP_START = 1.3e-9  # s, as the linearity bench's post
+SWEEP_PERIOD = 3e-9
+SWEEP_BEFORE = 50e-12
 
 
-def load(folder):
+def load(folder, name="bench.raw"):
     os.environ["SIGNOFF_DIR"] = str(folder)
-    return bench.load("bench.raw", "time")
+    return bench.load(name, "time")
 
 
 def steps_plot(folder, out, label):
@@ -74,17 +78,86 @@ def sine_plot(folder, out, label):
     figure.savefig(out)
 
 
+def sweep_errors(folder):
+    """INL and DNL of every code from one static sweep, read as the linearity post reads them."""
+    waves = load(folder, "linearity.raw")
+    codes = bench.read_codes(ROOT / "benches/vectors/linearity.codes")
+    ends = SWEEP_START + SWEEP_PERIOD * np.arange(1, linearity.LEVELS + 1) - SWEEP_BEFORE
+    difference = bench.voltage(waves, "xdut.x_p") - bench.voltage(waves, "xdut.x_n")
+    levels = np.empty(linearity.LEVELS)
+    levels[codes] = np.interp(ends, waves["time"], difference)
+    lsb = (levels[-1] - levels[0]) / (linearity.LEVELS - 1)
+    inl = (levels - levels[0]) / lsb - np.arange(linearity.LEVELS)
+    return inl, np.diff(levels) / lsb - 1
+
+
+def linearity_plot(folders, out, label):
+    worst, worst_inl = None, -1.0
+    for folder in folders:
+        inl, dnl = sweep_errors(folder)
+        if np.max(np.abs(inl)) > worst_inl:
+            worst, worst_inl = folder, float(np.max(np.abs(inl)))
+    inl, dnl = sweep_errors(worst)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.4), dpi=90, sharex=True)
+    top.plot(np.arange(inl.size), inl, lw=0.8)
+    top.set_ylabel("INL (LSB)")
+    top.grid(alpha=0.3)
+    bottom.plot(np.arange(1, dnl.size + 1), dnl, lw=0.8, color="tab:orange")
+    bottom.set_ylabel("DNL (LSB)")
+    bottom.set_xlabel("code")
+    bottom.grid(alpha=0.3)
+    figure.suptitle(f"Static sweep, worst of {len(folders)} samples ({worst.name}), {label}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def wake_plot(folder, out, label):
+    waves = load(folder)
+    time = waves["time"]
+    pd = bench.voltage(waves, "pd")
+    low, high = timing.swing(pd, bench.GATE_SWING)
+    release = timing.crossings(time, pd, 0.5 * (low + high), "falling")[-1]
+    _, intervals = bench.tracks(waves, "xdut.xcore.xrz")
+    middle = timing.middles(intervals)
+    value = timing.sample(time, bench.differential(waves), middle)
+    settled = np.mean(value[-settling.SETTLED_COUNT:])
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.4), dpi=90, sharex=True)
+    for node in ("xdut.xcore.vbp", "xdut.xcore.vlow", "xdut.xcore.vcas1"):
+        top.plot(time * 1e9, bench.voltage(waves, node), lw=0.8, label=node.split(".")[-1])
+    top.set_ylabel("V")
+    top.grid(alpha=0.3)
+    top.legend(fontsize=7, loc="upper right")
+    bottom.plot(time * 1e9, bench.differential(waves), lw=0.6, color="black", label="outp - outn")
+    bottom.plot(np.asarray(middle) * 1e9, value, "o", ms=3, color="red", label="mid-track samples")
+    bottom.axhline(settled, color="grey", lw=0.6)
+    bottom.axvline(release * 1e9, color="grey", lw=0.6, ls="--")
+    bottom.set_xlabel("time (ns), pd falls at the dashed line")
+    bottom.set_ylabel("V")
+    bottom.grid(alpha=0.3)
+    bottom.legend(fontsize=7, loc="upper left")
+    figure.suptitle(f"Wake-up at full scale, {label}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--steps", type=Path, required=True, help="run folder of the steps bench")
     parser.add_argument("--sine", type=Path, required=True, help="run folder of the sine bench")
     parser.add_argument("--steps-label", required=True, help="which run made the steps data, for the title")
     parser.add_argument("--sine-label", required=True, help="which run made the sine data, for the title")
+    parser.add_argument("--linearity", type=Path, nargs="+", required=True, help="run folders of the static sweep's samples")
+    parser.add_argument("--wake", type=Path, required=True, help="run folder of the wake bench")
+    parser.add_argument("--label", required=True, help="which run made the static sweep and wake data, for the titles")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
     steps_plot(arguments.steps, arguments.out / "steps_tt.png", arguments.steps_label)
     sine_plot(arguments.sine, arguments.out / "sine_tt.png", arguments.sine_label)
+    linearity_plot(arguments.linearity, arguments.out / "linearity_tt.png", arguments.label)
+    wake_plot(arguments.wake, arguments.out / "wake_tt.png", arguments.label)
 
 
 if __name__ == "__main__":

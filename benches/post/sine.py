@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -7,6 +8,19 @@ import numpy as np
 # The package sits at the project root, which is not on the path of a script.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure import bench, fitting, spectrum, timing  # noqa: E402
+from model import blocks, equations  # noqa: E402
+
+
+def model_sfdr(codes):
+    """The same record through the model, from block runs at this run's corner and seed."""
+    folder = bench.run_folder()
+    temperature, seed = os.environ.get("SIGNOFF_TEMP"), os.environ.get("SIGNOFF_SEED")
+    if temperature is None or seed is None:
+        raise ValueError("SIGNOFF_TEMP and SIGNOFF_SEED must be set for the model")
+    setting = blocks.Setting(folder / "model", blocks.header_from_run(folder / "run.sp"), folder / "cells.spice",
+                             float(temperature))
+    model, _, _ = blocks.measure(setting, 1 / (blocks.PERIOD * len(codes)))
+    return equations.sfdr(codes, model, generator=np.random.default_rng(int(seed or 0)))
 
 
 def measure(arguments):
@@ -24,13 +38,17 @@ def measure(arguments):
     areas = bench.period_areas(waves, samples, period)
 
     fundamental = int(np.argmax(np.abs(np.fft.rfft(samples.code))[1:])) + 1
-    bench.report({
+    figures = {
         "sample_error_lsb": fitting.worst_line_error(samples.code, samples.value),
         "power_mw": mean_power * 1e3,
         "sfdr_dbc": spectrum.sfdr(areas, fundamental),
         "midtrack_sfdr_dbc": spectrum.sfdr(samples.value, fundamental),
         "ideal_sfdr_dbc": spectrum.sfdr(samples.code, fundamental),
-    })
+    }
+    if arguments.model:
+        figures["model_sfdr_dbc"] = model_sfdr(samples.code)
+        figures["sfdr_gap_db"] = abs(figures["model_sfdr_dbc"] - figures["sfdr_dbc"])
+    bench.report(figures)
 
 
 def main():
@@ -38,6 +56,7 @@ def main():
     parser.add_argument("--codes", required=True, help="code file, start-up codes and then the record")
     parser.add_argument("--rz", required=True, help="hierarchical prefix of the rz_core instance, such as xdut.xrz")
     parser.add_argument("--skip", type=int, default=0, help="start-up tracks before the record")
+    parser.add_argument("--model", action="store_true", help="also run the model's blocks and print the SFDR gap")
     arguments = parser.parse_args()
     bench.run(lambda: measure(arguments))
 

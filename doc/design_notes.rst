@@ -287,3 +287,21 @@ At the fast corner that low time opened a short track phase, so two track interv
 first clock period and the steps and settle posts refused the run. clk now stays high until
 0.85 ns. A run of clock_gen alone at fast then showed no track phase before 3 ns (phi_t at most
 0.5 mV).
+
+Model step terms fitted level by level
+--------------------------------------
+
+The model takes the summing node's residual and the leak of the next code from a dac_core
+transient that holds each of four levels for three samples. The first cut read one area per
+volt of step at each level and interpolated between levels. At tt, sample 1, the slopes spread
+from -1 to 22 ps/V, and the interpolation turned that spread into distortion: 55.2 dBc on the
+4096-sample record, and 55.4 dBc on the sine bench's 64-sample record, where the transistors give
+58.3 dBc. The same slopes in samples 2 and 3 spread from -8 to 24 ps/V with no common pattern
+across level or direction, so four levels cannot resolve a dependence on level. The model now
+carries one least-squares slope per side for the step in and one for the step out (about 3 and
+15 ps/V at tt). That term is linear in the code step, so it moves no spur, and the model's SFDR
+at tt is 67.3 to 67.5 dBc against 67.4 dBc for the ideal codes.
+
+The same transient shows the track switch opening about 0.85 ns after the rising clk edge and
+the next track starting about 3.75 ns after it, so a track lasts 2.11 ns at tt against the 2.35 ns
+of the timing plan. The cells change the summing node after the switch has opened in these runs.

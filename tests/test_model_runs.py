@@ -110,6 +110,6 @@ def test_sine_model_needs_its_run_header(tmp_path, sine_codes):  # noqa: F811
     folder = folder_with(tmp_path, waves, sine_codes)
     arguments = ["--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", "3", "--model"]
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP="27", SIGNOFF_SEED="1")
-    assert_fails(run_post("sine.py", folder, *arguments, environment=environment), "header")
+    assert_fails(run_post("sine.py", folder, *arguments, environment=environment), "no .lib and .temp lines")
     environment.pop("SIGNOFF_TEMP")
     assert_fails(run_post("sine.py", folder, *arguments, environment=environment), "SIGNOFF_TEMP")

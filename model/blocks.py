@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import subprocess
 from dataclasses import dataclass

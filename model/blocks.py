@@ -213,8 +213,8 @@ def stage_codes():
 
 
 def stage_stop(codes):
-    """Past the start of the last code's track, which closes the window of the sample before it."""
-    return FIRST_EDGE + PERIOD * (len(codes) - 1) + 4.2e-9
+    """Past the window of the last code, which at slow ends 4.43 ns after its clock edge."""
+    return FIRST_EDGE + PERIOD * (len(codes) - 1) + 5.5e-9
 
 
 def code_sources(codes):

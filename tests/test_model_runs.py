@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -78,11 +79,14 @@ def currents(kit, tmp_path_factory):
     folder = tmp_path_factory.mktemp("draws")
     guesses = blocks.GUESSES
     blocks.GUESSES = kit.parent / "code0.spice"
-    yield {
-        "block": block_currents(folder / "block1", kit, 1),
-        "other seed": block_currents(folder / "block2", kit, 2),
-        "whole": whole_circuit_currents(folder / "whole1", kit, 1),
-    }
+    # three separate ngspice runs, one thread each, side by side
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = {
+            "block": pool.submit(block_currents, folder / "block1", kit, 1),
+            "other seed": pool.submit(block_currents, folder / "block2", kit, 2),
+            "whole": pool.submit(whole_circuit_currents, folder / "whole1", kit, 1),
+        }
+        yield {name: run.result() for name, run in runs.items()}
     blocks.GUESSES = guesses
 
 

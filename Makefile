@@ -66,6 +66,6 @@ plots:
 	$(PYTHON) tools/plots.py --steps $(RUN)/steps/tt --sine $(RUN)/sine/tt_sample_1 \
 		--steps-label "tt, extracted rz_core, $(RUN_LABEL)" \
 		--sine-label "tt, extracted rz_core, $(RUN_LABEL), mismatch sample 1" \
-		--linearity $(RUN)/linearity/tt_sample_* --wake $(RUN)/wake/tt \
+		--linearity $(RUN)/linearity/tt_sample_* --wake $(RUN)/wake/tt --pedestal $(RUN)/steps/* \
 		--label "tt, extracted rz_core, $(RUN_LABEL)"
 

@@ -142,6 +142,15 @@ def wake_plot(folder, out, label):
     figure.savefig(out)
 
 
+def pedestal(folder):
+    """Single-ended output 100 ps before each track gate crosses mid-swing, after the first three tracks."""
+    waves = load(folder)
+    _, intervals = bench.tracks(waves, "xdut.xrz")
+    reads = intervals[3:, 0] - bench.RESIDUE_ADVANCE
+    outputs = [timing.sample(waves["time"], bench.voltage(waves, side), reads) for side in ("outp", "outn")]
+    return float(np.mean(outputs)), float(np.ptp(outputs))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--steps", type=Path, required=True, help="run folder of the steps bench")
@@ -151,6 +160,7 @@ def main():
     parser.add_argument("--linearity", type=Path, nargs="+", required=True, help="run folders of the static sweep's samples")
     parser.add_argument("--wake", type=Path, required=True, help="run folder of the wake bench")
     parser.add_argument("--label", required=True, help="which run made the static sweep and wake data, for the titles")
+    parser.add_argument("--pedestal", type=Path, nargs="*", default=[], help="run folders of the steps bench whose end-of-reset pedestal is printed")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
@@ -158,6 +168,9 @@ def main():
     sine_plot(arguments.sine, arguments.out / "sine_tt.png", arguments.sine_label)
     linearity_plot(arguments.linearity, arguments.out / "linearity_tt.png", arguments.label)
     wake_plot(arguments.wake, arguments.out / "wake_tt.png", arguments.label)
+    for folder in arguments.pedestal:
+        level, spread = pedestal(folder)
+        print(f"pedestal {folder}: {level:.3f} V, spread {spread * 1e3:.1f} mV")
 
 
 if __name__ == "__main__":

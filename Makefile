@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/hairzdac.toml
 BENCHES := steps settle sine powerdown wake linearity
 
-.PHONY: all test tables vectors guesses cosim bench-tt signoff clean plots layout crossings
+.PHONY: all test tables vectors guesses cosim bench-tt signoff clean plots layout crossings flow
 
 all: cosim
 
@@ -12,6 +12,23 @@ cosim: build/sequencer/sequencer.vvp
 build/sequencer/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s sequencer -o $@ $<
+
+# SEQUENCER FLOW
+# The routed netlist is simulated against the RTL testbench, then written as SPICE for the
+# power-down bench.
+FLOW_WORK := build/flow
+FLOW_NETLIST := $(FLOW_WORK)/results/ihp-sg13g2/sequencer/base/6_final.v
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+SEQUENCER_PORTS := clk pd rst_n bias_en ref_en clk_en hold ready
+
+flow:
+	$(PYTHON) flow/run_flow.py $(FLOW_WORK)
+	iverilog -g2012 -gno-specify -o $(FLOW_WORK)/gates_tb.vvp $(STDCELL_VERILOG)/sg13g2_udp.v \
+		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(FLOW_NETLIST) tb/sequencer_tb.sv 2> $(FLOW_WORK)/gates_tb.build.log
+	vvp -n $(FLOW_WORK)/gates_tb.vvp > $(FLOW_WORK)/gates_tb.log
+	grep -qx "failures = 0" $(FLOW_WORK)/gates_tb.log && grep -qx "unknown_outputs = 0" $(FLOW_WORK)/gates_tb.log
+	$(PYTHON) tools/gates_spice.py $(FLOW_NETLIST) cells/sequencer_gates.spice --name sequencer \
+		--ports "$(SEQUENCER_PORTS)" --sources "rtl/sequencer.sv $(sort $(wildcard flow/*.mk flow/*.sdc flow/*.tcl))"
 
 # LAYOUT
 # PCells come from KLayout's own Python, which PYTHON_EXE names.

@@ -15,7 +15,8 @@ build/sequencer/sequencer.vvp: rtl/sequencer.sv
 
 # SEQUENCER FLOW
 # The routed netlist is simulated against the RTL testbench, then written as SPICE for the
-# power-down bench.
+# power-down bench with its guesses in RUN. The guesses take about 20 minutes, since each
+# corner simulates the whole wake-up count.
 FLOW_WORK := build/flow
 FLOW_NETLIST := $(FLOW_WORK)/results/ihp-sg13g2/sequencer/base/6_final.v
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
@@ -29,6 +30,7 @@ flow:
 	grep -qx "failures = 0" $(FLOW_WORK)/gates_tb.log && grep -qx "unknown_outputs = 0" $(FLOW_WORK)/gates_tb.log
 	$(PYTHON) tools/gates_spice.py $(FLOW_NETLIST) cells/sequencer_gates.spice --name sequencer \
 		--ports "$(SEQUENCER_PORTS)" --sources "rtl/sequencer.sv $(sort $(wildcard flow/*.mk flow/*.sdc flow/*.tcl))"
+	$(PYTHON) tools/sequencer_guesses.py
 
 # LAYOUT
 # PCells come from KLayout's own Python, which PYTHON_EXE names.

@@ -1,6 +1,9 @@
 hairzdac power-down entry with the clock running
 .include ../cells/dac_core.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/sequencer_gates.spice
 .include guesses/code255.spice
+.include guesses/sequencer_run.spice
 .param dvdd=1.2
 
 * SUPPLIES
@@ -12,13 +15,19 @@ vrefsup refsup 0 {vdd}
 iref refsup iref 50u
 
 * CLOCK AND CONTROL
-* the macro runs for four cycles, then takes the sequencer's power-down levels at 20.6 ns
-* (hold rises, clk_en and bias_en fall together), while clk keeps running
+* the macro runs for four cycles, then pd rises at 20.6 ns while clk keeps running
 vclk clk_a 0 pulse(0 {dvdd} 1n 50p 50p 2.45n 5n)
 vclk0 clk_src clk_a pwl(0 {dvdd} 0.85n {dvdd} 0.9n 0)
 rclk clk_src clk 50
-ven en 0 pwl(0 {dvdd} 20.6n {dvdd} 20.7n 0)
-vhold hold 0 pwl(0 0 20.6n 0 20.7n {dvdd})
+vpd pd_src 0 pwl(0 0 20.6n 0 20.7n {dvdd})
+rpd pd_src pd 1k
+vrst rst_src 0 {dvdd}
+rrst rst_src rst_n 1k
+
+* SEQUENCER
+* The gate-level netlist starts in RUN from its guesses, since reaching RUN from reset takes
+* 120 cycles. ready and ref_en leave the macro and are not loaded here.
+xseq dvdd 0 clk pd rst_n bias_en ref_en clk_en hold ready sequencer
 
 * CODE
 * full scale held, 100 ps edges, 1 kohm into each pin
@@ -46,7 +55,7 @@ rb1 b1_s b1 1k
 rb2 b2_s b2 1k
 rb3 b3_s b3 1k
 
-xdut avdd dvdd 0 iref clk en hold en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 outp outn dac_core
+xdut avdd dvdd 0 iref clk clk_en hold bias_en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 outp outn dac_core
 xlp outp 0 cap_cmim w=18.26u l=18.26u
 xln outn 0 cap_cmim w=18.26u l=18.26u
 

@@ -314,6 +314,41 @@ def test_powerdown_time_weighted_mean(tmp_path):
     assert figures["max_terminal_v"] == pytest.approx(3.5)
 
 
+def sequenced_run(tmp_path, entry=50e-9, late=None):
+    """powerdown_run with the sequencer's controls switching at entry, or one of them late."""
+    folder = powerdown_run(tmp_path)
+    waves = rawfile.read(folder / "bench.raw")
+    time = waves["time"]
+    waves["v(dvdd)"] = np.full_like(time, 1.32)
+    for node, rises in (("hold", True), ("clk_en", False), ("bias_en", False)):
+        switch = late if node == "clk_en" and late else entry
+        after = time >= switch
+        waves[f"v({node})"] = 1.32 * (after if rises else ~after)
+    rawfile.write(folder / "bench.raw", waves)
+    return folder
+
+
+def test_powerdown_sequencer_controls_pass(tmp_path):
+    code, figures, process = run_post("powerdown.py", sequenced_run(tmp_path), "--from", "100n", "--to", "200n", "--entry", "50n")
+    assert code == 0, process.stderr
+    assert figures["current_ua"] == pytest.approx((100 + 5.5 + 89) / 100 + 0.5, abs=1e-3)
+
+
+def test_powerdown_sequencer_not_running_fails(tmp_path):
+    # the controls switch at 10 ns, so the macro was already powered down before pd rose
+    folder = sequenced_run(tmp_path, entry=10e-9)
+    assert_fails(run_post("powerdown.py", folder, "--from", "100n", "--to", "200n", "--entry", "50n"), "was not running")
+
+
+def test_powerdown_control_inside_window_fails(tmp_path):
+    folder = sequenced_run(tmp_path, late=150e-9)
+    assert_fails(run_post("powerdown.py", folder, "--from", "100n", "--to", "200n", "--entry", "50n"), "clk_en leaves")
+
+
+def test_powerdown_missing_control_fails(tmp_path):
+    assert_fails(run_post("powerdown.py", powerdown_run(tmp_path), "--from", "100n", "--to", "200n", "--entry", "50n"), "not in the waveforms")
+
+
 def test_powerdown_window_outside_run_fails(tmp_path):
     assert_fails(run_post("powerdown.py", powerdown_run(tmp_path), "--from", "150n", "--to", "250n"), "not inside the run")
 

@@ -85,7 +85,9 @@ Sequencer clock in power-down
 
 The sequencer's registers are held in reset in power-down, but its clock still runs. In the kit's
 typical library a reset flop still takes about 0.022 pJ a cycle, about 60 uA for the 17 flops at
-200 MHz, against the 10 uA limit. No dac_core bench sees this. It is open and listed in
+200 MHz, against the 10 uA limit. The power-down bench now runs the routed sequencer on the kit's
+standard cells and sees it. At fast it reads 110.9 uA (109.0 uA of it from dvdd), against
+2.15 uA for the same bench on the same tree without the logic. It is open and listed in
 signoff/pending (design review R13).
 
 Operating points of mismatch samples and the slow corner
@@ -287,3 +289,45 @@ At the fast corner that low time opened a short track phase, so two track interv
 first clock period and the steps and settle posts refused the run. clk now stays high until
 0.85 ns. A run of clock_gen alone at fast then showed no track phase before 3 ns (phi_t at most
 0.5 mV).
+
+Sequencer through the stock flow
+--------------------------------
+
+``make flow`` takes the sequencer's RTL through the kit's stock OpenROAD flow at a 5 ns clock,
+with the slow and fast Liberty corners and 5% derates, and writes the routed netlist as a SPICE
+subcircuit of the kit's standard cells (cells/sequencer_gates.spice). These failures were met on
+the way.
+
+- With the core sized by utilization (39%), the stock power grid stopped with PDN-0185, because
+  its TopMetal2 straps need a core at least 54 um wide. The die is now fixed at 100 x 100 um
+  with a 65 um core, which leaves room for the sequencer to double.
+- The detailed router took 27 iterations (102 s) to clear one Metal3 spacing violation between
+  the clk pin and a VDD via stack. Each standard-cell row meets the ring on the left and right
+  edges with a 5 um wide stack, so a pin on those edges lands beside one. The pins are now
+  placed on the top and bottom edges only, and routing takes 19 s.
+- The flow's reports give the worst slack over both corners only, and report_worst_slack in
+  this OpenROAD takes no corner (STA-0562). A hook after the final report writes
+  report_checks -format slack_only for each corner, which the flow script reads. Recovery and
+  the bound on the asynchronous inputs count with setup, and removal with hold.
+
+The whole run takes about 2 minutes, of which routing is 19 s and clock tree synthesis 13 s. It
+ends with no routing violation and a worst slack of 0.2437 ns at slow and 0.0733 ns at fast, both
+hold (setup has 0.5273 ns at slow). The routed netlist passes the sequencer's testbench in Icarus
+with the kit's cell models.
+
+Gate-level sequencer in the power-down bench
+--------------------------------------------
+
+The power-down bench enters power-down from normal operation, but the sequencer reaches RUN only
+after its 120-cycle wake-up count. A transient of the gate-level sequencer alone (790 PSP
+devices) from reset to RUN took 11 minutes of CPU time at each corner, which would have added
+the same to every bench run. tools/sequencer_guesses.py makes that run once per flow result and
+writes every net of the sequencer's cells in RUN, clock high, as a guess
+(benches/guesses/sequencer_run.spice). The bench starts from it, and its post checks that hold,
+clk_en and bias_en are at their running levels before pd rises and at their power-down levels
+in the measured window, so a bench that started in the wrong state fails.
+
+With the sequencer the bench takes 14.8 minutes at fast against 6.9 minutes without it. The
+sequencer adds 790 devices, and its clock tree still switches in power-down. Its device-voltage
+figure is 3.7479 V against 3.7470 V without the sequencer, with the same worst device (xb0's
+steering PMOS, its gate 118 mV below gnd near 249 ns), so the logic does not cause that miss.

@@ -188,5 +188,6 @@ The landed tree was run on a clean clone and single decks were rerun by hand at 
      - Power-down at fast counts dac_core only; the sequencer's flops, clocked in power-down, draw
        an estimated 60 uA from dvdd.
      - medium
-     - Not fixed yet: a clock gate and the gate-level netlist in the power-down run.
-     - not covered (listed in signoff/pending)
+     - Partly fixed. The power-down run simulates the routed sequencer on the kit's standard
+       cells and reads 110.9 uA at fast. The clock gate is not in yet.
+     - row powerdown_current (listed in signoff/pending)

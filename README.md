@@ -91,6 +91,15 @@ Run the main benches at the typical corner, side by side:
 
     make layout bench-tt
 
+Take the sequencer through the stock OpenROAD flow in `$FLOW_HOME`, check the routed netlist
+against the testbench and write it as SPICE with its guesses (about 2 minutes for the flow and
+20 for the guesses):
+
+    make flow
+
+A test fails while the RTL or the flow's files differ from those that the committed netlist was
+made from.
+
 Pass the tests (sequencer testbench in Icarus and the measurement code's tests):
 
     make test
@@ -104,13 +113,14 @@ and rz_core.toml (DRC, LVS, extraction and the on-resistance row of the drawn co
 
 | Path | Contents |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: bias, current_cell, cascode, rz_core, rz_load, clock_gen, dac_core, hairzdac |
+| cells/ | one block a file, hand-written SPICE: bias, current_cell, cascode, rz_core, rz_load, clock_gen, dac_core, hairzdac; and sequencer_gates.spice, the routed sequencer on the kit's standard cells, written by `make flow` |
+| flow/ | the sequencer's configuration, SDC and hooks for the kit's stock OpenROAD flow, and `run_flow.py`, which runs it and prints its route violations and slacks |
 | layout/ | `rz_core.py`, the gdstk script that draws rz_core from the kit's PCells, and its helpers |
 | rtl/ | the power-down and wake-up sequencer |
 | tb/ | the sequencer's self-checking Icarus testbench and its run script |
 | benches/ | ngspice decks of the transistor rows, their post scripts, code vectors and operating-point guesses |
 | measure/ | measurement code shared by the posts (raw files, netlist flattening, terminal voltages, spectra, linearity, settling) |
-| tools/ | `tables.py` (gm/ID, delay and mismatch tables in `tables/`), `vectors.py` (code vectors), `guesses.py` (operating-point guesses, `make guesses`) and `plots.py` |
+| tools/ | `tables.py` (gm/ID, delay and mismatch tables in `tables/`), `vectors.py` (code vectors), `guesses.py` (operating-point guesses, `make guesses`), `gates_spice.py` and `sequencer_guesses.py` (the gate-level sequencer and its guesses in RUN, `make flow`) and `plots.py` |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of `make crossings`, outside CI |
 | tests/ | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |

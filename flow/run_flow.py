@@ -110,16 +110,14 @@ def run(work, log):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("work", type=Path, nargs="?", default=ROOT / "build/flow", help="folder for the flow's outputs")
-    parser.add_argument("--reports-only", action="store_true", help="read the reports of an earlier run")
     arguments = parser.parse_args()
     work = arguments.work.resolve()
     work.mkdir(parents=True, exist_ok=True)
 
     try:
-        if "FLOW_HOME" not in os.environ and not arguments.reports_only:
+        if "FLOW_HOME" not in os.environ:
             raise ReportError("FLOW_HOME is not set")
-        if not arguments.reports_only:
-            run(work, work / "flow.log")
+        run(work, work / "flow.log")
         place = folders(work)
         violations = route_violations(place["reports"], place["logs"])
         slacks = corner_slacks(place["reports"] / "6_corners.rpt")

@@ -115,10 +115,9 @@ The clock now passes three latch-based gates:
 
 No flop sees a clock edge while pd is high or rst_n is low. Only the first gate's latch and AND
 gate still see clk. From the typical Liberty data (0.015 pJ a cycle inside the latch, 4.7 fF on
-the two input pins) we estimate 3.6 uA from dvdd at 200 MHz. The powerdown bench read 7.51 uA
-at fast without the sequencer before the replica chain was cut in power-down, and 3.47 uA after
-(b4b8315), so the estimate leaves the row near 7 uA until the gate-level sequencer joins the
-power-down run.
+the two input pins) we estimate 3.6 uA from dvdd at 200 MHz. The power-down bench now runs the
+routed sequencer on the kit's standard cells. With the ungated RTL it read 110.9 uA at fast
+(109.0 uA of it from dvdd), against 2.15 uA for the same bench without the logic.
 
 The testbench counts the active edges of the three gated clocks while pd is high, and any other
 move once clk has left the phase in which pd rose, and requires none. The same window on clk
@@ -421,3 +420,45 @@ at tt is 67.3 to 67.5 dBc against 67.4 dBc for the ideal codes.
 The same transient shows the track switch opening about 0.85 ns after the rising clk edge and
 the next track starting about 3.75 ns after it, so a track lasts 2.11 ns at tt against the 2.35 ns
 of the timing plan. The cells change the summing node after the switch has opened in these runs.
+
+Sequencer through the stock flow
+--------------------------------
+
+``make flow`` takes the sequencer's RTL through the kit's stock OpenROAD flow at a 5 ns clock,
+with the slow and fast Liberty corners and 5% derates, and writes the routed netlist as a SPICE
+subcircuit of the kit's standard cells (cells/sequencer_gates.spice). These failures were met on
+the way.
+
+- With the core sized by utilization (39%), the stock power grid stopped with PDN-0185, because
+  its TopMetal2 straps need a core at least 54 um wide. The die is now fixed at 100 x 100 um
+  with a 65 um core, which leaves room for the sequencer to double.
+- The detailed router took 27 iterations (102 s) to clear one Metal3 spacing violation between
+  the clk pin and a VDD via stack. Each standard-cell row meets the ring on the left and right
+  edges with a 5 um wide stack, so a pin on those edges lands beside one. The pins are now
+  placed on the top and bottom edges only, and routing takes 19 s.
+- The flow's reports give the worst slack over both corners only, and report_worst_slack in
+  this OpenROAD takes no corner (STA-0562). A hook after the final report writes
+  report_checks -format slack_only for each corner, which the flow script reads. Recovery and
+  the bound on the asynchronous inputs count with setup, and removal with hold.
+
+The whole run takes about 2 minutes, of which routing is 19 s and clock tree synthesis 13 s. It
+ends with no routing violation and a worst slack of 0.2437 ns at slow and 0.0733 ns at fast, both
+hold (setup has 0.5273 ns at slow). The routed netlist passes the sequencer's testbench in Icarus
+with the kit's cell models.
+
+Gate-level sequencer in the power-down bench
+--------------------------------------------
+
+The power-down bench enters power-down from normal operation, but the sequencer reaches RUN only
+after its 120-cycle wake-up count. A transient of the gate-level sequencer alone (790 PSP
+devices) from reset to RUN took 11 minutes of CPU time at each corner, which would have added
+the same to every bench run. tools/sequencer_guesses.py makes that run once per flow result and
+writes every net of the sequencer's cells in RUN, clock high, as a guess
+(benches/guesses/sequencer_run.spice). The bench starts from it, and its post checks that hold,
+clk_en and bias_en are at their running levels before pd rises and at their power-down levels
+in the measured window, so a bench that started in the wrong state fails.
+
+With the sequencer the bench takes 14.8 minutes at fast against 6.9 minutes without it. The
+sequencer adds 790 devices, and its clock tree still switches in power-down. Its device-voltage
+figure is 3.7479 V against 3.7470 V without the sequencer, with the same worst device (xb0's
+steering PMOS, its gate 118 mV below gnd near 249 ns), so the logic does not cause that miss.

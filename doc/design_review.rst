@@ -191,8 +191,6 @@ The landed tree was run on a clean clone and single decks were rerun by hand at 
      - Power-down at fast counts dac_core only; the sequencer's flops, clocked in power-down, draw
        an estimated 60 uA from dvdd.
      - medium
-     - The clock gate of R13 is built. The gate-level netlist is not in the power-down run yet.
-       The estimate for what still sees clk (3.6 uA) added to the 3.47 uA of dac_core at fast
-       (power-down bench on b4b8315) gives about 7 uA.
-     - row sequencer_bench for the gate; the sequencer's power-down current is not covered
-       (listed in signoff/pending)
+     - The clock gate of R13 is built, and the power-down run simulates the routed sequencer on
+       the kit's standard cells (cells/sequencer_gates.spice, written by make flow).
+     - row powerdown_current

@@ -24,7 +24,7 @@ SEQUENCER_PORTS := clk pd rst_n bias_en ref_en clk_en hold ready
 
 flow:
 	$(PYTHON) flow/run_flow.py $(FLOW_WORK)
-	iverilog -g2012 -gno-specify -o $(FLOW_WORK)/gates_tb.vvp $(STDCELL_VERILOG)/sg13g2_udp.v \
+	iverilog -g2012 -gno-specify -DGATE_LEVEL -o $(FLOW_WORK)/gates_tb.vvp $(STDCELL_VERILOG)/sg13g2_udp.v \
 		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(FLOW_NETLIST) tb/sequencer_tb.sv 2> $(FLOW_WORK)/gates_tb.build.log
 	vvp -n $(FLOW_WORK)/gates_tb.vvp > $(FLOW_WORK)/gates_tb.log
 	grep -qx "failures = 0" $(FLOW_WORK)/gates_tb.log && grep -qx "unknown_outputs = 0" $(FLOW_WORK)/gates_tb.log

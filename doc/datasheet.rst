@@ -103,13 +103,22 @@ Operating conditions
   (WAKE_CYCLES = 120) covers that time plus 0.3 us of bias settling with 20% margin.
 - In power-down the reference current flows from the pin to gnd through the macro's own switch
   and is not counted as the macro's current.
-- In power-down no flop of the sequencer is clocked. The latch and AND gate of its first clock
-  gate still see clk, an estimated 3.6 uA from dvdd at 200 MHz from the kit's typical Liberty
-  data that no transistor run includes yet. A chip that stops clk in power-down saves it.
-- The end-of-reset output sits below ground by the reset switch's turn-off charge, 0.16 to
-  0.33 V from slow to fast in a block testbench of the rz_core schematic with ideal current
-  sources on x (a design run, not in the project). It is the same every sample and appears as a
-  constant offset.
+- clk may keep running in power-down. No flop of the sequencer is clocked then, and the power-down
+  current below includes what its first clock gate and the clock buffers ahead of it still draw.
+
+Power-down and wake-up
+----------------------
+
+pd asserts hold at once and drops clk_en, then bias_en and ref_en. Every bias branch then opens
+at a series switch, the NMOS gate line and the rails vdrv, vboot and vlow go to gnd, iref flows to
+gnd through the macro's own switch, and the vlow replica chain is cut at its top. The sequencer's
+registers are held in reset behind latch-based clock gates.
+
+When pd falls it is synchronised to clk (two flops), bias_en and ref_en rise, and the sequencer
+counts WAKE_CYCLES = 120 cycles with hold asserted. clk_en rises 8 cycles before the count ends,
+so the latches load and the bootstrap capacitors prime, and then hold falls and ready rises. A pd
+pulse during the count restarts it. The count covers a reference that returns within 200 ns of
+ref_en rising and 300 ns of bias settling, with 20% margin, so hold falls about 0.62 us after pd.
 
 Headroom and supply
 -------------------

@@ -441,10 +441,18 @@ the way.
   report_checks -format slack_only for each corner, which the flow script reads. Recovery and
   the bound on the asynchronous inputs count with setup, and removal with hold.
 
-The whole run takes about 2 minutes, of which routing is 19 s and clock tree synthesis 13 s. It
-ends with no routing violation and a worst slack of 0.2437 ns at slow and 0.0733 ns at fast, both
-hold (setup has 0.5273 ns at slow). The routed netlist passes the sequencer's testbench in Icarus
-with the kit's cell models.
+The whole run takes about 2 minutes, of which routing is 19 s and clock tree synthesis 13 s.
+
+With the clock gates in the RTL the flow first ended at -0.1275 ns at slow, on the path from the
+falling-edge hold flop to its port: the gated clock reaches that flop 1.06 ns after clk, and the
+constraints asked every output to settle a fifth of the period before the next rising edge. clk_en
+and hold feed the clock generator's NOR through one inverter, beside the unbuffered clk, so the
+constraints now ask them to settle 0.3 ns ahead of the rising edge, and the other outputs keep
+the fifth of a period. The run then ends with no routing violation and setup slacks of 0.0000 ns
+at both corners: the latch launch_enable borrows 0.40 ns at slow, and OpenSTA reports a borrowing
+latch at zero slack. Hold has 0.2472 ns at slow and 0.0749 ns at fast. The routed netlist passes
+the sequencer's testbench in Icarus with the kit's cell models; that run leaves out the counts of
+gated clock edges, whose nets the netlist does not keep (GATE_LEVEL).
 
 Gate-level sequencer in the power-down bench
 --------------------------------------------

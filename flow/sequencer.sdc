@@ -28,6 +28,9 @@ set_max_delay 2.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
 # OUTPUTS
-# The clock generator and the bias take the outputs within a fifth of the period.
-set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [all_outputs]
+# The bias takes bias_en, ref_en and ready within a fifth of the period. clk_en and hold are
+# launched on the falling edge and meet the unbuffered clk at the clock generator's NOR through
+# one inverter, so they need only settle 0.3 ns ahead of the rising edge.
+set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports {bias_en ref_en ready}]
+set_output_delay -max 0.3 -clock clk [get_ports {clk_en hold}]
 set_output_delay -min 0.0 -clock clk [all_outputs]

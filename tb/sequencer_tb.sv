@@ -115,6 +115,8 @@ module sequencer_tb;
         end
     endtask
 
+    // The routed netlist has none of these nets, so its run checks the outputs only.
+`ifndef GATE_LEVEL
     always @(posedge dut.sync_clk) gated_move("sync_clk rise", 1'b1);
     always @(negedge dut.sync_clk) gated_move("sync_clk fall", 1'b0);
     always @(posedge dut.state_clk) gated_move("state_clk rise", 1'b1);
@@ -133,6 +135,7 @@ module sequencer_tb;
 
     always @(posedge dut.state_clk) early_edge("state_clk rise");
     always @(negedge dut.launch_clk) early_edge("launch_clk fall");
+`endif
 
     // STIMULUS HELPERS
     task automatic cycles(int count);

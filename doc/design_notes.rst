@@ -466,7 +466,12 @@ writes every net of the sequencer's cells in RUN, clock high, as a guess
 clk_en and bias_en are at their running levels before pd rises and at their power-down levels
 in the measured window, so a bench that started in the wrong state fails.
 
-With the sequencer the bench takes 14.8 minutes at fast against 6.9 minutes without it. The
-sequencer adds 790 devices, and its clock tree still switches in power-down. Its device-voltage
-figure is 3.7479 V against 3.7470 V without the sequencer, with the same worst device (xb0's
-steering PMOS, its gate 118 mV below gnd near 249 ns), so the logic does not cause that miss.
+With the sequencer the bench takes about 14 minutes at fast against 6.9 minutes without it.
+With the ungated RTL it read 110.9 uA. With the clock gates (netlist and guesses regenerated in
+6ca05fb) ``signoff sim`` at fast reads 65.8 uA, 62.8 uA of it from dvdd, so the row is missed.
+The flow's clock tree synthesis balanced the latency of the first gate's latch against the gated
+flops by putting eight buffers (delaybuf_4_clk to delaybuf_11_clk) and a small tree (clk_regs)
+on the free-running clock, ahead of the first gate, and all of them toggle at 200 MHz in
+power-down. The next step is a flow that leaves the free-running clock unbuffered up to the first
+gate, or a first gate placed ahead of the flow's clock tree. The device-voltage figure of the
+same run is 3.6313 V (xpc), as without the sequencer.

@@ -192,5 +192,7 @@ The landed tree was run on a clean clone and single decks were rerun by hand at 
        an estimated 60 uA from dvdd.
      - medium
      - The clock gate of R13 is built, and the power-down run simulates the routed sequencer on
-       the kit's standard cells (cells/sequencer_gates.spice, written by make flow).
-     - row powerdown_current
+       the kit's standard cells (cells/sequencer_gates.spice, written by make flow). It reads
+       65.8 uA at fast: the flow's clock tree puts latency-balancing buffers on the free-running
+       clock ahead of the first gate. Not fixed yet.
+     - row powerdown_current (listed in signoff/pending)

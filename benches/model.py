@@ -41,6 +41,9 @@ def measure(arguments):
     model, stage, switches = blocks.measure(setting, 1 / (blocks.PERIOD * arguments.record))
     generator = np.random.default_rng(seed())
     full_scale = float(np.ptp(equations.levels(np.array([0, 255]), model)[0]))
+    record = equations.areas(codes, model, generator=np.random.default_rng(seed()))
+    np.savetxt(folder / "record.csv", np.column_stack([codes, record]), delimiter=",", fmt=["%d", "%.9e"],
+               header="code,area_vs", comments="")
     bench.report({
         "sfdr_dbc": equations.sfdr(codes, model, generator=np.random.default_rng(seed())),
         "sfdr_no_reset_dbc": equations.sfdr(codes, model, reset=False, generator=generator),

@@ -68,6 +68,9 @@ def sine_plot(folder, out, label):
     left.grid(alpha=0.3)
     right.plot(bins, decibels(areas), "o", ms=4, label="period areas")
     right.plot(bins, decibels(values), "x", ms=4, label="mid-track")
+    model = Path(folder) / "model_record.csv"
+    if model.is_file():
+        right.plot(bins, decibels(np.loadtxt(model, delimiter=",", skiprows=1)[:, 1]), "+", ms=5, label="model")
     right.set_ylim(-100, 5)
     right.set_xlabel("bin (64-sample record, fin = 25/64 fs)")
     right.set_ylabel("dBc")
@@ -142,6 +145,24 @@ def wake_plot(folder, out, label):
     figure.savefig(out)
 
 
+def model_plot(folder, out, label):
+    table = np.loadtxt(folder / "record.csv", delimiter=",", skiprows=1)
+    if table.ndim != 2 or table.shape[1] != 2:
+        raise ValueError(f"{folder / 'record.csv'} does not hold code and area columns")
+    areas = table[:, 1]
+    bins = np.arange(areas.size // 2 + 1)
+
+    figure, axis = plt.subplots(figsize=(8, 3.4), dpi=90)
+    axis.plot(bins, decibels(areas), lw=0.6)
+    axis.set_ylim(-130, 5)
+    axis.set_xlabel(f"bin ({areas.size}-sample record)")
+    axis.set_ylabel("dBc")
+    axis.grid(alpha=0.3)
+    axis.set_title(f"Model, long record, {label}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def pedestal(folder):
     """Single-ended output 100 ps before each track gate crosses mid-swing, after the first three tracks."""
     waves = load(folder)
@@ -160,6 +181,8 @@ def main():
     parser.add_argument("--linearity", type=Path, nargs="+", required=True, help="run folders of the static sweep's samples")
     parser.add_argument("--wake", type=Path, required=True, help="run folder of the wake bench")
     parser.add_argument("--label", required=True, help="which run made the static sweep and wake data, for the titles")
+    parser.add_argument("--model", type=Path, help="run folder of the model bench, whose record.csv is plotted")
+    parser.add_argument("--model-label", default="", help="which run made the model record, for the title")
     parser.add_argument("--pedestal", type=Path, nargs="*", default=[], help="run folders of the steps bench whose end-of-reset pedestal is printed")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
     arguments = parser.parse_args()
@@ -168,6 +191,8 @@ def main():
     sine_plot(arguments.sine, arguments.out / "sine_tt.png", arguments.sine_label)
     linearity_plot(arguments.linearity, arguments.out / "linearity_tt.png", arguments.label)
     wake_plot(arguments.wake, arguments.out / "wake_tt.png", arguments.label)
+    if arguments.model:
+        model_plot(arguments.model, arguments.out / "model_tt.png", arguments.model_label)
     for folder in arguments.pedestal:
         level, spread = pedestal(folder)
         print(f"pedestal {folder}: {level:.3f} V, spread {spread * 1e3:.1f} mV")

@@ -20,6 +20,9 @@ def model_sfdr(codes):
     setting = blocks.Setting(folder / "model", blocks.header_from_run(folder / "run.sp"), folder / "cells.spice",
                              float(temperature))
     model, _, _ = blocks.measure(setting, 1 / (blocks.PERIOD * len(codes)))
+    record = equations.areas(codes, model, generator=np.random.default_rng(int(seed or 0)))
+    np.savetxt(folder / "model_record.csv", np.column_stack([codes, record]), delimiter=",", fmt=["%d", "%.9e"],
+               header="code,area_vs", comments="")
     return equations.sfdr(codes, model, generator=np.random.default_rng(int(seed or 0)))
 
 

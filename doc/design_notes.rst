@@ -472,6 +472,11 @@ With the ungated RTL it read 110.9 uA. With the clock gates (netlist and guesses
 The flow's clock tree synthesis balanced the latency of the first gate's latch against the gated
 flops by putting eight buffers (delaybuf_4_clk to delaybuf_11_clk) and a small tree (clk_regs)
 on the free-running clock, ahead of the first gate, and all of them toggle at 200 MHz in
-power-down. The next step is a flow that leaves the free-running clock unbuffered up to the first
-gate, or a first gate placed ahead of the flow's clock tree. The device-voltage figure of the
+power-down. A trial flow run with ``-delay_buffer_derate 0 -no_insertion_delay`` added to the
+clock tree synthesis arguments (not committed) removed all 12 delay buffers and still ended with
+no routing violation, setup slacks of 0.0000 ns (the latch's borrowing) and hold slacks of
+0.2464 ns at slow and 0.0600 ns at fast. It still leaves two clock buffers (clkbuf_0_clk and its
+leaf) between the clk pin and the first gate, and its power-down current was not simulated,
+because the sequencer's guesses take about 40 minutes to regenerate. The next step is that flow
+change, with the free-running clock left unbuffered up to the first gate. The device-voltage figure of the
 same run is 3.6313 V (xpc), as without the sequencer.

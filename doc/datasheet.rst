@@ -155,7 +155,153 @@ The full-scale change with avdd comes from the NMOS mirror under the vbp diode, 
 follows avdd. The margins come from the cells of commit b4b8315, with the replica's resistor at
 18.7 kohm.
 
-Results
--------
+Performance
+-----------
 
-See the table of results in the README, which names the run behind each figure.
+Every figure below comes from the sign-off runs that CI made on a clean clone of commit e99ac5b
+(``signoff run`` of signoff/hairzdac.toml and signoff/rz_core.toml), unless the line says
+otherwise. Transistor figures simulate the blocks as schematics with estimated wire loads and
+rz_core from its extracted layout. Model figures come from the Python model fed by block runs of
+the same netlists at the row's corner and mismatch seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Source
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - SFDR, 4096-sample record, fin = 1601/4096 fs, worst of 3 samples
+     - model
+     - at least 55 dBc (62 dBc stretch)
+     - 67.33 dBc
+     - 67.36 dBc
+     - 67.35 dBc
+   * - model against transistor SFDR, 64-sample record, 2 samples
+     - model and transistors
+     - at most 3 dB
+     - 1.58 and 1.22 dB
+     -
+     -
+   * - INL, worst of 20 samples
+     - transistors
+     - at most 0.8 LSB
+     - 0.251 LSB
+     -
+     -
+   * - DNL, worst of 20 samples
+     - transistors
+     - at most 0.5 LSB
+     - 0.171 LSB
+     -
+     -
+   * - settle, full scale after zero scale
+     - transistors, extracted core
+     - at most 1 LSB
+     - 0.38 LSB
+     - 0.72 LSB
+     - 0.40 LSB
+   * - wake-up to 0.5 LSB
+     - transistors, sequencer RTL
+     - at most 1 us
+     - 0.615 us
+     - 0.616 us
+     - 0.615 us
+   * - power-down current
+     - transistors, routed sequencer
+     - at most 10 uA
+     -
+     -
+     - 65.8 uA, missed
+   * - power, full-scale sine, 2 samples
+     - transistors
+     - at most 35 mW
+     - 32.6 and 32.6 mW
+     -
+     -
+   * - 64-sample sine against a straight line, 2 samples
+     - transistors
+     - at most 1 LSB
+     - 0.234 and 0.238 LSB
+     -
+     -
+   * - code steps, worst of track error and residue
+     - transistors
+     - at most 1 LSB
+     - 0.28 LSB
+     - 0.47 LSB
+     - 0.31 LSB
+   * - device voltage, code steps
+     - transistors
+     - at most 3.63 V
+     - 3.299 V
+     - 2.969 V
+     - 3.6294 V
+   * - device voltage, power-down exit and wake-up
+     - transistors
+     - at most 3.63 V
+     - 3.303 V
+     - 3.027 V
+     - 3.6342 V, missed
+   * - device voltage, power-down entry and power-down
+     - transistors
+     - at most 3.63 V
+     -
+     -
+     - 3.6313 V, missed
+   * - track switch on-resistance, drawn core alone
+     - extracted layout
+     - 20 to 40 ohm
+     - 24.6 ohm
+     - 24.0 ohm
+     - 25.1 ohm
+
+The sequencer's testbench gives no failure and no unknown output in Icarus. Through the stock
+OpenROAD flow the sequencer routes with no violation, and its worst slack is 0.0000 ns at the slow
+and the fast Liberty corner with a 5% derate (a clock-gate latch borrowing time; hold has
+0.2472 ns and 0.0749 ns).
+
+The three missed rows are open. At the fast corner avdd equals the device-voltage limit, so a node
+held at a rail that is kicked by a few mV past it fails: 4.2 mV above avdd on vbp at wake-up and
+1.3 mV below gnd on vcas1 in power-down. The power-down current is drawn by clock buffers that the
+flow's clock tree places on the free-running clock ahead of the sequencer's first clock gate. The
+design notes give the attempts and the next steps.
+
+Other figures
+-------------
+
+- Dynamic range on the 64-sample sine (fin = 25/64 fs): 57.2 and 58.8 dBc from the area of each
+  whole period on the transistors, 59.1 and 59.3 dBc from mid-track samples, 58.8 and 60.0 dBc
+  from the model, and 60.35 dBc for the ideal codes. The model's 4096-sample figure with the reset
+  error area left out is within 0.01 dB of the figure with it, so the terms that the RZ stage
+  cancels sit far below the quantisation and mismatch spurs.
+- Noise: 97 uV rms differential at x over the track at tt (92 uV at fast, 98 uV at slow), an SNR
+  near 69.8 dB at full scale. This is an estimate from .noise of dac_core at code 0, not a
+  periodic noise analysis, which ngspice does not have. The same block runs check that the kit's
+  rppd and the on switch give the 4kTR that their resistance predicts (ratios 1.0002 and 1.013).
+- Full scale, the sum of the 19 cells' currents in the model's block runs: 4.22 to 4.26 mA at tt,
+  4.12 to 4.16 mA at slow and 4.29 to 4.33 mA at fast over the three mismatch samples of each
+  corner. The unit runs about 6% above its 15.69 uA design value at tt.
+- End-of-reset pedestal: each output sits 0.17 V below gnd at tt, 0.11 V at slow and 0.22 V at
+  fast between the end of reset and the start of track (code steps, read 100 ps before each track
+  gate crosses mid-swing, by tools/plots.py from the CI run's steps folders). It moves by 14 to
+  20 mV between samples and sides, and the residue that the function row reads on the differential
+  output stays under 0.02 LSB. It appears as a constant offset.
+
+Curves
+------
+
+tools/plots.py (``make plots``) draws these from run folders, and each title names its run. Code
+steps, the static sweep and wake-up come from the CI run of e99ac5b. The sine record with its model
+spectrum and the model's long record come from ``signoff sim`` runs of the sine and model benches
+at tt on commit 7784887, whose circuits and benches are those of the CI run with the model's area
+records written out.
+
+.. image:: plots/steps_tt.png
+.. image:: plots/sine_tt.png
+.. image:: plots/linearity_tt.png
+.. image:: plots/wake_tt.png
+.. image:: plots/model_tt.png
+.. image:: plots/rz_core_layout.png

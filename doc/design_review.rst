@@ -80,13 +80,17 @@ finding yet, the table says so.
      - low
      - The sine vector is chosen by a search for the best ideal SFDR; the bench prints that figure
        beside the measured ones.
-     - sine bench output (ideal_sfdr_dbc); row model_agreement is not built yet
+     - sine bench output (ideal_sfdr_dbc 60.35 dBc beside the measured and model figures); row
+       model_agreement (1.58 and 1.22 dB in the CI run of e99ac5b)
    * - R11
      - The RZ error terms sit near -90 dBc, so removing the cancellation does not move the model's
        SFDR; a model fault must be a weight error.
      - low
-     - Recorded for the planted faults.
-     - not covered yet (the model and its fault are not built)
+     - The planted model fault is a weight error, and the model prints its SFDR with the reset
+       area left out.
+     - planted fault binary_cell_seven_units, caught by row sfdr (54.2 to 54.5 dBc at tt in a
+       ``signoff sim`` run against 67.3 to 67.5 dBc); sfdr_no_reset_dbc within 0.01 dB of
+       sfdr_dbc
 
 Later cases
 -----------

@@ -24,57 +24,83 @@ it, and the clock path, latches and the power-down sequencer from dvdd (1.2 V).
 ## Results
 
 The figures below are from the `signoff run signoff/hairzdac.toml` and `signoff run
-signoff/rz_core.toml` that `.ci/run` made on a clean clone of commit 9c8fa4c, whose circuits,
-benches and configuration are those of this tree. The blocks are transistor schematics with
-estimated wire loads, except rz_core, which is simulated from its extracted layout
-(capacitance only). `signoff/pending` lists every row not met, with its reason and best figure.
+signoff/rz_core.toml` that `.ci/run` made on a clean clone of commit e99ac5b, with an empty HOME.
+The transistor rows simulate the blocks as schematics with estimated wire loads, except rz_core,
+which is simulated from its extracted layout (capacitance only). The model rows come from the
+Python model fed by block runs of the same netlists at the row's corner and seed.
+`signoff/pending` lists every row not met, with its reason and best figure. hairzdac.toml ended
+in SIGNOFF OPEN and rz_core.toml in SIGNOFF PASS.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| function, code steps | 1 LSB | 0.31 LSB | 0.49 LSB | 0.66 LSB |
-| device_voltage, code steps | 3.63 V | 3.299 V | 2.969 V | 3.6294 V |
-| settle, extracted core | 1 LSB | 0.41 LSB | 0.75 LSB | 0.62 LSB |
-| wake | 1 us | 0.735 us | 0.736 us | 0.735 us |
-| device_voltage_wake | 3.63 V | 3.306 V | 2.990 V | 3.6346 V, missed |
-| powerdown_current | 10 uA | | | 7.51 uA |
-| device_voltage_powerdown | 3.63 V | | | 3.6315 V, missed |
-| function_typical (2 samples) | 1 LSB | 0.237, 0.248 LSB | | |
-| power (2 samples) | 35 mW | 32.6, 32.5 mW | | |
-| inl (20 samples, worst) | 0.8 LSB | 0.226 LSB | | |
-| dnl (20 samples, worst) | 0.5 LSB | 0.156 LSB | | |
-| sequencer_bench, sequencer_reset | 0, 0 | 0 failures, 0 unknown outputs (Icarus) | | |
-| track_ron, drawn core alone | 20 to 40 ohm | 24.6 ohm | 24.0 ohm | 25.1 ohm |
+| Row | Source | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| sfdr, 4096 samples, worst of 3 samples | model | 55 dBc | 67.33 dBc | 67.36 dBc | 67.35 dBc |
+| sfdr_stretch | model | 62 dBc | met as above | | |
+| model_agreement (2 samples) | model and transistors | 3 dB | 1.58, 1.22 dB | | |
+| inl, worst of 20 samples | transistors | 0.8 LSB | 0.251 LSB | | |
+| dnl, worst of 20 samples | transistors | 0.5 LSB | 0.171 LSB | | |
+| settle | transistors, extracted core | 1 LSB | 0.38 LSB | 0.72 LSB | 0.40 LSB |
+| wake | transistors and sequencer RTL | 1 us | 0.615 us | 0.616 us | 0.615 us |
+| powerdown_current | transistors and routed sequencer | 10 uA | | | **65.8 uA, missed** |
+| power (2 samples) | transistors | 35 mW | 32.6, 32.6 mW | | |
+| function_typical (2 samples) | transistors | 1 LSB | 0.234, 0.238 LSB | | |
+| function | transistors | 1 LSB | 0.28 LSB | 0.47 LSB | 0.31 LSB |
+| device_voltage | transistors | 3.63 V | 3.299 V | 2.969 V | 3.6294 V |
+| device_voltage_wake | transistors | 3.63 V | 3.303 V | 3.027 V | **3.6342 V, missed** |
+| device_voltage_powerdown | transistors | 3.63 V | | | **3.6313 V, missed** |
+| sequencer_bench, sequencer_reset | RTL in Icarus | 0, 0 | 0 failures, 0 unknown outputs | | |
+| flow_violations, flow_slack_slow, flow_slack_fast | stock OpenROAD flow | 0, 0 ns, 0 ns | 0 violations, 0.0000 ns at slow and fast | | |
+| track_ron, drawn core alone | extracted layout | 20 to 40 ohm | 24.6 ohm | 24.0 ohm | 25.1 ohm |
 
-The sine bench also prints the transistor SFDR of its 64-sample record: 58.3 and 55.5 dBc from
-the area of each whole period, 60.2 and 57.0 dBc from mid-track samples, against 60.35 dBc for
-the ideal codes. The sfdr and model_agreement rows wait for the model. The drawn core is DRC
-clean and LVS matched, and its planted short-finger fault is caught by LVS. The swapped
-thermometer cell is caught by the function row.
+- The sine bench's transistor SFDR from the area of each whole period is 57.2 and 58.8 dBc on
+  the two samples (59.1 and 59.3 dBc from mid-track samples), the model's on the same record 58.8
+  and 60.0 dBc, and the ideal codes give 60.35 dBc.
+- The flow's setup slack reads 0.0000 ns because a clock-gate latch borrows time; hold has
+  0.2472 ns at slow and 0.0749 ns at fast.
+- All four planted faults are caught: the swapped thermometer cell by the function row, the
+  8-unit binary cell built with 7 units by the sfdr row, the falling-edge clock gate written as an
+  AND gate by the sequencer bench, and the short switch finger in the drawn core by LVS.
+- The three missed rows are open. The two device-voltage rows at fast are at their third and sixth
+  recorded attempts, and the power-down current is set by clock buffers that the flow places on
+  the free-running clock (`doc/design_notes.rst`).
 
-Wall time of one run in that CI run, with eight runs sharing the machine's 8 cores, against the
-first landing (which ran with ngspice's trtol cut to 1 by the XSPICE sources and without KLU):
+Wall time of one run in that CI run, with up to eight single-threaded runs on the machine's 8
+cores, so close to each run's CPU time:
 
-| Bench | tt | slow | fast | first landing |
-|---|---|---|---|---|
-| steps | 2.5 min | 2.4 min | 2.5 min | 6 to 9 min |
-| settle | 1.9 min | 1.8 min | 1.9 min | 3 to 6 min |
-| wake | 15 min | 16 min | 15 min | 21 to 25 min, slow did not finish |
-| powerdown | | | 4.8 min | 6 min |
-| sine (each sample) | 11.2 min | | | 21 to 23 min |
-| linearity (each of 20 samples) | 8.0 to 8.9 min | | | more than 10 min, not in CI |
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| steps | 3.0 min | 2.5 min | 2.8 min |
+| settle | 1.8 min | 1.4 min | 2.1 min |
+| wake | 8.6 min | 9.4 min | 8.2 min |
+| powerdown, with the routed sequencer | | | 12.1 min |
+| sine, each sample, deck only (its post adds about 3 minutes of block runs) | 8.8 min | | |
+| linearity, each of 20 samples | 4.7 to 6.0 min | | |
+| model, each of 3 samples | 2.5 to 2.7 min | 2.2 to 2.6 min | 2.4 to 2.9 min |
+| flow | 2.6 min (no corner) | | |
 
-The whole `.ci/run` took 47 minutes (user time 269 minutes), above the 30 minutes we aim at:
-the 20 static-sweep samples take about 170 CPU-minutes and the three wake runs start late.
+The whole `.ci/run` took 44 min 49 s (user time 236 minutes). The runs of the previous landing
+took 44 to 47 minutes with the wake runs at 15 to 16 minutes each, so the wake and power-down benches now cap
+their time step at 250 ps, the wake count is 120 cycles, and the static sweep integrates with the
+trapezoidal rule. It is still above the 30 minutes we aim at: the 20 static-sweep samples take
+about 110 CPU-minutes, and the power-down run with the gate-level sequencer starts late.
 
 ![Code steps at tt](doc/plots/steps_tt.png)
 
 ![64-sample sine at tt](doc/plots/sine_tt.png)
 
+![Static INL and DNL, worst sample](doc/plots/linearity_tt.png)
+
+![Wake-up at tt](doc/plots/wake_tt.png)
+
+![Model, 4096-sample record](doc/plots/model_tt.png)
+
 ![Drawn rz_core](doc/plots/rz_core_layout.png)
 
-The plots are made by `make plots` (tools/plots.py) from the run folders of that CI run
-(steps at tt, and sine at tt, mismatch sample 1). The layout picture is made by
-layout/plot.py from the GDS that `make layout` writes.
+`make plots` (tools/plots.py) draws the plots from run folders and names each run in its title.
+Code steps, the static sweep and wake-up come from the CI run above. The sine record with its
+model spectrum and the model's long record come from `signoff sim` runs of the sine and model
+benches at tt on commit 7784887, which adds only the writing of the model's area records to the
+circuits and benches of the CI run. The layout picture is made by layout/plot.py from the GDS that
+`make layout` writes.
 
 Design failures met so far are in `doc/design_notes.rst`, the review findings in
 `doc/design_review.rst`, the block topologies and pins in `doc/datasheet.rst`, the drawn core in
@@ -84,7 +110,8 @@ Design failures met so far are in `doc/design_notes.rst`, the review findings in
 
 The project needs ngspice 45, Icarus Verilog, Python 3 with numpy, pytest and gdstk (and
 matplotlib for `make plots`), KLayout's Python module in the interpreter named by `$PYTHON_EXE`
-(for the kit's PCells), Magic and netgen (through `signoff`), the IHP SG13G2 kit under
+(for the kit's PCells), Magic and netgen (through `signoff`), Yosys, OpenROAD and KLayout with
+the stock OpenROAD flow in `$FLOW_HOME` (for the sequencer's flow bench), the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 
 Run the main benches at the typical corner, side by side:
@@ -106,7 +133,7 @@ Pass the tests (sequencer testbench in Icarus and the measurement code's tests):
 
 `.ci/run` installs the Python packages, builds the sequencer's co-simulation file, runs
 `make test`, draws the core (`make layout`) and then runs `signoff run` on every configuration in
-`signoff/`: hairzdac.toml (every transistor row, with rz_core simulated from its extracted layout)
+`signoff/`, side by side: hairzdac.toml (every transistor row, with rz_core simulated from its extracted layout)
 and rz_core.toml (DRC, LVS, extraction and the on-resistance row of the drawn core).
 
 ## Layout of the tree

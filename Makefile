@@ -78,13 +78,19 @@ crossings: cosim layout
 	signoff sim crossings/crossings.toml rz_ron > build/crossings.rz_ron.log 2>&1 || status=1; \
 	cat build/crossings.settle.log build/crossings.rz_ron.log; exit $$status
 
-# DATASHEET PLOTS, from the run folders of a signoff run (RUN=... names another)
+# DATASHEET PLOTS, from the run folders of a signoff run (RUN=... names another); the sine and
+# model records may come from other runs (SINE_RUN, MODEL_RUN and their labels)
 RUN ?= build/signoff/hairzdac/spec
 RUN_LABEL ?= signoff run
+SINE_RUN ?= $(RUN)
+SINE_LABEL ?= $(RUN_LABEL)
+MODEL_RUN ?= $(RUN)
+MODEL_LABEL ?= $(RUN_LABEL)
 plots:
-	$(PYTHON) tools/plots.py --steps $(RUN)/steps/tt --sine $(RUN)/sine/tt_sample_1 \
+	$(PYTHON) tools/plots.py --steps $(RUN)/steps/tt --sine $(SINE_RUN)/sine/tt_sample_1 \
 		--steps-label "tt, extracted rz_core, $(RUN_LABEL)" \
-		--sine-label "tt, extracted rz_core, $(RUN_LABEL), mismatch sample 1" \
+		--sine-label "tt, extracted rz_core, $(SINE_LABEL), mismatch sample 1" \
 		--linearity $(RUN)/linearity/tt_sample_* --wake $(RUN)/wake/tt --pedestal $(RUN)/steps/* \
-		--label "tt, extracted rz_core, $(RUN_LABEL)"
+		--label "tt, extracted rz_core, $(RUN_LABEL)" \
+		--model $(MODEL_RUN)/model/tt_sample_1 --model-label "tt, $(MODEL_LABEL), mismatch sample 1"
 

@@ -95,7 +95,8 @@ about 110 CPU-minutes, and the power-down run with the gate-level sequencer star
 
 ![Drawn rz_core](doc/plots/rz_core_layout.png)
 
-`make plots` (tools/plots.py) draws the plots from run folders and names each run in its title.
+`make plots` (tools/plots.py) draws the plots from run folders and names each run in its title
+(RUN for the sign-off run, SINE_RUN and MODEL_RUN for the sine and model records).
 Code steps, the static sweep and wake-up come from the CI run above. The sine record with its
 model spectrum and the model's long record come from `signoff sim` runs of the sine and model
 benches at tt on commit 7784887, which adds only the writing of the model's area records to the

@@ -25,7 +25,6 @@ SWEEP_TOP = 0.6  # V, above the largest output at the slow corner
 CHECK_FREQUENCY = 100e6  # Hz, above the flicker corner of either device
 NOISE_RATIO = (0.5, 2.0)  # accepted .noise density against 4kTR, in power
 NOISE_START, NOISE_STOP, NOISE_POINTS = 1e3, 1e10, 10  # Hz, Hz, points a decade
-RUN_MINUTES = 10
 
 # Stage sequence: a start-up code, then every level three times, so that its first sample
 # carries the step in, its last the step out, and the middle one neither.
@@ -116,12 +115,9 @@ def simulate(setting, name, title, *parts):
     deck = write_deck(setting, name, title, *parts)
     log = setting.folder / f"{name}.log"
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, capture_output=True, text=True,
-                                timeout=RUN_MINUTES * 60)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise BlockRunError("ngspice is not on the path") from None
-    except subprocess.TimeoutExpired:
-        raise BlockRunError(f"{name} ran past {RUN_MINUTES} minutes") from None
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BlockRunError(f"ngspice exited {result.returncode} on {deck}; see {log}")

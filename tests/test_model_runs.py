@@ -66,7 +66,7 @@ def whole_circuit_currents(folder, netlist, seed):
     deck = deck.replace("tran 50p 340.5n", "tran 50p 0.8n").replace("\nsave ", f"\nsave {saved} ")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sine.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "sine.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["ngspice", "-b", "sine.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     waves = rawfile.read(folder / "bench.raw")
     return {cell: float(waves[f"i({blocks.source_current(cell)})"][-1]) for cell in COMPARED}

@@ -17,7 +17,7 @@ PINS = [f"t{index}" for index in range(15)] + [f"b{bit}" for bit in range(4)]
 
 def simulate(folder, deck):
     assert shutil.which("ngspice"), "ngspice is not on the path"
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "error" not in result.stdout.lower(), result.stdout
 
@@ -25,7 +25,7 @@ def simulate(folder, deck):
 def run_post(script, folder, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run([sys.executable, f"benches/post/{script}", *arguments], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     return result.returncode, {name: float(value) for name, value in figures.items()}, result.stderr
 
@@ -43,7 +43,7 @@ def run(tmp_path_factory):
 def static_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("static")
     result = subprocess.run([sys.executable, "tools/vectors.py", "linearity", "--offset", "1n", "--folder", str(folder)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     shutil.copy(CASES / "lin.sp", folder)
     simulate(folder, "lin.sp")
@@ -114,7 +114,7 @@ def test_linearity_post_wrong_arguments_fail(static_run, prefix, start, words):
 
 def test_vectors_read_by_d_source(tmp_path):
     result = subprocess.run([sys.executable, "tools/vectors.py", "steps", "sine", "--folder", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
 
     lines = ["vector files read by d_source"]

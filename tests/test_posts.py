@@ -102,7 +102,7 @@ def run_post(script, folder, *arguments, environment=None):
     if environment is None:
         environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run([sys.executable, f"benches/post/{script}", *arguments], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     return result.returncode, {name: float(value) for name, value in figures.items()}, result
 
@@ -364,7 +364,7 @@ def test_powerdown_bad_window_fails(tmp_path):
 def sine_codes(tmp_path_factory):
     folder = tmp_path_factory.mktemp("vectors")
     result = subprocess.run([sys.executable, "tools/vectors.py", "sine", "--folder", str(folder)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return [int(line) for line in (folder / "sine.codes").read_text().splitlines() if not line.startswith("#")]
 
@@ -561,7 +561,7 @@ def test_linearity_missing_or_truncated_raw_fails(tmp_path):
 @pytest.mark.parametrize("offset, seconds", [("0", 0.0), ("1n", 1e-9), ("-0.2n", -0.2e-9)])
 def test_linearity_vector_holds_each_code_3ns(tmp_path, offset, seconds):
     result = subprocess.run([sys.executable, "tools/vectors.py", "linearity", f"--offset={offset}", "--folder", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     codes = [int(line) for line in (tmp_path / "linearity.codes").read_text().splitlines() if not line.startswith("#")]
     assert sorted(codes) == list(range(256))

@@ -12,7 +12,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -138,17 +137,22 @@ def net_names():
     return names
 
 
+def ngspice(folder, name):
+    """Run NAME.sp in batch in its folder, one thread, with the kit's OSDI models; log to NAME.log."""
+    osdi = Path(os.path.expandvars(MODELS)) / "osdi"
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
+        f"osdi {path}\n" for path in sorted(osdi.glob("*.osdi"))))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    return result
+
+
 def solve(corner, code, folder, guesses=None):
     work = folder / f"{corner['name']}_{code}"
     work.mkdir(parents=True, exist_ok=True)
     (work / "op.sp").write_text(deck(corner, code, guesses))
-    osdi = Path(os.path.expandvars(MODELS)) / "osdi"
-    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {path}\n" for path in sorted(osdi.glob("*.osdi"))))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(work))
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=work, env=environment,
-                            capture_output=True, text=True, timeout=1800)
-    (work / "op.log").write_text(result.stdout + result.stderr)
+    result = ngspice(work, "op")
     if result.returncode != 0 or not (work / "op.raw").is_file() or "DC solution failed" in result.stdout:
         return None
     waves = rawfile.read(work / "op.raw")

@@ -9,9 +9,7 @@ instance.
 
 import argparse
 import hashlib
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 from measure import rawfile  # noqa: E402
-from guesses import MODELS, choice, corners  # noqa: E402
+from guesses import MODELS, choice, corners, ngspice  # noqa: E402
 
 INSTANCE = "xseq"
 STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -70,13 +68,7 @@ def solve(corner, netlist, work):
     folder = work / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(corner, netlist))
-    osdi = Path(os.path.expandvars(MODELS)) / "osdi"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {path}\n" for path in sorted(osdi.glob("*.osdi"))))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=1800)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    result = ngspice(folder, "run")
     if result.returncode != 0 or not (folder / "run.raw").is_file():
         raise ValueError(f"the sequencer run at {corner['name']} failed; see {folder}/run.log")
     return levels(rawfile.read(folder / "run.raw"), corner["params"]["dvdd"])

@@ -476,7 +476,11 @@ power-down. A trial flow run with ``-delay_buffer_derate 0 -no_insertion_delay``
 clock tree synthesis arguments (not committed) removed all 12 delay buffers and still ended with
 no routing violation, setup slacks of 0.0000 ns (the latch's borrowing) and hold slacks of
 0.2464 ns at slow and 0.0600 ns at fast. It still leaves two clock buffers (clkbuf_0_clk and its
-leaf) between the clk pin and the first gate, and its power-down current was not simulated,
-because the sequencer's guesses take about 40 minutes to regenerate. The next step is that flow
-change, with the free-running clock left unbuffered up to the first gate. The device-voltage figure of the
+leaf) between the clk pin and the first gate. A deck of the gate-level sequencer alone in
+power-down at fast (pd high, clk at 200 MHz through 50 ohm, 50 to 100 ns, not in the project)
+reads 62.3 uA from dvdd for the committed netlist, which agrees with the 62.8 uA of the bench, and
+20.4 uA for the trial netlist. With clk held low both read under 1 uA, so nearly all of it is the
+clock switching. The trial change is therefore not enough on its own. The next step is to leave
+the free-running clock unbuffered up to the first gate, whose latch and AND gate were estimated
+at 3.6 uA. The device-voltage figure of the
 same run is 3.6313 V (xpc), as without the sequencer.

@@ -18,16 +18,6 @@ def environment(name):
     return value
 
 
-def seed():
-    """The mismatch sample, which also seeds the noise draw; a run without mismatch gives 0."""
-    text = environment("SIGNOFF_SEED")
-    if not text:
-        return 0
-    if not text.isdigit():
-        raise ValueError(f"SIGNOFF_SEED {text!r} is not a number")
-    return int(text)
-
-
 def measure(arguments):
     folder = bench.run_folder()
     header = Path(environment("SIGNOFF_HEADER"))
@@ -37,15 +27,15 @@ def measure(arguments):
             raise ValueError(f"{path} is missing")
     setting = blocks.Setting(folder / "blocks", header.read_text(), netlist, float(environment("SIGNOFF_TEMP")))
 
+    seed = blocks.mismatch_seed()
     codes = equations.sine_codes(arguments.record, arguments.cycles)
     model, stage, switches = blocks.measure(setting, 1 / (blocks.PERIOD * arguments.record))
-    generator = np.random.default_rng(seed())
+    generator = np.random.default_rng(seed)
     full_scale = float(np.ptp(equations.levels(np.array([0, 255]), model)[0]))
-    record = equations.areas(codes, model, generator=np.random.default_rng(seed()))
-    np.savetxt(folder / "record.csv", np.column_stack([codes, record]), delimiter=",", fmt=["%d", "%.9e"],
-               header="code,area_vs", comments="")
+    blocks.write_record(folder / "record.csv", codes,
+                        equations.areas(codes, model, generator=np.random.default_rng(seed)))
     bench.report({
-        "sfdr_dbc": equations.sfdr(codes, model, generator=np.random.default_rng(seed())),
+        "sfdr_dbc": equations.sfdr(codes, model, generator=np.random.default_rng(seed)),
         "sfdr_no_reset_dbc": equations.sfdr(codes, model, reset=False, generator=generator),
         "noise_estimate_uv": model.noise * 1e6,
         "noise_estimate_snr_db": 20 * np.log10(full_scale / np.sqrt(2) / model.noise),
@@ -58,7 +48,7 @@ def measure(arguments):
         "switch_noise_ratio": switches.switch_noise_ratio,
     }, [
         f"model: {arguments.record}-sample coherent record, {arguments.cycles} cycles, from block runs at "
-        f"{environment('SIGNOFF_CORNER')} seed {seed()}",
+        f"{environment('SIGNOFF_CORNER')} seed {seed}",
         "noise_estimate_uv and noise_estimate_snr_db are estimates from .noise of dac_core at code 0 "
         "(differential x, averaged over the track), not a periodic noise analysis",
     ])

@@ -91,7 +91,7 @@ xvc2_c vcas2 gnd cap_cmim w=82u l=82u
 * where 15.5 kohm (0.59 V) missed settle; at 0.55 V the sources' output conductance doubled
 * the settling error (0.43 against 0.25 LSB). At slow the sink is near triode and the drop
 * stays 0.71 V.
-* The chain's top switch opens in power-down so that glow can sit at gnd (17 mV at 50 uA)
+* The chain's top switch opens in power-down so that glow can be shorted to vlow (17 mV at 50 uA)
 xda_sw avdd en_hb ntop avdd sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=21u pd=21u
 xda ntop na gnd rppd w=1u l=72u
 * mos.csv hv_pmos L=0.4 tt Vov=0.4: 7.2 uA/um, as the steering switches, bulk at avdd as theirs

@@ -152,6 +152,16 @@ def residues(waves, rz, samples):
     return timing.sample(time, differential(waves), reads)
 
 
+
+def pedestals(waves, rz, skip=0):
+    """Each output just before each track gate rises through mid-swing, after SKIP tracks, one row a side."""
+    _, intervals = tracks(waves, rz)
+    if not 0 <= skip < len(intervals):
+        raise ValueError(f"cannot skip {skip} of {len(intervals)} tracks")
+    reads = intervals[skip:, 0] - RESIDUE_ADVANCE
+    return np.array([timing.sample(waves["time"], voltage(waves, side), reads) for side in ("outp", "outn")])
+
+
 # DEVICE VOLTAGE
 
 def device_stress(waves):

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -81,6 +82,33 @@ class Switches:
     ron_reset: np.ndarray
     resistor_noise_ratio: float  # density squared over 4kTR
     switch_noise_ratio: float
+
+
+# RUN SETTINGS AND RECORDS
+
+def mismatch_seed():
+    """The run's mismatch sample, which also seeds the noise draw; a run without mismatch gives 0."""
+    text = os.environ.get("SIGNOFF_SEED")
+    if text is None:
+        raise ValueError("SIGNOFF_SEED is not set")
+    if not text:
+        return 0
+    if not text.isdigit():
+        raise ValueError(f"SIGNOFF_SEED {text!r} is not a number")
+    return int(text)
+
+
+def write_record(path, codes, areas):
+    np.savetxt(path, np.column_stack([codes, areas]), delimiter=",", fmt=["%d", "%.9e"], header="code,area_vs",
+               comments="")
+
+
+def read_record(path):
+    """Codes and areas of a record written by write_record."""
+    table = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if table.shape[1] != 2 or table.shape[0] < 2:
+        raise ValueError(f"{path} does not hold code and area columns")
+    return table[:, 0].astype(int), table[:, 1]
 
 
 # DECKS

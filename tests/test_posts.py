@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import rawfile, spectrum
+from measure import bench, rawfile, spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "meas"
@@ -140,6 +140,27 @@ def steps_run(tmp_path, track=0.4, residue=0.7, codes=STEPS):
 
 def steps_arguments(tmp_path, skip="1"):
     return ["--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", skip]
+
+
+@pytest.mark.parametrize("level", [-0.17, 0.11])
+def test_pedestal_known_answer(level):
+    waves, _ = transient(OFFSET + LSB * np.array(STEPS, dtype=float))
+    difference = waves["v(outp)"] - waves["v(outn)"]
+    waves["v(outp)"], waves["v(outn)"] = level + difference / 2, level - difference / 2
+    read = bench.pedestals(waves, "xdut.xrz", 3)
+    assert read.shape == (2, len(STEPS) - 3)
+    # the differential output has fallen to the reset level by then
+    assert read[0] == pytest.approx(level + RESET_LEVEL / 2, abs=2e-4)
+    assert read[1] == pytest.approx(level - RESET_LEVEL / 2, abs=2e-4)
+
+
+def test_pedestal_needs_outputs_and_tracks():
+    waves, _ = transient(OFFSET + LSB * np.array(STEPS, dtype=float))
+    with pytest.raises(ValueError):
+        bench.pedestals(waves, "xdut.xrz", len(STEPS) + 5)
+    del waves["v(outn)"]
+    with pytest.raises(KeyError):
+        bench.pedestals(waves, "xdut.xrz", 3)
 
 
 def test_steps_known_answer(tmp_path):

@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import bench, linearity, settling, timing  # noqa: E402
+from model import blocks  # noqa: E402
 
 SWEEP_START = 1.3e-9  # s, as the linearity bench's post
 SWEEP_PERIOD = 3e-9
@@ -24,6 +25,20 @@ SWEEP_BEFORE = 50e-12
 def load(folder, name="bench.raw"):
     os.environ["SIGNOFF_DIR"] = str(folder)
     return bench.load(name, "time")
+
+
+def label_axis(axis, xlabel, ylabel, legend=None):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(alpha=0.3)
+    if legend:
+        axis.legend(fontsize=7, loc=legend)
+
+
+def finish(figure, title, out):
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
 
 
 def steps_plot(folder, out, label):
@@ -38,13 +53,9 @@ def steps_plot(folder, out, label):
     axis.plot(time, outn, lw=0.8, label="outn")
     axis.plot(time, outp - outn, lw=0.8, color="black", label="outp - outn")
     axis.plot(np.asarray(samples.middle) * 1e9, samples.value, "o", ms=3, color="red", label="mid-track samples")
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("V")
-    axis.set_title(f"Code steps, {label}")
-    axis.grid(alpha=0.3)
+    label_axis(axis, "time (ns)", "V")
     axis.legend(fontsize=7, ncol=4, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, f"Code steps, {label}", out)
 
 
 def decibels(record):
@@ -63,35 +74,24 @@ def sine_plot(folder, out, label):
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=90)
     left.plot(np.arange(len(values)), values, ".-", lw=0.6, ms=4)
-    left.set_xlabel("sample")
-    left.set_ylabel("outp - outn at mid-track (V)")
-    left.grid(alpha=0.3)
+    label_axis(left, "sample", "outp - outn at mid-track (V)")
     right.plot(bins, decibels(areas), "o", ms=4, label="period areas")
     right.plot(bins, decibels(values), "x", ms=4, label="mid-track")
     model = Path(folder) / "model_record.csv"
     if model.is_file():
-        right.plot(bins, decibels(np.loadtxt(model, delimiter=",", skiprows=1)[:, 1]), "+", ms=5, label="model")
+        right.plot(bins, decibels(blocks.read_record(model)[1]), "+", ms=5, label="model")
     right.set_ylim(-100, 5)
-    right.set_xlabel("bin (64-sample record, fin = 25/64 fs)")
-    right.set_ylabel("dBc")
-    right.grid(alpha=0.3)
-    right.legend(fontsize=7, loc="lower right")
-    figure.suptitle(f"Sine, {label}", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out)
+    label_axis(right, "bin (64-sample record, fin = 25/64 fs)", "dBc", "lower right")
+    finish(figure, f"Sine, {label}", out)
 
 
 def sweep_errors(folder):
     """INL and DNL of every code from one static sweep, read as the linearity post reads them."""
     waves = load(folder, "linearity.raw")
     codes = bench.read_codes(ROOT / "benches/vectors/linearity.codes")
-    ends = SWEEP_START + SWEEP_PERIOD * np.arange(1, linearity.LEVELS + 1) - SWEEP_BEFORE
     difference = bench.voltage(waves, "xdut.x_p") - bench.voltage(waves, "xdut.x_n")
-    levels = np.empty(linearity.LEVELS)
-    levels[codes] = np.interp(ends, waves["time"], difference)
-    lsb = (levels[-1] - levels[0]) / (linearity.LEVELS - 1)
-    inl = (levels - levels[0]) / lsb - np.arange(linearity.LEVELS)
-    return inl, np.diff(levels) / lsb - 1
+    levels = linearity.sweep_levels(waves["time"], difference, codes, SWEEP_START, SWEEP_PERIOD, SWEEP_BEFORE)
+    return linearity.code_errors(levels)
 
 
 def linearity_plot(folders, out, label):
@@ -104,15 +104,10 @@ def linearity_plot(folders, out, label):
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.4), dpi=90, sharex=True)
     top.plot(np.arange(inl.size), inl, lw=0.8)
-    top.set_ylabel("INL (LSB)")
-    top.grid(alpha=0.3)
+    label_axis(top, "", "INL (LSB)")
     bottom.plot(np.arange(1, dnl.size + 1), dnl, lw=0.8, color="tab:orange")
-    bottom.set_ylabel("DNL (LSB)")
-    bottom.set_xlabel("code")
-    bottom.grid(alpha=0.3)
-    figure.suptitle(f"Static sweep, worst of {len(folders)} samples ({worst.name}), {label}", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out)
+    label_axis(bottom, "code", "DNL (LSB)")
+    finish(figure, f"Static sweep, worst of {len(folders)} samples ({worst.name}), {label}", out)
 
 
 def wake_plot(folder, out, label):
@@ -129,47 +124,30 @@ def wake_plot(folder, out, label):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.4), dpi=90, sharex=True)
     for node in ("xdut.xcore.vbp", "xdut.xcore.vlow", "xdut.xcore.vcas1"):
         top.plot(time * 1e9, bench.voltage(waves, node), lw=0.8, label=node.split(".")[-1])
-    top.set_ylabel("V")
-    top.grid(alpha=0.3)
-    top.legend(fontsize=7, loc="upper right")
+    label_axis(top, "", "V", "upper right")
     bottom.plot(time * 1e9, bench.differential(waves), lw=0.6, color="black", label="outp - outn")
     bottom.plot(np.asarray(middle) * 1e9, value, "o", ms=3, color="red", label="mid-track samples")
     bottom.axhline(settled, color="grey", lw=0.6)
     bottom.axvline(release * 1e9, color="grey", lw=0.6, ls="--")
-    bottom.set_xlabel("time (ns), pd falls at the dashed line")
-    bottom.set_ylabel("V")
-    bottom.grid(alpha=0.3)
-    bottom.legend(fontsize=7, loc="upper left")
-    figure.suptitle(f"Wake-up at full scale, {label}", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out)
+    label_axis(bottom, "time (ns), pd falls at the dashed line", "V", "upper left")
+    finish(figure, f"Wake-up at full scale, {label}", out)
 
 
 def model_plot(folder, out, label):
-    table = np.loadtxt(folder / "record.csv", delimiter=",", skiprows=1)
-    if table.ndim != 2 or table.shape[1] != 2:
-        raise ValueError(f"{folder / 'record.csv'} does not hold code and area columns")
-    areas = table[:, 1]
+    _, areas = blocks.read_record(folder / "record.csv")
     bins = np.arange(areas.size // 2 + 1)
 
     figure, axis = plt.subplots(figsize=(8, 3.4), dpi=90)
     axis.plot(bins, decibels(areas), lw=0.6)
     axis.set_ylim(-130, 5)
-    axis.set_xlabel(f"bin ({areas.size}-sample record)")
-    axis.set_ylabel("dBc")
-    axis.grid(alpha=0.3)
-    axis.set_title(f"Model, long record, {label}", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out)
+    label_axis(axis, f"bin ({areas.size}-sample record)", "dBc")
+    finish(figure, f"Model, long record, {label}", out)
 
 
 def pedestal(folder):
-    """Single-ended output 100 ps before each track gate crosses mid-swing, after the first three tracks."""
-    waves = load(folder)
-    _, intervals = bench.tracks(waves, "xdut.xrz")
-    reads = intervals[3:, 0] - bench.RESIDUE_ADVANCE
-    outputs = [timing.sample(waves["time"], bench.voltage(waves, side), reads) for side in ("outp", "outn")]
-    return float(np.mean(outputs)), float(np.ptp(outputs))
+    """Mean and spread of the end-of-reset level over both outputs, after the first three tracks."""
+    levels = bench.pedestals(load(folder), "xdut.xrz", 3)
+    return float(np.mean(levels)), float(np.ptp(levels))
 
 
 def main():

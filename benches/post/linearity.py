@@ -2,8 +2,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 # The package sits at the project root, which is not on the path of a script.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure import bench, linearity  # noqa: E402
@@ -11,18 +9,11 @@ from measure import bench, linearity  # noqa: E402
 
 def measure(arguments):
     codes = bench.read_codes(arguments.codes)
-    if sorted(codes) != list(range(linearity.LEVELS)):
-        raise ValueError(f"{arguments.codes} does not hold each of the codes 0 to {linearity.LEVELS - 1} once")
     waves = bench.load("linearity.raw")
-    time = waves["time"]
-
-    # each code is read at the end of its hold, just before the next code is launched
-    ends = arguments.start + arguments.period * np.arange(1, linearity.LEVELS + 1) - arguments.before
-    if ends[-1] > time[-1] * (1 + 1e-9):
-        raise ValueError(f"the run ends at {time[-1]:.4g} s, before the last code is read at {ends[-1]:.4g} s")
     difference = bench.voltage(waves, f"{arguments.prefix}.x_p") - bench.voltage(waves, f"{arguments.prefix}.x_n")
-    levels = np.empty(linearity.LEVELS)
-    levels[np.asarray(codes)] = np.interp(ends, time, difference)
+    # each code is read at the end of its hold, just before the next code is launched
+    levels = linearity.sweep_levels(waves["time"], difference, codes, arguments.start, arguments.period,
+                                    arguments.before)
     inl, dnl = linearity.inl_dnl(levels)
     bench.report({"inl_lsb": inl, "dnl_lsb": dnl})
 

@@ -14,16 +14,15 @@ from model import blocks, equations  # noqa: E402
 def model_sfdr(codes):
     """The same record through the model, from block runs at this run's corner and seed."""
     folder = bench.run_folder()
-    temperature, seed = os.environ.get("SIGNOFF_TEMP"), os.environ.get("SIGNOFF_SEED")
-    if temperature is None or seed is None:
-        raise ValueError("SIGNOFF_TEMP and SIGNOFF_SEED must be set for the model")
+    temperature, seed = os.environ.get("SIGNOFF_TEMP"), blocks.mismatch_seed()
+    if temperature is None:
+        raise ValueError("SIGNOFF_TEMP must be set for the model")
     setting = blocks.Setting(folder / "model", blocks.header_from_run(folder / "run.sp"), folder / "cells.spice",
                              float(temperature))
     model, _, _ = blocks.measure(setting, 1 / (blocks.PERIOD * len(codes)))
-    record = equations.areas(codes, model, generator=np.random.default_rng(int(seed or 0)))
-    np.savetxt(folder / "model_record.csv", np.column_stack([codes, record]), delimiter=",", fmt=["%d", "%.9e"],
-               header="code,area_vs", comments="")
-    return equations.sfdr(codes, model, generator=np.random.default_rng(int(seed or 0)))
+    blocks.write_record(folder / "model_record.csv", codes,
+                        equations.areas(codes, model, generator=np.random.default_rng(seed)))
+    return equations.sfdr(codes, model, generator=np.random.default_rng(seed))
 
 
 def measure(arguments):

@@ -39,8 +39,8 @@ from that run on commit 246e7e0, with schematic blocks and rz_core extracted fro
   sources' drop from an rppd resistor, so low rppd left the sources closer to their Vdsat, and the
   charge that the steering gates dump into vlow then moved the full-scale current more. The
   resistor is now 18.7 kohm in place of 15.5 kohm (design notes, Settle at ss with bcs passives),
-  and the case reads 0.97 LSB. It stays listed in signoff/pending so that it can become a locked
-  row.
+  and the case reads 0.97 LSB. It is asked for as a locked row; nothing fails under it now, so it
+  is not on the pending list.
 - An earlier run on commit 8577426, before rshunt was set, gave no settle figure at ff_hot_low:
   its operating point failed from the slow corner's guesses, which the bench picks by vdd. With
   rshunt it converges from them with no stepping.

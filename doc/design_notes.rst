@@ -116,8 +116,9 @@ The clock now passes three latch-based gates:
 No flop sees a clock edge while pd is high or rst_n is low. Only the first gate's latch and AND
 gate still see clk. From the typical Liberty data (0.015 pJ a cycle inside the latch, 4.7 fF on
 the two input pins) we estimate 3.6 uA from dvdd at 200 MHz. The power-down bench now runs the
-routed sequencer on the kit's standard cells. With the ungated RTL it read 110.9 uA at fast
-(109.0 uA of it from dvdd), against 2.15 uA for the same bench without the logic.
+routed sequencer on the kit's standard cells. With the ungated RTL, ``signoff sim`` at fast on
+a4c3f8c (schematic blocks, routed sequencer) read 110.9 uA (109.0 uA of it from dvdd), against
+2.15 uA for the same bench without the logic. With the gates it reads 65.8 uA (below).
 
 The testbench counts the active edges of the three gated clocks while pd is high, and any other
 move once clk has left the phase in which pd rose, and requires none. The same window on clk
@@ -222,8 +223,8 @@ with drops of 0.76 V and 0.92 V. The resistor then dropped 0.76 V at tt (15.5 ko
 drops 0.87 V (18.7 kohm, see the crossing with bcs passives below). At slow the replica's sink
 runs in triode (glow at 0.12 V), which only lowers the chain's current.
 
-Operating points at full scale (code 255, p side, op-only decks of dac_core from the generated
-guesses):
+Operating points at full scale (code 255, p side, op-only decks of the dac_core schematic of
+b4b8315 from the generated guesses):
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +270,8 @@ at 1 mA. A ``signoff sim`` wake run at tt with vbp and the string at 200 uA, bef
 raised too, settled vbp within 0.5% 345 ns after pd fell, vcas1 at 460 ns, vbleed at 530 ns and
 vlow at 550 ns, and gave a wake figure of 0.735 us, set by the counted delay (WAKE_CYCLES = 144).
 
-The clean-clone sign-off run of that bias then showed the bias nodes at every corner. Measured
+The clean-clone CI run of 9c8fa4c (schematic blocks, rz_core extracted) then showed the bias
+nodes at every corner. Measured
 from the reference's return at 225 ns, vbp came within 1 mV of its final value after 235 to
 270 ns and within 0.2 mV after 260 to 330 ns, and the summing nodes within 1 mV after 270 to
 325 ns. vlow is the slowest node but moves the output least. WAKE_CYCLES is now 120, which
@@ -312,15 +314,17 @@ limit. The attempts, each run by ``signoff sim`` at fast:
 6. The replica chain now opens at its top in power-down, and glow is shorted to vlow there
    instead of pulled to avdd. At wake-up glow first rises with vlow and then falls only from
    about 2.6 V, so in a deck of the bias block alone vlow stays 19 mV above gnd as the replica
-   starts. The wake bench at fast (b4b8315, step capped at 250 ps) then read 3.6342 V. xpl no longer appears, and the worst
+   starts. ``signoff sim`` of the wake bench at fast (b4b8315, step capped at 250 ps, schematic
+  blocks, rz_core extracted) then read 3.6342 V. xpl no longer appears, and the worst
    device is xpc: vbp, which floats at avdd from the release of its pull-up until the reference
    returns, is kicked 4.2 mV above avdd at 236 ns as the mirror starts. In the wake run of the
    first version (a3dc8e8, which read the same 3.6342 V) six more devices sat between 3.6305 and
    3.6318 V, on gfol_top, en_h and gfol, each a node held at a rail and kicked by a few mV. That
    first version pulled glow to gnd in power-down; the follower then emptied vlow within ns at
    entry, the steering gates were left floating, and the power-down bench read
-   3.747 V across a steering switch. With glow on vlow the power-down bench reads 3.6313 V (xpc,
-   vcas1 1.3 mV below gnd) and 3.47 uA.
+   3.747 V across a steering switch. With glow on vlow, ``signoff sim`` of the power-down bench at
+   fast on b4b8315 (schematic, no sequencer yet) read 3.6313 V (xpc, vcas1 1.3 mV below gnd) and
+   3.47 uA.
 
 Both rows stay open with these figures. This is the third recorded attempt on the wake row and
 the sixth on the power-down row. At the fast corner avdd equals the limit, so every node that
@@ -353,9 +357,10 @@ The clean-clone CI run of 9c8fa4c took 44 to 47 minutes, and its wake runs (15 t
 each) started late, after the static sweep's 20 samples. Three further changes:
 
 - The wake and power-down benches spent two thirds of their time points at the 50 ps print step
-  while nothing moved. Both now cap the step at 250 ps. At fast, the wake run gave the same
-  wake time (to 1 ps) and device voltage (to 1 uV) with either cap, and the power-down run the
-  same device voltage within 30 uV and current within 0.3%.
+  while nothing moved. Both now cap the step at 250 ps. In ``signoff sim`` runs at fast on
+  a3dc8e8 (schematic blocks, rz_core extracted), the wake run gave the same wake time (to 1 ps) and
+  device voltage (to 1 uV) with either cap, and the power-down run the same device voltage within
+  30 uV and current within 0.3%.
 - WAKE_CYCLES fell from 144 to 120 (wake-up above), which shortens the wake bench to 752 ns.
 - The static sweep integrates with the trapezoidal rule, as nothing rings with the clock stopped.
   On its first 64 codes at tt (the nominal sample's deck from the CI run of 9c8fa4c, rerun by
@@ -373,7 +378,8 @@ bcs. The vlow replica takes the sources' drop from an rppd resistor, so at bcs t
 the steering gates dump into vlow moved the full-scale current more. The resistor is now
 18.7 kohm, which gives 0.66 V at that crossing, 0.71 V at slow and 0.87 V at tt, and a PMOS switch
 on en_hb cuts the chain at its top in power-down. ``signoff sim`` of the settle bench on a3dc8e8
-then read 0.38, 0.72 and 0.39 LSB at tt, slow and fast, and 0.97 LSB at the crossing. The larger
+(schematic blocks, rz_core extracted) then read 0.38, 0.72 and 0.39 LSB at tt, slow and fast, and
+0.97 LSB at the crossing. The larger
 drop takes the same amount from the on switch's margin, which keeps 0.41 V at slow.
 
 Reference pin driven to 7 V at power-down entry
@@ -408,18 +414,28 @@ Model step terms fitted level by level
 
 The model takes the summing node's residual and the leak of the next code from a dac_core
 transient that holds each of four levels for three samples. The first cut read one area per
-volt of step at each level and interpolated between levels. At tt, sample 1, the slopes spread
+volt of step at each level and interpolated between levels. In ``signoff sim`` runs of the model
+and sine benches at tt (model, from block runs of the schematic with rz_core extracted, on the
+model's first cut), at sample 1 the slopes spread
 from -1 to 22 ps/V, and the interpolation turned that spread into distortion: 55.2 dBc on the
 4096-sample record, and 55.4 dBc on the sine bench's 64-sample record, where the transistors give
 58.3 dBc. The same slopes in samples 2 and 3 spread from -8 to 24 ps/V with no common pattern
 across level or direction, so four levels cannot resolve a dependence on level. The model now
 carries one least-squares slope per side for the step in and one for the step out (about 3 and
 15 ps/V at tt). That term is linear in the code step, so it moves no spur, and the model's SFDR
-at tt is 67.3 to 67.5 dBc against 67.4 dBc for the ideal codes.
+at tt is 67.3 to 67.5 dBc against 67.4 dBc for the ideal codes (CI run of e99ac5b).
 
 The same transient shows the track switch opening about 0.85 ns after the rising clk edge and
 the next track starting about 3.75 ns after it, so a track lasts 2.11 ns at tt against the 2.35 ns
 of the timing plan. The cells change the summing node after the switch has opened in these runs.
+
+Model stage run too short at slow
+--------------------------------
+
+The first ``signoff sim`` of the model bench at slow (f36aedb) failed every sample: the stage
+transient ended 4.2 ns after its last clock edge, but at slow the window of the last sample closes
+4.43 ns after it, so the window was not inside the run. The run now ends 5.5 ns after its last
+edge, and the next run at slow gave 67.36 to 67.48 dBc (model).
 
 Sequencer through the stock flow
 --------------------------------
@@ -448,7 +464,8 @@ falling-edge hold flop to its port: the gated clock reaches that flop 1.06 ns af
 constraints asked every output to settle a fifth of the period before the next rising edge. clk_en
 and hold feed the clock generator's NOR through one inverter, beside the unbuffered clk, so the
 constraints now ask them to settle 0.3 ns ahead of the rising edge, and the other outputs keep
-the fifth of a period. The run then ends with no routing violation and setup slacks of 0.0000 ns
+the fifth of a period. ``make flow`` on 6ca05fb (and the flow bench in the CI run of e99ac5b)
+then ends with no routing violation and setup slacks of 0.0000 ns
 at both corners: the latch launch_enable borrows 0.40 ns at slow, and OpenSTA reports a borrowing
 latch at zero slack. Hold has 0.2472 ns at slow and 0.0749 ns at fast. The routed netlist passes
 the sequencer's testbench in Icarus with the kit's cell models; that run leaves out the counts of
@@ -468,7 +485,8 @@ in the measured window, so a bench that started in the wrong state fails.
 
 With the sequencer the bench takes about 14 minutes at fast against 6.9 minutes without it.
 With the ungated RTL it read 110.9 uA. With the clock gates (netlist and guesses regenerated in
-6ca05fb) ``signoff sim`` at fast reads 65.8 uA, 62.8 uA of it from dvdd, so the row is missed.
+6ca05fb) ``signoff sim`` at fast (schematic blocks, routed sequencer) reads 65.8 uA, 62.8 uA of
+it from dvdd, so the row is missed. The CI run of e99ac5b gave the same 65.8 uA.
 The flow's clock tree synthesis balanced the latency of the first gate's latch against the gated
 flops by putting eight buffers (delaybuf_4_clk to delaybuf_11_clk) and a small tree (clk_regs)
 on the free-running clock, ahead of the first gate, and all of them toggle at 200 MHz in

@@ -88,9 +88,9 @@ finding yet, the table says so.
      - low
      - The planted model fault is a weight error, and the model prints its SFDR with the reset
        area left out.
-     - planted fault binary_cell_seven_units, caught by row sfdr (54.2 to 54.5 dBc at tt in a
-       ``signoff sim`` run against 67.3 to 67.5 dBc); sfdr_no_reset_dbc within 0.01 dB of
-       sfdr_dbc
+     - planted fault binary_cell_seven_units, caught by row sfdr in the CI run of e99ac5b (a
+       ``signoff sim`` of the patched f36aedb gave 54.2 to 54.5 dBc at tt against 67.3 to
+       67.5 dBc, model); sfdr_no_reset_dbc within 0.01 dB of sfdr_dbc
 
 Later cases
 -----------
@@ -170,7 +170,8 @@ The landed tree was run on a clean clone and single decks were rerun by hand at 
        source 0.1 V above Vdsat and the switch in triode.
      - high
      - vcas2 0.05 V and vcas1 0.45 V, second cascode twice as wide, a resistor source replica. At
-       slow the source keeps 0.28 V and the switch 0.41 V above Vdsat.
+       slow the source keeps 0.28 V and the switch 0.41 V above Vdsat (op-only decks of the
+       b4b8315 schematic).
      - op-only decks at the three corners (doc/design_notes.rst); rows function and settle at slow
    * - L4
      - XSPICE sources cut trtol to 1: the settle deck takes 297 s where the same deck with trtol 7
@@ -197,6 +198,7 @@ The landed tree was run on a clean clone and single decks were rerun by hand at 
      - medium
      - The clock gate of R13 is built, and the power-down run simulates the routed sequencer on
        the kit's standard cells (cells/sequencer_gates.spice, written by make flow). It reads
-       65.8 uA at fast: the flow's clock tree puts latency-balancing buffers on the free-running
-       clock ahead of the first gate. Not fixed yet.
+       65.8 uA at fast in the CI run of e99ac5b (schematic blocks and the routed sequencer): the
+       flow's clock tree puts latency-balancing buffers on the free-running clock ahead of the
+       first gate. Not fixed yet.
      - row powerdown_current (listed in signoff/pending)

@@ -83,7 +83,7 @@ def main():
     table = corners()
     names = sorted(table, key=lambda name: table[name]["vdd"])
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=len(names)) as pool:
             solved = dict(zip(names, pool.map(lambda name: solve(table[name], arguments.netlist.resolve(), arguments.work), names)))
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -121,7 +121,7 @@ Run the main benches at the typical corner, side by side:
 
 Take the sequencer through the stock OpenROAD flow in `$FLOW_HOME`, check the routed netlist
 against the testbench and write it as SPICE with its guesses (about 2 minutes for the flow and
-20 for the guesses):
+11 for the guesses, whose three corners run side by side):
 
     make flow
 

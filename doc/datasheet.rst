@@ -104,7 +104,8 @@ Operating conditions
 - In power-down the reference current flows from the pin to gnd through the macro's own switch
   and is not counted as the macro's current.
 - clk may keep running in power-down. No flop of the sequencer is clocked then, and the power-down
-  current below includes what its first clock gate and the clock buffers ahead of it still draw.
+  current below includes what its first clock gate still draws; the flow leaves clk unbuffered
+  up to that gate.
 
 Power-down and wake-up
 ----------------------
@@ -214,7 +215,7 @@ the same netlists at the row's corner and mismatch seed.
      - at most 10 uA
      -
      -
-     - 65.8 uA, missed
+     - 6.69 uA (``signoff sim`` on 910162c)
    * - power, full-scale sine, 2 samples
      - transistors
      - at most 35 mW
@@ -263,11 +264,13 @@ OpenROAD flow the sequencer routes with no violation, and its worst slack is 0.0
 and the fast Liberty corner with a 5% derate (a clock-gate latch borrowing time; hold has
 0.2472 ns and 0.0749 ns).
 
-The three missed rows are open. At the fast corner avdd equals the device-voltage limit, so a node
+The two missed rows are open. At the fast corner avdd equals the device-voltage limit, so a node
 held at a rail that is kicked by a few mV past it fails: 4.2 mV above avdd on vbp at wake-up and
-1.3 mV below gnd on vcas1 in power-down. The power-down current is drawn by clock buffers that the
-flow's clock tree places on the free-running clock ahead of the sequencer's first clock gate. The
-design notes give the attempts and the next steps.
+1.3 mV below gnd on vcas1 in power-down. The design notes give the attempts.
+
+The power-down current was 65.8 uA in the CI run of e99ac5b, drawn by clock buffers that the
+flow's clock tree had put on the free-running clock ahead of the sequencer's first clock gate.
+The flow now removes them, and the figure above is 3.49 uA from dvdd and 3.20 uA from avdd.
 
 Other figures
 -------------

@@ -118,7 +118,8 @@ gate still see clk. From the typical Liberty data (0.015 pJ a cycle inside the l
 the two input pins) we estimate 3.6 uA from dvdd at 200 MHz. The power-down bench now runs the
 routed sequencer on the kit's standard cells. With the ungated RTL, ``signoff sim`` at fast on
 a4c3f8c (schematic blocks, routed sequencer) read 110.9 uA (109.0 uA of it from dvdd), against
-2.15 uA for the same bench without the logic. With the gates it reads 65.8 uA (below).
+2.15 uA for the same bench without the logic. With the gates it read 65.8 uA, from clock buffers
+that the flow put ahead of the first gate, and 6.69 uA once the flow removes them (below).
 
 The testbench counts the active edges of the three gated clocks while pd is high, and any other
 move once clk has left the phase in which pd rose, and requires none. The same window on clk
@@ -498,7 +499,18 @@ leaf) between the clk pin and the first gate. A deck of the gate-level sequencer
 power-down at fast (pd high, clk at 200 MHz through 50 ohm, 50 to 100 ns, not in the project)
 reads 62.3 uA from dvdd for the committed netlist, which agrees with the 62.8 uA of the bench, and
 20.4 uA for the trial netlist. With clk held low both read under 1 uA, so nearly all of it is the
-clock switching. The trial change is therefore not enough on its own. The next step is to leave
-the free-running clock unbuffered up to the first gate, whose latch and AND gate were estimated
-at 3.6 uA. The device-voltage figure of the
+clock switching. The trial change is therefore not enough on its own. The device-voltage figure of the
 same run is 3.6313 V (xpc), as without the sequencer.
+
+Fix: the free-running clock is left unbuffered up to the first gate. A hook after clock tree
+synthesis (flow/post_cts.tcl) follows clk from its pin through buffers only and removes each
+buffer it meets, 13 in this netlist, so clk drives the synchroniser gate's latch and its AND gate
+directly. The trees behind the gates are kept; they stop with the gates in power-down. ``make
+flow`` on 910162c ends with no routing violation, setup slacks of 0.0000 ns at both corners (the
+same borrowing latch) and hold slacks of 0.2507 ns at slow and 0.0567 ns at fast; the gated-clock
+hold check at fast fell from 0.2132 to 0.0567 ns, because the gates now see clk earlier. The
+sequencer-alone deck reads 3.29 uA from dvdd with the clock running and 0.77 uA with it held low.
+``signoff sim`` of the power-down bench at fast on 910162c (schematic blocks, routed sequencer)
+reads 6.69 uA, 3.49 uA from dvdd and 3.20 uA from avdd, against 10 uA; the device-voltage figure
+is unchanged at 3.6313 V. The run took 4.6 minutes against 12 to 14 with the clock buffers
+toggling.

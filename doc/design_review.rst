@@ -123,10 +123,12 @@ were designed.
      - medium
      - Three latch-based clock gates. The synchroniser's gate closes at once on pd or rst_n, and
        the gates of the other flops open on the synchronised release, so no flop is clocked in
-       power-down. The first gate's latch and AND gate still see clk, an estimated 3.6 uA.
+       power-down. The first gate's latch and AND gate still see clk: 3.29 uA from dvdd at fast
+       in a deck of the routed sequencer alone (design notes, Gate-level sequencer in the
+       power-down bench).
      - row sequencer_bench, which counts gated clock edges while pd is high and requires none,
-       and the planted fault launch_gate_and; the remaining current is in no run yet (listed in
-       signoff/pending)
+       the planted fault launch_gate_and, and row powerdown_current, whose run holds the routed
+       sequencer
    * - R14
      - The plan's timing table gives the RZ gate drivers no budget. Each bootstrapped gate moves
        0.34 to 0.64 ns after its phase edge, so a fixed 2.6 ns residue read or a 4.0 ns mid-track
@@ -197,8 +199,9 @@ The landed tree was run on a clean clone and single decks were rerun by hand at 
        an estimated 60 uA from dvdd.
      - medium
      - The clock gate of R13 is built, and the power-down run simulates the routed sequencer on
-       the kit's standard cells (cells/sequencer_gates.spice, written by make flow). It reads
-       65.8 uA at fast in the CI run of e99ac5b (schematic blocks and the routed sequencer): the
-       flow's clock tree puts latency-balancing buffers on the free-running clock ahead of the
-       first gate. Not fixed yet.
-     - row powerdown_current (listed in signoff/pending)
+       the kit's standard cells (cells/sequencer_gates.spice, written by make flow). The CI run
+       of e99ac5b read 65.8 uA at fast, from the latency-balancing buffers that the flow's clock
+       tree put on the free-running clock ahead of the first gate. A hook after clock tree
+       synthesis now removes every buffer there, and ``signoff sim`` of the power-down bench at
+       fast on 910162c (schematic blocks and the routed sequencer) reads 6.69 uA.
+     - row powerdown_current

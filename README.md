@@ -40,7 +40,7 @@ in SIGNOFF OPEN and rz_core.toml in SIGNOFF PASS.
 | dnl, worst of 20 samples | transistors | 0.5 LSB | 0.171 LSB | | |
 | settle | transistors, extracted core | 1 LSB | 0.38 LSB | 0.72 LSB | 0.40 LSB |
 | wake | transistors and sequencer RTL | 1 us | 0.615 us | 0.616 us | 0.615 us |
-| powerdown_current | transistors and routed sequencer | 10 uA | | | **65.8 uA, missed** |
+| powerdown_current | transistors and routed sequencer | 10 uA | | | 6.69 uA (`signoff sim` on 910162c) |
 | power (2 samples) | transistors | 35 mW | 32.6, 32.6 mW | | |
 | function_typical (2 samples) | transistors | 1 LSB | 0.234, 0.238 LSB | | |
 | function | transistors | 1 LSB | 0.28 LSB | 0.47 LSB | 0.31 LSB |
@@ -59,9 +59,10 @@ in SIGNOFF OPEN and rz_core.toml in SIGNOFF PASS.
 - All four planted faults are caught: the swapped thermometer cell by the function row, the
   8-unit binary cell built with 7 units by the sfdr row, the falling-edge clock gate written as an
   AND gate by the sequencer bench, and the short switch finger in the drawn core by LVS.
-- The three missed rows are open. The two device-voltage rows at fast are at their third and sixth
-  recorded attempts, and the power-down current is set by clock buffers that the flow places on
-  the free-running clock (`doc/design_notes.rst`).
+- The two missed rows are open: the device-voltage rows at fast, at their third and sixth
+  recorded attempts (`doc/design_notes.rst`). The power-down current was 65.8 uA in that CI run,
+  drawn by clock buffers that the flow had put on the free-running clock; the flow now removes
+  them, and `signoff sim` of the power-down bench at fast on 910162c reads 6.69 uA.
 
 Wall time of one run in that CI run, with up to eight single-threaded runs on the machine's 8
 cores, so close to each run's CPU time:

@@ -159,7 +159,7 @@ follows avdd. The margins come from the cells of commit b4b8315, with the replic
 Performance
 -----------
 
-Every figure below comes from the sign-off runs that CI made on a clean clone of commit e99ac5b
+Every figure below comes from the sign-off runs that CI made on a clean clone of commit 2ec69cf
 (``signoff run`` of signoff/hairzdac.toml and signoff/rz_core.toml), unless the line says
 otherwise. Transistor figures simulate the blocks as schematics with estimated wire loads and
 rz_core from its extracted layout. Model figures come from the Python model fed by block runs of
@@ -215,7 +215,7 @@ the same netlists at the row's corner and mismatch seed.
      - at most 10 uA
      -
      -
-     - 6.69 uA (``signoff sim`` on 910162c)
+     - 6.69 uA
    * - power, full-scale sine, 2 samples
      - transistors
      - at most 35 mW
@@ -262,7 +262,7 @@ the same netlists at the row's corner and mismatch seed.
 The sequencer's testbench gives no failure and no unknown output in Icarus. Through the stock
 OpenROAD flow the sequencer routes with no violation, and its worst slack is 0.0000 ns at the slow
 and the fast Liberty corner with a 5% derate (a clock-gate latch borrowing time; hold has
-0.2472 ns and 0.0749 ns).
+0.2507 ns and 0.0567 ns).
 
 The two missed rows are open. At the fast corner avdd equals the device-voltage limit, so a node
 held at a rail that is kicked by a few mV past it fails: 4.2 mV above avdd on vbp at wake-up and
@@ -270,7 +270,8 @@ held at a rail that is kicked by a few mV past it fails: 4.2 mV above avdd on vb
 
 The power-down current was 65.8 uA in the CI run of e99ac5b, drawn by clock buffers that the
 flow's clock tree had put on the free-running clock ahead of the sequencer's first clock gate.
-The flow now removes them, and the figure above is 3.49 uA from dvdd and 3.20 uA from avdd.
+The flow now removes them, and the figure above is 3.49 uA from dvdd and 3.20 uA from avdd (read
+from the CI run's power-down waveforms).
 
 Other figures
 -------------
@@ -296,11 +297,8 @@ Other figures
 Curves
 ------
 
-tools/plots.py (``make plots``) draws these from run folders, and each title names its run. Code
-steps, the static sweep and wake-up come from the CI run of e99ac5b. The sine record with its model
-spectrum and the model's long record come from ``signoff sim`` runs of the sine and model benches
-at tt on commit 7784887, whose circuits and benches are those of the CI run with the model's area
-records written out.
+tools/plots.py (``make plots``) draws these from run folders, and each title names its run. All
+of them but the layout come from the CI run of 2ec69cf.
 
 .. image:: plots/steps_tt.png
 .. image:: plots/sine_tt.png

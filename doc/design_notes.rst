@@ -370,6 +370,11 @@ each) started late, after the static sweep's 20 samples. Three further changes:
   tried and dropped: the levels then differed by up to 0.38 LSB, because a 16-unit step still
   moves x by 0.1 LSB between 2.45 and 2.95 ns after its edge.
 
+The CI run of e99ac5b, the first with the routed sequencer in the power-down run, took 44 min
+49 s; the power-down run took 12.1 minutes with the flow's clock buffers toggling in it. With them
+removed (Gate-level sequencer in the power-down bench, below) the CI run of 2ec69cf took 32 min
+40 s, the power-down run 5.3 minutes.
+
 Settle at ss with bcs passives
 ------------------------------
 

@@ -24,7 +24,7 @@ it, and the clock path, latches and the power-down sequencer from dvdd (1.2 V).
 ## Results
 
 The figures below are from the `signoff run signoff/hairzdac.toml` and `signoff run
-signoff/rz_core.toml` that `.ci/run` made on a clean clone of commit e99ac5b, with an empty HOME.
+signoff/rz_core.toml` that `.ci/run` made on a clean clone of commit 2ec69cf, with an empty HOME.
 The transistor rows simulate the blocks as schematics with estimated wire loads, except rz_core,
 which is simulated from its extracted layout (capacitance only). The model rows come from the
 Python model fed by block runs of the same netlists at the row's corner and seed.
@@ -40,7 +40,7 @@ in SIGNOFF OPEN and rz_core.toml in SIGNOFF PASS.
 | dnl, worst of 20 samples | transistors | 0.5 LSB | 0.171 LSB | | |
 | settle | transistors, extracted core | 1 LSB | 0.38 LSB | 0.72 LSB | 0.40 LSB |
 | wake | transistors and sequencer RTL | 1 us | 0.615 us | 0.616 us | 0.615 us |
-| powerdown_current | transistors and routed sequencer | 10 uA | | | 6.69 uA (`signoff sim` on 910162c) |
+| powerdown_current | transistors and routed sequencer | 10 uA | | | 6.69 uA |
 | power (2 samples) | transistors | 35 mW | 32.6, 32.6 mW | | |
 | function_typical (2 samples) | transistors | 1 LSB | 0.234, 0.238 LSB | | |
 | function | transistors | 1 LSB | 0.28 LSB | 0.47 LSB | 0.31 LSB |
@@ -55,34 +55,36 @@ in SIGNOFF OPEN and rz_core.toml in SIGNOFF PASS.
   the two samples (59.1 and 59.3 dBc from mid-track samples), the model's on the same record 58.8
   and 60.0 dBc, and the ideal codes give 60.35 dBc.
 - The flow's setup slack reads 0.0000 ns because a clock-gate latch borrows time; hold has
-  0.2472 ns at slow and 0.0749 ns at fast.
+  0.2507 ns at slow and 0.0567 ns at fast.
 - All four planted faults are caught: the swapped thermometer cell by the function row, the
   8-unit binary cell built with 7 units by the sfdr row, the falling-edge clock gate written as an
   AND gate by the sequencer bench, and the short switch finger in the drawn core by LVS.
 - The two missed rows are open: the device-voltage rows at fast, at their third and sixth
-  recorded attempts (`doc/design_notes.rst`). The power-down current was 65.8 uA in that CI run,
-  drawn by clock buffers that the flow had put on the free-running clock; the flow now removes
-  them, and `signoff sim` of the power-down bench at fast on 910162c reads 6.69 uA.
+  recorded attempts (`doc/design_notes.rst`). The power-down current was 65.8 uA in the CI run of
+  e99ac5b, drawn by clock buffers that the flow had put on the free-running clock; the flow now
+  removes them, and the row reads 6.69 uA (3.49 uA from dvdd, 3.20 uA from avdd).
 
 Wall time of one run in that CI run, with up to eight single-threaded runs on the machine's 8
 cores, so close to each run's CPU time:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| steps | 3.0 min | 2.5 min | 2.8 min |
-| settle | 1.8 min | 1.4 min | 2.1 min |
-| wake | 8.6 min | 9.4 min | 8.2 min |
-| powerdown, with the routed sequencer | | | 12.1 min |
-| sine, each sample, deck only (its post adds about 3 minutes of block runs) | 8.8 min | | |
-| linearity, each of 20 samples | 4.7 to 6.0 min | | |
-| model, each of 3 samples | 2.5 to 2.7 min | 2.2 to 2.6 min | 2.4 to 2.9 min |
-| flow | 2.6 min (no corner) | | |
+| steps | 2.9 min | 2.6 min | 2.9 min |
+| settle | 1.4 min | 1.3 min | 1.6 min |
+| wake | 7.4 min | 7.4 min | 7.1 min |
+| powerdown, with the routed sequencer | | | 5.3 min |
+| sine, each sample, deck only (its post adds about 1.7 minutes of block runs) | 7.0 min | | |
+| linearity, each of 20 samples | 4.0 to 4.7 min | | |
+| model, each of 3 samples | 1.9 min | 1.7 to 2.0 min | 1.6 to 1.9 min |
+| flow | 2.2 min (no corner) | | |
 
-The whole `.ci/run` took 44 min 49 s (user time 236 minutes). The runs of the previous landing
-took 44 to 47 minutes with the wake runs at 15 to 16 minutes each, so the wake and power-down benches now cap
-their time step at 250 ps, the wake count is 120 cycles, and the static sweep integrates with the
-trapezoidal rule. It is still above the 30 minutes we aim at: the 20 static-sweep samples take
-about 110 CPU-minutes, and the power-down run with the gate-level sequencer starts late.
+The whole `.ci/run` took 32 min 40 s (user time 183 minutes): 22 minutes for the rows and 9 for
+the planted faults, whose model reruns take two runs at a time. The CI run of e99ac5b took 44 min
+49 s, with the power-down run at 12.1 minutes while the flow's clock buffers toggled in it. Earlier
+landings took 44 to 47 minutes with the wake runs at 15 to 16 minutes each, so the wake and
+power-down benches cap their time step at 250 ps, the wake count is 120 cycles, and the static
+sweep integrates with the trapezoidal rule. It is still above the 30 minutes we aim at: the 20
+static-sweep samples take about 85 CPU-minutes.
 
 ![Code steps at tt](doc/plots/steps_tt.png)
 
@@ -98,10 +100,8 @@ about 110 CPU-minutes, and the power-down run with the gate-level sequencer star
 
 `make plots` (tools/plots.py) draws the plots from run folders and names each run in its title
 (RUN for the sign-off run, SINE_RUN and MODEL_RUN for the sine and model records).
-Code steps, the static sweep and wake-up come from the CI run above. The sine record with its
-model spectrum and the model's long record come from `signoff sim` runs of the sine and model
-benches at tt on commit 7784887, which adds only the writing of the model's area records to the
-circuits and benches of the CI run. The layout picture is made by layout/plot.py from the GDS that
+All of them, the sine record with its model spectrum and the model's long record included, come
+from the CI run above. The layout picture is made by layout/plot.py from the GDS that
 `make layout` writes.
 
 Design failures met so far are in `doc/design_notes.rst`, the review findings in

@@ -513,7 +513,8 @@ buffer it meets, 13 in this netlist, so clk drives the synchroniser gate's latch
 directly. The trees behind the gates are kept; they stop with the gates in power-down. ``make
 flow`` on 910162c ends with no routing violation, setup slacks of 0.0000 ns at both corners (the
 same borrowing latch) and hold slacks of 0.2507 ns at slow and 0.0567 ns at fast; the gated-clock
-hold check at fast fell from 0.2132 to 0.0567 ns, because the gates now see clk earlier. The
+hold check at fast fell from 0.2132 to 0.0567 ns: the first gate's latch had been clocked through
+the delay buffers and now sees clk at the same time as its AND gate. The
 sequencer-alone deck reads 3.29 uA from dvdd with the clock running and 0.77 uA with it held low.
 ``signoff sim`` of the power-down bench at fast on 910162c (schematic blocks, routed sequencer)
 reads 6.69 uA, 3.49 uA from dvdd and 3.20 uA from avdd, against 10 uA; the device-voltage figure

@@ -373,7 +373,10 @@ each) started late, after the static sweep's 20 samples. Three further changes:
 The CI run of e99ac5b, the first with the routed sequencer in the power-down run, took 44 min
 49 s; the power-down run took 12.1 minutes with the flow's clock buffers toggling in it. With them
 removed (Gate-level sequencer in the power-down bench, below) the CI run of 2ec69cf took 32 min
-40 s, the power-down run 5.3 minutes.
+40 s, the power-down run 5.3 minutes. A 250 ps cap on the time step of the model's stage transient
+(about 70% of a model run) was tried in a ``signoff sim`` of the model bench at tt in a scratch
+copy of 3cc67f4: it took 14% fewer time points and moved sfdr_dbc by up to 0.02 dB, so the cap was
+left out.
 
 Settle at ss with bcs passives
 ------------------------------
@@ -515,7 +518,11 @@ flow`` on 910162c ends with no routing violation, setup slacks of 0.0000 ns at b
 same borrowing latch) and hold slacks of 0.2507 ns at slow and 0.0567 ns at fast; the gated-clock
 hold check at fast fell from 0.2132 to 0.0567 ns: the first gate's latch had been clocked through
 the delay buffers and now sees clk at the same time as its AND gate. The
-sequencer-alone deck reads 3.29 uA from dvdd with the clock running and 0.77 uA with it held low.
+sequencer-alone deck on the routed netlist of 910162c reads 3.29 uA from dvdd with the clock
+running and 0.77 uA with it held low. A first version of the hook handed remove_buffers its list
+as one argument; in that scratch flow run the command found no such instance and removed all 41
+buffers of the design. The list is now expanded, and the call is made only when the list holds a
+buffer, because remove_buffers given no instance takes every buffer of the design.
 ``signoff sim`` of the power-down bench at fast on 910162c (schematic blocks, routed sequencer)
 reads 6.69 uA, 3.49 uA from dvdd and 3.20 uA from avdd, against 10 uA; the device-voltage figure
 is unchanged at 3.6313 V. The run took 4.6 minutes against 12 to 14 with the clock buffers

@@ -124,8 +124,8 @@ were designed.
      - Three latch-based clock gates. The synchroniser's gate closes at once on pd or rst_n, and
        the gates of the other flops open on the synchronised release, so no flop is clocked in
        power-down. The first gate's latch and AND gate still see clk: 3.29 uA from dvdd at fast
-       in a deck of the routed sequencer alone (design notes, Gate-level sequencer in the
-       power-down bench).
+       in a scratch deck of the routed sequencer of 910162c alone (design notes, Gate-level
+       sequencer in the power-down bench).
      - row sequencer_bench, which counts gated clock edges while pd is high and requires none,
        the planted fault launch_gate_and, and row powerdown_current, whose run holds the routed
        sequencer

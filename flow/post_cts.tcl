@@ -20,7 +20,11 @@ proc free_running_clock_buffers {} {
 }
 set free_buffers [free_running_clock_buffers]
 puts "free-running clock buffers removed: [llength $free_buffers]"
-remove_buffers {*}$free_buffers
+# remove_buffers given no instance takes every buffer of the design, so it is called only
+# when there is one to remove.
+if {[llength $free_buffers] > 0} {
+    remove_buffers {*}$free_buffers
+}
 
 # The SDC is read again once the tree is built, so the port delays see the propagated clock
 # before timing repair. The flow has unset SDC_FILE by this step.

@@ -152,7 +152,6 @@ def residues(waves, rz, samples):
     return timing.sample(time, differential(waves), reads)
 
 
-
 def pedestals(waves, rz, skip=0):
     """Each output just before each track gate rises through mid-swing, after SKIP tracks, one row a side."""
     _, intervals = tracks(waves, rz)

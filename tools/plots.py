@@ -77,9 +77,7 @@ def sine_plot(folder, out, label):
     label_axis(left, "sample", "outp - outn at mid-track (V)")
     right.plot(bins, decibels(areas), "o", ms=4, label="period areas")
     right.plot(bins, decibels(values), "x", ms=4, label="mid-track")
-    model = Path(folder) / "model_record.csv"
-    if model.is_file():
-        right.plot(bins, decibels(blocks.read_record(model)[1]), "+", ms=5, label="model")
+    right.plot(bins, decibels(blocks.read_record(Path(folder) / "model_record.csv")[1]), "+", ms=5, label="model")
     right.set_ylim(-100, 5)
     label_axis(right, "bin (64-sample record, fin = 25/64 fs)", "dBc", "lower right")
     finish(figure, f"Sine, {label}", out)
@@ -159,7 +157,7 @@ def main():
     parser.add_argument("--linearity", type=Path, nargs="+", required=True, help="run folders of the static sweep's samples")
     parser.add_argument("--wake", type=Path, required=True, help="run folder of the wake bench")
     parser.add_argument("--label", required=True, help="which run made the static sweep and wake data, for the titles")
-    parser.add_argument("--model", type=Path, help="run folder of the model bench, whose record.csv is plotted")
+    parser.add_argument("--model", type=Path, required=True, help="run folder of the model bench, whose record.csv is plotted")
     parser.add_argument("--model-label", default="", help="which run made the model record, for the title")
     parser.add_argument("--pedestal", type=Path, nargs="*", default=[], help="run folders of the steps bench whose end-of-reset pedestal is printed")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
@@ -169,8 +167,7 @@ def main():
     sine_plot(arguments.sine, arguments.out / "sine_tt.png", arguments.sine_label)
     linearity_plot(arguments.linearity, arguments.out / "linearity_tt.png", arguments.label)
     wake_plot(arguments.wake, arguments.out / "wake_tt.png", arguments.label)
-    if arguments.model:
-        model_plot(arguments.model, arguments.out / "model_tt.png", arguments.model_label)
+    model_plot(arguments.model, arguments.out / "model_tt.png", arguments.model_label)
     for folder in arguments.pedestal:
         level, spread = pedestal(folder)
         print(f"pedestal {folder}: {level:.3f} V, spread {spread * 1e3:.1f} mV")

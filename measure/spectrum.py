@@ -1,5 +1,7 @@
 import numpy as np
 
+from measure import fitting
+
 RECORD = 64
 CYCLES = 25
 MIDSCALE = 127.5
@@ -24,6 +26,30 @@ def sfdr(record, fundamental=None):
     if signal == 0 or spur == 0:
         raise ValueError("record has no signal or no spur to compare")
     return float(20 * np.log10(signal / spur))
+
+
+def error_sfdr(codes, record, fundamental=None):
+    """Fundamental of the record against the largest spur of its analog error.
+
+    The analog error is the record less its least-squares straight line through the codes, so it
+    holds no quantisation. Its own fundamental bin is a gain error and is left out with DC.
+    """
+    codes = np.asarray(codes, dtype=float)
+    record = np.asarray(record, dtype=float)
+    if codes.shape != record.shape:
+        raise ValueError(f"{codes.size} codes against {record.size} record samples")
+    slope, intercept = fitting.line(codes, record)
+    error = record - (slope * codes + intercept)
+
+    magnitude = np.abs(np.fft.rfft(record))[1:]
+    if fundamental is None:
+        fundamental = int(np.argmax(magnitude)) + 1
+    if not 1 <= fundamental <= len(magnitude):
+        raise ValueError(f"fundamental bin {fundamental} is outside 1 to {len(magnitude)}")
+    spur = np.max(np.delete(np.abs(np.fft.rfft(error))[1:], fundamental - 1))
+    if spur == 0:
+        raise ValueError("the analog error has no spur to compare")
+    return float(20 * np.log10(magnitude[fundamental - 1] / spur))
 
 
 def best_sine_codes(record=RECORD, cycles=CYCLES):

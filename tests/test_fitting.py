@@ -25,6 +25,16 @@ def test_falling_transfer_uses_slope_size():
     assert 0.1 < expected < 0.3
 
 
+@pytest.mark.parametrize("errors", [(0.5, -0.2, -0.3), (-0.5, 0.2, 0.3), (0.2, 0.3, -0.5), (-0.2, -0.3, 0.5)])
+def test_unequal_errors_in_both_orders(errors):
+    # the errors sum to zero on one code, so the fitted line keeps its slope and intercept
+    codes = np.array([0, 0, 255, 0, 127, 128, 127, 143, 127, 255])
+    outputs = 0.01 + 3e-3 * codes
+    outputs[[4, 6, 8]] += 3e-3 * np.array(errors)
+    assert line(codes, outputs) == pytest.approx((3e-3, 0.01))
+    assert worst_line_error(codes, outputs) == pytest.approx(0.5)
+
+
 @pytest.mark.parametrize("codes, outputs", [
     ([1, 2], [0.1, 0.2]),
     ([5, 5, 5], [0.1, 0.2, 0.3]),

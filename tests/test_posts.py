@@ -188,6 +188,17 @@ def test_steps_counts_start_up_without_skip(tmp_path):
     assert figures["residue_lsb"] > 2
 
 
+@pytest.mark.parametrize("high, low", [(0.7, -0.4), (-0.7, 0.4)])
+def test_steps_residue_unequal_in_both_orders(tmp_path, high, low):
+    targets, bumps = steps_targets(0.1)
+    bumps.update({5: high * LSB, 13: low * LSB})
+    waves, _ = transient(targets, bumps=bumps, vlow=VLOW)
+    code, figures, process = run_post("steps.py", folder_with(tmp_path, waves, STEPS), *steps_arguments(tmp_path))
+    assert code == 0, process.stderr
+    # 17 residues after the skipped one, so their mean moves by 0.3 / 17 LSB
+    assert figures["residue_lsb"] == pytest.approx(0.682, abs=0.01)
+
+
 @pytest.mark.parametrize("codes, words", [
     (STEPS + [0], "ends at edge 18"),
     (STEPS[:-1], "ends at edge 16"),
@@ -413,6 +424,7 @@ def test_sine_known_answer(tmp_path, sine_codes):
     amplitude = 2 * np.abs(np.fft.rfft(sine_codes[3:]))[25] / 64
     assert figures["sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
     assert figures["midtrack_sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
+    assert figures["error_sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
     assert figures["ideal_sfdr_dbc"] == pytest.approx(spectrum.best_sine_codes()[1], abs=1e-4)
     # the last period carries 12.4 mA more for 1 ns of the 320 ns record
     assert figures["power_mw"] == pytest.approx(3.3 * (7.6 + 12.4 / 320) + 1.2 * 0.4, rel=1e-4)
@@ -443,6 +455,8 @@ def test_sine_areas_see_track_error_that_mid_track_misses(tmp_path, sine_codes):
     amplitude = 2 * np.abs(np.fft.rfft(sine_codes[3:]))[25] / 64
     assert figures["sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
     assert figures["midtrack_sfdr_dbc"] == pytest.approx(figures["ideal_sfdr_dbc"], abs=0.01)
+    # the areas' error is the tone alone, while the mid-track samples carry none of it
+    assert figures["error_sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
 
 
 def test_sine_run_ending_inside_last_period_fails(tmp_path, sine_codes):

@@ -44,6 +44,7 @@ def measure(arguments):
         "sample_error_lsb": fitting.worst_line_error(samples.code, samples.value),
         "power_mw": mean_power * 1e3,
         "sfdr_dbc": spectrum.sfdr(areas, fundamental),
+        "error_sfdr_dbc": spectrum.error_sfdr(samples.code, areas, fundamental),
         "midtrack_sfdr_dbc": spectrum.sfdr(samples.value, fundamental),
         "ideal_sfdr_dbc": spectrum.sfdr(samples.code, fundamental),
     }
@@ -54,7 +55,7 @@ def measure(arguments):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Coherent sine: mid-track line error, power, measured and ideal SFDR.")
+    parser = argparse.ArgumentParser(description="Coherent sine: mid-track line error, power, measured, analog-error and ideal SFDR.")
     parser.add_argument("--codes", required=True, help="code file, start-up codes and then the record")
     parser.add_argument("--rz", required=True, help="hierarchical prefix of the rz_core instance, such as xdut.xrz")
     parser.add_argument("--skip", type=int, default=0, help="start-up tracks before the record")

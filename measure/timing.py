@@ -78,3 +78,12 @@ def average(time, values, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     levels = np.concatenate((sample(time, values, [start]), values[inside], sample(time, values, [stop])))
     return float(np.trapezoid(levels, points) / (stop - start))
+
+
+def excursion(time, values, start, stop):
+    """Largest departure, either way, from the level at start over [start, stop]."""
+    if not (start < stop and time[0] <= start and stop <= time[-1]):
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    window = np.concatenate((sample(time, values, [start, stop]), values[inside]))
+    return float(np.max(np.abs(window - window[0])))

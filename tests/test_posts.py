@@ -126,15 +126,19 @@ def steps_targets(track=0.4, residue=0.7, startup=6.0):
     return targets, bumps
 
 
-VLOW = [(FIRST_EDGE + 3 * PERIOD + 1e-9, -0.030, 0.1e-9),   # droop inside the step's period
-        (FIRST_EDGE + 3 * PERIOD + 0.5e-9, 0.080, 0.1e-9),  # a rise, which is no droop
-        (FIRST_EDGE + 3 * PERIOD + 4.6e-9, -0.060, 0.1e-9),  # after mid-track
-        (FIRST_EDGE + 10 * PERIOD + 1e-9, -0.070, 0.1e-9)]  # another period
+def vlow_features(rise=0.080, drop=-0.030):
+    return [(FIRST_EDGE + 3 * PERIOD + 1e-9, drop, 0.1e-9),    # inside the step's period
+            (FIRST_EDGE + 3 * PERIOD + 0.5e-9, rise, 0.1e-9),  # inside, earlier
+            (FIRST_EDGE + 3 * PERIOD + 4.6e-9, -0.120, 0.1e-9),  # after mid-track
+            (FIRST_EDGE + 10 * PERIOD + 1e-9, 0.150, 0.1e-9)]    # another period
 
 
-def steps_run(tmp_path, track=0.4, residue=0.7, codes=STEPS):
+VLOW = vlow_features()
+
+
+def steps_run(tmp_path, track=0.4, residue=0.7, codes=STEPS, vlow=VLOW):
     targets, bumps = steps_targets(track, residue)
-    waves, _ = transient(targets, bumps=bumps, vlow=VLOW)
+    waves, _ = transient(targets, bumps=bumps, vlow=vlow)
     return folder_with(tmp_path, waves, codes)
 
 
@@ -170,8 +174,16 @@ def test_steps_known_answer(tmp_path):
     assert figures["residue_lsb"] == pytest.approx(0.7, abs=0.01)
     assert figures["function_error_lsb"] == pytest.approx(0.7, abs=0.01)
     assert figures["max_terminal_v"] == pytest.approx(3.6, abs=1e-6)
-    assert figures["vlow_droop_mv"] == pytest.approx(30.0, abs=0.5)
+    assert figures["vlow_kick_mv"] == pytest.approx(80.0, abs=0.5)
     assert "xdut.xrz.xboot (cap_cmim), plus above minus at 33.300 ns" in process.stdout
+
+
+@pytest.mark.parametrize("rise, drop, kick", [(0.080, -0.030, 80.0), (0.020, -0.045, 45.0)])
+def test_steps_vlow_kick_either_way(tmp_path, rise, drop, kick):
+    folder = steps_run(tmp_path, vlow=vlow_features(rise, drop))
+    code, figures, process = run_post("steps.py", folder, *steps_arguments(tmp_path))
+    assert code == 0, process.stderr
+    assert figures["vlow_kick_mv"] == pytest.approx(kick, abs=0.5)
 
 
 def test_steps_track_error_larger(tmp_path):
@@ -241,41 +253,65 @@ def test_steps_missing_track_fails(tmp_path):
 
 # SETTLE
 
-SETTLE = [0] * 4 + [255] * 8
+SETTLE = [0] * 3 + [255] * 9 + [0] * 9
+UP, DOWN = 3, 12
 
 
-def settle_run(tmp_path, first=0.6, swap=False):
-    errors = np.zeros(len(SETTLE))
-    errors[0] = 40.0   # start-up, not the settled zero scale
-    errors[4] = first
-    errors[5] = 0.9    # later and larger, but not the first full-scale track
-    errors[8] = 0.5    # before the last three
-    waves, _ = transient(OFFSET + LSB * (np.array(SETTLE) + errors))
+def settle_run(tmp_path, first=0.6, first_down=-0.25, up_tail=(0.03, -0.05, 0.01), down_tail=(-0.02, 0.035, 0.0),
+               swap=False, codes=SETTLE, late=0.0):
+    errors = np.zeros(len(codes))
+    errors[0] = 40.0   # start-up, not a settled level
+    if codes is SETTLE:
+        errors[UP] = first
+        errors[UP + 1:UP + 4] = up_tail
+        errors[UP + 4] = 0.3   # fifth sample, past the tail
+        errors[DOWN] = first_down
+        errors[DOWN + 1:DOWN + 4] = down_tail
+        errors[DOWN + 4] = -0.3
+        errors[DOWN - 2] = late  # inside the full-scale hold's settled samples
+    waves, _ = transient(OFFSET + LSB * (np.array(codes) + errors))
     if swap:
         waves["v(outp)"], waves["v(outn)"] = waves["v(outn)"], waves["v(outp)"]
-    return folder_with(tmp_path, waves, SETTLE)
+    return folder_with(tmp_path, waves, codes)
 
 
-@pytest.mark.parametrize("first", [0.6, -0.35])
-def test_settle_known_answer(tmp_path, first):
-    folder = settle_run(tmp_path, first)
-    code, figures, process = run_post("settle.py", folder, "--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz")
+def settle_post(folder, tmp_path):
+    return run_post("settle.py", folder, "--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz")
+
+
+@pytest.mark.parametrize("first, first_down", [(0.6, -0.25), (-0.35, 0.45)])
+def test_settle_known_answer(tmp_path, first, first_down):
+    code, figures, process = settle_post(settle_run(tmp_path, first, first_down), tmp_path)
     assert code == 0, process.stderr
-    assert figures["error_lsb"] == pytest.approx(abs(first), abs=0.01)
+    assert figures["error_lsb"] == pytest.approx(abs(first), abs=0.002)
+    assert figures["first_up_lsb"] == pytest.approx(first, abs=0.002)
+    assert figures["first_down_lsb"] == pytest.approx(first_down, abs=0.002)
+    assert figures["tail_lsb"] == pytest.approx(0.05, abs=0.002)
+
+
+def test_settle_tail_after_step_down(tmp_path):
+    folder = settle_run(tmp_path, up_tail=(0.02, 0.0, -0.01), down_tail=(0.0, -0.07, 0.03))
+    code, figures, process = settle_post(folder, tmp_path)
+    assert code == 0, process.stderr
+    assert figures["tail_lsb"] == pytest.approx(0.07, abs=0.002)
+
+
+def test_settle_moving_hold_fails(tmp_path):
+    assert_fails(settle_post(settle_run(tmp_path, late=0.02), tmp_path), "not settled")
 
 
 def test_settle_swapped_outputs_fail(tmp_path):
-    folder = settle_run(tmp_path, swap=True)
-    result = run_post("settle.py", folder, "--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz")
-    assert_fails(result, "not above zero scale")
+    assert_fails(settle_post(settle_run(tmp_path, swap=True), tmp_path), "not above zero scale")
 
 
-def test_settle_short_full_scale_fails(tmp_path):
-    codes = [0] * 9 + [255] * 3
-    waves, _ = transient(OFFSET + LSB * np.array(codes, dtype=float))
-    folder = folder_with(tmp_path, waves, codes)
-    result = run_post("settle.py", folder, "--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz")
-    assert_fails(result, "at least 4 tracks")
+@pytest.mark.parametrize("codes, words", [
+    ([0] * 3 + [255] * 5 + [0] * 9, "at least 7 needed"),
+    ([0] * 3 + [255] * 18, "must end in a step to zero scale"),
+    ([0] * 3 + [255] * 9 + [0] * 4 + [128] * 5, "held to the end"),
+    ([255] * 12 + [0] * 9, "no tracked zero-scale code"),
+])
+def test_settle_bad_codes_fail(tmp_path, codes, words):
+    assert_fails(settle_post(settle_run(tmp_path, codes=codes), tmp_path), words)
 
 
 # WAKE

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.settling import error_lsb, wake_time
+from measure.settling import error_lsb, hold_errors, tail_lsb, wake_time
 
 LSB = 3e-3
 TIMES = 100e-9 + 5e-9 * np.arange(30)
@@ -41,3 +41,24 @@ def test_unsettled_tail_fails():
 def test_too_few_samples_fail():
     with pytest.raises(ValueError, match="at least 20"):
         wake_time(TIMES, samples([0]), TIMES[11], LSB)
+
+
+def test_hold_errors_against_its_last_samples():
+    values = 0.4 + LSB * np.array([0.7, -0.06, 0.03, 0.01, 0.0, 0.004, -0.004, 0.0])
+    errors = hold_errors(values, LSB)
+    assert errors[:3] == pytest.approx([0.7, -0.06, 0.03], abs=1e-9)
+    assert tail_lsb(errors) == pytest.approx(0.06)
+    assert tail_lsb(-errors) == pytest.approx(0.06)
+    assert tail_lsb([0.7, 0.01, -0.02, 0.045, 0.5]) == pytest.approx(0.045)
+
+
+def test_moving_or_short_hold_fails():
+    values = 0.4 + LSB * np.array([0.7, 0.3, 0.2, 0.1, 0.05, 0.03, 0.015])
+    with pytest.raises(ValueError, match="not settled"):
+        hold_errors(values, LSB)
+    with pytest.raises(ValueError, match="at least 7"):
+        hold_errors(values[:6], LSB)
+    with pytest.raises(ValueError, match="not positive"):
+        hold_errors(np.full(8, 0.4), 0.0)
+    with pytest.raises(ValueError, match="at least 4"):
+        tail_lsb([0.1, 0.2, 0.3])

@@ -83,3 +83,17 @@ def test_average_weights_time():
     assert timing.average(time, values, 5.0, 10.0) == pytest.approx(1.0)
     with pytest.raises(ValueError):
         timing.average(time, values, 5.0, 11.0)
+
+
+def test_excursion_either_way():
+    base = np.full_like(TIME, 1.0)
+    rise = base + 0.08 * np.clip(1 - np.abs(TIME - 3) / 0.5, 0, None)
+    drop = rise - 0.03 * np.clip(1 - np.abs(TIME - 5) / 0.5, 0, None)
+    assert timing.excursion(TIME, drop, 2.0, 8.0) == pytest.approx(0.08)
+    assert timing.excursion(TIME, 2.0 - drop, 2.0, 8.0) == pytest.approx(0.08)
+    assert timing.excursion(TIME, 1.0 - 3 * (drop - 1.0), 2.0, 4.0) == pytest.approx(0.24)
+    assert timing.excursion(TIME, drop, 4.0, 8.0) == pytest.approx(0.03)
+    with pytest.raises(ValueError):
+        timing.excursion(TIME, drop, 8.0, 4.0)
+    with pytest.raises(ValueError):
+        timing.excursion(TIME, drop, 2.0, 30.0)

@@ -9,33 +9,47 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure import bench, settling  # noqa: E402
 
 FULL_SCALE = 255
-SETTLED_TRACKS = 3
+
+
+def holds(codes):
+    """Index of the full-scale step up and of the step back down to zero scale."""
+    up = next((k for k in range(1, len(codes)) if codes[k] == FULL_SCALE and codes[k - 1] == 0), None)
+    if up is None:
+        raise ValueError("no tracked zero-scale code right before a full-scale code")
+    down = next((k for k in range(up, len(codes)) if codes[k] != FULL_SCALE), None)
+    if down is None or codes[down] != 0:
+        raise ValueError("the full-scale hold must end in a step to zero scale")
+    if np.any(codes[down:] != 0):
+        raise ValueError("zero scale must be held to the end after the step down")
+    return up, down
 
 
 def measure(arguments):
     waves = bench.load("bench.raw", "time")
     codes = bench.read_codes(arguments.codes)
     samples = bench.coded_samples(waves, arguments.rz, codes)
+    up, down = holds(samples.code)
+    full_hold, zero_hold = samples.value[up:down], samples.value[down:]
 
-    full = np.nonzero(samples.code == FULL_SCALE)[0]
-    if len(full) == 0 or full[0] == 0 or samples.code[full[0] - 1] != 0:
-        raise ValueError("no tracked zero-scale code right before the first full-scale code")
-    first = full[0]
-    tail = samples.code[first:]
-    if np.any(tail != FULL_SCALE) or len(tail) < SETTLED_TRACKS + 1:
-        raise ValueError(f"full scale must be held to the end for at least {SETTLED_TRACKS + 1} tracks")
-
-    zero_scale = samples.value[first - 1]
-    full_scale = samples.value[-SETTLED_TRACKS:].mean()
-    lsb = (full_scale - zero_scale) / FULL_SCALE
+    # The LSB comes from the raw hold ends, and hold_errors then gates their flatness.
+    settled = settling.HOLD_SETTLED
+    lsb = (full_hold[-settled:].mean() - zero_hold[-settled:].mean()) / FULL_SCALE
     if not lsb > 0:
         raise ValueError("the settled full-scale output is not above zero scale")
-    bench.report({"error_lsb": settling.error_lsb(samples.value[first], full_scale, lsb)})
+    rise = settling.hold_errors(full_hold, lsb)
+    fall = settling.hold_errors(zero_hold, lsb)
+
+    bench.report({
+        "error_lsb": abs(rise[0]),
+        "tail_lsb": max(settling.tail_lsb(rise), settling.tail_lsb(fall)),
+        "first_up_lsb": rise[0],
+        "first_down_lsb": fall[0],
+    })
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Full-scale step after zero scale: first mid-track sample against the settled value.")
-    parser.add_argument("--codes", required=True, help="code file, zeros and then full scale")
+    parser = argparse.ArgumentParser(description="Full-scale step up and back down: first sample and tail against the settled levels.")
+    parser.add_argument("--codes", required=True, help="code file: zeros, a full-scale hold, then zeros to the end")
     parser.add_argument("--rz", required=True, help="hierarchical prefix of the rz_core instance, such as xdut.xrz")
     arguments = parser.parse_args()
     bench.run(lambda: measure(arguments))

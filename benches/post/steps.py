@@ -11,8 +11,8 @@ from measure import bench, fitting, timing  # noqa: E402
 FULL_SCALE = 255
 
 
-def vlow_droop(waves, node, codes, samples):
-    """Largest drop of the node below its level at the clk edge of the first 0 to 255 step, up to mid-track."""
+def vlow_kick(waves, node, codes, samples):
+    """Largest move of the node either way from its level at the clk edge of the first 0 to 255 step, up to mid-track."""
     steps = [k for k in range(1, len(codes)) if codes[k] == FULL_SCALE and codes[k - 1] == 0]
     if not steps:
         raise ValueError("the code file has no full-scale step from 0 to 255")
@@ -21,12 +21,7 @@ def vlow_droop(waves, node, codes, samples):
         raise ValueError(f"the full-scale step at clock edge {edge} has no track")
     start = bench.clock_edges(waves)[edge]
     stop = samples.middle[list(samples.edge).index(edge)]
-
-    time = waves["time"]
-    level = bench.voltage(waves, node)
-    inside = (time > start) & (time < stop)
-    window = np.concatenate((timing.sample(time, level, [start, stop]), level[inside]))
-    return window[0] - window.min()
+    return timing.excursion(waves["time"], bench.voltage(waves, node), start, stop)
 
 
 def measure(arguments):
@@ -40,7 +35,7 @@ def measure(arguments):
     residue_error = np.max(np.abs(residue - residue.mean())) / abs(slope)
 
     all_samples = bench.coded_samples(waves, arguments.rz, codes)
-    droop = vlow_droop(waves, arguments.vlow, codes, all_samples)
+    kick = vlow_kick(waves, arguments.vlow, codes, all_samples)
     stress = bench.device_stress(waves)
 
     bench.report({
@@ -48,12 +43,12 @@ def measure(arguments):
         "track_error_lsb": track_error,
         "residue_lsb": residue_error,
         "max_terminal_v": stress.volts,
-        "vlow_droop_mv": droop * 1e3,
+        "vlow_kick_mv": kick * 1e3,
     }, [bench.stress_words(stress)])
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Code steps: mid-track line error, end-of-reset residue, device voltage, vlow droop.")
+    parser = argparse.ArgumentParser(description="Code steps: mid-track line error, end-of-reset residue, device voltage, vlow kick.")
     parser.add_argument("--codes", required=True, help="code file, one code per clk rising edge")
     parser.add_argument("--rz", required=True, help="hierarchical prefix of the rz_core instance, such as xdut.xrz")
     parser.add_argument("--skip", type=int, default=0, help="start-up tracks left out of the errors")

@@ -1,4 +1,4 @@
-.subckt bias avdd dvdd gnd iref bias_en vbp vcas1 vcas2 vbleed vlow vdrv vboot
+.subckt bias avdd dvdd gnd iref bias_en vbp vcs vcas1 vcas2 vbleed vlow vdrv vboot
 
 * ENABLE LEVEL SHIFTER
 * These devices sit on avdd and switch only at power-down entry and exit. The shifter's inputs
@@ -94,8 +94,8 @@ xvc2_c vcas2 gnd cap_cmim w=82u l=82u
 * The chain's top switch opens in power-down so that glow can be shorted to vlow (17 mV at 50 uA)
 xda_sw avdd en_hb ntop avdd sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=21u pd=21u
 xda ntop na gnd rppd w=1u l=72u
-* mos.csv hv_pmos L=0.4 tt Vov=0.4: 7.2 uA/um, as the steering switches, bulk at avdd as theirs
-xdb nb nb na avdd sg13_hv_pmos w=7u l=0.4u as=2.1p ad=2.1p ps=15u pd=15u
+* mos.csv hv_pmos L=0.4 tt Vov=0.28: 3.6 uA/um, as the steering switches, bulk at avdd as theirs
+xdb nb nb na avdd sg13_hv_pmos w=14u l=0.4u ng=2 as=2.1p ad=4.2p ps=17u pd=30u
 * level shift down by one follower Vsg at the follower's density, undone by the follower;
 * 1.25 uA/um keeps the shift near Vth (mos.csv hv_pmos L=0.4 slow: 0.87 V)
 xdc glow glow nb nb sg13_hv_pmos w=40u l=0.4u ng=4 as=6p ad=6p ps=48u pd=48u
@@ -105,6 +105,21 @@ xdc glow glow nb nb sg13_hv_pmos w=40u l=0.4u ng=4 as=6p ad=6p ps=48u pd=48u
 * it took vlow 4.6 mV under gnd at fast). With glow pulled to gnd instead, the follower emptied
 * vlow within ns at entry and the steering gates, left floating, were kicked to -0.12 V.
 xglow_pd glow en_hb vlow gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* VCS
+* One diode from avdd at 16.7 uA/um puts vcs a Vsg under avdd, and the cells' cascodes at
+* 1.96 uA/um sit a smaller Vsg above it (mos.csv hv_pmos L=0.4, Vgs 1.23 against 0.80 at tt),
+* so each source keeps about 0.44 V, which follows its own vdsat (0.32, 0.37, 0.39 V at slow, tt,
+* fast) over the corners. A resistor drop grew by a quarter from tt to slow, where com sits on
+* vlow's floor, and left the cascode in triode there.
+* 100 uA and 20 pF hold the kick from the cascodes' Cgd (0.5 pF in all) near 1/40 of com's.
+xcsg_sw avdd en_hb csgtop avdd sg13_hv_pmos w=20u l=0.45u ng=2 as=3p ad=6p ps=23u pd=42u
+xcsg csgtop vcs vcs csgtop sg13_hv_pmos w=6u l=0.4u as=1.8p ad=1.8p ps=13u pd=13u
+xmn_cs ncs_s vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
+xsw_cs vcs en_h ncs_s gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
+xvcs_c avdd vcs cap_cmim w=116u l=116u
+* Parked from dvdd in power-down: the top switch and the sink are open, so no DC path is left.
+xvcs_pd dvdd en_hb vcs gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * VLOW FOLLOWER
 * sinks the steering gates' charge; 1 mA of standing current from a vbp mirror charges

@@ -1,5 +1,5 @@
-.subckt current_cell avdd dvdd gnd vbp vdrv vlow d phi_l sum_p sum_n units=1
-.param wsrc={5.28u*units} wsw={2.2u*units} wdrv={max(0.5u*units, 1u)}
+.subckt current_cell avdd dvdd gnd vbp vcs vdrv vlow d phi_l sum_p sum_n units=1
+.param wsrc={5.28u*units} wcs={8u*units} wsw={4.4u*units} wdrv={max(0.5u*units, 1u)}
 
 * RETIMING LATCH
 * transparent while phi_l is high, closed through track
@@ -45,13 +45,25 @@ xdn_up gn c vdrv vdrv sg13_hv_pmos w={2*wdrv} l=0.45u as={0.6u*wdrv} ad={0.6u*wd
 xdn_dn vlow a gn vdrv sg13_hv_pmos w={2*wdrv} l=0.45u as={0.6u*wdrv} ad={0.6u*wdrv} ps={4*wdrv+0.6u} pd={4*wdrv+0.6u}
 
 * STEERING PAIR
-* mos.csv hv_pmos L=0.4 tt Vov=0.4: 7.2 uA/um, so 2.2 um a unit; saturated, it cascodes the source
+* mos.csv hv_pmos L=0.4 tt Vov=0.28: 3.6 uA/um, so 4.4 um a unit. Twice the width of a pair that
+* also shields the source, to lower com by 75 mV at slow, where vlow cannot fall below one
+* follower Vsg (about 1.04 V) and com = vlow + Vsg must leave room for source and cascode.
+* Bulks stay on avdd. With them on com the off switch, whose gate is at vdrv, lost its body
+* effect and leaked about 1 LSB at fast while vdrv dipped 80 mV after a full-scale step.
 xsw_p sum_p gp com avdd sg13_hv_pmos w={wsw} l=0.4u ng={units} as={0.3u*wsw} ad={0.3u*wsw} ps={2*wsw+0.6u*units} pd={2*wsw+0.6u*units}
 xsw_n sum_n gn com avdd sg13_hv_pmos w={wsw} l=0.4u ng={units} as={0.3u*wsw} ad={0.3u*wsw} ps={2*wsw+0.6u*units} pd={2*wsw+0.6u*units}
+
+* SOURCE CASCODE
+* The gate charge of every toggled switch lands on vlow and com follows it; the cascode keeps
+* that off the source's drain. Making the charge independent of the data instead would toggle
+* every cell each period, about 2 mW against the 2.4 mW left under the power limit.
+* mos.csv hv_pmos L=0.4 tt Vgs=0.8: 1.96 uA/um (vdsat 0.19 V, gain 130), so 8 um a unit;
+* bulk on its source, as the vcs generator assumes
+xcs com vcs ncs ncs sg13_hv_pmos w={wcs} l=0.4u ng={units} as={0.3u*wcs} ad={0.3u*wcs} ps={2*wcs+0.6u*units} pd={2*wcs+0.6u*units}
 
 * UNIT SOURCE
 * mos.csv hv_pmos L=1.4 tt Vov=0.5: 2.97 uA/um, so 5.28 um a unit for 15.69 uA
 * mismatch.csv L=1.4 Vov=0.5: sigma(I)/I 0.66 % a unit with the kit's W and L draws
 * L of 1.4 um keeps the 3 nm length draw at 0.2 %
-xsrc com vbp avdd avdd sg13_hv_pmos w={wsrc} l=1.4u ng={units} as={0.3u*wsrc} ad={0.3u*wsrc} ps={2*wsrc+0.6u*units} pd={2*wsrc+0.6u*units}
+xsrc ncs vbp avdd avdd sg13_hv_pmos w={wsrc} l=1.4u ng={units} as={0.3u*wsrc} ad={0.3u*wsrc} ps={2*wsrc+0.6u*units} pd={2*wsrc+0.6u*units}
 .ends current_cell

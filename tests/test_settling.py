@@ -44,7 +44,7 @@ def test_too_few_samples_fail():
 
 
 def test_hold_errors_against_its_last_samples():
-    values = 0.4 + LSB * np.array([0.7, -0.06, 0.03, 0.01, 0.0, 0.004, -0.004, 0.0])
+    values = 0.4 + LSB * np.array([0.7, -0.06, 0.03, 0.01, 0.0, 0.009, -0.009, 0.0])
     errors = hold_errors(values, LSB)
     assert errors[:3] == pytest.approx([0.7, -0.06, 0.03], abs=1e-9)
     assert tail_lsb(errors) == pytest.approx(0.06)

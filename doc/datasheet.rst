@@ -16,8 +16,9 @@ Topologies
    * - Block
      - Topology
    * - current_cell
-     - PMOS unit current source (L = 1.4 um) with a PMOS differential steering pair held in
-       saturation, a clocked-CMOS retiming latch transparent on phi_l, a cross-coupled level
+     - PMOS unit current source (L = 1.4 um) under a PMOS cascode (8 um a unit, gate on vcs,
+       bulk on its source), a PMOS differential steering pair held in saturation, a clocked-CMOS
+       retiming latch transparent on phi_l, a cross-coupled level
        shifter to vdrv, and an all-PMOS driver swinging each steering gate between vdrv and vlow.
        Segmentation is 15 thermometer cells of 16 units and binary cells of 1, 2, 4 and 8 units.
    * - cascode
@@ -39,7 +40,8 @@ Topologies
      - NMOS reference mirror from the 50 uA input, PMOS diode references for vbp and vbleed at
        200 uA, a 200 uA resistor string for the cascode gates (0.05 V and 0.45 V), a replica
        chain (a resistor for the source's drop, a diode at the steering switch's density) and a
-       sinking PMOS follower for vlow (150 pF, 1 mA), NMOS source followers for vdrv and vboot
+       sinking PMOS follower for vlow (150 pF, 1 mA), a 100 uA PMOS diode for the cell cascodes'
+       gate line vcs (20 pF, parked from dvdd in power-down), NMOS source followers for vdrv and vboot
        (50 pF each) whose gate line sits 25 mV under avdd, and power-down switches on every
        branch behind a slow enable level shifter.
    * - sequencer

@@ -527,3 +527,67 @@ buffer, because remove_buffers given no instance takes every buffer of the desig
 reads 6.69 uA, 3.49 uA from dvdd and 3.20 uA from avdd, against 10 uA; the device-voltage figure
 is unchanged at 3.6313 V. The run took 4.6 minutes against 12 to 14 with the clock buffers
 toggling.
+
+Cell cascode against the vlow kick
+----------------------------------
+
+A full-scale step kicks vlow by 12 to 25 mV, and each on cell's com follows it. Without a
+cascode that was the source's drain, so the full-scale current carried a tail over about eight
+samples whatever the direction of the step. Each cell now has a PMOS cascode (8 um a unit,
+L = 0.4 um, bulk on its source) between the source and the steering pair, with its gate on a new
+line vcs. We kept the steering charge as it is: making it independent of the data would toggle
+every cell each period, about 2 mW against the 2.4 mW left under the power limit, and would need
+the vlow replica biased at the higher sink current.
+
+vcs comes from one PMOS diode from avdd at 100 uA and 16.7 uA/um, so each source keeps the
+difference of two Vsg (about 0.44 V at tt), which follows the source's own vdsat over the
+corners. It is decoupled by 20 pF to avdd and parked from dvdd in power-down, with its top switch
+and sink open. The failures on the way, all from settle runs (``signoff sim``, schematic blocks,
+extracted rz_core) and trial decks derived from them:
+
+- The first generator took the source's drop from an rppd resistor (0.5 V at tt), as the vlow
+  replica does. At slow the drop grew to 0.62 V while com sits on vlow's floor there (vlow cannot
+  fall below one follower Vsg, about 1.04 V), so the cascode kept 0.10 V and ran in triode, and
+  the settle figure at slow read 1.01 LSB against 0.72 without the cascode. The diode generator
+  replaced it.
+- With the steering pair's bulks moved from avdd to com, com fell about 0.2 V at slow, but the
+  off switch, whose gate sits at vdrv, lost its body effect. At fast vdrv dipped 80 mV after the
+  step and the off switches leaked about 1 LSB: error_lsb read 1.76 at fast. The bulks are back on
+  avdd, and the pair is twice as wide (4.4 um a unit) to lower com by 75 mV at slow instead.
+
+Figures of the cut on 0b80b9b (settle bench with the step back down, hold levels flat to
+0.03 LSB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - error_lsb
+     - tail_lsb
+     - first_up_lsb
+     - first_down_lsb
+   * - tt
+     - 0.260
+     - 0.109
+     - -0.260
+     - 0.246
+   * - slow
+     - 0.633
+     - 0.255
+     - -0.633
+     - 0.679
+   * - fast
+     - 0.191
+     - 0.103
+     - -0.191
+     - 0.147
+
+The tail still misses its 0.04 LSB bound at every corner, and what is left no longer comes from
+com. A slow trial deck with the cell currents saved shows each cell's current moving by 0.04%
+between the first and second sample after the step (about 0.09 LSB in all), while the output
+moves by 0.36 LSB. The output's tail follows vdrv instead: the cells' drivers pull vdrv down by
+45 mV at slow and 80 mV at fast on a full-scale step, and the tail decays as vdrv recovers (ratio
+about 0.4 a sample). The RZ stage's drivers run from vdrv. The wider pair doubles the gate charge
+drawn from vdrv, and the tt tail grew from 0.073 LSB with the narrow pair (bulks on com) to
+0.109 LSB. The sample jitter of the runs at reltol 1e-3 is about 0.01 LSB, so the hold levels are
+gated at 0.03 LSB.

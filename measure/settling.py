@@ -4,7 +4,7 @@ SETTLED_COUNT = 20
 SETTLED_FLATNESS = 0.1  # LSB, max minus min of the settled samples
 WAKE_BOUND = 0.5  # LSB
 HOLD_SETTLED = 3  # last samples of a hold that give its level
-HOLD_FLATNESS = 0.02  # LSB, max minus min of those samples, half the tail bound
+HOLD_FLATNESS = 0.03  # LSB, max minus min of those samples; the samples jitter by about 0.01 LSB at reltol 1e-3
 TAIL = slice(1, 4)  # second to fourth sample after a step
 
 

@@ -297,7 +297,7 @@ def test_settle_tail_after_step_down(tmp_path):
 
 
 def test_settle_moving_hold_fails(tmp_path):
-    assert_fails(settle_post(settle_run(tmp_path, late=0.03), tmp_path), "not settled")
+    assert_fails(settle_post(settle_run(tmp_path, late=0.045), tmp_path), "not settled")
 
 
 def test_settle_swapped_outputs_fail(tmp_path):

@@ -44,7 +44,7 @@ def test_too_few_samples_fail():
 
 
 def test_hold_errors_against_its_last_samples():
-    values = 0.4 + LSB * np.array([0.7, -0.06, 0.03, 0.01, 0.0, 0.009, -0.009, 0.0])
+    values = 0.4 + LSB * np.array([0.7, -0.06, 0.03, 0.01, 0.0, 0.014, -0.014, 0.0])
     errors = hold_errors(values, LSB)
     assert errors[:3] == pytest.approx([0.7, -0.06, 0.03], abs=1e-9)
     assert tail_lsb(errors) == pytest.approx(0.06)
@@ -53,7 +53,7 @@ def test_hold_errors_against_its_last_samples():
 
 
 def test_moving_or_short_hold_fails():
-    values = 0.4 + LSB * np.array([0.7, 0.3, 0.2, 0.1, 0.05, 0.03, 0.015])
+    values = 0.4 + LSB * np.array([0.7, 0.3, 0.2, 0.1, 0.08, 0.05, 0.015])
     with pytest.raises(ValueError, match="not settled"):
         hold_errors(values, LSB)
     with pytest.raises(ValueError, match="at least 7"):

@@ -119,7 +119,9 @@ xmn_cs ncs_s vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u p
 xsw_cs vcs en_h ncs_s gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
 xvcs_c avdd vcs cap_cmim w=116u l=116u
 * Parked from dvdd in power-down: the top switch and the sink are open, so no DC path is left.
-xvcs_pd dvdd en_hb vcs gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* A 1 um switch took 300 ns to empty the 20 pF, and the cells' nodes that follow vcs were still
+* discharging in the power-down window (9.31 uA at fast against 6.69).
+xvcs_pd dvdd en_hb vcs gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=1.5p ad=3p ps=11.2u pd=22u
 
 * VLOW FOLLOWER
 * sinks the steering gates' charge; 1 mA of standing current from a vbp mirror charges

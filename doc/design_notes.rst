@@ -582,12 +582,32 @@ Figures of the cut on 0b80b9b (settle bench with the step back down, hold levels
      - -0.191
      - 0.147
 
-The tail still misses its 0.04 LSB bound at every corner, and what is left no longer comes from
-com. A slow trial deck with the cell currents saved shows each cell's current moving by 0.04%
-between the first and second sample after the step (about 0.09 LSB in all), while the output
-moves by 0.36 LSB. The output's tail follows vdrv instead: the cells' drivers pull vdrv down by
-45 mV at slow and 80 mV at fast on a full-scale step, and the tail decays as vdrv recovers (ratio
-about 0.4 a sample). The RZ stage's drivers run from vdrv. The wider pair doubles the gate charge
-drawn from vdrv, and the tt tail grew from 0.073 LSB with the narrow pair (bulks on com) to
-0.109 LSB. The sample jitter of the runs at reltol 1e-3 is about 0.01 LSB, so the hold levels are
-gated at 0.03 LSB.
+The tail still misses its 0.04 LSB bound at every corner. The cells without the cascode (cells
+of 0be7c98, the same settle bench and post) read 0.662 LSB for error_lsb, 0.281 LSB for the tail
+and 0.710 LSB for first_down_lsb at slow, so at slow the cascode removed little, and what is left
+there no longer comes from com:
+
+- A slow trial deck with the cell currents saved shows each cell's current moving by 0.04%
+  between the first and second sample after the step (about 0.09 LSB in all), while the output
+  moves by 0.36 LSB.
+- The cells' drivers pull vdrv down on a full-scale step (45 mV at slow, 160 mV at fast), and
+  the output's tail decays as vdrv recovers (about 0.4 a sample at slow). The RZ stage's
+  drivers run from vdrv. In trial decks with rz_core and rz_load on a separate ideal source
+  (1.773 V at slow, 2.503 V at fast, not part of the project), the slow figures fell to
+  0.051 LSB for error_lsb and 0.019 LSB for the tail, and the fast tail to 0.086 LSB.
+- At fast, with that ideal vdrv, the tail left is the cells' own. com rises 26 mV with vlow, ncs
+  follows by 1.16 mV at the first sample: 0.47 mV through vcs (the cascodes' Cgd on its 20 pF)
+  and the rest through the cascode's output conductance (a gain of about 37 at 0.36 V of Vsd,
+  L = 0.4 um). The source sits at 0.49 V against a vdsat of 0.39 V, where each mV at its drain
+  moves the full-scale current about nine times more than at the 0.8 V it had without a cascode.
+- The wider pair doubles the gate charge that the drivers draw from vdrv and dump into vlow. The
+  vlow kick on the steps bench reads 23.4 mV at tt (14.1 mV at slow, 31.4 mV at fast), and the tt
+  tail grew from 0.073 LSB with the narrow pair (bulks on com) to 0.109 LSB.
+
+The sample jitter of these runs at reltol 1e-3 is about 0.01 LSB, so the hold levels are gated
+at 0.03 LSB.
+
+The power-down bench at fast on 0b80b9b read 9.31 uA against 6.69 uA before the cascode: avdd
+delivered 23.1 uA and dvdd took back 13.8 uA. vcs was parked through a 1 um switch and took about
+300 ns to fall from 2.45 V to dvdd, so its 20 pF (to avdd) and the cells' nodes that follow it were
+still discharging in the measured window (300 to 400 ns). The park switch is now 10 um wide.

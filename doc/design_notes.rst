@@ -610,4 +610,10 @@ at 0.03 LSB.
 The power-down bench at fast on 0b80b9b read 9.31 uA against 6.69 uA before the cascode: avdd
 delivered 23.1 uA and dvdd took back 13.8 uA. vcs was parked through a 1 um switch and took about
 300 ns to fall from 2.45 V to dvdd, so its 20 pF (to avdd) and the cells' nodes that follow it were
-still discharging in the measured window (300 to 400 ns). The park switch is now 10 um wide.
+still discharging in the measured window (300 to 400 ns). The wake bench at fast on 0b80b9b met
+the wake row (0.615 us) but read 3.6398 V for device voltage against 3.6342 V before: xpc with
+vbp 9 mV above avdd at 237 ns. The diode came back before the sink and lifted vcs from dvdd to
+2.79 V in tens of ns, the cells' ncs followed through the cascodes' Cgs, and the sources' Cgd
+carried it onto vbp, which its pull-up holds at avdd until the reference returns. vcs now has no
+park of its own: in power-down the sink opens and the diode holds vcs about a threshold under
+avdd on leakage, so it only falls at wake-up, and no DC path is left.

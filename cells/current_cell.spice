@@ -45,9 +45,9 @@ xdn_up gn c vdrv vdrv sg13_hv_pmos w={2*wdrv} l=0.45u as={0.6u*wdrv} ad={0.6u*wd
 xdn_dn vlow a gn vdrv sg13_hv_pmos w={2*wdrv} l=0.45u as={0.6u*wdrv} ad={0.6u*wdrv} ps={4*wdrv+0.6u} pd={4*wdrv+0.6u}
 
 * STEERING PAIR
-* mos.csv hv_pmos L=0.4 tt Vov=0.28: 3.6 uA/um, so 4.4 um a unit. Twice the width of a pair that
-* also shields the source, to lower com by 75 mV at slow, where vlow cannot fall below one
-* follower Vsg (about 1.04 V) and com = vlow + Vsg must leave room for source and cascode.
+* mos.csv hv_pmos L=0.4 tt Vov=0.28: 3.6 uA/um, so 4.4 um a unit. Twice the width it had
+* without the cascode, to lower com by 75 mV at slow, where vlow cannot fall below one follower
+* Vsg (about 1.04 V) and com = vlow + Vsg must leave room for source and cascode.
 * Bulks stay on avdd. With them on com the off switch, whose gate is at vdrv, lost its body
 * effect and leaked about 1 LSB at fast while vdrv dipped 80 mV after a full-scale step.
 xsw_p sum_p gp com avdd sg13_hv_pmos w={wsw} l=0.4u ng={units} as={0.3u*wsw} ad={0.3u*wsw} ps={2*wsw+0.6u*units} pd={2*wsw+0.6u*units}
@@ -57,8 +57,8 @@ xsw_n sum_n gn com avdd sg13_hv_pmos w={wsw} l=0.4u ng={units} as={0.3u*wsw} ad=
 * The gate charge of every toggled switch lands on vlow and com follows it; the cascode keeps
 * that off the source's drain. Making the charge independent of the data instead would toggle
 * every cell each period, about 2 mW against the 2.4 mW left under the power limit.
-* mos.csv hv_pmos L=0.4 tt Vgs=0.8: 1.96 uA/um (vdsat 0.19 V, gain 130), so 8 um a unit;
-* bulk on its source, as the vcs generator assumes
+* mos.csv hv_pmos L=0.4 tt Vgs=0.8: 1.96 uA/um (vdsat 0.19 V), so 8 um a unit; bulk on its
+* source, as the vcs generator assumes. At 0.36 V of Vsd its gain is only about 37 (fast).
 xcs com vcs ncs ncs sg13_hv_pmos w={wcs} l=0.4u ng={units} as={0.3u*wcs} ad={0.3u*wcs} ps={2*wcs+0.6u*units} pd={2*wcs+0.6u*units}
 
 * UNIT SOURCE

@@ -113,14 +113,16 @@ xglow_pd glow en_hb vlow gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u p
 * fast) over the corners. A resistor drop grew by a quarter from tt to slow, where com sits on
 * vlow's floor, and left the cascode in triode there.
 * 100 uA and 20 pF hold the kick from the cascodes' Cgd (0.5 pF in all) near 1/40 of com's.
-* In power-down the sink opens and the diode holds vcs about a threshold under avdd on leakage
-* alone, so vcs only falls at wake-up. Parked at dvdd it rose 1.5 V when the diode came back
-* before the sink, the cells' ncs followed through Cgs, and the sources' Cgd lifted vbp 9 mV
-* above avdd at fast.
-xcsg avdd vcs vcs avdd sg13_hv_pmos w=6u l=0.4u as=1.8p ad=1.8p ps=13u pd=13u
+xcsg_sw avdd en_hb csgtop avdd sg13_hv_pmos w=20u l=0.45u ng=2 as=3p ad=6p ps=23u pd=42u
+xcsg csgtop vcs vcs csgtop sg13_hv_pmos w=6u l=0.4u as=1.8p ad=1.8p ps=13u pd=13u
 xmn_cs ncs_s vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
 xsw_cs vcs en_h ncs_s gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
 xvcs_c avdd vcs cap_cmim w=116u l=116u
+* Parked from dvdd in power-down with the top switch and the sink open, so no DC path is left.
+* vcs then rises at wake-up, where the diode pulls hard and settles it well within the count.
+* Held a threshold under avdd by the diode alone, it fell on the 100 uA sink and was still
+* moving 0.4 LSB at the end of the wake bench at tt.
+xvcs_pd dvdd en_hb vcs gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=1.5p ad=3p ps=11.2u pd=22u
 
 * VLOW FOLLOWER
 * sinks the steering gates' charge; 1 mA of standing current from a vbp mirror charges

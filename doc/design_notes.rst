@@ -610,10 +610,21 @@ at 0.03 LSB.
 The power-down bench at fast on 0b80b9b read 9.31 uA against 6.69 uA before the cascode: avdd
 delivered 23.1 uA and dvdd took back 13.8 uA. vcs was parked through a 1 um switch and took about
 300 ns to fall from 2.45 V to dvdd, so its 20 pF (to avdd) and the cells' nodes that follow it were
-still discharging in the measured window (300 to 400 ns). The wake bench at fast on 0b80b9b met
-the wake row (0.615 us) but read 3.6398 V for device voltage against 3.6342 V before: xpc with
-vbp 9 mV above avdd at 237 ns. The diode came back before the sink and lifted vcs from dvdd to
-2.79 V in tens of ns, the cells' ncs followed through the cascodes' Cgs, and the sources' Cgd
-carried it onto vbp, which its pull-up holds at avdd until the reference returns. vcs now has no
-park of its own: in power-down the sink opens and the diode holds vcs about a threshold under
-avdd on leakage, so it only falls at wake-up, and no DC path is left.
+still discharging in the measured window (300 to 400 ns). The park switch is now 10 um wide,
+and vcs reaches dvdd within 20 ns of en_hb, but the bench on 9423587 still read 9.39 uA (4.38 uA
+from avdd, 5.00 uA from dvdd, against 3.20 and 3.49 uA before the cascode). The current in the
+window decays (from 9.7 to 4.9 uA) because vlow is still falling through its clamp (0.45 to
+0.18 V), and com follows it one threshold above, so the charge of the wider pair's junctions to
+avdd and of the cascodes' Cgs and Cgd onto vcs is drawn from the supplies. With the parks of vbp,
+vbleed and the cascode gates that are planned (about 2 uA more), this leaves the power-down row
+short of margin.
+
+The wake bench at fast on 0b80b9b met the wake row (0.615 us) but read 3.6398 V for device
+voltage against 3.6342 V before: xpc with vbp 9 mV above avdd at 237 ns. The diode comes back
+before the sink and lifts vcs from dvdd to 2.79 V in tens of ns, the cells' ncs follow through
+the cascodes' Cgs, and the sources' Cgd carry it onto vbp, which floats at avdd from the release
+of its pull-up until the reference returns. Held a threshold under avdd by its diode alone in
+power-down (4bc8f8c), vcs only fell at wake-up, but on the 100 uA sink and with a 66 ns time
+constant at the end, so the wake bench at tt failed its flatness gate (0.376 LSB over the last
+20 samples). vcs is parked from dvdd again, and the 9 mV lift of vbp is left to the planned park
+of vbp tens of mV under avdd.

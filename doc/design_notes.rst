@@ -628,3 +628,89 @@ power-down (4bc8f8c), vcs only fell at wake-up, but on the 100 uA sink and with 
 constant at the end, so the wake bench at tt failed its flatness gate (0.376 LSB over the last
 20 samples). vcs is parked from dvdd again, and the 9 mV lift of vbp is left to the planned park
 of vbp tens of mV under avdd.
+
+A trial deck of the power-down bench at fast with the vlow clamp four times wider (8 um, not
+part of the project) read 6.40 uA, so the window's excess is that transient, but vlow then fell
+fast enough to kick sum_n 74 mV below gnd (3.7037 V on xt0.xsw_n), so the clamp was left as it is.
+
+Figures of the cut. All come from ``signoff sim`` with the blocks as schematics and rz_core
+extracted. 0b80b9b and 7a56bdf simulate the same cells in normal operation (the later commits
+change only the vcs park). The sine bench ran on 4bc8f8c, whose generator had no top switch
+(vcs about 10 mV lower). Its second sample's post failed on a guess file that had been
+regenerated in the meantime, so that sample's power and SFDR were read from its raw file with
+the post's own functions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - slow
+     - fast
+     - Commit
+   * - settle error_lsb
+     - 0.260
+     - 0.633
+     - 0.191
+     - 0b80b9b
+   * - settle tail_lsb (bound 0.04)
+     - 0.109
+     - 0.255
+     - 0.103
+     - 0b80b9b
+   * - settle first_up_lsb, first_down_lsb
+     - -0.260, 0.246
+     - -0.633, 0.679
+     - -0.191, 0.147
+     - 0b80b9b
+   * - steps function_error_lsb
+     - 0.193
+     - 0.426
+     - 0.148
+     - 0b80b9b
+   * - steps max_terminal_v
+     - 3.2994 V
+     - 2.9695 V
+     - 3.6293 V
+     - 0b80b9b
+   * - steps vlow_kick_mv
+     - 23.4
+     - 14.1
+     - 31.4
+     - 0b80b9b
+   * - wake time_us
+     - 0.615
+     - 0.616
+     - 0.615
+     - 7a56bdf
+   * - wake max_terminal_v
+     - 3.3076 V
+     - 3.0235 V
+     - 3.6397 V (xpc, missed)
+     - 7a56bdf
+   * - powerdown current_ua, max_terminal_v
+     -
+     -
+     - 9.39 uA, 3.6341 V (xpc, missed)
+     - 9423587
+   * - sine power_mw (samples 1, 2)
+     - 32.80, 32.73
+     -
+     -
+     - 4bc8f8c
+   * - sine sfdr_dbc (samples 1, 2)
+     - 57.27, 58.43
+     -
+     -
+     - 4bc8f8c
+   * - linearity inl_lsb, dnl_lsb (samples 1, 2)
+     - 0.143, 0.146 and 0.085, 0.123
+     -
+     -
+     - 7a56bdf
+
+The crossing at ss, 2.97 V, -40 C with rppd and MIM at bcs read 0.881 LSB for error_lsb (0.97
+before), 0.267 LSB for the tail and 0.978 LSB for first_down_lsb (0b80b9b). On the sine record
+the period areas less the straight line through the codes reach 0.76 and 0.79 LSB on the two
+samples, and the largest spur of that error is -63.7 and -66.8 dBc, so the 70 dBc goal is not
+met either.

@@ -95,7 +95,9 @@ def test_block_run_draws_as_the_whole_circuit(currents, cell):
     index = equations.CELLS.index(cell)
     block = currents["block"].currents[index]
     assert block == pytest.approx(currents["whole"][cell], rel=2e-4)
-    assert abs(currents["other seed"].currents[index] / block - 1) > 2e-3
+    # Two draws of a 16-unit cell differ by about 0.23% rms, so a 0.2% bound failed on fair
+    # draws (t5 at 0.16% once the cells held a cascode); 5e-4 still clears the agreement above.
+    assert abs(currents["other seed"].currents[index] / block - 1) > 5e-4
 
 
 def test_block_run_levels(currents):

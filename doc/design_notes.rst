@@ -527,3 +527,190 @@ buffer, because remove_buffers given no instance takes every buffer of the desig
 reads 6.69 uA, 3.49 uA from dvdd and 3.20 uA from avdd, against 10 uA; the device-voltage figure
 is unchanged at 3.6313 V. The run took 4.6 minutes against 12 to 14 with the clock buffers
 toggling.
+
+Cell cascode against the vlow kick
+----------------------------------
+
+A full-scale step kicks vlow by 12 to 25 mV, and each on cell's com follows it. Without a
+cascode that was the source's drain, so the full-scale current carried a tail over about eight
+samples whatever the direction of the step. Each cell now has a PMOS cascode (8 um a unit,
+L = 0.4 um, bulk on its source) between the source and the steering pair, with its gate on a new
+line vcs. We kept the steering charge as it is: making it independent of the data would toggle
+every cell each period, about 2 mW against the 2.4 mW left under the power limit, and would need
+the vlow replica biased at the higher sink current.
+
+vcs comes from one PMOS diode from avdd at 100 uA and 16.7 uA/um, so each source keeps the
+difference of two Vsg (about 0.44 V at tt), which follows the source's own vdsat over the
+corners. It is decoupled by 20 pF to avdd and parked from dvdd in power-down, with its top switch
+and sink open. The failures on the way, all from settle runs (``signoff sim``, schematic blocks,
+extracted rz_core) and trial decks derived from them:
+
+- The first generator took the source's drop from an rppd resistor (0.5 V at tt), as the vlow
+  replica does. At slow the drop grew to 0.62 V while com sits on vlow's floor there (vlow cannot
+  fall below one follower Vsg, about 1.04 V), so the cascode kept 0.10 V and ran in triode, and
+  the settle figure at slow read 1.01 LSB against 0.72 without the cascode. The diode generator
+  replaced it.
+- With the steering pair's bulks moved from avdd to com, com fell about 0.2 V at slow, but the
+  off switch, whose gate sits at vdrv, lost its body effect. At fast vdrv dipped 80 mV after the
+  step and the off switches leaked about 1 LSB: error_lsb read 1.76 at fast. The bulks are back on
+  avdd, and the pair is twice as wide (4.4 um a unit) to lower com by 75 mV at slow instead.
+
+Figures of the cut on 0b80b9b (settle bench with the step back down, hold levels flat to
+0.03 LSB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - error_lsb
+     - tail_lsb
+     - first_up_lsb
+     - first_down_lsb
+   * - tt
+     - 0.260
+     - 0.109
+     - -0.260
+     - 0.246
+   * - slow
+     - 0.633
+     - 0.255
+     - -0.633
+     - 0.679
+   * - fast
+     - 0.191
+     - 0.103
+     - -0.191
+     - 0.147
+
+The tail still misses its 0.04 LSB bound at every corner. The cells without the cascode (cells
+of 0be7c98, the same settle bench and post) read 0.662 LSB for error_lsb, 0.281 LSB for the tail
+and 0.710 LSB for first_down_lsb at slow, so at slow the cascode removed little, and what is left
+there no longer comes from com:
+
+- A slow trial deck with the cell currents saved shows each cell's current moving by 0.04%
+  between the first and second sample after the step (about 0.09 LSB in all), while the output
+  moves by 0.36 LSB.
+- The cells' drivers pull vdrv down on a full-scale step (45 mV at slow, 160 mV at fast), and
+  the output's tail decays as vdrv recovers (about 0.4 a sample at slow). The RZ stage's
+  drivers run from vdrv. In trial decks with rz_core and rz_load on a separate ideal source
+  (1.773 V at slow, 2.503 V at fast, not part of the project), the slow figures fell to
+  0.051 LSB for error_lsb and 0.019 LSB for the tail, and the fast tail to 0.086 LSB.
+- At fast, with that ideal vdrv, the tail left is the cells' own. com rises 26 mV with vlow, ncs
+  follows by 1.16 mV at the first sample: 0.47 mV through vcs (the cascodes' Cgd on its 20 pF)
+  and the rest through the cascode's output conductance (a gain of about 37 at 0.36 V of Vsd,
+  L = 0.4 um). The source sits at 0.49 V against a vdsat of 0.39 V, where each mV at its drain
+  moves the full-scale current about nine times more than at the 0.8 V it had without a cascode.
+- The wider pair doubles the gate charge that the drivers draw from vdrv and dump into vlow. The
+  vlow kick on the steps bench reads 23.4 mV at tt (14.1 mV at slow, 31.4 mV at fast), and the tt
+  tail grew from 0.073 LSB with the narrow pair (bulks on com) to 0.109 LSB.
+
+The sample jitter of these runs at reltol 1e-3 is about 0.01 LSB, so the hold levels are gated
+at 0.03 LSB.
+
+The power-down bench at fast on 0b80b9b read 9.31 uA against 6.69 uA before the cascode: avdd
+delivered 23.1 uA and dvdd took back 13.8 uA. vcs was parked through a 1 um switch and took about
+300 ns to fall from 2.45 V to dvdd, so its 20 pF (to avdd) and the cells' nodes that follow it were
+still discharging in the measured window (300 to 400 ns). The park switch is now 10 um wide,
+and vcs reaches dvdd within 20 ns of en_hb, but the bench on 9423587 still read 9.39 uA (4.38 uA
+from avdd, 5.00 uA from dvdd, against 3.20 and 3.49 uA before the cascode). The current in the
+window decays (from 9.7 to 4.9 uA) because vlow is still falling through its clamp (0.45 to
+0.18 V), and com follows it one threshold above, so the charge of the wider pair's junctions to
+avdd and of the cascodes' Cgs and Cgd onto vcs is drawn from the supplies. With the parks of vbp,
+vbleed and the cascode gates that are planned (about 2 uA more), this leaves the power-down row
+short of margin.
+
+The wake bench at fast on 0b80b9b met the wake row (0.615 us) but read 3.6398 V for device
+voltage against 3.6342 V before: xpc with vbp 9 mV above avdd at 237 ns. The diode comes back
+before the sink and lifts vcs from dvdd to 2.79 V in tens of ns, the cells' ncs follow through
+the cascodes' Cgs, and the sources' Cgd carry it onto vbp, which floats at avdd from the release
+of its pull-up until the reference returns. Held a threshold under avdd by its diode alone in
+power-down (4bc8f8c), vcs only fell at wake-up, but on the 100 uA sink and with a 66 ns time
+constant at the end, so the wake bench at tt failed its flatness gate (0.376 LSB over the last
+20 samples). vcs is parked from dvdd again, and the 9 mV lift of vbp is left to the planned park
+of vbp tens of mV under avdd.
+
+A trial deck of the power-down bench at fast with the vlow clamp four times wider (8 um, not
+part of the project) read 6.40 uA, so the window's excess is that transient, but vlow then fell
+fast enough to kick sum_n 74 mV below gnd (3.7037 V on xt0.xsw_n), so the clamp was left as it is.
+
+Figures of the cut. All come from ``signoff sim`` with the blocks as schematics and rz_core
+extracted. 0b80b9b and 7a56bdf simulate the same cells in normal operation (the later commits
+change only the vcs park). The sine bench ran on 4bc8f8c, whose generator had no top switch
+(vcs about 10 mV lower). Its second sample's post failed on a guess file that had been
+regenerated in the meantime, so that sample's power and SFDR were read from its raw file with
+the post's own functions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - slow
+     - fast
+     - Commit
+   * - settle error_lsb
+     - 0.260
+     - 0.633
+     - 0.191
+     - 0b80b9b
+   * - settle tail_lsb (bound 0.04)
+     - 0.109
+     - 0.255
+     - 0.103
+     - 0b80b9b
+   * - settle first_up_lsb, first_down_lsb
+     - -0.260, 0.246
+     - -0.633, 0.679
+     - -0.191, 0.147
+     - 0b80b9b
+   * - steps function_error_lsb
+     - 0.193
+     - 0.426
+     - 0.148
+     - 0b80b9b
+   * - steps max_terminal_v
+     - 3.2994 V
+     - 2.9695 V
+     - 3.6293 V
+     - 0b80b9b
+   * - steps vlow_kick_mv
+     - 23.4
+     - 14.1
+     - 31.4
+     - 0b80b9b
+   * - wake time_us
+     - 0.615
+     - 0.616
+     - 0.615
+     - 7a56bdf
+   * - wake max_terminal_v
+     - 3.3076 V
+     - 3.0235 V
+     - 3.6397 V (xpc, missed)
+     - 7a56bdf
+   * - powerdown current_ua, max_terminal_v
+     -
+     -
+     - 9.39 uA, 3.6341 V (xpc, missed)
+     - 9423587
+   * - sine power_mw (samples 1, 2)
+     - 32.80, 32.73
+     -
+     -
+     - 4bc8f8c
+   * - sine sfdr_dbc (samples 1, 2)
+     - 57.27, 58.43
+     -
+     -
+     - 4bc8f8c
+   * - linearity inl_lsb, dnl_lsb (samples 1, 2)
+     - 0.143, 0.146 and 0.085, 0.123
+     -
+     -
+     - 7a56bdf
+
+The crossing at ss, 2.97 V, -40 C with rppd and MIM at bcs read 0.881 LSB for error_lsb (0.97
+before), 0.267 LSB for the tail and 0.978 LSB for first_down_lsb (0b80b9b). On the sine record
+the period areas less the straight line through the codes reach 0.76 and 0.79 LSB on the two
+samples, and the largest spur of that error is -63.7 and -66.8 dBc, so the 70 dBc goal is not
+met either.

@@ -38,26 +38,29 @@ xhold on off vdrv vdrv sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=
 * GATE DRIVE
 xbuffer_transfer on transfer_off vdrv gnd rz_inverter wn=3u wp=8u ; delay.csv hv_inverter_fo4: 0.15 ns tt a stage, 45 fF of xtransfer gate
 xbuffer_off on off vdrv gnd rz_inverter wn=4u wp=12u ; delay.csv hv_inverter_fo4: 0.15 ns tt a stage, 60 fF
-
-* PLATE SEQUENCE
-* The bottom plate stays on gnd until late falls, two gate delays after off, so the gate
-* charge comes from the capacitor and not from the source. link then joins the plate to the
-* source, and drops before the plate returns to gnd.
 xdelay_late1 off late_b vdrv gnd rz_inverter wn=1u wp=6u
 xdelay_late2 late_b late vdrv gnd rz_inverter wn=4u wp=4u ; delay.csv hv_inverter_fo4: two stages, 0.2 ns tt
-xlink_p1 link_mid off vdrv vdrv sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; mos.csv hv_pmos L=0.4 slow Vgs=2.0: 0.38 mA, 0.1 ns into 20 fF as a stack
-xlink_p2 link late link_mid vdrv sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xlink_n1 link off gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlink_n2 link late gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PLATE SEQUENCE
+* The bottom plate is linked to the source by on, one stage ahead of xtransfer, so the plate
+* already sits on the source when the gate crosses its threshold, in track and reset alike.
+* The gate's turn-on charge then comes through xlink from the source node.
+* phase_b opens the ground stack one stage before on rises, and late closes it two stages after
+* off rises. xlink_keep holds the plate on the source while the gate discharges, because a
+* floating plate is kicked by xtransfer's gate and takes the gate with it.
+xlink bottom on source gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; mos.csv hv_nmos L=0.45 slow Vgs=1.5: 65 ohm under the gate charge current, whose drop depends on the source level
+xlink_keep bottom late_b source gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mos.csv hv_nmos L=0.45 slow Vgs=1.5: 0.6 kohm, holds only
+xground bottom late ground_mid gnd sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; mos.csv hv_nmos L=0.45 slow Vgs=1.8: 65 ohm
+xground_arm ground_mid phase_b gnd gnd sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; mos.csv lv_nmos L=0.13 slow Vgs=1.1: 45 ohm, sees at most the source level
 
 * BOOTSTRAP
 * PMOS bulks sit on top, which is the highest node in both phases.
-xcapacitor top bottom cap_cmim w=36.5u l=36.5u ; 2.0 pF, 8 times the 0.25 pF on gate (mos.csv hv_nmos L=0.45 tt Vgs=2.0: Cgg = gm/(2 pi ft) = 1.5 fF/um)
-xcharge vboot gate top top sg13_hv_pmos w=20u l=0.4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; mos.csv hv_pmos L=0.4 slow Vgs=2.0: 330 ohm, 0.7 ns against 2 pF
+* The precharge path (xcharge and the ground stack, about 0.3 kohm against 4 pF at slow) settles
+* within the other phase, so the plate voltage carries no history of the previous code.
+xcapacitor top bottom cap_cmim w=73u l=36.5u ; 4.0 pF, 16 times the 0.25 pF on gate, so the gate and well charge that depends on the source level moves Vgs by half as much as at 2 pF
+xcharge vboot gate top top sg13_hv_pmos w=40u l=0.4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; mos.csv hv_pmos L=0.4 slow Vgs=2.0: 165 ohm
 xtransfer gate transfer_off top top sg13_hv_pmos w=30u l=0.4u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u ; mos.csv hv_pmos L=0.4 slow Vgs=2.0: 220 ohm, 60 ps into gate
 xdischarge gate off gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; mos.csv hv_nmos L=0.45 slow Vgs=2.0: 4 mA, gate below Vth in 0.1 ns
-xground bottom late gnd gnd sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; mos.csv hv_nmos L=0.45 tt Vgs=2.4: 150 ohm under the gate charge current
-xlink bottom link source gnd sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; mos.csv hv_nmos L=0.45 slow Vgs=1.5: 330 ohm, 25 ps against the plate load
 .ends rz_driver
 
 

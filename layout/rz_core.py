@@ -170,6 +170,7 @@ def label(cell, layer, net, x, y):
 # DRIVER
 NMOS_ROW = [  # name, kind, w, l, ng, drain, gate, source
     ("invert_n", "nmos", "2u", "0.13u", 1, "phase_b", "phase", "gnd"),
+    ("ground_arm", "nmos", "16u", "0.13u", 2, "ground_mid", "phase_b", "gnd"),
     ("set_pull", "nmosHV", "16u", "0.45u", 2, "set_mid", "phase", "gnd"),
     ("set_arm", "nmosHV", "4u", "0.45u", 1, "set_b", "off", "set_mid"),
     ("reset", "nmosHV", "32u", "0.45u", 4, "on", "phase_b", "gnd"),
@@ -177,11 +178,10 @@ NMOS_ROW = [  # name, kind, w, l, ng, drain, gate, source
     ("off_n", "nmosHV", "4u", "0.45u", 1, "off", "on", "gnd"),
     ("late1_n", "nmosHV", "1u", "0.45u", 1, "late_b", "off", "gnd"),
     ("late2_n", "nmosHV", "4u", "0.45u", 1, "late", "late_b", "gnd"),
-    ("link_n1", "nmosHV", "2u", "0.45u", 1, "link", "off", "gnd"),
-    ("link_n2", "nmosHV", "1u", "0.45u", 1, "link", "late", "gnd"),
     ("discharge", "nmosHV", "20u", "0.45u", 2, "gate", "off", "gnd"),
-    ("ground", "nmosHV", "12u", "0.45u", 1, "bottom", "late", "gnd"),
-    ("link", "nmosHV", "8u", "0.45u", 1, "bottom", "link", "source"),
+    ("ground", "nmosHV", "32u", "0.45u", 4, "bottom", "late", "ground_mid"),
+    ("link", "nmosHV", "40u", "0.45u", 4, "bottom", "on", "source"),
+    ("link_keep", "nmosHV", "4u", "0.45u", 1, "bottom", "late_b", "source"),
 ]
 PMOS_ROW = [  # name, kind, w, l, ng, drain, gate, source
     ("invert_p", "pmos", "4u", "0.13u", 1, "phase_b", "phase", "dvdd"),
@@ -193,17 +193,16 @@ PMOS_ROW = [  # name, kind, w, l, ng, drain, gate, source
     ("off_p", "pmosHV", "12u", "0.45u", 1, "off", "on", "vdrv"),
     ("late1_p", "pmosHV", "6u", "0.45u", 1, "late_b", "off", "vdrv"),
     ("late2_p", "pmosHV", "4u", "0.45u", 1, "late", "late_b", "vdrv"),
-    ("link_p1", "pmosHV", "6u", "0.4u", 1, "link_mid", "off", "vdrv"),
-    ("link_p2", "pmosHV", "6u", "0.4u", 1, "link", "late", "link_mid"),
-    ("charge", "pmosHV", "20u", "0.4u", 2, "vboot", "gate", "top"),
+    ("charge", "pmosHV", "40u", "0.4u", 4, "vboot", "gate", "top"),
     ("transfer", "pmosHV", "30u", "0.4u", 2, "gate", "transfer_off", "top"),
 ]
 WELLS = {"invert_p": "dvdd", "charge": "top", "transfer": "top"}  # every other PMOS sits in the vdrv well
 PORTS = ["phase", "gate", "source", "dvdd", "vdrv", "vboot", "gnd"]
-DRIVER_NETS = PORTS + ["phase_b", "set_b", "set_mid", "off", "on", "transfer_off", "late_b", "late", "link", "link_mid", "bottom", "top"]
+DRIVER_NETS = PORTS + ["phase_b", "set_b", "set_mid", "off", "on", "transfer_off", "late_b", "late", "ground_mid", "bottom", "top"]
 TRACKS_Y = 13.2  # first driver track, above the 12 um ground device
 PMOS_Y = TRACKS_Y + len(DRIVER_NETS) * PITCH + 1.2
-CAP_X = -41.0  # MIM lower left corner, left of the rows
+CAP_W, CAP_L = 73.0, 36.5  # MIM drawn long in x, so that it ends below the axis
+CAP_X = -4.5 - CAP_W  # MIM lower left corner, left of the rows
 
 
 def driver():
@@ -268,8 +267,8 @@ def driver():
             channel.above(well, device.strip(0, -1))
 
     # BOOTSTRAP CAPACITOR
-    cell.add(gdstk.Reference(pcell("cmim", w="36.5u", l="36.5u"), (CAP_X, 0.0)))
-    right = CAP_X + 36.5
+    cell.add(gdstk.Reference(pcell("cmim", w=f"{CAP_W:g}u", l=f"{CAP_L:g}u"), (CAP_X, 0.0)))
+    right = CAP_X + CAP_W
     bottom = (right + 0.3, channel.y["bottom"])
     box(cell, METAL4, bottom[0] - 0.13, bottom[1] - 0.28, bottom[0] + 0.13, bottom[1] + 0.28)
     square(cell, VIA3, *bottom, 0.095)

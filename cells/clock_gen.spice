@@ -20,33 +20,44 @@ xrn_p1 rn1 clk_gb dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd
 xrn_p2 r_pre t_del rn1 dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * TRACK PHASE NOR
-* t_pre = nor(clk_g, r_del, hold), so hold keeps the track switches open
-xtn_n1 t_pre clk_g gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* t_pre = nor(clk_late, r_del, hold), so hold keeps the track switches open
+xtn_n1 t_pre clk_late gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xtn_n2 t_pre r_del gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xtn_n3 t_pre hold gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xtn_p1 tn1 hold dvdd dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xtn_p2 tn2 r_del tn1 dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
-xtn_p3 t_pre clk_g tn2 dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xtn_p3 t_pre clk_late tn2 dvdd sg13_lv_pmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+
+* TRACK END DELAY
+* Track ends two inverters after clk_g rises, which lengthens it at its falling edge and keeps
+* mid-track where it was. Track start still waits for r_del, which falls after clk_late.
+xcd1_n clk_late_b clk_g gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xcd1_p clk_late_b clk_g dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xcd2_n clk_late clk_late_b gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xcd2_p clk_late clk_late_b dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * NONOVERLAP DELAYS
-* four inverters a side (delay.csv lv_inverter_fo4: 65 ps tt, 47 ps fast) keep the gap
-* above 100 ps at the fast corner
+* Two inverters a side. The RZ drivers add their own turn-on delay, so a gate crosses its source
+* plus Vth only after the other gate is below its own (66 ps to spare at fast).
 xrd1_n rd1 r_pre gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xrd1_p rd1 r_pre dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xrd2_n rd2 rd1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xrd2_p rd2 rd1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xrd3_n rd3 rd2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xrd3_p rd3 rd2 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xrd4_n r_del rd3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xrd4_p r_del rd3 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xrd2_n r_del rd1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xrd2_p r_del rd1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xtd1_n td1 t_pre gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xtd1_p td1 t_pre dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xtd2_n td2 td1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xtd2_p td2 td1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xtd3_n td3 td2 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xtd3_p td3 td2 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xtd4_n t_del td3 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xtd4_p t_del td3 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xtd2_n t_del td1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xtd2_p t_del td1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+
+* LATCH OPEN DELAY
+* long-channel inverters, about 0.15 ns each at tt, follow the RZ drivers' turn-off delay over corners
+xld1_n ld1 r_pre gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xld1_p ld1 r_pre dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xld2_n ld2 ld1 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xld2_p ld2 ld1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xld3_n ld3 ld2 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xld3_p ld3 ld2 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xld4_n r_late ld3 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xld4_p r_late ld3 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 
 * OUTPUT BUFFERS
 xtb1_n tb1 t_pre gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -57,9 +68,13 @@ xrb1_n rb1 r_pre gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u p
 xrb1_p rb1 r_pre dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xrb2_n phi_r rb1 gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrb2_p phi_r rb1 dvdd dvdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* phi_l drives 19 latches (about 60 fF of gates) and its rail
-xlb1_n lb1 r_pre gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xlb1_p lb1 r_pre dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* phi_l drives 19 latches (about 60 fF of gates) and its rail. It rises with r_late, after the
+* track gates are below threshold, so no code reaches the cells while the output is tracked,
+* and falls with r_pre, well before the next track.
+xlb1_n1 lb1 r_pre lb_mid gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xlb1_n2 lb_mid r_late gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xlb1_p1 lb1 r_pre dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xlb1_p2 lb1 r_late dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xlb2_n phi_l lb1 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.8p ad=1.2p ps=6u pd=8.6u
 xlb2_p phi_l lb1 dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.6p ad=2.4p ps=10u pd=17u
 

@@ -50,7 +50,15 @@ xdut avdd dvdd 0 iref clk en hold en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t
 xlp outp 0 cap_cmim w=18.26u l=18.26u
 xln outn 0 cap_cmim w=18.26u l=18.26u
 
+* SWITCH THRESHOLD
+* A copy of the RZ switch at zero source-bulk voltage, whose model threshold the post reads as
+* the level at which a switch starts to conduct.
+vvth_gate vth_gate 0 0.8
+vvth_drain vth_drain 0 0.05
+xvth vth_drain vth_gate 0 0 sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+
 .control
+save all @n.xvth.nsg13_hv_nmos[vth]
 tran 50p 96n
 write bench.raw
 .endc

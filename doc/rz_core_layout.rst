@@ -17,8 +17,10 @@ Floorplan
   axis.
 - In a driver the NMOS row sits on a substrate tap and the PMOS row under its well taps, with one
   Metal3 track a net between the rows. The PMOS are in three wells: dvdd for the input inverter,
-  top for xcharge and xtransfer, and vdrv for the rest. The bootstrap capacitor is on the outer
-  side.
+  top for xcharge and xtransfer, and vdrv for the rest. The NMOS row starts with its two thin-oxide
+  devices, the input inverter and the lower half of the plate's ground stack.
+- The 4 pF bootstrap capacitor is on the outer side, drawn 73 um long and 36.5 um high so that
+  it ends below the axis, clear of the mirrored driver's capacitor.
 - Each switch is drawn as two parallel halves (w=40u, ng=4) with the schematic's finger width
   of 10 um. One half is in each row of the array, and the second row repeats the first in reverse
   order, so the four switches share one centroid. Every half has a dummy (w=20u, ng=2, every
@@ -31,16 +33,17 @@ gnd is the only substrate net. Every port is labelled on its Metal3 track in the
 Results
 -------
 
-Figures from ``signoff run signoff/rz_core.toml`` in the clean-clone ``.ci/run`` of commit 9c8fa4c (extracted layout, capacitance only):
+Figures from ``signoff run signoff/rz_core.toml`` on commit c575ff6 (extracted layout, capacitance only):
 
 ============================== ==========================================
 Check                          Result
 ============================== ==========================================
 DRC                            no violation
-LVS                            112 devices and 12 ports match
-Extracted wiring               865 fF
-Area                           19,410 um2
-Track switch on-resistance     24.6 ohm (tt), 24.0 ohm (slow), 25.1 ohm (fast)
+LVS                            104 devices and 12 ports match
+Extracted wiring               1032 fF
+Area                           26,134 um2
+Track switch on-resistance     24.5 ohm (tt), 23.8 ohm (slow), 25.0 ohm (fast)
+Planted fault (one finger off) caught by LVS
 ============================== ==========================================
 
 The on-resistance bench (benches/rz_ron.sp) holds outp at 0.4 V, returns x_p to gnd through
@@ -58,6 +61,6 @@ heavier than the estimates:
 ===================== ========= ==========================
 Net                   Estimate  Extracted
 ===================== ========= ==========================
-switch gates          20 fF     32 fF to 35 fF
-bottom plate          20 fF     31 fF (17 fF of it to gnd)
+switch gates          20 fF     35 fF to 38 fF
+bottom plate          20 fF     57 fF (28 fF of it to gnd)
 ===================== ========= ==========================

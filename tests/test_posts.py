@@ -76,6 +76,12 @@ def transient(targets, track_edges=None, bumps=None, vlow=(), extra_edges=1, tai
         "v(outn)": 0.05 - difference / 2,
         "v(xdut.xrz.gtp)": pulses(time, tracks, 2.5),
         "v(xdut.xrz.grp)": pulses(time, resets, 2.0, fall=200e-12),
+        "v(xdut.xrz.gtn)": pulses(time, tracks, 2.5),
+        "v(xdut.xrz.grn)": pulses(time, resets, 2.0, fall=200e-12),
+        "v(xdut.y_p)": np.zeros_like(time),
+        "v(xdut.y_n)": np.zeros_like(time),
+        "v(xdut.phi_l)": pulses(time, [(edge + 0.45e-9, edge + 2.7e-9) for edge in edges], 1.2),
+        "@n.xvth.nsg13_hv_nmos[vth]": np.full_like(time, 0.6),
         "v(xdut.xrz.x)": np.full_like(time, 0.3),
         "v(xdut.xrz.y)": triangles(time, 0.0, [(STRESS_TIME, -0.3, 0.2e-9)]),
         "v(xdut.vlow)": triangles(time, 1.0, vlow),
@@ -172,6 +178,14 @@ def test_steps_known_answer(tmp_path):
     assert figures["max_terminal_v"] == pytest.approx(3.6, abs=1e-6)
     assert figures["vlow_droop_mv"] == pytest.approx(30.0, abs=0.5)
     assert "xdut.xrz.xboot (cap_cmim), plus above minus at 33.300 ns" in process.stdout
+    # tracks 2.35 ns between 50 ps edges; resets 2.35 ns with a 50 ps rise and a 200 ps fall
+    assert figures["track_phase_ns"] == pytest.approx(2.35, abs=1e-3)
+    assert figures["reset_phase_ns"] == pytest.approx(2.425, abs=1e-3)
+    assert figures["track_time_ns"] == pytest.approx(2.35, abs=1e-3)
+    # phi_l crosses mid-swing 25 ps into its fall at 2.7 ns, and a track conducts 13 ps into its rise at 2.85 ns
+    assert figures["latch_margin_ps"] == pytest.approx(138, abs=1.5)
+    assert figures["vgs_spread_mv"] > 300
+    assert "worst vgs spread" in process.stdout and "error area code 255" in process.stdout
 
 
 def test_steps_track_error_larger(tmp_path):

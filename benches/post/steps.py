@@ -6,7 +6,7 @@ import numpy as np
 
 # The package sits at the project root, which is not on the path of a script.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from measure import bench, fitting, timing  # noqa: E402
+from measure import bench, fitting, switches, timing  # noqa: E402
 
 FULL_SCALE = 255
 
@@ -42,6 +42,7 @@ def measure(arguments):
     all_samples = bench.coded_samples(waves, arguments.rz, codes)
     droop = vlow_droop(waves, arguments.vlow, codes, all_samples)
     stress = bench.device_stress(waves)
+    switching, switch_words = switches.measure(waves, arguments.rz, samples, arguments.vth)
 
     bench.report({
         "function_error_lsb": max(track_error, residue_error),
@@ -49,7 +50,8 @@ def measure(arguments):
         "residue_lsb": residue_error,
         "max_terminal_v": stress.volts,
         "vlow_droop_mv": droop * 1e3,
-    }, [bench.stress_words(stress)])
+        **switching,
+    }, [bench.stress_words(stress), *switch_words])
 
 
 def main():
@@ -58,6 +60,7 @@ def main():
     parser.add_argument("--rz", required=True, help="hierarchical prefix of the rz_core instance, such as xdut.xrz")
     parser.add_argument("--skip", type=int, default=0, help="start-up tracks left out of the errors")
     parser.add_argument("--vlow", default="xdut.vlow", help="node of the vlow rail")
+    parser.add_argument("--vth", default="@n.xvth.nsg13_hv_nmos[vth]", help="vector of the switch replica's threshold")
     arguments = parser.parse_args()
     bench.run(lambda: measure(arguments))
 

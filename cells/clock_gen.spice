@@ -49,15 +49,20 @@ xtd2_n t_del td1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u p
 xtd2_p t_del td1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
 * LATCH OPEN DELAY
-* long-channel inverters, about 0.15 ns each at tt, follow the RZ drivers' turn-off delay over corners
+* six long-channel inverters, about 0.15 ns each at tt, which follow the RZ drivers' turn-off
+* delay over the corners
 xld1_n ld1 r_pre gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xld1_p ld1 r_pre dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 xld2_n ld2 ld1 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xld2_p ld2 ld1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 xld3_n ld3 ld2 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xld3_p ld3 ld2 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
-xld4_n r_late ld3 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xld4_p r_late ld3 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xld4_n ld4 ld3 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xld4_p ld4 ld3 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xld5_n ld5 ld4 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xld5_p ld5 ld4 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xld6_n r_late ld5 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xld6_p r_late ld5 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 
 * OUTPUT BUFFERS
 xtb1_n tb1 t_pre gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u

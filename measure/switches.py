@@ -138,9 +138,11 @@ def latch_margins(time, latch, starts, stops):
 # BENCH
 
 def threshold(waves, vector):
-    if vector not in waves:
+    # ngspice writes a saved device parameter as a voltage vector
+    keys = [key for key in (vector, f"v({vector})") if key in waves]
+    if not keys:
         raise KeyError(f"threshold vector {vector} is not in the waveforms")
-    vth = float(np.median(waves[vector]))
+    vth = float(np.median(waves[keys[0]]))
     if not VTH_RANGE[0] < vth < VTH_RANGE[1]:
         raise ValueError(f"threshold {vth:.3g} V from {vector} is outside {VTH_RANGE[0]} to {VTH_RANGE[1]} V")
     return vth

@@ -155,6 +155,8 @@ def test_latch_open_through_track_fails():
 def test_threshold_read_and_checked():
     waves = {"time": TIME, "vth": np.full_like(TIME, 0.637)}
     assert switches.threshold(waves, "vth") == pytest.approx(0.637)
+    written = {"time": TIME, "v(@n.xvth.nsg13_hv_nmos[vth])": np.full_like(TIME, 0.712)}
+    assert switches.threshold(written, "@n.xvth.nsg13_hv_nmos[vth]") == pytest.approx(0.712)
     with pytest.raises(KeyError):
         switches.threshold(waves, "@n.xvth.nsg13_hv_nmos[vth]")
     with pytest.raises(ValueError, match="outside"):

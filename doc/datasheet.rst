@@ -26,8 +26,8 @@ Topologies
    * - rz_core
      - Return-to-zero switch quad, drawn (layout/rz_core.py): an NMOS track switch from x to out
        and an NMOS reset switch from out to y a side. Each switch has its own bootstrap driver
-       (2 pF MIM capacitor precharged from vboot, self-timed level shifter from its 1.2 V phase,
-       bottom plate joined to the switch's source once the gate is charged). The four switches
+       (4 pF MIM capacitor precharged from vboot, self-timed level shifter from its 1.2 V phase,
+       bottom plate joined to the switch's source one stage before the gate is charged). The four switches
        share one centroid and the four drivers are one drawn cell placed four times.
    * - rz_load
      - The 100 ohm rppd track resistor from x and reset resistor from y to gnd a side, and NMOS

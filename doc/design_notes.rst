@@ -78,7 +78,9 @@ switch about 0.8 ns after phi_t fell, after x had started to move. Each bootstra
 starts both edges at an hv NMOS whose gate is the 1.2 V phase. Turn-on is a short pulse that ends
 itself once the switch is on, turn-off pulls the state node down directly, and weak paths hold
 the state. The bootstrap capacitor's bottom plate stays on gnd until the gate has charged and is
-then joined to the source, so that the gate charge does not come out of the output.
+then joined to the source, so that the gate charge does not come out of the output. That left
+the gate referred to gnd through the output transient, and the note on the bootstrap plate
+(below) replaces this sequence.
 
 Sequencer clock in power-down
 -----------------------------
@@ -527,3 +529,68 @@ buffer, because remove_buffers given no instance takes every buffer of the desig
 reads 6.69 uA, 3.49 uA from dvdd and 3.20 uA from avdd, against 10 uA; the device-voltage figure
 is unchanged at 3.6313 V. The run took 4.6 minutes against 12 to 14 with the clock buffers
 toggling.
+
+Bootstrap plate joined late, and short phases
+---------------------------------------------
+
+The bottom plate of each bootstrap capacitor stayed on gnd until late fell, two gate delays after
+off, so the gate was referred to gnd through the output transient, which is over within about
+0.3 ns. A trial deck of clock_gen, rz_core and rz_load with the cascode replaced by code-stepped
+current sources (under build/, not in the project) showed the track switch's Vgs 30 ps after it
+started to conduct at 1.55 to 1.74 V depending on the code, and a spread over codes of 205 mV for
+track and 86 mV for reset at tt (baseline 0be7c98). The plate is now linked to the source by on,
+one stage ahead of xtransfer, through a 40 um xlink that carries the gate's turn-on charge. The
+plate's ground is a stack of an hv NMOS on late and a thin-oxide NMOS on phase_b, so it opens one
+stage before the link closes and closes two stages after off rises. The same trial deck then read
+42 mV for track at tt.
+
+Linked by on alone, the plate floated from the fall of on until the gate was discharged, and the
+rise of transfer_off kicked gate and plate by 60 to 90 mV at the end of every phase, which the
+spread picked up (47 mV at tt in the trial deck). xlink_keep on late_b now holds the plate on the
+source until the gate is off.
+
+With 2 pF and a precharge path of about 0.55 kohm the plate reached only 1.81 to 1.83 V of
+vboot's 1.87 V at slow, depending on the previous code, and the gate and well charge that depends
+on the source level moved Vgs by 20 mV between codes 6 and 238 at tt. The capacitor is now 4 pF
+and xcharge and the ground stack are twice as wide. A further try with xtransfer and xdischarge
+at 40 um slowed off and transfer_off and raised the spread at slow to 84 mV, so it was not kept.
+
+Track lasted 2.11 ns at tt and 1.93 ns at slow in the trial deck. The nonoverlap chains are now
+two inverters a side, and track ends two inverters after clk_g, so mid-track moves 70 to 130 ps
+later rather than earlier. That let phi_l rise 480 ps before the track gates were below
+threshold at tt, with the former buffer (335 ps before them on 0be7c98). phi_l now rises off a
+delayed copy of r_pre and falls with r_pre. Four delay stages still opened the latches 75 ps
+early at slow (steps, extracted core, 3481db8), and six (1ca1173) leave 282 to 401 ps.
+
+The gaps of a fixed delay scale about four to one between slow and fast (270 and 62 ps at the
+gates in the steps runs below), so both phases cannot reach 2.25 ns at slow while the gap stays
+positive at fast. ``signoff sim`` of the steps bench on 8f420ec (schematic blocks, rz_core
+extracted) reads:
+
+================== ========= ========= =========
+Figure             tt        slow      fast
+================== ========= ========= =========
+vgs_spread_mv      60.4      63.9      69.5
+track_phase_ns     2.171     2.037     2.247
+reset_phase_ns     2.194     2.073     2.246
+nonoverlap_ps      145       270       62
+latch_margin_ps    393       282       401
+function_error_lsb 0.210     0.412     0.312
+max_terminal_v     3.2994    2.9694    3.6293
+================== ========= ========= =========
+
+The spread is the largest over the phase of the max-minus-min over the coded samples of Vgs, each
+aligned at the time its Vgs rises through the threshold of a copy of the switch at zero
+source-bulk voltage in the deck (0.637, 0.732 and 0.538 V). Through most of the phase it is 30 to
+40 mV. Its worst is in the last 100 ps before the gate falls, where on falls over about 250 ps
+and couples the 40 um link's gate into the source, and at fast also 150 ps after conduction
+starts, where the gate follows the top plate through xtransfer while the source moves. Both are
+left open. The first coded samples also carry vboot's settling from an operating point without
+switching load (2.191 V falling to 2.171 V at tt), but leaving three more samples out lowers the
+spread by 7 mV at most.
+
+The later track leaves the summing node more time. ``signoff sim`` of the settle bench on 8f420ec
+(schematic blocks, rz_core extracted) reads 0.238, 0.042 and 0.391 LSB at tt, slow and fast, and
+0.176 LSB at ss, 2.97 V, -40 C with rppd and MIM at bcs (crossings configuration), against 0.38,
+0.72, 0.39 and 0.97 LSB before. ``signoff run`` of the drawn core's own configuration on c575ff6
+passes, with the track switch at 24.5, 23.8 and 25.0 ohm at tt, slow and fast.

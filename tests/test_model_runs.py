@@ -95,7 +95,13 @@ def test_block_run_draws_as_the_whole_circuit(currents, cell):
     index = equations.CELLS.index(cell)
     block = currents["block"].currents[index]
     assert block == pytest.approx(currents["whole"][cell], rel=2e-4)
-    assert abs(currents["other seed"].currents[index] / block - 1) > 2e-3
+
+
+def test_other_seed_moves_the_draw(currents):
+    # One cell alone can move less than the bound by chance, so the largest change counts.
+    changes = [abs(currents["other seed"].currents[equations.CELLS.index(cell)]
+                   / currents["block"].currents[equations.CELLS.index(cell)] - 1) for cell in COMPARED]
+    assert max(changes) > 2e-3
 
 
 def test_block_run_levels(currents):

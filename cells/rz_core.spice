@@ -48,8 +48,8 @@ xdelay_late2 late_b late vdrv gnd rz_inverter wn=4u wp=4u ; delay.csv hv_inverte
 * phase_b opens the ground stack one stage before on rises, and late closes it two stages after
 * off rises. xlink_keep holds the plate on the source while the gate discharges, because a
 * floating plate is kicked by xtransfer's gate and takes the gate with it.
-xlink bottom on source gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; mos.csv hv_nmos L=0.45 slow Vgs=1.5: 65 ohm under the gate charge current, whose drop depends on the source level
-xlink_keep bottom late_b source gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mos.csv hv_nmos L=0.45 slow Vgs=1.5: 0.6 kohm, holds only
+xlink bottom on source gnd sg13_hv_nmos w=64u l=0.45u ng=8 as=14.56p ad=12.16p ps=99.28u pd=67.04u ; mos.csv hv_nmos L=0.45 slow Vgs=1.5: 40 ohm, whose drop under the gate charge current depends on the source level
+xlink_keep bottom late_b source gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; mos.csv hv_nmos L=0.45 slow Vgs=1.5: 0.2 kohm, holds the plate while xlink opens at a source-dependent level of on
 xground bottom late ground_mid gnd sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; mos.csv hv_nmos L=0.45 slow Vgs=1.8: 65 ohm
 xground_arm ground_mid phase_b gnd gnd sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; mos.csv lv_nmos L=0.13 slow Vgs=1.1: 45 ohm, sees at most the source level
 

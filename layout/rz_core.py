@@ -180,8 +180,8 @@ NMOS_ROW = [  # name, kind, w, l, ng, drain, gate, source
     ("late2_n", "nmosHV", "4u", "0.45u", 1, "late", "late_b", "gnd"),
     ("discharge", "nmosHV", "20u", "0.45u", 2, "gate", "off", "gnd"),
     ("ground", "nmosHV", "32u", "0.45u", 4, "bottom", "late", "ground_mid"),
-    ("link", "nmosHV", "40u", "0.45u", 4, "bottom", "on", "source"),
-    ("link_keep", "nmosHV", "4u", "0.45u", 1, "bottom", "late_b", "source"),
+    ("link", "nmosHV", "64u", "0.45u", 8, "bottom", "on", "source"),
+    ("link_keep", "nmosHV", "12u", "0.45u", 2, "bottom", "late_b", "source"),
 ]
 PMOS_ROW = [  # name, kind, w, l, ng, drain, gate, source
     ("invert_p", "pmos", "4u", "0.13u", 1, "phase_b", "phase", "dvdd"),

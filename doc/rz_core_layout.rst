@@ -33,16 +33,16 @@ gnd is the only substrate net. Every port is labelled on its Metal3 track in the
 Results
 -------
 
-Figures from ``signoff run signoff/rz_core.toml`` on commit c575ff6 (extracted layout, capacitance only):
+Figures from ``signoff run signoff/rz_core.toml`` on commit 3791c69 (extracted layout, capacitance only):
 
 ============================== ==========================================
 Check                          Result
 ============================== ==========================================
 DRC                            no violation
 LVS                            104 devices and 12 ports match
-Extracted wiring               1032 fF
-Area                           26,134 um2
-Track switch on-resistance     24.5 ohm (tt), 23.8 ohm (slow), 25.0 ohm (fast)
+Extracted wiring               1086 fF
+Area                           26,886 um2
+Track switch on-resistance     24.7 ohm (tt), 24.1 ohm (slow), 25.3 ohm (fast)
 Planted fault (one finger off) caught by LVS
 ============================== ==========================================
 
@@ -61,6 +61,6 @@ heavier than the estimates:
 ===================== ========= ==========================
 Net                   Estimate  Extracted
 ===================== ========= ==========================
-switch gates          20 fF     35 fF to 38 fF
-bottom plate          20 fF     57 fF (28 fF of it to gnd)
+switch gates          20 fF     36 fF to 39 fF
+bottom plate          20 fF     61 fF (29 fF of it to gnd)
 ===================== ========= ==========================

@@ -178,9 +178,15 @@ def measure(waves, rz, samples, vth_vector):
         output = bench.voltage(waves, f"out{side}")
         areas[side] = (track_areas(time, output, track), reset_areas(time, output, reset))
 
+    edges = bench.clock_edges(waves)
+    turn_on = {}
     for name in SWITCHES:
         spreads[name] = aligned_spread(time, vgs[name], found[name].conduction, found[name].turn_off)
-        words.append(f"vgs spread {name} {spreads[name][0] * 1e3:.2f} mV at {spreads[name][1] * 1e12:.0f} ps after conduction starts")
+        spread, offset = spreads[name]
+        starts = found[name].conduction - edges[np.searchsorted(edges, found[name].conduction) - 1]
+        turn_on[name] = float(np.ptp(starts))
+        words.append(f"vgs spread {name} {spread * 1e3:.2f} mV at {offset * 1e12:.0f} ps after conduction starts; conduction starts "
+                     f"{starts.min() * 1e9:.3f} to {starts.max() * 1e9:.3f} ns after its clk edge")
     worst = max(spreads, key=lambda name: spreads[name][0])
     words.append(f"worst vgs spread {worst}")
 
@@ -197,8 +203,8 @@ def measure(waves, rz, samples, vth_vector):
     gaps += [nonoverlap(time, vgs[f"track_{side}"], vgs[f"reset_{side}"], vth, first_edge) for side in ("p", "n")]
     # The latch must stay closed from the first track switch conducting to the last one off.
     starts = np.minimum(found["track_p"].conduction, found["track_n"].conduction)
-    stops = np.array([max(timing.crossings(time, vgs[f"track_{side}"], vth, "falling")[
-        timing.crossings(time, vgs[f"track_{side}"], vth, "falling") > start][0] for side in ("p", "n")) for start in starts])
+    falls = [timing.crossings(time, vgs[f"track_{side}"], vth, "falling") for side in ("p", "n")]
+    stops = np.array([max(fall[fall > start][0] for fall in falls) for start in starts])
     latch = bench.voltage(waves, f"{parent}.phi_l" if parent else "phi_l")
     closed, opened = latch_margins(time, latch, starts, stops)
     words.append(f"phi_l falls at least {closed.min() * 1e12:.0f} ps before a track switch conducts and rises at least "
@@ -210,6 +216,7 @@ def measure(waves, rz, samples, vth_vector):
         "track_phase_ns": track_time * 1e9,
         "reset_phase_ns": reset_time * 1e9,
         "nonoverlap_ps": min(gaps) * 1e12,
+        "turn_on_spread_ps": max(turn_on.values()) * 1e12,
         "latch_margin_ps": float(min(closed.min(), opened.min())) * 1e12,
     }
     return figures, words

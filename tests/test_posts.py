@@ -185,6 +185,9 @@ def test_steps_known_answer(tmp_path):
     # phi_l crosses mid-swing 25 ps into its fall at 2.7 ns, and a track conducts 13 ps into its rise at 2.85 ns
     assert figures["latch_margin_ps"] == pytest.approx(138, abs=1.5)
     assert figures["vgs_spread_mv"] > 300
+    # every gate rises at the same time after its clk edge, and the synthetic output has moved
+    # towards its code by about 1 ps worth before a track's Vgs reaches the threshold
+    assert figures["turn_on_spread_ps"] == pytest.approx(0.0, abs=2.0)
     assert "worst vgs spread" in process.stdout and "error area code 255" in process.stdout
 
 

@@ -38,7 +38,7 @@ xcd2_p clk_late clk_late_b dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p p
 
 * NONOVERLAP DELAYS
 * Two inverters a side. The RZ drivers add their own turn-on delay, so a gate crosses its source
-* plus Vth only after the other gate is below its own (66 ps to spare at fast).
+* plus Vth only after the other gate is below its own (68 ps to spare at fast in the steps bench).
 xrd1_n rd1 r_pre gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xrd1_p rd1 r_pre dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xrd2_n r_del rd1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u

@@ -539,7 +539,7 @@ off, so the gate was referred to gnd through the output transient, which is over
 current sources (under build/, not in the project) showed the track switch's Vgs 30 ps after it
 started to conduct at 1.55 to 1.74 V depending on the code, and a spread over codes of 205 mV for
 track and 86 mV for reset at tt (baseline 0be7c98). The plate is now linked to the source by on,
-one stage ahead of xtransfer, through a 40 um xlink that carries the gate's turn-on charge. The
+one stage ahead of xtransfer, through xlink, which carries the gate's turn-on charge. The
 plate's ground is a stack of an hv NMOS on late and a thin-oxide NMOS on phase_b, so it opens one
 stage before the link closes and closes two stages after off rises. The same trial deck then read
 42 mV for track at tt.
@@ -562,35 +562,49 @@ threshold at tt, with the former buffer (335 ps before them on 0be7c98). phi_l n
 delayed copy of r_pre and falls with r_pre. Four delay stages still opened the latches 75 ps
 early at slow (steps, extracted core, 3481db8), and six (1ca1173) leave 282 to 401 ps.
 
-The gaps of a fixed delay scale about four to one between slow and fast (270 and 62 ps at the
+The gaps of a fixed delay scale about four to one between slow and fast (257 and 68 ps at the
 gates in the steps runs below), so both phases cannot reach 2.25 ns at slow while the gap stays
-positive at fast. ``signoff sim`` of the steps bench on 8f420ec (schematic blocks, rz_core
-extracted) reads:
+positive at fast. Track and reset reach 2.23 ns at fast and stay short at tt and slow.
+
+At fast the spread of Vgs came from the link. Its drop under the gate's turn-on charge and the
+level of on at which it opens both depend on the source level, and the plate dipped by 42 mV for
+code 255 and by 63 mV for code 0 as on fell (steps at fast, cells of 3481db8). xlink is now 64 um
+and xlink_keep 12 um, which took the spread at fast from 69.5 mV (1ca1173) to 56.9 mV (3791c69).
+The heavier on moved it at slow from 63.9 to 67.8 mV.
+
+The worst spread at tt and slow lies in the last 150 ps before the gate falls, and it follows
+from when each track starts rather than from the plate. vdrv sags from about 2.25 V to 1.98 V at
+tt after full-scale steps, because the cells' level shifters and drivers switch from it, and the
+RZ level shifter's delay from phi_t to on moves from 445 to 503 ps with it. A track's conduction
+start then moves by up to 44 ps at tt and 80 ps at slow after its clk edge, and the end of the
+phase sits at a different offset from the start of each sample. The figure turn_on_spread_ps
+gives this spread. Making the RZ turn-on independent of vdrv, or keeping vdrv still, is left
+open. It moves the track's start, and so the period area, by the code history, which matters to
+the error areas as well as to the spread.
+
+``signoff sim`` of the steps and settle benches on dafc75e (schematic blocks, rz_core extracted;
+the steps runs at tt and fast were simulated on 3791c69, whose cells and deck are the same)
+reads:
 
 ================== ========= ========= =========
 Figure             tt        slow      fast
 ================== ========= ========= =========
-vgs_spread_mv      60.4      63.9      69.5
-track_phase_ns     2.171     2.037     2.247
-reset_phase_ns     2.194     2.073     2.246
-nonoverlap_ps      145       270       62
-latch_margin_ps    393       282       401
-function_error_lsb 0.210     0.412     0.312
+vgs_spread_mv      60.5      67.8      56.9
+track_phase_ns     2.152     2.027     2.229
+reset_phase_ns     2.182     2.067     2.231
+nonoverlap_ps      154       257       68
+turn_on_spread_ps  44        80        27
+latch_margin_ps    344       201       367
+function_error_lsb 0.292     0.437     0.305
 max_terminal_v     3.2994    2.9694    3.6293
+settle error_lsb   0.229     0.046     0.384
 ================== ========= ========= =========
 
 The spread is the largest over the phase of the max-minus-min over the coded samples of Vgs, each
 aligned at the time its Vgs rises through the threshold of a copy of the switch at zero
 source-bulk voltage in the deck (0.637, 0.732 and 0.538 V). Through most of the phase it is 30 to
-40 mV. Its worst is in the last 100 ps before the gate falls, where on falls over about 250 ps
-and couples the 40 um link's gate into the source, and at fast also 150 ps after conduction
-starts, where the gate follows the top plate through xtransfer while the source moves. Both are
-left open. The first coded samples also carry vboot's settling from an operating point without
-switching load (2.191 V falling to 2.171 V at tt), but leaving three more samples out lowers the
-spread by 7 mV at most.
-
-The later track leaves the summing node more time. ``signoff sim`` of the settle bench on 8f420ec
-(schematic blocks, rz_core extracted) reads 0.238, 0.042 and 0.391 LSB at tt, slow and fast, and
-0.176 LSB at ss, 2.97 V, -40 C with rppd and MIM at bcs (crossings configuration), against 0.38,
-0.72, 0.39 and 0.97 LSB before. ``signoff run`` of the drawn core's own configuration on c575ff6
-passes, with the track switch at 24.5, 23.8 and 25.0 ohm at tt, slow and fast.
+40 mV. The worst device in every steps run is xda_sw in bias. At ss, 2.97 V, -40 C with rppd and
+MIM at bcs the settle bench reads 0.157 LSB (crossings configuration), against 0.97 LSB before, and
+0.38, 0.72 and 0.39 LSB at tt, slow and fast before. ``signoff run`` of the drawn core's own
+configuration on 3791c69 passes, with the track switch at 24.7, 24.1 and 25.3 ohm at tt, slow and
+fast.

@@ -1,4 +1,4 @@
-.subckt bias avdd dvdd gnd iref bias_en vbp vcas1 vcas2 vbleed vlow vdrv vboot
+.subckt bias avdd dvdd gnd iref bias_en vbp vcas1 vcas2 vbleed vlow vdrv vboot vdrv_rz
 
 * ENABLE LEVEL SHIFTER
 * These devices sit on avdd and switch only at power-down entry and exit. The shifter's inputs
@@ -137,4 +137,14 @@ xvboot_c vboot gnd cap_cmim w=183u l=183u
 xvdrv_pd vdrv en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xvboot_pd vboot en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xvlow_pd vlow en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* RZ DRIVER RAIL
+* A follower of its own for the RZ drivers, so that the cells' level shifters and drivers, whose
+* load depends on the code, cannot move the RZ turn-on delay. The drivers draw the same charge
+* every period, and the rail's ripple repeats from sample to sample.
+xmn_rz nrz vbn gnd gnd sg13_hv_nmos w=5.45u l=1u as=1.64p ad=1.64p ps=12u pd=12u ; a quarter of xmn_dr, 25 uA standing, 83 uW at tt
+xsw_rz vdrv_rz en_h nrz gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xfr avdd gfol vdrv_rz gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u ; as xfd, so the rail sits about 50 mV under vdrv
+xvdrv_rz_c vdrv_rz gnd cap_cmim w=130u l=130u ; 25 pF, about 50 mV of ripple a period at tt
+xvdrv_rz_pd vdrv_rz en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 .ends bias

@@ -1,7 +1,7 @@
 .subckt dac_core avdd dvdd gnd iref clk clk_en hold bias_en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 outp outn
 
 * BIAS AND CLOCKS
-xbias avdd dvdd gnd iref bias_en vbp vcas1 vcas2 vbleed vlow vdrv vboot bias
+xbias avdd dvdd gnd iref bias_en vbp vcas1 vcas2 vbleed vlow vdrv vboot vdrv_rz bias
 xclk dvdd gnd clk clk_en hold phi_t phi_r phi_l clock_gen
 
 * THERMOMETER CELLS
@@ -29,7 +29,7 @@ xb3 avdd dvdd gnd vbp vdrv vlow b3 phi_l sum_p sum_n current_cell units=8
 
 * CASCODE AND OUTPUT STAGE
 xcas avdd gnd vcas1 vcas2 vbleed sum_p sum_n x_p x_n cascode
-xrz dvdd gnd vdrv vboot phi_t phi_r x_p x_n y_p y_n outp outn rz_core
+xrz dvdd gnd vdrv_rz vboot phi_t phi_r x_p x_n y_p y_n outp outn rz_core
 xrzl dvdd gnd vdrv hold x_p x_n y_p y_n outp outn rz_load
 
 * WIRE LOADS
@@ -37,5 +37,6 @@ xrzl dvdd gnd vdrv hold x_p x_n y_p y_n outp outn rz_load
 xw_vbp vbp avdd cparasitic c=200f
 xw_vlow vlow gnd cparasitic c=200f
 xw_vdrv vdrv gnd cparasitic c=200f
+xw_vdrv_rz vdrv_rz gnd cparasitic c=50f
 xw_clk clk gnd cparasitic c=20f
 .ends dac_core

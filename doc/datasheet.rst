@@ -26,22 +26,25 @@ Topologies
    * - rz_core
      - Return-to-zero switch quad, drawn (layout/rz_core.py): an NMOS track switch from x to out
        and an NMOS reset switch from out to y a side. Each switch has its own bootstrap driver
-       (4 pF MIM capacitor precharged from vboot, self-timed level shifter from its 1.2 V phase,
-       bottom plate joined to the switch's source one stage before the gate is charged). The four switches
-       share one centroid and the four drivers are one drawn cell placed four times.
+       (4 pF MIM capacitor precharged from vboot, self-timed level shifter from its 1.2 V phase
+       to vdrv_rz, bottom plate joined to the switch's source one stage before the gate is
+       charged). The four switches share one centroid and the four drivers are one drawn cell
+       placed four times.
    * - rz_load
      - The 100 ohm rppd track resistor from x and reset resistor from y to gnd a side, and NMOS
        clamps that hold the outputs at gnd while hold is asserted, with their level shifter.
    * - clock_gen
-     - NOR-based nonoverlapping two-phase generator with four-inverter feedback delays, clock gate
-       on clk_en, track phase blocked by hold, phi_l buffer for the latches.
+     - NAND-based nonoverlapping two-phase generator (reset waits for the end of track through an
+       rppd link, track for the end of reset through two inverters), clock gate on clk_en, track
+       phase blocked by hold, phi_l buffer for the latches opened six stages after phi_r.
    * - bias
      - NMOS reference mirror from the 50 uA input, PMOS diode references for vbp and vbleed at
        200 uA, a 200 uA resistor string for the cascode gates (0.05 V and 0.45 V), a replica
        chain (a resistor for the source's drop, a diode at the steering switch's density) and a
        sinking PMOS follower for vlow (150 pF, 1 mA), NMOS source followers for vdrv and vboot
-       (50 pF each) whose gate line sits 25 mV under avdd, and power-down switches on every
-       branch behind a slow enable level shifter.
+       (50 pF each) and for vdrv_rz, the RZ drivers' own rail (25 pF, 25 uA standing), whose
+       gate line sits 25 mV under avdd, and power-down switches on every branch behind a slow
+       enable level shifter.
    * - sequencer
      - Synchronous SystemVerilog state machine (OFF, WAKE, RUN) with a two-flop reset
        synchroniser, falling-edge launch of clk_en and hold, and latch-based clock gates that
@@ -111,8 +114,8 @@ Power-down and wake-up
 ----------------------
 
 pd asserts hold at once and drops clk_en, then bias_en and ref_en. Every bias branch then opens
-at a series switch, the NMOS gate line and the rails vdrv, vboot and vlow go to gnd, iref flows to
-gnd through the macro's own switch, and the vlow replica chain is cut at its top. The sequencer's
+at a series switch, the NMOS gate line and the rails vdrv, vdrv_rz, vboot and vlow go to gnd,
+iref flows to gnd through the macro's own switch, and the vlow replica chain is cut at its top. The sequencer's
 registers are held in reset behind latch-based clock gates.
 
 When pd falls it is synchronised to clk (two flops), bias_en and ref_en rise, and the sequencer

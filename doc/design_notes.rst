@@ -608,3 +608,79 @@ MIM at bcs the settle bench reads 0.157 LSB (crossings configuration), against 0
 0.38, 0.72 and 0.39 LSB at tt, slow and fast before. ``signoff run`` of the drawn core's own
 configuration on 3791c69 passes, with the track switch at 24.7, 24.1 and 25.3 ohm at tt, slow and
 fast.
+
+A rail of its own for the RZ drivers, and shorter gaps
+------------------------------------------------------
+
+The RZ drivers now run from vdrv_rz, a follower of their own in bias (xfr, 200 um like xfd, gate
+on gfol, 25 pF, a 25 uA sink from a vbn mirror with a series switch, and a clamp to gnd in
+power-down). The sink adds 83 uW at tt. The drivers draw the same charge every period, so the
+rail's ripple (2.105 to 2.154 V at tt, 1.752 to 1.780 V at slow, 2.448 to 2.523 V at fast)
+repeats from sample to sample, while vdrv still moves by 146, 90 and 221 mV with the cells' load.
+With the rail alone and clock_gen unchanged (steps on a290559 with the rail, not committed),
+turn_on_spread_ps fell from 44, 80 and 27 to 6.4, 7.3 and 4.3 ps, and the reset phase no longer
+depends on the code. The Vgs spread moved to 64.8, 55.0 and 55.6 mV, so the turn-on was not its
+main cause.
+
+The worst spread at tt and slow lies at the very end of the window, which is the turn-off start,
+the last time the gate is within 2% of its swing of the plateau. That end admits the first 60 mV
+of the gate's own fall, whose path down from the plateau differs between samples with the source
+level. On e2f836e the spread of track_n at tt is 38 to 41 mV from 500 ps after conduction starts
+to 300 ps before the window ends and 67.4 mV at its last point. At slow the same stretch of
+track_p reads 45 to 53 mV, so the slow corner misses on its plateau as well. Small timing changes
+in clock_gen moved the tt figure between 57.9 and 67.4 mV with the plateau unchanged. At fast the
+worst point is 275 ps after conduction starts, in the bootstrap transient. The definition was
+kept.
+
+Track and reset come from NAND gates now, whose waiting edges are series NMOS with the input that
+arrives last next to the output. Reset waits for the end of track through an rppd link (14 um at
+0.5 um) of 57, 53 and 58 ps at tt, slow and fast. The RZ drivers' own turn-on gains most on
+their turn-off at fast, so a gap of gate delays sized for fast grew 2.5 times at slow. From the
+fall of phi_t to the rise of phi_r there are now 79, 98 and 54 ps, against 167, 279 and 112 ps
+before. Track waits for
+the end of reset through two inverters, and track ends one inverter after clk_g. The latch
+delay hangs off phi_r with its six stages.
+
+Two tries failed on the way, each in the steps bench on trial cells not committed:
+
+- An rppd and MIM link with wider NOR pull-ups slowed t_pre's own edges, so every phase moved
+  about 230 ps later at slow and the gaps fell by only 49 ps at clk rise and grew by 32 ps at
+  clk fall.
+- NAND gates with links on both sides and track ending three inverters after clk_g made track
+  2.35 ns and reset 2.07 ns at slow, and the residue 1.26 LSB. With a 10 um link on both sides
+  the residue reached 1.68 LSB. The track driver's turn-on sequence puts a dip and a bump of 30 to 40 mV
+  on both outputs during the last 700 ps of reset, 3.7 mV of it differential and code-dependent.
+  Moving the track start earlier moved the residue read (100 ps before the reset turns off) onto
+  that bump. The residue against the gap at clk fall was 0.44 LSB at 282 ps, 0.86 LSB at 187 ps
+  and 1.27 LSB at 158 ps at slow, which is why track still waits on gate delays.
+``signoff sim`` of the steps and settle benches on e2f836e (schematic blocks, rz_core extracted)
+reads:
+
+================== ========= ========= =========
+Figure             tt        slow      fast
+================== ========= ========= =========
+vgs_spread_mv      67.4      63.2      55.6
+worst switch       track_n   track_p   track_n
+track_phase_ns     2.264     2.208     2.300
+reset_phase_ns     2.265     2.255     2.287
+nonoverlap_ps      57.8      74.8      20.1
+turn_on_spread_ps  4.2       9.9       3.6
+latch_margin_ps    512       415       482
+function_error_lsb 0.566     0.857     0.361
+residue_lsb        0.566     0.857     0.361
+max_terminal_v     3.2995    2.9695    3.6294
+settle error_lsb   0.267     0.074     0.414
+================== ========= ========= =========
+
+Track and reset meet 2.25 ns at tt and fast. At slow the track is 42 ps short, because the gap
+at clk fall cannot shrink further without the residue crossing 1 LSB. Fixing the bump in the
+track driver would free it. The smallest nonoverlap at fast is the first track after the
+operating point, and the steady gaps there are 36 and 48 ps. The crossing configuration reads
+0.162 LSB at ss, 2.97 V, -40 C with rppd and MIM at bcs, and 0.199 to 0.336 LSB at its other
+corners. The powerdown and wake benches were not run on the new clock_gen, whose parked state
+(clk_en low, reset on, latches open) and hold input are unchanged.
+
+The model draw test again asserts for each compared cell that the other seed moves its current
+by more than 0.2%. t5 moves by 0.152% (0.26440 mA with seed 1, 0.26400 mA with seed 2), so its case is an
+expected failure, and the largest change over the compared cells is asserted beside it.
+

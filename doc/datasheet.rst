@@ -115,8 +115,8 @@ Power-down and wake-up
 
 pd asserts hold at once and drops clk_en, then bias_en and ref_en. Every bias branch then opens
 at a series switch, the NMOS gate line and the rails vdrv, vdrv_rz, vboot and vlow go to gnd,
-iref flows to gnd through the macro's own switch, and the vlow replica chain is cut at its top. The sequencer's
-registers are held in reset behind latch-based clock gates.
+iref flows to gnd through the macro's own switch, and the vlow replica chain is cut at its top.
+The sequencer's registers are held in reset behind latch-based clock gates.
 
 When pd falls it is synchronised to clk (two flops), bias_en and ref_en rise, and the sequencer
 counts WAKE_CYCLES = 120 cycles with hold asserted. clk_en rises 8 cycles before the count ends,

@@ -680,6 +680,12 @@ operating point, and the steady gaps there are 36 and 48 ps. The crossing config
 corners. The powerdown and wake benches were not run on the new clock_gen, whose parked state
 (clk_en low, reset on, latches open) and hold input are unchanged.
 
+``signoff run`` of the drawn core's own configuration on e2f836e passes, with the track switch
+at 24.7, 24.1 and 25.3 ohm at tt, slow and fast (rz_core is unchanged since 3791c69). The
+operating-point guesses in benches/guesses name clock_gen nodes that no longer exist, and
+ngspice stops on a .nodeset of a missing node, so ``make guesses`` must be run before any bench.
+The runs above used guesses made that way, which are not committed.
+
 The model draw test again asserts for each compared cell that the other seed moves its current
 by more than 0.2%. t5 moves by 0.152% (0.26440 mA with seed 1, 0.26400 mA with seed 2), so its case is an
 expected failure, and the largest change over the compared cells is asserted beside it.

@@ -164,14 +164,21 @@ def pedestals(waves, rz, skip=0):
 # DEVICE VOLTAGE
 
 def device_stress(waves):
+    """The worst device and every other within terminals.TIE_MARGIN of it, worst first."""
     folder = run_folder()
     devices = netlist.flatten([folder / "run.sp", folder / "cells.spice"])
-    return terminals.worst_stress(devices, waves)
+    return terminals.near_worst(devices, waves)
 
 
-def stress_words(stress):
-    return (f"worst device {stress.device.name} ({stress.device.model}), "
-            f"{stress.high} above {stress.low} at {stress.time * 1e9:.3f} ns")
+def stress_words(stresses):
+    worst, others = stresses[0], stresses[1:]
+    words = (f"worst device {worst.device.name} ({worst.device.model}), "
+             f"{worst.high} above {worst.low} at {worst.time * 1e9:.3f} ns")
+    if not others:
+        return words + f"; no other device within {terminals.TIE_MARGIN * 1e3:.0f} mV"
+    ties = ", ".join(f"{stress.device.name} ({stress.device.model}) {stress.volts:.5f} V, "
+                     f"{stress.high} above {stress.low} at {stress.time * 1e9:.3f} ns" for stress in others)
+    return words + f"; within {terminals.TIE_MARGIN * 1e3:.0f} mV: {ties}"
 
 
 # OUTPUT

@@ -174,6 +174,24 @@ def test_steps_known_answer(tmp_path):
     assert "xdut.xrz.xboot (cap_cmim), plus above minus at 33.300 ns" in process.stdout
 
 
+def test_steps_names_device_close_to_worst(tmp_path):
+    # vlow dips to -0.298 V under xfollow's drain on avdd, 2 mV short of xboot's 3.6 V
+    targets, bumps = steps_targets()
+    waves, _ = transient(targets, bumps=bumps, vlow=VLOW + [(80e-9, -1.298, 0.1e-9)])
+    folder = folder_with(tmp_path, waves, STEPS)
+    code, figures, process = run_post("steps.py", folder, *steps_arguments(tmp_path))
+    assert code == 0, process.stderr
+    assert figures["max_terminal_v"] == pytest.approx(3.6, abs=1e-6)
+    assert ("xdut.xrz.xboot (cap_cmim), plus above minus at 33.300 ns; within 5 mV: "
+            "xdut.xfollow (sg13_hv_nmos) 3.59800 V, d above g at 80.000 ns") in process.stdout
+
+
+def test_steps_no_device_close_to_worst(tmp_path):
+    code, _, process = run_post("steps.py", steps_run(tmp_path), *steps_arguments(tmp_path))
+    assert code == 0, process.stderr
+    assert "at 33.300 ns; no other device within 5 mV" in process.stdout
+
+
 def test_steps_track_error_larger(tmp_path):
     code, figures, process = run_post("steps.py", steps_run(tmp_path, track=0.9, residue=0.2), *steps_arguments(tmp_path))
     assert code == 0, process.stderr

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.netlist import Device
-from measure.terminals import worst_stress
+from measure.terminals import near_worst, worst_stress
 
 TIME = np.linspace(0, 10e-9, 11)
 
@@ -56,3 +56,27 @@ def test_bare_node_names_accepted():
 def test_no_devices_fails():
     with pytest.raises(ValueError):
         worst_stress([], waves())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_near_worst_names_each_close_device(order):
+    devices = [mos("xworst", "a", "0", "0", "0"), mos("xclose", "b", "0", "0", "0"),
+               mos("xfar", "c", "0", "0", "0"), mos("xedge", "0", "e", "0", "0")]
+    found = waves(a=np.full(11, 3.634), b=np.full(11, 3.631), c=np.full(11, 3.628), e=np.full(11, 3.6295))
+    stresses = near_worst(devices[::order], found)
+    assert [stress.device.name for stress in stresses] == ["xworst", "xclose", "xedge"]
+    assert [stress.volts for stress in stresses] == pytest.approx([3.634, 3.631, 3.6295])
+    assert (stresses[2].high, stresses[2].low) == ("g", "d")
+
+
+def test_near_worst_alone():
+    devices = [mos("xworst", "a", "0", "0", "0"), mos("xfar", "b", "0", "0", "0")]
+    stresses = near_worst(devices, waves(a=np.full(11, 3.6), b=np.full(11, 3.5)))
+    assert [stress.device.name for stress in stresses] == ["xworst"]
+
+
+def test_near_worst_margin_is_a_voltage():
+    with pytest.raises(ValueError):
+        near_worst([mos("xm1", "a", "0", "0", "0")], waves(a=np.ones(11)), within=float("nan"))
+    with pytest.raises(ValueError):
+        near_worst([], waves())

@@ -37,8 +37,8 @@ def measure(arguments):
     # delivers the negative of it.
     delivered = -bench.current(waves, "vavdd") - bench.current(waves, "vdvdd")
     mean = timing.average(waves["time"], delivered, arguments.start, arguments.stop)
-    stress = bench.device_stress(waves)
-    bench.report({"current_ua": mean * 1e6, "max_terminal_v": stress.volts}, [bench.stress_words(stress)])
+    stresses = bench.device_stress(waves)
+    bench.report({"current_ua": mean * 1e6, "max_terminal_v": stresses[0].volts}, [bench.stress_words(stresses)])
 
 
 def main():

@@ -41,15 +41,15 @@ def measure(arguments):
 
     all_samples = bench.coded_samples(waves, arguments.rz, codes)
     droop = vlow_droop(waves, arguments.vlow, codes, all_samples)
-    stress = bench.device_stress(waves)
+    stresses = bench.device_stress(waves)
 
     bench.report({
         "function_error_lsb": max(track_error, residue_error),
         "track_error_lsb": track_error,
         "residue_lsb": residue_error,
-        "max_terminal_v": stress.volts,
+        "max_terminal_v": stresses[0].volts,
         "vlow_droop_mv": droop * 1e3,
-    }, [bench.stress_words(stress)])
+    }, [bench.stress_words(stresses)])
 
 
 def main():

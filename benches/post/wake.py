@@ -29,8 +29,8 @@ def measure(arguments):
     lsb = 2 * abs(np.mean(value[-settling.SETTLED_COUNT:])) / FULL_SCALE
     # A pd pulse during wake-up restarts the count, so the last fall is the release.
     wake = settling.wake_time(middle, value, releases[-1], lsb)
-    stress = bench.device_stress(waves)
-    bench.report({"time_us": wake * 1e6, "max_terminal_v": stress.volts}, [bench.stress_words(stress)])
+    stresses = bench.device_stress(waves)
+    bench.report({"time_us": wake * 1e6, "max_terminal_v": stresses[0].volts}, [bench.stress_words(stresses)])
 
 
 def main():

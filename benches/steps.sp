@@ -50,6 +50,18 @@ xdut avdd dvdd 0 iref clk en hold en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t
 xlp outp 0 cap_cmim w=18.26u l=18.26u
 xln outn 0 cap_cmim w=18.26u l=18.26u
 
+* LOAD REPLICAS
+* The output current is read as the current of a copy of each load resistor (rz_load's rppd,
+* same geometry) held at its load's voltage, so it follows the corner's sheet resistance (10%
+* at wcs and bcs) and needs no source inside the macro. In a mismatch sample each copy draws
+* its own mismatch, not its load's, so the figure there holds only to the resistors' matching.
+eload_p load_p 0 xdut.x_p 0 1
+vload_p load_p load_pr 0
+xload_p load_pr 0 0 rppd w=10u l=3.58u
+eload_n load_n 0 xdut.x_n 0 1
+vload_n load_n load_nr 0
+xload_n load_nr 0 0 rppd w=10u l=3.58u
+
 .control
 tran 50p 96n
 write bench.raw

@@ -161,6 +161,18 @@ def pedestals(waves, rz, skip=0):
     return np.array([timing.sample(waves["time"], voltage(waves, side), reads) for side in ("outp", "outn")])
 
 
+def full_scale_current(waves, samples, probes, code=255):
+    """Mean over the tracks at CODE of the current through the first probe less the second, read at mid-track."""
+    middles = samples.middle[samples.code == code]
+    if len(middles) == 0:
+        raise ValueError(f"no track holds code {code}")
+    positive, negative = (timing.sample(waves["time"], current(waves, probe), middles) for probe in probes)
+    difference = float(np.mean(positive - negative))
+    if not difference > 0:
+        raise ValueError(f"current at code {code} is {difference:.4g} A, so the outputs are swapped or dead")
+    return difference
+
+
 # DEVICE VOLTAGE
 
 def device_stress(waves):

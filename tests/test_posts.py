@@ -83,6 +83,9 @@ def transient(targets, track_edges=None, bumps=None, vlow=(), extra_edges=1, tai
         "v(dvdd_src)": np.full_like(time, 1.2),
         "i(vavdd)": np.full_like(time, -7.6e-3),
         "i(vdvdd)": np.full_like(time, -0.4e-3),
+        # the loads are 100 ohm and each also carries a 0.5 mA bleed
+        "i(vload_p)": 0.5e-3 + difference / 100,
+        "i(vload_n)": np.full_like(time, 0.5e-3),
     }, edges
 
 
@@ -190,6 +193,46 @@ def test_steps_no_device_close_to_worst(tmp_path):
     code, _, process = run_post("steps.py", steps_run(tmp_path), *steps_arguments(tmp_path))
     assert code == 0, process.stderr
     assert "at 33.300 ns; no other device within 5 mV" in process.stdout
+
+
+def test_steps_full_scale_current(tmp_path):
+    code, figures, process = run_post("steps.py", steps_run(tmp_path), *steps_arguments(tmp_path))
+    assert code == 0, process.stderr
+    # three tracks at code 255, each 0.775 V over 100 ohm
+    assert figures["full_scale_ma"] == pytest.approx(7.75, abs=0.002)
+
+
+@pytest.mark.parametrize("probes, expected", [(("vload_p", "vload_n"), 7.75e-3), (("vload_p", "vidle"), 8.25e-3)])
+def test_full_scale_reads_the_named_probes(probes, expected):
+    targets, bumps = steps_targets()
+    waves, _ = transient(targets, bumps=bumps)
+    waves["i(vidle)"] = np.zeros_like(waves["time"])
+    samples = bench.coded_samples(waves, "xdut.xrz", np.array(STEPS), 3)
+    assert bench.full_scale_current(waves, samples, probes) == pytest.approx(expected, abs=2e-6)
+    # the tracks at code 127 (0.391 V, their track errors cancel) read apart from those at 255
+    assert bench.full_scale_current(waves, samples, probes, code=127) == pytest.approx(expected - 3.84e-3, abs=2e-6)
+
+
+def test_full_scale_swapped_or_missing_probes_fail():
+    targets, bumps = steps_targets()
+    waves, _ = transient(targets, bumps=bumps)
+    samples = bench.coded_samples(waves, "xdut.xrz", np.array(STEPS), 3)
+    with pytest.raises(ValueError, match="swapped"):
+        bench.full_scale_current(waves, samples, ("vload_n", "vload_p"))
+    with pytest.raises(ValueError, match="no track holds code 200"):
+        bench.full_scale_current(waves, samples, ("vload_p", "vload_n"), code=200)
+    del waves["i(vload_n)"]
+    with pytest.raises(KeyError, match="vload_n"):
+        bench.full_scale_current(waves, samples, ("vload_p", "vload_n"))
+
+
+def test_steps_bench_copies_the_load_resistor():
+    load = re.search(r"^xload_p x_p gnd gnd rppd (.*)$", (ROOT / "cells/rz_load.spice").read_text(), re.MULTILINE)
+    bench_text = (ROOT / "benches/steps.sp").read_text()
+    for side in "pn":
+        copy = re.search(rf"^xload_{side} load_{side}r 0 0 rppd (.*)$", bench_text, re.MULTILINE)
+        assert load and copy and copy[1] == load[1]
+        assert re.search(rf"^eload_{side} load_{side} 0 xdut\.x_{side} 0 1$", bench_text, re.MULTILINE)
 
 
 def test_steps_track_error_larger(tmp_path):

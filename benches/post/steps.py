@@ -41,6 +41,7 @@ def measure(arguments):
 
     all_samples = bench.coded_samples(waves, arguments.rz, codes)
     droop = vlow_droop(waves, arguments.vlow, codes, all_samples)
+    full_scale = bench.full_scale_current(waves, samples, arguments.probes, FULL_SCALE)
     stresses = bench.device_stress(waves)
 
     bench.report({
@@ -49,15 +50,18 @@ def measure(arguments):
         "residue_lsb": residue_error,
         "max_terminal_v": stresses[0].volts,
         "vlow_droop_mv": droop * 1e3,
+        "full_scale_ma": full_scale * 1e3,
     }, [bench.stress_words(stresses)])
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Code steps: mid-track line error, end-of-reset residue, device voltage, vlow droop.")
+    parser = argparse.ArgumentParser(description="Code steps: mid-track line error, end-of-reset residue, device voltage, vlow droop, full-scale current.")
     parser.add_argument("--codes", required=True, help="code file, one code per clk rising edge")
     parser.add_argument("--rz", required=True, help="hierarchical prefix of the rz_core instance, such as xdut.xrz")
     parser.add_argument("--skip", type=int, default=0, help="start-up tracks left out of the errors")
     parser.add_argument("--vlow", default="xdut.vlow", help="node of the vlow rail")
+    parser.add_argument("--probes", nargs=2, default=["vload_p", "vload_n"],
+                        help="sources whose currents are the p and n load currents")
     arguments = parser.parse_args()
     bench.run(lambda: measure(arguments))
 

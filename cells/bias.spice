@@ -30,12 +30,11 @@ xenk_hb en_hb en_h gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=
 
 * REFERENCE INPUT
 * mos.csv hv_nmos L=1 tt Vov=0.3: 4.6 uA/um, so 10.9 um for the 50 uA reference
-* In power-down the pin is switched to gnd and the gate line is grounded, so the
+* In power-down the pin is switched to gnd and both gate lines are grounded, so the
 * reference no longer flows through any mirror.
 * The diverter closes before the series switch opens, both ways, so the pin never floats
 * under a running reference: en_l closes it at entry at once, en_hi_b holds it closed at exit
 * until en_h is high.
-xref_sw iref en_h vbn gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xref_pd1 iref en_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xref_pd2 iref en_hi_b gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xenb_n en_hi_b en_h gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -43,43 +42,78 @@ xenb_p en_hi_b en_h ensup ensup sg13_hv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.
 xref vbn vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
 xvbn_pd vbn en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xvbn_c vbn gnd cap_cmim w=20u l=20u
+* The cascode gate line is the pin itself, one more diode above vbn at the cascodes' density
+* (mos.csv hv_nmos L=0.45 tt Vgs=0.85: 8.0 uA/um, so 6 um for 50 uA). Each cascode then holds
+* its mirror's drain at vbn, as in the diode, whatever its own drain does, which removes the
+* full-scale change with avdd. The pin sits about 1.9 V above gnd. The series switch sits
+* between the two diodes: above them its source was too high for en_h to turn it on at slow.
+* mos.csv hv_nmos L=0.45: about 200 ohm at 10 um with 2 V on the gate, 10 mV at 50 uA.
+xref_c iref iref nref gnd sg13_hv_nmos w=6u l=0.45u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xref_sw nref en_h vbn gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=1.5p ad=3p ps=13.2u pd=21.2u
+xiref_c iref gnd cap_cmim w=20u l=20u
 
 * NMOS MIRROR BRANCHES
 * one series switch a branch opens it in power-down
+* Each branch has a cascode at the density of xref_c under its switch. The glow branch has
+* none: at slow glow sits too close to gnd for a second device, and its current only sets
+* the replica's level.
 xmn_bp nbp vbn gnd gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
-xsw_bp vbp en_h nbp gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
+xmc_bp cbp iref nbp gnd sg13_hv_nmos w=24u l=0.45u ng=4 as=3.6p ad=3.6p ps=25u pd=25u
+xsw_bp vbp en_h cbp gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
 xmn_bl nbl vbn gnd gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
-xsw_bl vbleed en_h nbl gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
+xmc_bl cbl iref nbl gnd sg13_hv_nmos w=24u l=0.45u ng=4 as=3.6p ad=3.6p ps=25u pd=25u
+xsw_bl vbleed en_h cbl gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
 xmn_lw nlw vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
 xsw_lw glow en_h nlw gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmn_dr ndr vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
-xsw_dr vdrv en_h ndr gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
+xmc_dr cdr iref ndr gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=1.8p ad=3.6p ps=12.6u pd=25u
+xsw_dr vdrv en_h cdr gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
 xmn_bt nbt vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
-xsw_bt vboot en_h nbt gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
+xmc_bt cbt iref nbt gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=1.8p ad=3.6p ps=12.6u pd=25u
+xsw_bt vboot en_h cbt gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
 
 * VBP
 * a diode of 12.75 units of the unit source (5.28 um, L=1.4) at 200 uA gives the unit its 15.69 uA;
 * four times the reference, so that vbp slews and recovers from the cells' kicks within wake-up
 xdp_bp vbp vbp avdd avdd sg13_hv_pmos w=67.3u l=1.4u ng=12 as=10.1p ad=10.1p ps=80u pd=80u
-xpu_bp vbp en_h avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xvbp_c avdd vbp cap_cmim w=58u l=58u
+* Parked 10 to 25 mV under avdd from slow to fast in power-down, and floating there at wake-up
+* until the mirror returns, so that a kick cannot lift it past avdd: 0.3 to 0.8 uA on dvdd's
+* gate through 30 kohm. The sink also runs with the bias, 0.4% of the diode's current at fast.
+* 30 kohm against the line's 10 pF is 0.3 us, by when the diode alone has brought the cells'
+* Vsg far below threshold. The resistor sits above the switch, so that the switch's source
+* and well are parked too and en_h at gnd never has avdd across from it.
+xpr_bp avdd vbp_park gnd rppd w=0.5u l=57u
+xpu_bp vbp en_h vbp_park vbp_park sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xps_bp vbp dvdd gnd gnd sg13_hv_nmos w=1u l=30u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * VBLEED
 * four tenths of a bleeder (246 um, L=2) at 200 uA gives each bleeder 0.5 mA; at 50 uA vbleed
 * was the last bias node to settle at wake-up
 xdp_bl vbleed vbleed avdd avdd sg13_hv_pmos w=98.4u l=2u ng=12 as=16p ad=16p ps=72u pd=72u
-xpu_bl vbleed en_h avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xvbl_c avdd vbleed cap_cmim w=58u l=58u
+* parked under avdd as vbp is
+xpr_bl avdd vbl_park gnd rppd w=0.5u l=57u
+xpu_bl vbleed en_h vbl_park vbl_park sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xps_bl vbleed dvdd gnd gnd sg13_hv_nmos w=1u l=30u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * CASCODE GATES
 * 200 uA from a vbp mirror into a resistor string: vcas2 = 0.05 V, vcas1 = 0.45 V, 25 ns
 * against the decoupling
 * The second cascode is twice as wide as the first, so with both gates this low the
 * summing node sits vcas1 - vcas2 plus the difference of their Vsg above mid: 1.66 V at slow.
-* rppd 260 ohm/sq at w=1u; the string falls to gnd by itself once vbp is pulled up
+* rppd 260 ohm/sq at w=1u
 xpc vcas1 vbp avdd avdd sg13_hv_pmos w=67.3u l=1.4u ng=12 as=10.1p ad=10.1p ps=80u pd=80u
 xrc_b vcas1 vcas2 gnd rppd w=4u l=28.5u
-xrc_a vcas2 gnd gnd rppd w=4u l=3.7u
+* The string opens at its gnd end in power-down, so that both gates can be parked at dvdd
+* with no path to gnd. The shifter's order makes this break before make both ways: en_h
+* falls before en_hb rises at entry, and en_hb falls before en_h rises at exit.
+* mos.csv hv_nmos L=0.45: about 40 ohm at 20 um with en_h on the gate, so 3.4 um of rppd
+* keeps vcas2 at 0.05 V
+xrc_a vcas2 ncs gnd rppd w=4u l=3.4u
+xrc_sw ncs en_h gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=3p ad=6p ps=21.2u pd=42u
+xvc1_pk vcas1 en_hb dvdd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xvc2_pk vcas2 en_hb dvdd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xvc1_c vcas1 gnd cap_cmim w=82u l=82u
 xvc2_c vcas2 gnd cap_cmim w=82u l=82u
 
@@ -115,16 +149,20 @@ xfl gnd glow vlow vlow sg13_hv_pmos w=800u l=0.4u ng=80 as=120p ad=120p ps=960u 
 xvlow_c vlow gnd cap_cmim w=316u l=316u
 
 * VDRV AND VBOOT FOLLOWERS
-* NMOS followers one body-affected Vgs under avdd; the gate is grounded in power-down
+* NMOS followers one body-affected Vgs under avdd; the gate is parked at dvdd in power-down
 * gfol sits 25 mV under avdd (2.5 uA from a vbn mirror through 10 kohm), so a kick from the
-* followers' Cgs cannot lift it past avdd, which is the device limit at the fast corner
-xgd_p gfol_top en_hb avdd avdd sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=21u pd=21u
-xgd_r gfol_top gfol gnd rppd w=1u l=38.5u
-xgd_s gfol vbn gnd gnd sg13_hv_nmos w=0.55u l=1u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xgd_n gfol en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* pulls the follower gates down at power-down entry before the sinks let go, so vdrv cannot
-* rise and lift gfol above avdd through Cgs
-xgd_n2 gfol en_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* followers' Cgs cannot lift it past avdd, which is the device limit at the fast corner. The
+* resistor sits above the switch, whose gate en_hb is at gnd while the bias runs.
+xgd_r avdd gfol_top gnd rppd w=1u l=38.5u
+xgd_p gfol en_hb gfol_top gfol_top sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=21u pd=21u
+xgd_s ngd vbn gnd gnd sg13_hv_nmos w=0.55u l=1u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xgd_c gfol iref ngd gnd sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xgd_n gfol en_hb dvdd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* Pulls the follower gates down at power-down entry before the sinks let go, so vdrv cannot
+* rise and lift gfol above avdd through Cgs. It lets go with en_h, so that no path to gnd
+* remains once gfol is parked.
+xgd_n2 gfol en_l ngd2 gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xgd_n3 ngd2 en_h gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * 5 pF to gnd holds the followers' kick on gfol to a few mV
 xgfol_c gfol gnd cap_cmim w=58u l=58u
 xfd avdd gfol vdrv gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u
@@ -132,9 +170,12 @@ xvdrv_c vdrv gnd cap_cmim w=183u l=183u
 xfb avdd gfol vboot gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u
 xvboot_c vboot gnd cap_cmim w=183u l=183u
 
-* RAIL CLAMPS
-* the rails are discharged in power-down so that no switching stage floats
-xvdrv_pd vdrv en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xvboot_pd vboot en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xvlow_pd vlow en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* RAIL PARKS
+* In power-down the rails sit at dvdd, so that no switching stage floats and no rail rests on
+* gnd under a device whose other end is on avdd. Nothing on them has a path to gnd then: the
+* followers' gates are parked too, and the branch switches and the replica chain are open.
+* vlow's 150 pF settles in about 30 ns through 8 um.
+xvdrv_pd vdrv en_hb dvdd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xvboot_pd vboot en_hb dvdd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xvlow_pd vlow en_hb dvdd gnd sg13_hv_nmos w=8u l=0.45u as=2.4p ad=2.4p ps=17.2u pd=17.2u
 .ends bias

@@ -12,21 +12,33 @@ xen_l_c en_l gnd cap_cmim w=10u l=10u
 xens_in_n en_s en_l gnd gnd sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xens_in_p en_s en_l dvdd dvdd sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xen_s_c en_s gnd cap_cmim w=10u l=10u
-xens_n1 en_hb en_s gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xens_n2 en_h en_l gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xens_n1 en_hb en_s ensdn gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xens_n2 en_h en_l ensdn gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * The shifter's high side runs from ensup, its wells too, 20 to 60 mV under avdd from slow to
 * fast: a sink of 0.4 to 1.2 uA on dvdd's gate through 50 kohm, on in power-down as well. The
 * rails' ripple and the bias start-up couple into en_h through the branch switches, and at avdd
 * they lifted it past the device limit at the fast corner.
 xens_r avdd ensup gnd rppd w=0.5u l=96u
-xens_s ensup dvdd gnd gnd sg13_hv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xens_s ensup dvdd ensdn gnd sg13_hv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* The low side runs from ensdn, 10 to 35 mV above gnd, lifted by the same sink's current
+* through 30 kohm. en_hb is low while the bias runs and gates the replica chain's top switch
+* on avdd, and a kick at entry took it 1.9 mV below gnd. The 10 pF takes the shifter's own
+* charge at each edge, about 1 pC, for a bump near 0.1 V that decays in 0.3 us.
+xensd_r ensdn gnd gnd rppd w=0.5u l=57u
+xensd_c ensdn gnd cap_cmim w=82u l=82u
 xens_p1 en_hb en_h ensup ensup sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xens_p2 en_h en_hb ensup ensup sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xen_h_c en_h gnd cap_cmim w=8.2u l=8.2u
 xen_hb_c en_hb gnd cap_cmim w=8.2u l=8.2u
-* cross-coupled keepers hold the low side to gnd until the other side has fallen
-xenk_h en_h en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xenk_hb en_hb en_h gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* cross-coupled keepers hold the low side down until the other side has fallen
+xenk_h en_h en_hb ensdn gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xenk_hb en_hb en_h ensdn gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* Gates for the PMOS pull-ups on avdd swing from dvdd to ensup, so that none of them has avdd
+* across from a gate at gnd. park_on is low in power-down, park_off while the bias runs.
+xpon_n park_on en_hb dvdd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xpon_p park_on en_hb ensup ensup sg13_hv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xpoff_n park_off en_h dvdd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xpoff_p park_off en_h ensup ensup sg13_hv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * REFERENCE INPUT
 * mos.csv hv_nmos L=1 tt Vov=0.3: 4.6 uA/um, so 10.9 um for the 50 uA reference
@@ -77,14 +89,13 @@ xsw_bt vboot en_h cbt gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u
 * four times the reference, so that vbp slews and recovers from the cells' kicks within wake-up
 xdp_bp vbp vbp avdd avdd sg13_hv_pmos w=67.3u l=1.4u ng=12 as=10.1p ad=10.1p ps=80u pd=80u
 xvbp_c avdd vbp cap_cmim w=58u l=58u
-* Parked 10 to 25 mV under avdd from slow to fast in power-down, and floating there at wake-up
-* until the mirror returns, so that a kick cannot lift it past avdd: 0.3 to 0.8 uA on dvdd's
-* gate through 30 kohm. The sink also runs with the bias, 0.4% of the diode's current at fast.
-* 30 kohm against the line's 10 pF is 0.3 us, by when the diode alone has brought the cells'
-* Vsg far below threshold. The resistor sits above the switch, so that the switch's source
-* and well are parked too and en_h at gnd never has avdd across from it.
-xpr_bp avdd vbp_park gnd rppd w=0.5u l=57u
-xpu_bp vbp en_h vbp_park vbp_park sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* Parked about 13 mV under avdd at fast in power-down, and floating there at wake-up until the
+* mirror returns, so that a kick cannot lift it past avdd: 0.3 to 0.8 uA on dvdd's gate through
+* the pull-up's own channel. mos.csv hv_pmos L=1 Vgs=2.3: vdsat/(2 Id) = 16 kohm um, so
+* 16 kohm at 1 um, and 34 uA while far from avdd. A resistor between the pull-up and the line
+* left a node on avdd that the gate edge kicked above it. The sink also runs with the bias,
+* 0.4% of the diode's current at fast.
+xpu_bp vbp park_on avdd avdd sg13_hv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xps_bp vbp dvdd gnd gnd sg13_hv_nmos w=1u l=30u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * VBLEED
@@ -93,8 +104,7 @@ xps_bp vbp dvdd gnd gnd sg13_hv_nmos w=1u l=30u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xdp_bl vbleed vbleed avdd avdd sg13_hv_pmos w=98.4u l=2u ng=12 as=16p ad=16p ps=72u pd=72u
 xvbl_c avdd vbleed cap_cmim w=58u l=58u
 * parked under avdd as vbp is
-xpr_bl avdd vbl_park gnd rppd w=0.5u l=57u
-xpu_bl vbleed en_h vbl_park vbl_park sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xpu_bl vbleed park_on avdd avdd sg13_hv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xps_bl vbleed dvdd gnd gnd sg13_hv_nmos w=1u l=30u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * CASCODE GATES
@@ -152,9 +162,8 @@ xvlow_c vlow gnd cap_cmim w=316u l=316u
 * NMOS followers one body-affected Vgs under avdd; the gate is parked at dvdd in power-down
 * gfol sits 25 mV under avdd (2.5 uA from a vbn mirror through 10 kohm), so a kick from the
 * followers' Cgs cannot lift it past avdd, which is the device limit at the fast corner. The
-* resistor sits above the switch, whose gate en_hb is at gnd while the bias runs.
-xgd_r avdd gfol_top gnd rppd w=1u l=38.5u
-xgd_p gfol en_hb gfol_top gfol_top sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=21u pd=21u
+* 10 kohm is the pull-up's own channel (16 kohm um at Vgs=2.3, as xpu_bp).
+xgd_p gfol park_off avdd avdd sg13_hv_pmos w=1.6u l=1u as=0.48p ad=0.48p ps=3.8u pd=3.8u
 xgd_s ngd vbn gnd gnd sg13_hv_nmos w=0.55u l=1u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 xgd_c gfol iref ngd gnd sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xgd_n gfol en_hb dvdd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -174,8 +183,10 @@ xvboot_c vboot gnd cap_cmim w=183u l=183u
 * In power-down the rails sit at dvdd, so that no switching stage floats and no rail rests on
 * gnd under a device whose other end is on avdd. Nothing on them has a path to gnd then: the
 * followers' gates are parked too, and the branch switches and the replica chain are open.
-* vlow's 150 pF settles in about 30 ns through 8 um.
-xvdrv_pd vdrv en_hb dvdd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xvboot_pd vboot en_hb dvdd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* vlow's 150 pF settles in about 30 ns through 8 um. vdrv and vboot start 1.3 V above dvdd, and
+* 2 um took 0.3 us to bring them down, returning their charge into dvdd inside the power-down
+* current's window.
+xvdrv_pd vdrv en_hb dvdd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=3p ad=6p ps=21.2u pd=42u
+xvboot_pd vboot en_hb dvdd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=3p ad=6p ps=21.2u pd=42u
 xvlow_pd vlow en_hb dvdd gnd sg13_hv_nmos w=8u l=0.45u as=2.4p ad=2.4p ps=17.2u pd=17.2u
 .ends bias

@@ -183,10 +183,10 @@ xvboot_c vboot gnd cap_cmim w=183u l=183u
 * In power-down the rails sit at dvdd, so that no switching stage floats and no rail rests on
 * gnd under a device whose other end is on avdd. Nothing on them has a path to gnd then: the
 * followers' gates are parked too, and the branch switches and the replica chain are open.
-* vlow's 150 pF settles in about 30 ns through 8 um. vdrv and vboot start 1.3 V above dvdd, and
-* 2 um took 0.3 us to bring them down, returning their charge into dvdd inside the power-down
-* current's window.
+* vdrv, vboot and vlow start up to 1.3 V above dvdd and return their charge into dvdd. en_hb
+* rises 0.1 to 0.2 us after entry, and with 2 um on vdrv and vboot and 8 um on vlow that charge
+* still flowed at 0.3 us, inside the power-down current's window.
 xvdrv_pd vdrv en_hb dvdd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=3p ad=6p ps=21.2u pd=42u
 xvboot_pd vboot en_hb dvdd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=3p ad=6p ps=21.2u pd=42u
-xvlow_pd vlow en_hb dvdd gnd sg13_hv_nmos w=8u l=0.45u as=2.4p ad=2.4p ps=17.2u pd=17.2u
+xvlow_pd vlow en_hb dvdd gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=6p ad=6p ps=42.4u pd=42.4u
 .ends bias

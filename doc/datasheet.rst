@@ -111,9 +111,19 @@ Power-down and wake-up
 ----------------------
 
 pd asserts hold at once and drops clk_en, then bias_en and ref_en. Every bias branch then opens
-at a series switch, the NMOS gate line and the rails vdrv, vboot and vlow go to gnd, iref flows to
-gnd through the macro's own switch, and the vlow replica chain is cut at its top. The sequencer's
-registers are held in reset behind latch-based clock gates.
+at a series switch, iref flows to gnd through the macro's own switch, the NMOS gate lines go to
+gnd, and the vlow replica chain is cut at its top. No bias node then rests on one supply under a
+device whose other end is on the other supply:
+
+- vbp and vbleed are held 5 to 15 mV under avdd by a weak pull-up and a sink of 0.3 to 0.8 uA,
+  and they stay there at wake-up until the mirror returns.
+- The cascode-gate string opens at its gnd end before vcas1 and vcas2 are parked at dvdd.
+- The follower gate and the rails vdrv, vboot and vlow are parked at dvdd. None of them has a
+  path to gnd in power-down.
+- The enable shifter runs between ensup, 20 to 60 mV under avdd, and ensdn, 10 to 35 mV above
+  gnd.
+
+The sequencer's registers are held in reset behind latch-based clock gates.
 
 When pd falls it is synchronised to clk (two flops), bias_en and ref_en rise, and the sequencer
 counts WAKE_CYCLES = 120 cycles with hold asserted. clk_en rises 8 cycles before the count ends,

@@ -65,24 +65,22 @@ xref_sw nref en_h vbn gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=1.5p ad=3p ps=13.2u
 xiref_c iref gnd cap_cmim w=20u l=20u
 
 * NMOS MIRROR BRANCHES
-* one series switch a branch opens it in power-down
-* Each branch has a cascode at the density of xref_c under its switch. The glow branch has
-* none: at slow glow sits too close to gnd for a second device, and its current only sets
-* the replica's level.
+* Each branch has a cascode at the density of xref_c on the mirror's drain. Its gate is the
+* reference pin, which is switched to gnd in power-down, so the cascode is also the branch's
+* series switch. Separate switches on en_h coupled the branches' start-up into en_h and
+* lifted it 2 mV past avdd at wake-up.
+* The glow branch has no cascode, because at slow glow sits too close to gnd for a second
+* device, and its current only sets the replica's level. It keeps a switch on en_h.
 xmn_bp nbp vbn gnd gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
-xmc_bp cbp iref nbp gnd sg13_hv_nmos w=24u l=0.45u ng=4 as=3.6p ad=3.6p ps=25u pd=25u
-xsw_bp vbp en_h cbp gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
+xmc_bp vbp iref nbp gnd sg13_hv_nmos w=24u l=0.45u ng=4 as=3.6p ad=3.6p ps=25u pd=25u
 xmn_bl nbl vbn gnd gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
-xmc_bl cbl iref nbl gnd sg13_hv_nmos w=24u l=0.45u ng=4 as=3.6p ad=3.6p ps=25u pd=25u
-xsw_bl vbleed en_h cbl gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
+xmc_bl vbleed iref nbl gnd sg13_hv_nmos w=24u l=0.45u ng=4 as=3.6p ad=3.6p ps=25u pd=25u
 xmn_lw nlw vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
 xsw_lw glow en_h nlw gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmn_dr ndr vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
-xmc_dr cdr iref ndr gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=1.8p ad=3.6p ps=12.6u pd=25u
-xsw_dr vdrv en_h cdr gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
+xmc_dr vdrv iref ndr gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=1.8p ad=3.6p ps=12.6u pd=25u
 xmn_bt nbt vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
-xmc_bt cbt iref nbt gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=1.8p ad=3.6p ps=12.6u pd=25u
-xsw_bt vboot en_h cbt gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
+xmc_bt vboot iref nbt gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=1.8p ad=3.6p ps=12.6u pd=25u
 
 * VBP
 * a diode of 12.75 units of the unit source (5.28 um, L=1.4) at 200 uA gives the unit its 15.69 uA;
@@ -116,12 +114,13 @@ xps_bl vbleed dvdd gnd gnd sg13_hv_nmos w=1u l=30u as=0.3p ad=0.3p ps=2.6u pd=2.
 xpc vcas1 vbp avdd avdd sg13_hv_pmos w=67.3u l=1.4u ng=12 as=10.1p ad=10.1p ps=80u pd=80u
 xrc_b vcas1 vcas2 gnd rppd w=4u l=28.5u
 * The string opens at its gnd end in power-down, so that both gates can be parked at dvdd
-* with no path to gnd. The shifter's order makes this break before make both ways: en_h
-* falls before en_hb rises at entry, and en_hb falls before en_h rises at exit.
-* mos.csv hv_nmos L=0.45: about 40 ohm at 20 um with en_h on the gate, so 3.4 um of rppd
-* keeps vcas2 at 0.05 V
+* with no path to gnd. Its switch is on the reference pin, which falls at entry before en_hb
+* parks the gates and rises at exit with the mirrors, after en_hb has let them go. On en_h the
+* string emptied vcas1 to gnd 0.1 us before xpc started, and vbp's fall then kicked it below.
+* mos.csv hv_nmos L=0.45 slow Vgs=1.8: 2 kohm um, 50 ohm at 40 um, so 3.4 um of rppd keeps
+* vcas2 at 0.05 V
 xrc_a vcas2 ncs gnd rppd w=4u l=3.4u
-xrc_sw ncs en_h gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=3p ad=6p ps=21.2u pd=42u
+xrc_sw ncs iref gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=6p ad=6p ps=42.4u pd=42.4u
 xvc1_pk vcas1 en_hb dvdd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xvc2_pk vcas2 en_hb dvdd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xvc1_c vcas1 gnd cap_cmim w=82u l=82u

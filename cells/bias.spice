@@ -13,7 +13,7 @@ xens_in_n en_s en_l gnd gnd sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u p
 xens_in_p en_s en_l dvdd dvdd sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xen_s_c en_s gnd cap_cmim w=10u l=10u
 xens_n1 en_hb en_s ensdn gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xens_n2 en_h en_l ensdn gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xens_n2 en_h en_l ensdn gnd sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * The shifter's high side runs from ensup, its wells too, 20 to 60 mV under avdd from slow to
 * fast: a sink of 0.4 to 1.2 uA on dvdd's gate through 50 kohm, on in power-down as well. The
 * rails' ripple and the bias start-up couple into en_h through the branch switches, and at avdd
@@ -28,7 +28,9 @@ xensd_r ensdn gnd gnd rppd w=0.5u l=57u
 xensd_c ensdn gnd cap_cmim w=82u l=82u
 xens_p1 en_hb en_h ensup ensup sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xens_p2 en_h en_hb ensup ensup sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xen_h_c en_h gnd cap_cmim w=8.2u l=8.2u
+* en_h is held high only by the weak xens_p2, and the reference's return couples into it through
+* xref_sw: with 0.1 pF here it rose 29 mV above ensup and past avdd at wake-up.
+xen_h_c en_h gnd cap_cmim w=16u l=16u
 xen_hb_c en_hb gnd cap_cmim w=8.2u l=8.2u
 * cross-coupled keepers hold the low side down until the other side has fallen
 xenk_h en_h en_hb ensdn gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -59,9 +61,10 @@ xvbn_c vbn gnd cap_cmim w=20u l=20u
 * its mirror's drain at vbn, as in the diode, whatever its own drain does, which removes the
 * full-scale change with avdd. The pin sits about 1.9 V above gnd. The series switch sits
 * between the two diodes: above them its source was too high for en_h to turn it on at slow.
-* mos.csv hv_nmos L=0.45: about 200 ohm at 10 um with 2 V on the gate, 10 mV at 50 uA.
+* mos.csv hv_nmos L=0.45: about 0.5 kohm at 4 um with 2 V on the gate, 25 mV at 50 uA, which
+* moves the mirrors' drains off vbn by 0.2% of their current.
 xref_c iref iref nref gnd sg13_hv_nmos w=6u l=0.45u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xref_sw nref en_h vbn gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=1.5p ad=3p ps=13.2u pd=21.2u
+xref_sw nref en_h vbn gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xiref_c iref gnd cap_cmim w=20u l=20u
 
 * NMOS MIRROR BRANCHES
@@ -121,8 +124,8 @@ xrc_b vcas1 vcas2 gnd rppd w=4u l=28.5u
 * vcas2 at 0.05 V
 xrc_a vcas2 ncs gnd rppd w=4u l=3.4u
 xrc_sw ncs iref gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=6p ad=6p ps=42.4u pd=42.4u
-xvc1_pk vcas1 en_hb dvdd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xvc2_pk vcas2 en_hb dvdd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xvc1_pk vcas1 en_hb dvdd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xvc2_pk vcas2 en_hb dvdd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xvc1_c vcas1 gnd cap_cmim w=82u l=82u
 xvc2_c vcas2 gnd cap_cmim w=82u l=82u
 

@@ -162,9 +162,10 @@ op-only decks of dac_core on the schematic, made from tools/guesses.py's corner 
      - 1.04 V
      - -1.4% from 3.63 V to 3.3 V
 
-The full-scale change with avdd comes from the NMOS mirror under the vbp diode, whose drain
-follows avdd. The margins come from the cells of commit b4b8315, with the replica's resistor at
-18.7 kohm.
+The full-scale figures in this table come from the cells of commit b4b8315, whose NMOS mirror
+under the vbp diode had its drain follow avdd, with the replica's resistor at 18.7 kohm. The
+mirror branches are now cascoded, and full scale moves by less than 0.5% over the supply range
+(Performance).
 
 Performance
 -----------
@@ -297,7 +298,12 @@ Other figures
   rppd and the on switch give the 4kTR that their resistance predicts (ratios 1.0002 and 1.013).
 - Full scale, the sum of the 19 cells' currents in the model's block runs: 4.22 to 4.26 mA at tt,
   4.12 to 4.16 mA at slow and 4.29 to 4.33 mA at fast over the three mismatch samples of each
-  corner. The unit runs about 6% above its 15.69 uA design value at tt.
+  corner. The unit ran about 6% above its 15.69 uA design value at tt, because the NMOS
+  reference mirror's drain followed avdd. With the mirror cascoded (commit c259f8b), the steps
+  bench's full_scale_ma, the differential current into the loads at code 255, reads 4.0018,
+  3.9188 and 4.0229 mA at tt, slow and fast (``signoff sim``, nominal, schematic blocks, rz_core
+  extracted). Operating-point decks of dac_core at code 255 on the same cells, tt process and
+  27 C, read 4.0034, 4.0125 and 4.0165 mA at avdd = 2.97, 3.3 and 3.63 V, a spread of 0.33%.
 - End-of-reset pedestal: each output sits 0.17 V below gnd at tt, 0.11 V at slow and 0.22 V at
   fast between the end of reset and the start of track (code steps, read 100 ps before each track
   gate crosses mid-swing, by tools/plots.py from the CI run's steps folders). It moves by 14 to

@@ -527,3 +527,126 @@ buffer, because remove_buffers given no instance takes every buffer of the desig
 reads 6.69 uA, 3.49 uA from dvdd and 3.20 uA from avdd, against 10 uA; the device-voltage figure
 is unchanged at 3.6313 V. The run took 4.6 minutes against 12 to 14 with the clock buffers
 toggling.
+
+Bias nodes parked off both supplies
+-----------------------------------
+
+At the fast corner avdd equals the device limit, so a node that rests on one supply under a
+device whose other end is on the other supply fails at the first kick of a few uV. The
+device-voltage log now names every device within 5 mV of the worst. Its post rerun on the wake
+and power-down runs of 2ec69cf at fast (``signoff sim``, schematic blocks, rz_core extracted)
+showed how many sat there: in the wake run 38 steering switches at 3.63001 V (gates on gnd in
+power-down, wells on avdd), xsw_bp at 3.6342 V beside xpc, and xgd_p, xpu_bp, xpu_bl, xsw_bl,
+xfd, xfb, xda_sw and xpl between 3.6300 and 3.6318 V. Each was a node held at gnd under avdd
+(vlow, vdrv, gfol, gfol_top, vcas1, the steering gates), held at avdd over gnd (vbp, vbleed),
+or the shifter's en_h or en_hb at gnd under a PMOS whose source was on avdd.
+
+The bias now leaves no such node in power-down or wake-up:
+
+- vbp and vbleed are pulled up by a PMOS of 1 um by 1 um whose channel is the park resistor
+  (about 16 kohm at fast), against a sink of 0.3 to 0.8 uA on dvdd's gate, so they sit about
+  13 mV under avdd at fast. They float there at wake-up until the mirrors return, and the sink
+  keeps pulling them down.
+- The gates of the PMOS pull-ups on avdd (vbp, vbleed, gfol) swing between dvdd and ensup, from
+  two small inverters on those rails, so none of them has avdd across from a gate at gnd.
+- The cascode-gate string has a switch at its gnd end, and vcas1 and vcas2 are parked at dvdd.
+  The follower gate gfol and the rails vdrv, vboot and vlow are parked at dvdd too. None of
+  these has a path to gnd in power-down.
+- The enable shifter's low side runs from ensdn, which the ensup sink's own current lifts 10 to
+  35 mV above gnd through 30 kohm, with 10 pF to take the shifter's charge at each edge.
+
+What failed on the way, each in ``signoff sim`` at fast with schematic blocks and rz_core
+extracted:
+
+- db2bd31 (park resistors of 30 kohm between a PMOS switch and the line, rails parked at
+  dvdd through 2 um): the power-down run read -126 uA, because vdrv and vboot returned their
+  charge into dvdd through the 2 um parks well into the 300 to 400 ns window. The wake run read
+  3.6321 V across xpc: the string, closed on en_h, emptied vcas1 to gnd 0.1 us before xpc
+  started, and vbp's fall then kicked it 1.7 mV below gnd.
+- a82575b: the park node between a resistor on avdd and its switch sat on avdd and was kicked
+  above it (3.6305 V across the rppd). The pull-up's own channel is now the resistor, so no
+  such node remains. The power-down run read -15.3 uA: en_hb rises 0.1 to 0.2 us after entry,
+  and vlow's 150 pF still returned charge into dvdd through an 8 um park at 0.3 us.
+- e111045: en_h, held high only by the shifter's weak PMOS, rose 29 mV above ensup and reached
+  3.638 V at wake-up as the reference's return coupled into it through the reference switch.
+  In the version before, separate branch switches on en_h gave 3.632 V the same way. The
+  cascodes are now the branch switches (their gate line is the reference pin, which is at gnd
+  in power-down), the reference switch is 4 um again, and en_h has 0.4 pF.
+
+Full scale with a cascoded reference mirror
+-------------------------------------------
+
+Full scale read 4.22 to 4.26 mA at tt and fell by 1.4 to 2.1% from the top to the bottom of the
+supply range, because the NMOS mirror's output drain (through its switch, at vbp) followed avdd
+while its diode sat near 0.9 V (hv NMOS at L = 1 um has an Early voltage near 15 V in the
+tables). Each mirror branch now has a cascode at the density of a second diode stacked on the
+reference diode, so the mirror's drain sits at vbn as the diode's does. The glow branch keeps a
+plain mirror: glow sits 0.12 V above gnd at slow, with no room for a second device, and its
+current only sets the replica's level.
+
+The first cut put the reference switch above the stacked diodes, and the pin then rose to 8.5 V
+at slow in an operating-point deck: the switch's source sat near 1.9 V, so en_h at 2.95 V could
+not turn it on. The switch now sits between the two diodes, and the pin sits at 1.8 to 2.1 V.
+
+The steps bench now prints full_scale_ma, the differential current at code 255 read at
+mid-track. A copy of each load resistor in the testbench (the same rppd geometry) is held at its
+load's voltage by a controlled source, and its current is the load's current at the corner,
+with no source inside the macro. Reading the output voltage over a nominal 100 ohm would be off
+by the 10% that the rppd sheet resistance moves at the wcs and bcs corners.
+
+With the commit c259f8b, ``signoff sim`` (schematic blocks, rz_core extracted) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - slow
+     - fast
+   * - steps: device voltage
+     - 3.2994 V
+     - 2.9694 V
+     - 3.6293 V
+   * - steps: function
+     - 0.280 LSB
+     - 0.499 LSB
+     - 0.307 LSB
+   * - steps: full_scale_ma
+     - 4.0018 mA
+     - 3.9188 mA
+     - 4.0229 mA
+   * - settle
+     - 0.377 LSB
+     - 0.731 LSB
+     - 0.388 LSB
+   * - wake: time, device voltage
+     - 0.615 us, 3.3000 V
+     - no operating point
+     - 0.615 us, 3.6299997 V
+   * - powerdown: current, device voltage
+     -
+     -
+     - 8.10 uA, 3.6299997 V
+
+At fast the worst device in the wake and power-down runs is xens_r, with xfd and xfb tied at
+3.63000 V: each has one end on avdd and the other on the substrate, so it reads avdd itself.
+The next device is xda at 3.6261 to 3.6292 V. The power-down current is 3.69 uA from avdd and
+4.42 uA from dvdd; vbp and vbleed are still rising towards their park in the window, 0.14 V
+under avdd at 400 ns. The same two benches at fast with reltol = 1e-4 (a copy of the
+configuration under build/) read 0.6152 us and 3.6299997 V (wake), and 8.33 uA and
+3.6299997 V (power-down), with the same worst devices.
+
+The steps runs at tt and fast above started from guesses generated for the cells of a82575b,
+with the nodes that c259f8b removed left out; neither fell back to a transient operating point.
+The steps run at slow on the same guesses did, left the latches metastable and read -3.92 mA, so
+the guesses were regenerated for c259f8b and every later run started from them.
+
+The wake run at slow finds no operating point: gmin and source stepping fail, and the transient
+operating point stops with the time step too small (singular matrix at an rppd of the cascode
+string). Operating-point decks copied from that run (not in the project) converge by dynamic gmin
+stepping once vdrv, vboot and vlow are parked at gnd, and fail with any of them at dvdd; the
+parks of vcas1, vcas2 and gfol at dvdd are not the cause. With vdrv at dvdd the drivers' logic
+runs at 1.08 V, close to the hv threshold at ss and -40 C, and with vlow at dvdd the replica
+chain's middle node floats above a forward-biased junction. 27 node guesses for the bias alone,
+or 328 for every node of the drivers' logic at 0 or dvdd, did not help. This is open: the row
+device_voltage_wake and the row wake at slow cannot run on c259f8b.

@@ -304,6 +304,8 @@ Other figures
   3.9188 and 4.0229 mA at tt, slow and fast (``signoff sim``, nominal, schematic blocks, rz_core
   extracted). Operating-point decks of dac_core at code 255 on the same cells, tt process and
   27 C, read 4.0034, 4.0125 and 4.0165 mA at avdd = 2.97, 3.3 and 3.63 V, a spread of 0.33%.
+  At mid-track the steps bench reads 3.9695 and 4.0138 mA at 2.97 and 3.63 V (1.1%), since the
+  load current is then still recovering from the track switch's turn-on.
 - End-of-reset pedestal: each output sits 0.17 V below gnd at tt, 0.11 V at slow and 0.22 V at
   fast between the end of reset and the start of track (code steps, read 100 ps before each track
   gate crosses mid-swing, by tools/plots.py from the CI run's steps folders). It moves by 14 to

@@ -628,6 +628,16 @@ With the commit c259f8b, ``signoff sim`` (schematic blocks, rz_core extracted) r
      -
      - 8.10 uA, 3.6299997 V
 
+Over the supply at tt, operating-point decks of dac_core at code 255 (made from the guesses
+tool's decks, with the same load copies) read 4.0034, 4.0125 and 4.0165 mA at avdd = 2.97, 3.3
+and 3.63 V, a spread of 0.33%. The steps bench at tt with ``--at vdd=2.97,3.63`` reads 3.9695 and
+4.0138 mA against 4.0018 mA at 3.3 V, a spread of 1.1%, because at mid-track the load current
+is still recovering from the track switch's turn-on, more slowly at the lower supply. 0.2 ns
+before the end of track the same runs read 3.9968, 4.0125 and 4.0193 mA (0.56%), and at slow
+3.977 mA against 3.919 mA at mid-track. The mirror meets the aim of 0.5% in the static decks;
+the figure at mid-track does not, and that part belongs to the settling of the summing node and
+the output, not to the reference.
+
 At fast the worst device in the wake and power-down runs is xens_r, with xfd and xfb tied at
 3.63000 V: each has one end on avdd and the other on the substrate, so it reads avdd itself.
 The next device is xda at 3.6261 to 3.6292 V. The power-down current is 3.69 uA from avdd and

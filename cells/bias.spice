@@ -16,7 +16,7 @@ xens_n1 en_hb en_s ensdn gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2
 xens_n2 en_h en_l ensdn gnd sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * The shifter's high side runs from ensup, its wells too, 20 to 60 mV under avdd from slow to
 * fast: a sink of 0.4 to 1.2 uA on dvdd's gate through 50 kohm, on in power-down as well. The
-* rails' ripple and the bias start-up couple into en_h through the branch switches, and at avdd
+* rails' ripple and the bias start-up couple into en_h through the switches on it, and at avdd
 * they lifted it past the device limit at the fast corner.
 xens_r avdd ensup gnd rppd w=0.5u l=96u
 xens_s ensup dvdd ensdn gnd sg13_hv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -184,7 +184,7 @@ xvboot_c vboot gnd cap_cmim w=183u l=183u
 * RAIL PARKS
 * In power-down the rails sit at dvdd, so that no switching stage floats and no rail rests on
 * gnd under a device whose other end is on avdd. Nothing on them has a path to gnd then: the
-* followers' gates are parked too, and the branch switches and the replica chain are open.
+* followers' gates are parked too, and the mirror branches and the replica chain are open.
 * vdrv, vboot and vlow start up to 1.3 V above dvdd and return their charge into dvdd. en_hb
 * rises 0.1 to 0.2 us after entry, and with 2 um on vdrv and vboot and 8 um on vlow that charge
 * still flowed at 0.3 us, inside the power-down current's window.

@@ -558,15 +558,17 @@ The bias now leaves no such node in power-down or wake-up:
 What failed on the way, each in ``signoff sim`` at fast with schematic blocks and rz_core
 extracted:
 
-- db2bd31 (park resistors of 30 kohm between a PMOS switch and the line, rails parked at
-  dvdd through 2 um): the power-down run read -126 uA, because vdrv and vboot returned their
-  charge into dvdd through the 2 um parks well into the 300 to 400 ns window. The wake run read
+- db2bd31 (30 kohm park resistors from avdd above a PMOS switch on en_h, rails parked at dvdd
+  through 2 um): the power-down run read -126 uA, because vdrv and vboot returned their charge
+  into dvdd through the 2 um parks well into the 300 to 400 ns window. The wake run read
   3.6321 V across xpc: the string, closed on en_h, emptied vcas1 to gnd 0.1 us before xpc
-  started, and vbp's fall then kicked it 1.7 mV below gnd.
-- a82575b: the park node between a resistor on avdd and its switch sat on avdd and was kicked
-  above it (3.6305 V across the rppd). The pull-up's own channel is now the resistor, so no
-  such node remains. The power-down run read -15.3 uA: en_hb rises 0.1 to 0.2 us after entry,
-  and vlow's 150 pF still returned charge into dvdd through an 8 um park at 0.3 us.
+  started, and vbp's fall then kicked it 1.7 mV below gnd. Next came the park resistors at
+  3.6305 V: the node between each resistor and its switch sat on avdd and the switch's gate
+  edge kicked it above. The pull-up's own channel is now the resistor, so no such node remains.
+- a82575b: the power-down run read -15.3 uA. en_hb rises 0.1 to 0.2 us after entry, and vlow's
+  150 pF still returned charge into dvdd through an 8 um park at 0.3 us. The wake run read
+  3.6321 V across the devices on en_h, which the branches' start-up lifted above avdd through
+  the branch switches, and 3.6316 V across xpc as before.
 - e111045: en_h, held high only by the shifter's weak PMOS, rose 29 mV above ensup and reached
   3.638 V at wake-up as the reference's return coupled into it through the reference switch.
   In the version before, separate branch switches on en_h gave 3.632 V the same way. The

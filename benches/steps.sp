@@ -57,6 +57,18 @@ vvth_gate vth_gate 0 0.8
 vvth_drain vth_drain 0 0.05
 xvth vth_drain vth_gate 0 0 sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 
+* LOAD REPLICAS
+* The output current is read as the current of a copy of each load resistor (rz_load's rppd,
+* same geometry) held at its load's voltage, so it follows the corner's sheet resistance (10%
+* at wcs and bcs) and needs no source inside the macro. In a mismatch sample each copy draws
+* its own mismatch, not its load's, so the figure there holds only to the resistors' matching.
+eload_p load_p 0 xdut.x_p 0 1
+vload_p load_p load_pr 0
+xload_p load_pr 0 0 rppd w=10u l=3.58u
+eload_n load_n 0 xdut.x_n 0 1
+vload_n load_n load_nr 0
+xload_n load_nr 0 0 rppd w=10u l=3.58u
+
 .control
 save all @n.xvth.nsg13_hv_nmos[vth]
 tran 50p 96n

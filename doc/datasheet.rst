@@ -116,8 +116,18 @@ Power-down and wake-up
 ----------------------
 
 pd asserts hold at once and drops clk_en, then bias_en and ref_en. Every bias branch then opens
-at a series switch, the NMOS gate line and the rails vdrv, vdrv_rz, vboot and vlow go to gnd,
-iref flows to gnd through the macro's own switch, and the vlow replica chain is cut at its top.
+at a series switch, iref flows to gnd through the macro's own switch, the NMOS gate lines go to
+gnd, and the vlow replica chain is cut at its top. No bias node then rests on one supply under a
+device whose other end is on the other supply:
+
+- vbp and vbleed are held 5 to 15 mV under avdd by a weak pull-up and a sink of 0.3 to 0.8 uA,
+  and they stay there at wake-up until the mirror returns.
+- The cascode-gate string opens at its gnd end before vcas1 and vcas2 are parked at dvdd.
+- The follower gate and the rails vdrv, vdrv_rz, vboot and vlow are parked at dvdd. None of them has a
+  path to gnd in power-down.
+- The enable shifter runs between ensup, 20 to 60 mV under avdd, and ensdn, 10 to 35 mV above
+  gnd.
+
 The sequencer's registers are held in reset behind latch-based clock gates.
 
 When pd falls it is synchronised to clk (two flops), bias_en and ref_en rise, and the sequencer
@@ -157,9 +167,10 @@ op-only decks of dac_core on the schematic, made from tools/guesses.py's corner 
      - 1.04 V
      - -1.4% from 3.63 V to 3.3 V
 
-The full-scale change with avdd comes from the NMOS mirror under the vbp diode, whose drain
-follows avdd. The margins come from the cells of commit b4b8315, with the replica's resistor at
-18.7 kohm.
+The full-scale figures in this table come from the cells of commit b4b8315, whose NMOS mirror
+under the vbp diode had its drain follow avdd, with the replica's resistor at 18.7 kohm. The
+mirror branches are now cascoded, and full scale moves by less than 0.5% over the supply range
+(Performance).
 
 Performance
 -----------
@@ -292,7 +303,14 @@ Other figures
   rppd and the on switch give the 4kTR that their resistance predicts (ratios 1.0002 and 1.013).
 - Full scale, the sum of the 19 cells' currents in the model's block runs: 4.22 to 4.26 mA at tt,
   4.12 to 4.16 mA at slow and 4.29 to 4.33 mA at fast over the three mismatch samples of each
-  corner. The unit runs about 6% above its 15.69 uA design value at tt.
+  corner. The unit ran about 6% above its 15.69 uA design value at tt, because the NMOS
+  reference mirror's drain followed avdd. With the mirror cascoded (commit c259f8b), the steps
+  bench's full_scale_ma, the differential current into the loads at code 255, reads 4.0018,
+  3.9188 and 4.0229 mA at tt, slow and fast (``signoff sim``, nominal, schematic blocks, rz_core
+  extracted). Operating-point decks of dac_core at code 255 on the same cells, tt process and
+  27 C, read 4.0034, 4.0125 and 4.0165 mA at avdd = 2.97, 3.3 and 3.63 V, a spread of 0.33%.
+  At mid-track the steps bench reads 3.9695 and 4.0138 mA at 2.97 and 3.63 V (1.1%), since the
+  load current is then still recovering from the track switch's turn-on.
 - End-of-reset pedestal: each output sits 0.17 V below gnd at tt, 0.11 V at slow and 0.22 V at
   fast between the end of reset and the start of track (code steps, read 100 ps before each track
   gate crosses mid-swing, by tools/plots.py from the CI run's steps folders). It moves by 14 to

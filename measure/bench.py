@@ -161,17 +161,36 @@ def pedestals(waves, rz, skip=0):
     return np.array([timing.sample(waves["time"], voltage(waves, side), reads) for side in ("outp", "outn")])
 
 
+def full_scale_current(waves, samples, probes, code=255):
+    """Mean over the tracks at CODE of the current through the first probe less the second, read at mid-track."""
+    middles = samples.middle[samples.code == code]
+    if len(middles) == 0:
+        raise ValueError(f"no track holds code {code}")
+    positive, negative = (timing.sample(waves["time"], current(waves, probe), middles) for probe in probes)
+    difference = float(np.mean(positive - negative))
+    if not difference > 0:
+        raise ValueError(f"current at code {code} is {difference:.4g} A, so the outputs are swapped or dead")
+    return difference
+
+
 # DEVICE VOLTAGE
 
 def device_stress(waves):
+    """The worst device and every other within terminals.TIE_MARGIN of it, worst first."""
     folder = run_folder()
     devices = netlist.flatten([folder / "run.sp", folder / "cells.spice"])
-    return terminals.worst_stress(devices, waves)
+    return terminals.near_worst(devices, waves)
 
 
-def stress_words(stress):
-    return (f"worst device {stress.device.name} ({stress.device.model}), "
-            f"{stress.high} above {stress.low} at {stress.time * 1e9:.3f} ns")
+def stress_words(stresses):
+    worst, others = stresses[0], stresses[1:]
+    words = (f"worst device {worst.device.name} ({worst.device.model}), "
+             f"{worst.high} above {worst.low} at {worst.time * 1e9:.3f} ns")
+    if not others:
+        return words + f"; no other device within {terminals.TIE_MARGIN * 1e3:.0f} mV"
+    ties = ", ".join(f"{stress.device.name} ({stress.device.model}) {stress.volts:.5f} V, "
+                     f"{stress.high} above {stress.low} at {stress.time * 1e9:.3f} ns" for stress in others)
+    return words + f"; within {terminals.TIE_MARGIN * 1e3:.0f} mV: {ties}"
 
 
 # OUTPUT

@@ -36,26 +36,30 @@ def measure(arguments):
 
     all_samples = bench.coded_samples(waves, arguments.rz, codes)
     kick = vlow_kick(waves, arguments.vlow, codes, all_samples)
-    stress = bench.device_stress(waves)
+    full_scale = bench.full_scale_current(waves, samples, arguments.probes, FULL_SCALE)
+    stresses = bench.device_stress(waves)
     switching, switch_words = switches.measure(waves, arguments.rz, samples, arguments.vth)
 
     bench.report({
         "function_error_lsb": max(track_error, residue_error),
         "track_error_lsb": track_error,
         "residue_lsb": residue_error,
-        "max_terminal_v": stress.volts,
+        "max_terminal_v": stresses[0].volts,
         "vlow_kick_mv": kick * 1e3,
+        "full_scale_ma": full_scale * 1e3,
         **switching,
-    }, [bench.stress_words(stress), *switch_words])
+    }, [bench.stress_words(stresses), *switch_words])
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Code steps: mid-track line error, end-of-reset residue, device voltage, vlow kick.")
+    parser = argparse.ArgumentParser(description="Code steps: mid-track line error, end-of-reset residue, device voltage, vlow kick, full-scale current, RZ switch timing and Vgs.")
     parser.add_argument("--codes", required=True, help="code file, one code per clk rising edge")
     parser.add_argument("--rz", required=True, help="hierarchical prefix of the rz_core instance, such as xdut.xrz")
     parser.add_argument("--skip", type=int, default=0, help="start-up tracks left out of the errors")
     parser.add_argument("--vlow", default="xdut.vlow", help="node of the vlow rail")
     parser.add_argument("--vth", default="@n.xvth.nsg13_hv_nmos[vth]", help="vector of the switch replica's threshold")
+    parser.add_argument("--probes", nargs=2, default=["vload_p", "vload_n"],
+                        help="sources whose currents are the p and n load currents")
     arguments = parser.parse_args()
     bench.run(lambda: measure(arguments))
 

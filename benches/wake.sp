@@ -13,6 +13,24 @@ rdvdd dvdd_src dvdd 0.1
 vrefsup refsup 0 {vdd}
 iref refsup iref pwl(0 0 225n 0 235n 50u)
 
+* POWER-DOWN GUESSES
+* pd is high at time zero, so the operating point is the power-down state. Without these
+* guesses it failed every fallback at slow, gmin and source stepping included. The levels are
+* the slow corner's and serve the others as guesses: written as expressions of vdd, the same
+* guesses did not help at slow.
+.nodeset v(xdut.xcore.vdrv)=0
+.nodeset v(xdut.xcore.vboot)=0
+.nodeset v(xdut.xcore.vlow)=0
+.nodeset v(xdut.xcore.vdrv_rz)=0
+.nodeset v(xdut.xcore.xbias.en_h)=0
+.nodeset v(xdut.xcore.xbias.en_hb)=2.92
+.nodeset v(xdut.xcore.xbias.en_l)=1.08
+.nodeset v(xdut.xcore.xbias.en_s)=0
+.nodeset v(xdut.xcore.xbias.gfol)=0
+.nodeset v(xdut.xcore.vbp)=2.97
+.nodeset v(xdut.xcore.vbleed)=2.97
+.nodeset v(xdut.xcore.vcs)=1.08
+
 * CLOCK AND CONTROL
 * pd is released at 10.4 ns; rst_n stays high
 vclk clk_a 0 pulse(0 {dvdd} 1n 50p 50p 2.45n 5n)

@@ -12,43 +12,35 @@ xen_l_c en_l gnd cap_cmim w=10u l=10u
 xens_in_n en_s en_l gnd gnd sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xens_in_p en_s en_l dvdd dvdd sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xen_s_c en_s gnd cap_cmim w=10u l=10u
-xens_n1 en_hb en_s ensdn gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xens_n2 en_h en_l ensdn gnd sg13_hv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xens_n1 en_hb en_s gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xens_n2 en_h en_l gnd gnd sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * The shifter's high side runs from ensup, its wells too, 20 to 60 mV under avdd from slow to
 * fast: a sink of 0.4 to 1.2 uA on dvdd's gate through 50 kohm, on in power-down as well. The
-* rails' ripple and the bias start-up couple into en_h through the switches on it, and at avdd
+* rails' ripple and the bias start-up couple into en_h through the branch switches, and at avdd
 * they lifted it past the device limit at the fast corner.
 xens_r avdd ensup gnd rppd w=0.5u l=96u
-xens_s ensup dvdd ensdn gnd sg13_hv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* The low side runs from ensdn, 10 to 35 mV above gnd, lifted by the same sink's current
-* through 30 kohm. en_hb is low while the bias runs and gates the replica chain's top switch
-* on avdd, and a kick at entry took it 1.9 mV below gnd. The 10 pF takes the shifter's own
-* charge at each edge, about 1 pC, for a bump near 0.1 V that decays in 0.3 us.
-xensd_r ensdn gnd gnd rppd w=0.5u l=57u
-xensd_c ensdn gnd cap_cmim w=82u l=82u
+xens_s ensup dvdd gnd gnd sg13_hv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xens_p1 en_hb en_h ensup ensup sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xens_p2 en_h en_hb ensup ensup sg13_hv_pmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* en_h is held high only by the weak xens_p2, and the reference's return couples into it through
-* xref_sw: with 0.1 pF here it rose 29 mV above ensup and past avdd at wake-up.
-xen_h_c en_h gnd cap_cmim w=16u l=16u
+xen_h_c en_h gnd cap_cmim w=8.2u l=8.2u
 xen_hb_c en_hb gnd cap_cmim w=8.2u l=8.2u
-* cross-coupled keepers hold the low side down until the other side has fallen
-xenk_h en_h en_hb ensdn gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xenk_hb en_hb en_h ensdn gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* Gates for the PMOS pull-ups on avdd swing from dvdd to ensup, so that none of them has avdd
-* across from a gate at gnd. park_on is low in power-down, park_off while the bias runs.
-xpon_n park_on en_hb dvdd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xpon_p park_on en_hb ensup ensup sg13_hv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xpoff_n park_off en_h dvdd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xpoff_p park_off en_h ensup ensup sg13_hv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* cross-coupled keepers hold the low side to gnd until the other side has fallen
+xenk_h en_h en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xenk_hb en_hb en_h gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * REFERENCE INPUT
 * mos.csv hv_nmos L=1 tt Vov=0.3: 4.6 uA/um, so 10.9 um for the 50 uA reference
-* In power-down the pin is switched to gnd and both gate lines are grounded, so the
+* In power-down the pin is switched to gnd and the gate line is grounded, so the
 * reference no longer flows through any mirror.
 * The diverter closes before the series switch opens, both ways, so the pin never floats
 * under a running reference: en_l closes it at entry at once, en_hi_b holds it closed at exit
 * until en_h is high.
+* The pin is also the gate line of the branches' cascodes: one more diode above vbn at their
+* density (mos.csv hv_nmos L=0.45 tt Vgs=0.85: 8.0 uA/um, so 6 um for 50 uA) holds each
+* mirror's drain at vbn, as the diode's, and full scale no longer follows avdd. The switch sits
+* between the two diodes, where en_h can still turn it on at slow.
+xref_c iref iref nref gnd sg13_hv_nmos w=6u l=0.45u as=1.8p ad=1.8p ps=12.6u pd=12.6u
+xref_sw nref en_h vbn gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xref_pd1 iref en_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xref_pd2 iref en_hi_b gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xenb_n en_hi_b en_h gnd gnd sg13_hv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -56,76 +48,48 @@ xenb_p en_hi_b en_h ensup ensup sg13_hv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.
 xref vbn vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
 xvbn_pd vbn en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xvbn_c vbn gnd cap_cmim w=20u l=20u
-* The cascode gate line is the pin itself, one more diode above vbn at the cascodes' density
-* (mos.csv hv_nmos L=0.45 tt Vgs=0.85: 8.0 uA/um, so 6 um for 50 uA). Each cascode then holds
-* its mirror's drain at vbn, as in the diode, whatever its own drain does, which removes the
-* full-scale change with avdd. The pin sits about 1.9 V above gnd. The series switch sits
-* between the two diodes: above them its source was too high for en_h to turn it on at slow.
-* mos.csv hv_nmos L=0.45: about 0.5 kohm at 4 um with 2 V on the gate, 25 mV at 50 uA, which
-* moves the mirrors' drains off vbn by 0.2% of their current.
-xref_c iref iref nref gnd sg13_hv_nmos w=6u l=0.45u as=1.8p ad=1.8p ps=12.6u pd=12.6u
-xref_sw nref en_h vbn gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xiref_c iref gnd cap_cmim w=20u l=20u
 
 * NMOS MIRROR BRANCHES
-* Each branch has a cascode at the density of xref_c on the mirror's drain. Its gate is the
-* reference pin, which is switched to gnd in power-down, so the cascode is also the branch's
-* series switch. Separate switches on en_h coupled the branches' start-up into en_h and
-* lifted it 2 mV past avdd at wake-up.
-* The glow branch has no cascode, because at slow glow sits too close to gnd for a second
-* device, and its current only sets the replica's level. It keeps a switch on en_h.
-xmn_bp nbp vbn gnd gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
-xmc_bp vbp iref nbp gnd sg13_hv_nmos w=24u l=0.45u ng=4 as=3.6p ad=3.6p ps=25u pd=25u
+* one series switch a branch opens it in power-down; each cascode is at xref_c's density, with
+* the pin as its gate, except glow's, which sits too close to gnd at slow for a second device
+xmn_bp nbp vbn gnd gnd sg13_hv_nmos w=44.35u l=1u ng=8 as=6.7p ad=6.7p ps=32.2u pd=32.2u ; 1.7% over four references, because the cascoded mirror read full scale 1.6% low at every corner
+xsw_bp vbp en_h cnbp gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
+xmc_bp cnbp iref nbp gnd sg13_hv_nmos w=24u l=0.45u ng=4 as=7.2p ad=7.2p ps=50.4u pd=50.4u
 xmn_bl nbl vbn gnd gnd sg13_hv_nmos w=43.6u l=1u ng=8 as=6.6p ad=6.6p ps=32u pd=32u
-xmc_bl vbleed iref nbl gnd sg13_hv_nmos w=24u l=0.45u ng=4 as=3.6p ad=3.6p ps=25u pd=25u
+xsw_bl vbleed en_h cnbl gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=2.4p ad=2.4p ps=17u pd=17u
+xmc_bl cnbl iref nbl gnd sg13_hv_nmos w=24u l=0.45u ng=4 as=7.2p ad=7.2p ps=50.4u pd=50.4u
 xmn_lw nlw vbn gnd gnd sg13_hv_nmos w=10.9u l=1u ng=2 as=1.7p ad=3.3p ps=8u pd=14u
 xsw_lw glow en_h nlw gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmn_dr ndr vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
-xmc_dr vdrv iref ndr gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=1.8p ad=3.6p ps=12.6u pd=25u
+xsw_dr vdrv en_h cndr gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
+xmc_dr cndr iref ndr gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u
 xmn_bt nbt vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
-xmc_bt vboot iref nbt gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=1.8p ad=3.6p ps=12.6u pd=25u
+xsw_bt vboot en_h cnbt gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
+xmc_bt cnbt iref nbt gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u
 
 * VBP
 * a diode of 12.75 units of the unit source (5.28 um, L=1.4) at 200 uA gives the unit its 15.69 uA;
 * four times the reference, so that vbp slews and recovers from the cells' kicks within wake-up
 xdp_bp vbp vbp avdd avdd sg13_hv_pmos w=67.3u l=1.4u ng=12 as=10.1p ad=10.1p ps=80u pd=80u
+xpu_bp vbp en_h avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xvbp_c avdd vbp cap_cmim w=58u l=58u
-* Parked about 13 mV under avdd at fast in power-down, and floating there at wake-up until the
-* mirror returns, so that a kick cannot lift it past avdd: 0.3 to 0.8 uA on dvdd's gate through
-* the pull-up's own channel. mos.csv hv_pmos L=1 Vgs=2.3: vdsat/(2 Id) = 16 kohm um, so
-* 16 kohm at 1 um, and 34 uA while far from avdd. A resistor between the pull-up and the line
-* left a node on avdd that the gate edge kicked above it. The sink also runs with the bias,
-* 0.4% of the diode's current at fast.
-xpu_bp vbp park_on avdd avdd sg13_hv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xps_bp vbp dvdd gnd gnd sg13_hv_nmos w=1u l=30u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * VBLEED
 * four tenths of a bleeder (246 um, L=2) at 200 uA gives each bleeder 0.5 mA; at 50 uA vbleed
 * was the last bias node to settle at wake-up
 xdp_bl vbleed vbleed avdd avdd sg13_hv_pmos w=98.4u l=2u ng=12 as=16p ad=16p ps=72u pd=72u
+xpu_bl vbleed en_h avdd avdd sg13_hv_pmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xvbl_c avdd vbleed cap_cmim w=58u l=58u
-* parked under avdd as vbp is
-xpu_bl vbleed park_on avdd avdd sg13_hv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xps_bl vbleed dvdd gnd gnd sg13_hv_nmos w=1u l=30u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * CASCODE GATES
 * 200 uA from a vbp mirror into a resistor string: vcas2 = 0.05 V, vcas1 = 0.45 V, 25 ns
 * against the decoupling
 * The second cascode is twice as wide as the first, so with both gates this low the
 * summing node sits vcas1 - vcas2 plus the difference of their Vsg above mid: 1.66 V at slow.
-* rppd 260 ohm/sq at w=1u
+* rppd 260 ohm/sq at w=1u; the string falls to gnd by itself once vbp is pulled up
 xpc vcas1 vbp avdd avdd sg13_hv_pmos w=67.3u l=1.4u ng=12 as=10.1p ad=10.1p ps=80u pd=80u
 xrc_b vcas1 vcas2 gnd rppd w=4u l=28.5u
-* The string opens at its gnd end in power-down, so that both gates can be parked at dvdd
-* with no path to gnd. Its switch is on the reference pin, which falls at entry before en_hb
-* parks the gates and rises at exit with the mirrors, after en_hb has let them go. On en_h the
-* string emptied vcas1 to gnd 0.1 us before xpc started, and vbp's fall then kicked it below.
-* mos.csv hv_nmos L=0.45 slow Vgs=1.8: 2 kohm um, 50 ohm at 40 um, so 3.4 um of rppd keeps
-* vcas2 at 0.05 V
-xrc_a vcas2 ncs gnd rppd w=4u l=3.4u
-xrc_sw ncs iref gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=6p ad=6p ps=42.4u pd=42.4u
-xvc1_pk vcas1 en_hb dvdd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xvc2_pk vcas2 en_hb dvdd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xrc_a vcas2 gnd gnd rppd w=4u l=3.7u
 xvc1_c vcas1 gnd cap_cmim w=82u l=82u
 xvc2_c vcas2 gnd cap_cmim w=82u l=82u
 
@@ -162,7 +126,8 @@ xglow_pd glow en_hb vlow gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u p
 xcsg_sw avdd en_hb csgtop avdd sg13_hv_pmos w=20u l=0.45u ng=2 as=3p ad=6p ps=23u pd=42u
 xcsg csgtop vcs vcs csgtop sg13_hv_pmos w=6u l=0.4u as=1.8p ad=1.8p ps=13u pd=13u
 xmn_cs ncs_s vbn gnd gnd sg13_hv_nmos w=21.8u l=1u ng=4 as=3.3p ad=3.3p ps=16u pd=16u
-xmc_cs vcs iref ncs_s gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=1.8p ad=3.6p ps=12.6u pd=25u ; as xmc_dr
+xsw_cs vcs en_h cncs_s gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=1.2p ad=2.4p ps=8.6u pd=17u
+xmc_cs cncs_s iref ncs_s gnd sg13_hv_nmos w=12u l=0.45u ng=2 as=3.6p ad=3.6p ps=25.2u pd=25.2u
 xvcs_c avdd vcs cap_cmim w=116u l=116u
 * Parked from dvdd in power-down with the top switch and the sink open, so no DC path is left.
 * vcs then rises at wake-up, where the diode pulls hard and settles it well within the count.
@@ -179,19 +144,16 @@ xfl gnd glow vlow vlow sg13_hv_pmos w=800u l=0.4u ng=80 as=120p ad=120p ps=960u 
 xvlow_c vlow gnd cap_cmim w=316u l=316u
 
 * VDRV AND VBOOT FOLLOWERS
-* NMOS followers one body-affected Vgs under avdd; the gate is parked at dvdd in power-down
+* NMOS followers one body-affected Vgs under avdd; the gate is grounded in power-down
 * gfol sits 25 mV under avdd (2.5 uA from a vbn mirror through 10 kohm), so a kick from the
-* followers' Cgs cannot lift it past avdd, which is the device limit at the fast corner. The
-* 10 kohm is the pull-up's own channel (16 kohm um at Vgs=2.3, as xpu_bp).
-xgd_p gfol park_off avdd avdd sg13_hv_pmos w=1.6u l=1u as=0.48p ad=0.48p ps=3.8u pd=3.8u
-xgd_s ngd vbn gnd gnd sg13_hv_nmos w=0.55u l=1u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-xgd_c gfol iref ngd gnd sg13_hv_nmos w=0.3u l=0.45u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xgd_n gfol en_hb dvdd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* Pulls the follower gates down at power-down entry before the sinks let go, so vdrv cannot
-* rise and lift gfol above avdd through Cgs. It lets go with en_h, so that no path to gnd
-* remains once gfol is parked.
-xgd_n2 gfol en_l ngd2 gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xgd_n3 ngd2 en_h gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* followers' Cgs cannot lift it past avdd, which is the device limit at the fast corner
+xgd_p gfol_top en_hb avdd avdd sg13_hv_pmos w=10u l=0.45u as=3p ad=3p ps=21u pd=21u
+xgd_r gfol_top gfol gnd rppd w=1u l=38.5u
+xgd_s gfol vbn gnd gnd sg13_hv_nmos w=0.55u l=1u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xgd_n gfol en_hb gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* pulls the follower gates down at power-down entry before the sinks let go, so vdrv cannot
+* rise and lift gfol above avdd through Cgs
+xgd_n2 gfol en_l gnd gnd sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * 5 pF to gnd holds the followers' kick on gfol to a few mV
 xgfol_c gfol gnd cap_cmim w=58u l=58u
 xfd avdd gfol vdrv gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u
@@ -199,24 +161,20 @@ xvdrv_c vdrv gnd cap_cmim w=183u l=183u
 xfb avdd gfol vboot gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u
 xvboot_c vboot gnd cap_cmim w=183u l=183u
 
-* RAIL PARKS
-* In power-down the rails sit at dvdd, so that no switching stage floats and no rail rests on
-* gnd under a device whose other end is on avdd. Nothing on them has a path to gnd then: the
-* followers' gates are parked too, and the mirror branches and the replica chain are open.
-* vdrv, vboot and vlow start up to 1.3 V above dvdd and return their charge into dvdd. en_hb
-* rises 0.1 to 0.2 us after entry, and with 2 um on vdrv and vboot and 8 um on vlow that charge
-* still flowed at 0.3 us, inside the power-down current's window.
-xvdrv_pd vdrv en_hb dvdd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=3p ad=6p ps=21.2u pd=42u
-xvboot_pd vboot en_hb dvdd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=3p ad=6p ps=21.2u pd=42u
-xvlow_pd vlow en_hb dvdd gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=6p ad=6p ps=42.4u pd=42.4u
+* RAIL CLAMPS
+* the rails are discharged in power-down so that no switching stage floats
+xvdrv_pd vdrv en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xvboot_pd vboot en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xvlow_pd vlow en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * RZ DRIVER RAIL
 * A follower of its own for the RZ drivers, so that the cells' level shifters and drivers, whose
 * load depends on the code, cannot move the RZ turn-on delay. The drivers draw the same charge
 * every period, and the rail's ripple repeats from sample to sample.
 xmn_rz nrz vbn gnd gnd sg13_hv_nmos w=5.45u l=1u as=1.64p ad=1.64p ps=12u pd=12u ; a quarter of xmn_dr, 25 uA standing, 83 uW at tt
-xmc_rz vdrv_rz iref nrz gnd sg13_hv_nmos w=3u l=0.45u as=0.9p ad=0.9p ps=6.6u pd=6.6u ; a quarter of xmc_dr
+xsw_rz vdrv_rz en_h cnrz gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmc_rz cnrz iref nrz gnd sg13_hv_nmos w=3u l=0.45u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 xfr avdd gfol vdrv_rz gnd sg13_hv_nmos w=200u l=0.45u ng=20 as=30p ad=30p ps=240u pd=240u ; as xfd, so the rail sits about 50 mV under vdrv
 xvdrv_rz_c vdrv_rz gnd cap_cmim w=130u l=130u ; 25 pF, about 50 mV of ripple a period at tt
-xvdrv_rz_pd vdrv_rz en_hb dvdd gnd sg13_hv_nmos w=10u l=0.45u as=3p ad=3p ps=20.6u pd=20.6u ; parked at dvdd as vdrv, half its charge
+xvdrv_rz_pd vdrv_rz en_hb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 .ends bias

@@ -35,12 +35,12 @@ Topologies
      - The 100 ohm rppd track resistor from x and reset resistor from y to gnd a side, and NMOS
        clamps that hold the outputs at gnd while hold is asserted, with their level shifter.
    * - clock_gen
-     - NAND-based nonoverlapping two-phase generator (reset waits for the end of track through an
-       rppd link, track for the end of reset through two inverters), clock gate on clk_en, track
-       phase blocked by hold, phi_l buffer for the latches opened six stages after phi_r.
+     - NOR-based nonoverlapping two-phase generator with two-inverter delays a side, track ended
+       two inverters after the gated clock, clock gate on clk_en, track phase blocked by hold, and
+       a phi_l buffer that opens the latches six long-channel stages after the reset phase rises.
    * - bias
-     - NMOS reference mirror from the 50 uA input, PMOS diode references for vbp and vbleed at
-       200 uA, a 200 uA resistor string for the cascode gates (0.05 V and 0.45 V), a replica
+     - Cascoded NMOS reference mirror from the 50 uA input (the pin is the cascodes' gate
+       line), PMOS diode references for vbp and vbleed at 200 uA, a 200 uA resistor string for the cascode gates (0.05 V and 0.45 V), a replica
        chain (a resistor for the source's drop, a diode at the steering switch's density) and a
        sinking PMOS follower for vlow (150 pF, 1 mA), a 100 uA PMOS diode for the cell cascodes'
        gate line vcs (20 pF, parked from dvdd in power-down), NMOS source followers for vdrv and
@@ -116,18 +116,8 @@ Power-down and wake-up
 ----------------------
 
 pd asserts hold at once and drops clk_en, then bias_en and ref_en. Every bias branch then opens
-at a series switch, iref flows to gnd through the macro's own switch, the NMOS gate lines go to
-gnd, and the vlow replica chain is cut at its top. No bias node then rests on one supply under a
-device whose other end is on the other supply:
-
-- vbp and vbleed are held 5 to 15 mV under avdd by a weak pull-up and a sink of 0.3 to 0.8 uA,
-  and they stay there at wake-up until the mirror returns.
-- The cascode-gate string opens at its gnd end before vcas1 and vcas2 are parked at dvdd.
-- The follower gate and the rails vdrv, vdrv_rz, vboot and vlow are parked at dvdd. None of them has a
-  path to gnd in power-down.
-- The enable shifter runs between ensup, 20 to 60 mV under avdd, and ensdn, 10 to 35 mV above
-  gnd.
-
+at a series switch, the NMOS gate line and the rails vdrv, vdrv_rz, vboot and vlow go to gnd,
+iref flows to gnd through the macro's own switch, and the vlow replica chain is cut at its top.
 The sequencer's registers are held in reset behind latch-based clock gates.
 
 When pd falls it is synchronised to clk (two flops), bias_en and ref_en rise, and the sequencer
@@ -167,10 +157,10 @@ op-only decks of dac_core on the schematic, made from tools/guesses.py's corner 
      - 1.04 V
      - -1.4% from 3.63 V to 3.3 V
 
-The full-scale figures in this table come from the cells of commit b4b8315, whose NMOS mirror
-under the vbp diode had its drain follow avdd, with the replica's resistor at 18.7 kohm. The
-mirror branches are now cascoded, and full scale moves by less than 0.5% over the supply range
-(Performance).
+The full-scale change with avdd in this table came from the NMOS mirror under the vbp diode,
+whose drain followed avdd, in the cells of commit b4b8315 with the replica's resistor at
+18.7 kohm. Each mirror branch now has a cascode, so the mirror's drain sits at vbn as the
+diode's does.
 
 Performance
 -----------
@@ -303,14 +293,7 @@ Other figures
   rppd and the on switch give the 4kTR that their resistance predicts (ratios 1.0002 and 1.013).
 - Full scale, the sum of the 19 cells' currents in the model's block runs: 4.22 to 4.26 mA at tt,
   4.12 to 4.16 mA at slow and 4.29 to 4.33 mA at fast over the three mismatch samples of each
-  corner. The unit ran about 6% above its 15.69 uA design value at tt, because the NMOS
-  reference mirror's drain followed avdd. With the mirror cascoded (commit c259f8b), the steps
-  bench's full_scale_ma, the differential current into the loads at code 255, reads 4.0018,
-  3.9188 and 4.0229 mA at tt, slow and fast (``signoff sim``, nominal, schematic blocks, rz_core
-  extracted). Operating-point decks of dac_core at code 255 on the same cells, tt process and
-  27 C, read 4.0034, 4.0125 and 4.0165 mA at avdd = 2.97, 3.3 and 3.63 V, a spread of 0.33%.
-  At mid-track the steps bench reads 3.9695 and 4.0138 mA at 2.97 and 3.63 V (1.1%), since the
-  load current is then still recovering from the track switch's turn-on.
+  corner. The unit runs about 6% above its 15.69 uA design value at tt.
 - End-of-reset pedestal: each output sits 0.17 V below gnd at tt, 0.11 V at slow and 0.22 V at
   fast between the end of reset and the start of track (code steps, read 100 ps before each track
   gate crosses mid-swing, by tools/plots.py from the CI run's steps folders). It moves by 14 to

@@ -530,262 +530,6 @@ reads 6.69 uA, 3.49 uA from dvdd and 3.20 uA from avdd, against 10 uA; the devic
 is unchanged at 3.6313 V. The run took 4.6 minutes against 12 to 14 with the clock buffers
 toggling.
 
-Cell cascode against the vlow kick
-----------------------------------
-
-A full-scale step kicks vlow by 12 to 25 mV, and each on cell's com follows it. Without a
-cascode that was the source's drain, so the full-scale current carried a tail over about eight
-samples whatever the direction of the step. Each cell now has a PMOS cascode (8 um a unit,
-L = 0.4 um, bulk on its source) between the source and the steering pair, with its gate on a new
-line vcs. We kept the steering charge as it is: making it independent of the data would toggle
-every cell each period, about 2 mW against the 2.4 mW left under the power limit, and would need
-the vlow replica biased at the higher sink current.
-
-vcs comes from one PMOS diode from avdd at 100 uA and 16.7 uA/um, so each source keeps the
-difference of two Vsg (about 0.44 V at tt), which follows the source's own vdsat over the
-corners. It is decoupled by 20 pF to avdd and parked from dvdd in power-down, with its top switch
-and sink open. The failures on the way, all from settle runs (``signoff sim``, schematic blocks,
-extracted rz_core) and trial decks derived from them:
-
-- The first generator took the source's drop from an rppd resistor (0.5 V at tt), as the vlow
-  replica does. At slow the drop grew to 0.62 V while com sits on vlow's floor there (vlow cannot
-  fall below one follower Vsg, about 1.04 V), so the cascode kept 0.10 V and ran in triode, and
-  the settle figure at slow read 1.01 LSB against 0.72 without the cascode. The diode generator
-  replaced it.
-- With the steering pair's bulks moved from avdd to com, com fell about 0.2 V at slow, but the
-  off switch, whose gate sits at vdrv, lost its body effect. At fast vdrv dipped 80 mV after the
-  step and the off switches leaked about 1 LSB: error_lsb read 1.76 at fast. The bulks are back on
-  avdd, and the pair is twice as wide (4.4 um a unit) to lower com by 75 mV at slow instead.
-
-Figures of the cut on 0b80b9b (settle bench with the step back down, hold levels flat to
-0.03 LSB):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - error_lsb
-     - tail_lsb
-     - first_up_lsb
-     - first_down_lsb
-   * - tt
-     - 0.260
-     - 0.109
-     - -0.260
-     - 0.246
-   * - slow
-     - 0.633
-     - 0.255
-     - -0.633
-     - 0.679
-   * - fast
-     - 0.191
-     - 0.103
-     - -0.191
-     - 0.147
-
-The tail still misses its 0.04 LSB bound at every corner. The cells without the cascode (cells
-of 0be7c98, the same settle bench and post) read 0.662 LSB for error_lsb, 0.281 LSB for the tail
-and 0.710 LSB for first_down_lsb at slow, so at slow the cascode removed little, and what is left
-there no longer comes from com:
-
-- A slow trial deck with the cell currents saved shows each cell's current moving by 0.04%
-  between the first and second sample after the step (about 0.09 LSB in all), while the output
-  moves by 0.36 LSB.
-- The cells' drivers pull vdrv down on a full-scale step (45 mV at slow, 160 mV at fast), and
-  the output's tail decays as vdrv recovers (about 0.4 a sample at slow). The RZ stage's
-  drivers run from vdrv. In trial decks with rz_core and rz_load on a separate ideal source
-  (1.773 V at slow, 2.503 V at fast, not part of the project), the slow figures fell to
-  0.051 LSB for error_lsb and 0.019 LSB for the tail, and the fast tail to 0.086 LSB.
-- At fast, with that ideal vdrv, the tail left is the cells' own. com rises 26 mV with vlow, ncs
-  follows by 1.16 mV at the first sample: 0.47 mV through vcs (the cascodes' Cgd on its 20 pF)
-  and the rest through the cascode's output conductance (a gain of about 37 at 0.36 V of Vsd,
-  L = 0.4 um). The source sits at 0.49 V against a vdsat of 0.39 V, where each mV at its drain
-  moves the full-scale current about nine times more than at the 0.8 V it had without a cascode.
-- The wider pair doubles the gate charge that the drivers draw from vdrv and dump into vlow. The
-  vlow kick on the steps bench reads 23.4 mV at tt (14.1 mV at slow, 31.4 mV at fast), and the tt
-  tail grew from 0.073 LSB with the narrow pair (bulks on com) to 0.109 LSB.
-
-The sample jitter of these runs at reltol 1e-3 is about 0.01 LSB, so the hold levels are gated
-at 0.03 LSB.
-
-The power-down bench at fast on 0b80b9b read 9.31 uA against 6.69 uA before the cascode: avdd
-delivered 23.1 uA and dvdd took back 13.8 uA. vcs was parked through a 1 um switch and took about
-300 ns to fall from 2.45 V to dvdd, so its 20 pF (to avdd) and the cells' nodes that follow it were
-still discharging in the measured window (300 to 400 ns). The park switch is now 10 um wide,
-and vcs reaches dvdd within 20 ns of en_hb, but the bench on 9423587 still read 9.39 uA (4.38 uA
-from avdd, 5.00 uA from dvdd, against 3.20 and 3.49 uA before the cascode). The current in the
-window decays (from 9.7 to 4.9 uA) because vlow is still falling through its clamp (0.45 to
-0.18 V), and com follows it one threshold above, so the charge of the wider pair's junctions to
-avdd and of the cascodes' Cgs and Cgd onto vcs is drawn from the supplies. With the parks of vbp,
-vbleed and the cascode gates that are planned (about 2 uA more), this leaves the power-down row
-short of margin.
-
-The wake bench at fast on 0b80b9b met the wake row (0.615 us) but read 3.6398 V for device
-voltage against 3.6342 V before: xpc with vbp 9 mV above avdd at 237 ns. The diode comes back
-before the sink and lifts vcs from dvdd to 2.79 V in tens of ns, the cells' ncs follow through
-the cascodes' Cgs, and the sources' Cgd carry it onto vbp, which floats at avdd from the release
-of its pull-up until the reference returns. Held a threshold under avdd by its diode alone in
-power-down (4bc8f8c), vcs only fell at wake-up, but on the 100 uA sink and with a 66 ns time
-constant at the end, so the wake bench at tt failed its flatness gate (0.376 LSB over the last
-20 samples). vcs is parked from dvdd again, and the 9 mV lift of vbp is left to the planned park
-of vbp tens of mV under avdd.
-
-A trial deck of the power-down bench at fast with the vlow clamp four times wider (8 um, not
-part of the project) read 6.40 uA, so the window's excess is that transient, but vlow then fell
-fast enough to kick sum_n 74 mV below gnd (3.7037 V on xt0.xsw_n), so the clamp was left as it is.
-
-Figures of the cut. All come from ``signoff sim`` with the blocks as schematics and rz_core
-extracted. 0b80b9b and 7a56bdf simulate the same cells in normal operation (the later commits
-change only the vcs park). The sine bench ran on 4bc8f8c, whose generator had no top switch
-(vcs about 10 mV lower). Its second sample's post failed on a guess file that had been
-regenerated in the meantime, so that sample's power and SFDR were read from its raw file with
-the post's own functions.
-Bias nodes parked off both supplies
------------------------------------
-
-At the fast corner avdd equals the device limit, so a node that rests on one supply under a
-device whose other end is on the other supply fails at the first kick of a few uV. The
-device-voltage log now names every device within 5 mV of the worst. Its post rerun on the wake
-and power-down runs of 2ec69cf at fast (``signoff sim``, schematic blocks, rz_core extracted)
-showed how many sat there: in the wake run 38 steering switches at 3.63001 V (gates on gnd in
-power-down, wells on avdd), xsw_bp at 3.6342 V beside xpc, and xgd_p, xpu_bp, xpu_bl, xsw_bl,
-xfd, xfb, xda_sw and xpl between 3.6300 and 3.6318 V. Each was a node held at gnd under avdd
-(vlow, vdrv, gfol, gfol_top, vcas1, the steering gates), held at avdd over gnd (vbp, vbleed),
-or the shifter's en_h or en_hb at gnd under a PMOS whose source was on avdd.
-
-The bias now leaves no such node in power-down or wake-up:
-
-- vbp and vbleed are pulled up by a PMOS of 1 um by 1 um whose channel is the park resistor
-  (about 16 kohm at fast), against a sink of 0.3 to 0.8 uA on dvdd's gate, so they sit about
-  13 mV under avdd at fast. They float there at wake-up until the mirrors return, and the sink
-  keeps pulling them down.
-- The gates of the PMOS pull-ups on avdd (vbp, vbleed, gfol) swing between dvdd and ensup, from
-  two small inverters on those rails, so none of them has avdd across from a gate at gnd.
-- The cascode-gate string has a switch at its gnd end, and vcas1 and vcas2 are parked at dvdd.
-  The follower gate gfol and the rails vdrv, vboot and vlow are parked at dvdd too. None of
-  these has a path to gnd in power-down.
-- The enable shifter's low side runs from ensdn, which the ensup sink's own current lifts 10 to
-  35 mV above gnd through 30 kohm, with 10 pF to take the shifter's charge at each edge.
-
-What failed on the way, each in ``signoff sim`` at fast with schematic blocks and rz_core
-extracted:
-
-- db2bd31 (30 kohm park resistors from avdd above a PMOS switch on en_h, rails parked at dvdd
-  through 2 um): the power-down run read -126 uA, because vdrv and vboot returned their charge
-  into dvdd through the 2 um parks well into the 300 to 400 ns window. The wake run read
-  3.6321 V across xpc: the string, closed on en_h, emptied vcas1 to gnd 0.1 us before xpc
-  started, and vbp's fall then kicked it 1.7 mV below gnd. Next came the park resistors at
-  3.6305 V: the node between each resistor and its switch sat on avdd and the switch's gate
-  edge kicked it above. The pull-up's own channel is now the resistor, so no such node remains.
-- a82575b: the power-down run read -15.3 uA. en_hb rises 0.1 to 0.2 us after entry, and vlow's
-  150 pF still returned charge into dvdd through an 8 um park at 0.3 us. The wake run read
-  3.6321 V across the devices on en_h, which the branches' start-up lifted above avdd through
-  the branch switches, and 3.6316 V across xpc as before.
-- e111045: en_h, held high only by the shifter's weak PMOS, rose 29 mV above ensup and reached
-  3.638 V at wake-up as the reference's return coupled into it through the reference switch.
-  In the version before, separate branch switches on en_h gave 3.632 V the same way. The
-  cascodes are now the branch switches (their gate line is the reference pin, which is at gnd
-  in power-down), the reference switch is 4 um again, and en_h has 0.4 pF.
-
-Full scale with a cascoded reference mirror
--------------------------------------------
-
-Full scale read 4.22 to 4.26 mA at tt and fell by 1.4 to 2.1% from the top to the bottom of the
-supply range, because the NMOS mirror's output drain (through its switch, at vbp) followed avdd
-while its diode sat near 0.9 V (hv NMOS at L = 1 um has an Early voltage near 15 V in the
-tables). Each mirror branch now has a cascode at the density of a second diode stacked on the
-reference diode, so the mirror's drain sits at vbn as the diode's does. The glow branch keeps a
-plain mirror: glow sits 0.12 V above gnd at slow, with no room for a second device, and its
-current only sets the replica's level.
-
-The first cut put the reference switch above the stacked diodes, and the pin then rose to 8.5 V
-at slow in an operating-point deck: the switch's source sat near 1.9 V, so en_h at 2.95 V could
-not turn it on. The switch now sits between the two diodes, and the pin sits at 1.8 to 2.1 V.
-
-The steps bench now prints full_scale_ma, the differential current at code 255 read at
-mid-track. A copy of each load resistor in the testbench (the same rppd geometry) is held at its
-load's voltage by a controlled source, and its current is the load's current at the corner,
-with no source inside the macro. Reading the output voltage over a nominal 100 ohm would be off
-by the 10% that the rppd sheet resistance moves at the wcs and bcs corners.
-
-With the commit c259f8b, ``signoff sim`` (schematic blocks, rz_core extracted) reads:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench and figure
-     - tt
-     - slow
-     - fast
-     - Commit
-   * - settle error_lsb
-     - 0.260
-     - 0.633
-     - 0.191
-     - 0b80b9b
-   * - settle tail_lsb (bound 0.04)
-     - 0.109
-     - 0.255
-     - 0.103
-     - 0b80b9b
-   * - settle first_up_lsb, first_down_lsb
-     - -0.260, 0.246
-     - -0.633, 0.679
-     - -0.191, 0.147
-     - 0b80b9b
-   * - steps function_error_lsb
-     - 0.193
-     - 0.426
-     - 0.148
-     - 0b80b9b
-   * - steps max_terminal_v
-     - 3.2994 V
-     - 2.9695 V
-     - 3.6293 V
-     - 0b80b9b
-   * - steps vlow_kick_mv
-     - 23.4
-     - 14.1
-     - 31.4
-     - 0b80b9b
-   * - wake time_us
-     - 0.615
-     - 0.616
-     - 0.615
-     - 7a56bdf
-   * - wake max_terminal_v
-     - 3.3076 V
-     - 3.0235 V
-     - 3.6397 V (xpc, missed)
-     - 7a56bdf
-   * - powerdown current_ua, max_terminal_v
-     -
-     -
-     - 9.39 uA, 3.6341 V (xpc, missed)
-     - 9423587
-   * - sine power_mw (samples 1, 2)
-     - 32.80, 32.73
-     -
-     -
-     - 4bc8f8c
-   * - sine sfdr_dbc (samples 1, 2)
-     - 57.27, 58.43
-     -
-     -
-     - 4bc8f8c
-   * - linearity inl_lsb, dnl_lsb (samples 1, 2)
-     - 0.143, 0.146 and 0.085, 0.123
-     -
-     -
-     - 7a56bdf
-
-The crossing at ss, 2.97 V, -40 C with rppd and MIM at bcs read 0.881 LSB for error_lsb (0.97
-before), 0.267 LSB for the tail and 0.978 LSB for first_down_lsb (0b80b9b). On the sine record
-the period areas less the straight line through the codes reach 0.76 and 0.79 LSB on the two
-samples, and the largest spur of that error is -63.7 and -66.8 dBc, so the 70 dBc goal is not
-met either.
-
 Bootstrap plate joined late, and short phases
 ---------------------------------------------
 
@@ -946,6 +690,274 @@ The model draw test again asserts for each compared cell that the other seed mov
 by more than 0.2%. t5 moves by 0.152% (0.26440 mA with seed 1, 0.26400 mA with seed 2), so its case is an
 expected failure, and the largest change over the compared cells is asserted beside it.
 
+Cell cascode against the vlow kick
+----------------------------------
+
+A full-scale step kicks vlow by 12 to 25 mV, and each on cell's com follows it. Without a
+cascode that was the source's drain, so the full-scale current carried a tail over about eight
+samples whatever the direction of the step. Each cell now has a PMOS cascode (8 um a unit,
+L = 0.4 um, bulk on its source) between the source and the steering pair, with its gate on a new
+line vcs. We kept the steering charge as it is: making it independent of the data would toggle
+every cell each period, about 2 mW against the 2.4 mW left under the power limit, and would need
+the vlow replica biased at the higher sink current.
+
+vcs comes from one PMOS diode from avdd at 100 uA and 16.7 uA/um, so each source keeps the
+difference of two Vsg (about 0.44 V at tt), which follows the source's own vdsat over the
+corners. It is decoupled by 20 pF to avdd and parked from dvdd in power-down, with its top switch
+and sink open. The failures on the way, all from settle runs (``signoff sim``, schematic blocks,
+extracted rz_core) and trial decks derived from them:
+
+- The first generator took the source's drop from an rppd resistor (0.5 V at tt), as the vlow
+  replica does. At slow the drop grew to 0.62 V while com sits on vlow's floor there (vlow cannot
+  fall below one follower Vsg, about 1.04 V), so the cascode kept 0.10 V and ran in triode, and
+  the settle figure at slow read 1.01 LSB against 0.72 without the cascode. The diode generator
+  replaced it.
+- With the steering pair's bulks moved from avdd to com, com fell about 0.2 V at slow, but the
+  off switch, whose gate sits at vdrv, lost its body effect. At fast vdrv dipped 80 mV after the
+  step and the off switches leaked about 1 LSB: error_lsb read 1.76 at fast. The bulks are back on
+  avdd, and the pair is twice as wide (4.4 um a unit) to lower com by 75 mV at slow instead.
+
+Figures of the cut on 0b80b9b (settle bench with the step back down, hold levels flat to
+0.03 LSB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - error_lsb
+     - tail_lsb
+     - first_up_lsb
+     - first_down_lsb
+   * - tt
+     - 0.260
+     - 0.109
+     - -0.260
+     - 0.246
+   * - slow
+     - 0.633
+     - 0.255
+     - -0.633
+     - 0.679
+   * - fast
+     - 0.191
+     - 0.103
+     - -0.191
+     - 0.147
+
+The tail still misses its 0.04 LSB bound at every corner. The cells without the cascode (cells
+of 0be7c98, the same settle bench and post) read 0.662 LSB for error_lsb, 0.281 LSB for the tail
+and 0.710 LSB for first_down_lsb at slow, so at slow the cascode removed little, and what is left
+there no longer comes from com:
+
+- A slow trial deck with the cell currents saved shows each cell's current moving by 0.04%
+  between the first and second sample after the step (about 0.09 LSB in all), while the output
+  moves by 0.36 LSB.
+- The cells' drivers pull vdrv down on a full-scale step (45 mV at slow, 160 mV at fast), and
+  the output's tail decays as vdrv recovers (about 0.4 a sample at slow). The RZ stage's
+  drivers run from vdrv. In trial decks with rz_core and rz_load on a separate ideal source
+  (1.773 V at slow, 2.503 V at fast, not part of the project), the slow figures fell to
+  0.051 LSB for error_lsb and 0.019 LSB for the tail, and the fast tail to 0.086 LSB.
+- At fast, with that ideal vdrv, the tail left is the cells' own. com rises 26 mV with vlow, ncs
+  follows by 1.16 mV at the first sample: 0.47 mV through vcs (the cascodes' Cgd on its 20 pF)
+  and the rest through the cascode's output conductance (a gain of about 37 at 0.36 V of Vsd,
+  L = 0.4 um). The source sits at 0.49 V against a vdsat of 0.39 V, where each mV at its drain
+  moves the full-scale current about nine times more than at the 0.8 V it had without a cascode.
+- The wider pair doubles the gate charge that the drivers draw from vdrv and dump into vlow. The
+  vlow kick on the steps bench reads 23.4 mV at tt (14.1 mV at slow, 31.4 mV at fast), and the tt
+  tail grew from 0.073 LSB with the narrow pair (bulks on com) to 0.109 LSB.
+
+The sample jitter of these runs at reltol 1e-3 is about 0.01 LSB, so the hold levels are gated
+at 0.03 LSB.
+
+The power-down bench at fast on 0b80b9b read 9.31 uA against 6.69 uA before the cascode: avdd
+delivered 23.1 uA and dvdd took back 13.8 uA. vcs was parked through a 1 um switch and took about
+300 ns to fall from 2.45 V to dvdd, so its 20 pF (to avdd) and the cells' nodes that follow it were
+still discharging in the measured window (300 to 400 ns). The park switch is now 10 um wide,
+and vcs reaches dvdd within 20 ns of en_hb, but the bench on 9423587 still read 9.39 uA (4.38 uA
+from avdd, 5.00 uA from dvdd, against 3.20 and 3.49 uA before the cascode). The current in the
+window decays (from 9.7 to 4.9 uA) because vlow is still falling through its clamp (0.45 to
+0.18 V), and com follows it one threshold above, so the charge of the wider pair's junctions to
+avdd and of the cascodes' Cgs and Cgd onto vcs is drawn from the supplies. With the parks of vbp,
+vbleed and the cascode gates that are planned (about 2 uA more), this leaves the power-down row
+short of margin.
+
+The wake bench at fast on 0b80b9b met the wake row (0.615 us) but read 3.6398 V for device
+voltage against 3.6342 V before: xpc with vbp 9 mV above avdd at 237 ns. The diode comes back
+before the sink and lifts vcs from dvdd to 2.79 V in tens of ns, the cells' ncs follow through
+the cascodes' Cgs, and the sources' Cgd carry it onto vbp, which floats at avdd from the release
+of its pull-up until the reference returns. Held a threshold under avdd by its diode alone in
+power-down (4bc8f8c), vcs only fell at wake-up, but on the 100 uA sink and with a 66 ns time
+constant at the end, so the wake bench at tt failed its flatness gate (0.376 LSB over the last
+20 samples). vcs is parked from dvdd again, and the 9 mV lift of vbp is left to the planned park
+of vbp tens of mV under avdd.
+
+A trial deck of the power-down bench at fast with the vlow clamp four times wider (8 um, not
+part of the project) read 6.40 uA, so the window's excess is that transient, but vlow then fell
+fast enough to kick sum_n 74 mV below gnd (3.7037 V on xt0.xsw_n), so the clamp was left as it is.
+
+Figures of the cut. All come from ``signoff sim`` with the blocks as schematics and rz_core
+extracted. 0b80b9b and 7a56bdf simulate the same cells in normal operation (the later commits
+change only the vcs park). The sine bench ran on 4bc8f8c, whose generator had no top switch
+(vcs about 10 mV lower). Its second sample's post failed on a guess file that had been
+regenerated in the meantime, so that sample's power and SFDR were read from its raw file with
+the post's own functions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - slow
+     - fast
+     - Commit
+   * - settle error_lsb
+     - 0.260
+     - 0.633
+     - 0.191
+     - 0b80b9b
+   * - settle tail_lsb (bound 0.04)
+     - 0.109
+     - 0.255
+     - 0.103
+     - 0b80b9b
+   * - settle first_up_lsb, first_down_lsb
+     - -0.260, 0.246
+     - -0.633, 0.679
+     - -0.191, 0.147
+     - 0b80b9b
+   * - steps function_error_lsb
+     - 0.193
+     - 0.426
+     - 0.148
+     - 0b80b9b
+   * - steps max_terminal_v
+     - 3.2994 V
+     - 2.9695 V
+     - 3.6293 V
+     - 0b80b9b
+   * - steps vlow_kick_mv
+     - 23.4
+     - 14.1
+     - 31.4
+     - 0b80b9b
+   * - wake time_us
+     - 0.615
+     - 0.616
+     - 0.615
+     - 7a56bdf
+   * - wake max_terminal_v
+     - 3.3076 V
+     - 3.0235 V
+     - 3.6397 V (xpc, missed)
+     - 7a56bdf
+   * - powerdown current_ua, max_terminal_v
+     -
+     -
+     - 9.39 uA, 3.6341 V (xpc, missed)
+     - 9423587
+   * - sine power_mw (samples 1, 2)
+     - 32.80, 32.73
+     -
+     -
+     - 4bc8f8c
+   * - sine sfdr_dbc (samples 1, 2)
+     - 57.27, 58.43
+     -
+     -
+     - 4bc8f8c
+   * - linearity inl_lsb, dnl_lsb (samples 1, 2)
+     - 0.143, 0.146 and 0.085, 0.123
+     -
+     -
+     - 7a56bdf
+
+The crossing at ss, 2.97 V, -40 C with rppd and MIM at bcs read 0.881 LSB for error_lsb (0.97
+before), 0.267 LSB for the tail and 0.978 LSB for first_down_lsb (0b80b9b). On the sine record
+the period areas less the straight line through the codes reach 0.76 and 0.79 LSB on the two
+samples, and the largest spur of that error is -63.7 and -66.8 dBc, so the 70 dBc goal is not
+met either.
+
+Bias nodes parked off both supplies
+-----------------------------------
+
+This bias was built and run against the other blocks as they were before the cell cascode and
+the RZ drivers' rail. The combined cells keep only its reference mirror and the device-voltage
+log (Cells combined, below).
+
+At the fast corner avdd equals the device limit, so a node that rests on one supply under a
+device whose other end is on the other supply fails at the first kick of a few uV. The
+device-voltage log now names every device within 5 mV of the worst. Its post rerun on the wake
+and power-down runs of 2ec69cf at fast (``signoff sim``, schematic blocks, rz_core extracted)
+showed how many sat there: in the wake run 38 steering switches at 3.63001 V (gates on gnd in
+power-down, wells on avdd), xsw_bp at 3.6342 V beside xpc, and xgd_p, xpu_bp, xpu_bl, xsw_bl,
+xfd, xfb, xda_sw and xpl between 3.6300 and 3.6318 V. Each was a node held at gnd under avdd
+(vlow, vdrv, gfol, gfol_top, vcas1, the steering gates), held at avdd over gnd (vbp, vbleed),
+or the shifter's en_h or en_hb at gnd under a PMOS whose source was on avdd.
+
+The bias now leaves no such node in power-down or wake-up:
+
+- vbp and vbleed are pulled up by a PMOS of 1 um by 1 um whose channel is the park resistor
+  (about 16 kohm at fast), against a sink of 0.3 to 0.8 uA on dvdd's gate, so they sit about
+  13 mV under avdd at fast. They float there at wake-up until the mirrors return, and the sink
+  keeps pulling them down.
+- The gates of the PMOS pull-ups on avdd (vbp, vbleed, gfol) swing between dvdd and ensup, from
+  two small inverters on those rails, so none of them has avdd across from a gate at gnd.
+- The cascode-gate string has a switch at its gnd end, and vcas1 and vcas2 are parked at dvdd.
+  The follower gate gfol and the rails vdrv, vboot and vlow are parked at dvdd too. None of
+  these has a path to gnd in power-down.
+- The enable shifter's low side runs from ensdn, which the ensup sink's own current lifts 10 to
+  35 mV above gnd through 30 kohm, with 10 pF to take the shifter's charge at each edge.
+
+What failed on the way, each in ``signoff sim`` at fast with schematic blocks and rz_core
+extracted:
+
+- db2bd31 (30 kohm park resistors from avdd above a PMOS switch on en_h, rails parked at dvdd
+  through 2 um): the power-down run read -126 uA, because vdrv and vboot returned their charge
+  into dvdd through the 2 um parks well into the 300 to 400 ns window. The wake run read
+  3.6321 V across xpc: the string, closed on en_h, emptied vcas1 to gnd 0.1 us before xpc
+  started, and vbp's fall then kicked it 1.7 mV below gnd. Next came the park resistors at
+  3.6305 V: the node between each resistor and its switch sat on avdd and the switch's gate
+  edge kicked it above. The pull-up's own channel is now the resistor, so no such node remains.
+- a82575b: the power-down run read -15.3 uA. en_hb rises 0.1 to 0.2 us after entry, and vlow's
+  150 pF still returned charge into dvdd through an 8 um park at 0.3 us. The wake run read
+  3.6321 V across the devices on en_h, which the branches' start-up lifted above avdd through
+  the branch switches, and 3.6316 V across xpc as before.
+- e111045: en_h, held high only by the shifter's weak PMOS, rose 29 mV above ensup and reached
+  3.638 V at wake-up as the reference's return coupled into it through the reference switch.
+  In the version before, separate branch switches on en_h gave 3.632 V the same way. The
+  cascodes are now the branch switches (their gate line is the reference pin, which is at gnd
+  in power-down), the reference switch is 4 um again, and en_h has 0.4 pF.
+
+Full scale with a cascoded reference mirror
+-------------------------------------------
+
+Full scale read 4.22 to 4.26 mA at tt and fell by 1.4 to 2.1% from the top to the bottom of the
+supply range, because the NMOS mirror's output drain (through its switch, at vbp) followed avdd
+while its diode sat near 0.9 V (hv NMOS at L = 1 um has an Early voltage near 15 V in the
+tables). Each mirror branch now has a cascode at the density of a second diode stacked on the
+reference diode, so the mirror's drain sits at vbn as the diode's does. The glow branch keeps a
+plain mirror: glow sits 0.12 V above gnd at slow, with no room for a second device, and its
+current only sets the replica's level.
+
+The first cut put the reference switch above the stacked diodes, and the pin then rose to 8.5 V
+at slow in an operating-point deck: the switch's source sat near 1.9 V, so en_h at 2.95 V could
+not turn it on. The switch now sits between the two diodes, and the pin sits at 1.8 to 2.1 V.
+
+The steps bench now prints full_scale_ma, the differential current at code 255 read at
+mid-track. A copy of each load resistor in the testbench (the same rppd geometry) is held at its
+load's voltage by a controlled source, and its current is the load's current at the corner,
+with no source inside the macro. Reading the output voltage over a nominal 100 ohm would be off
+by the 10% that the rppd sheet resistance moves at the wcs and bcs corners.
+
+With the commit c259f8b, ``signoff sim`` (schematic blocks, rz_core extracted) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - slow
+     - fast
    * - steps: device voltage
      - 3.2994 V
      - 2.9694 V
@@ -1003,3 +1015,60 @@ runs at 1.08 V, close to the hv threshold at ss and -40 C, and with vlow at dvdd
 chain's middle node floats above a forward-biased junction. 27 node guesses for the bias alone,
 or 328 for every node of the drivers' logic at 0 or dvdd, did not help. This is open: the row
 device_voltage_wake and the row wake at slow cannot run on c259f8b.
+
+Cells combined
+--------------
+
+The bootstrap plate, the cell cascode and the bias parks were built side by side, each against
+the other blocks as they were, and the combination showed faults that none of them had alone.
+Every figure below is from ``signoff sim`` on the combined cells (schematic blocks, rz_core
+extracted), nominal unless a mismatch sample is named.
+
+Parked bias left out. With the parked bias of the section above, the cell cascode and the RZ
+drivers' rail together, the operating point at slow settled with the enable shifter half on
+(en_h 0.42 to 0.87 V, en_hb near 1.0 V, ensdn lifted 0.17 to 0.25 V by the shifter's own current
+through its 30 kohm), so vboot and vdrv_rz sat near 0.5 V and the steps and settle runs at slow
+failed their operating point, from generated guesses and without them. The same bias alone gave
+that state at tt instead when its guesses were solved afresh. With the low side back on gnd, the
+operating-point decks at slow failed their first attempts as well, and that trial was stopped. We kept the earlier bias, with its rails clamped to gnd in
+power-down, so the device-voltage rows at fast stay open (signoff/pending).
+
+Cascoded reference mirror kept. The mirror of the parked bias was carried over on its own: a
+second diode (xref_c) on the reference diode, with the pin as the gate line of a cascode under
+each branch's series switch, and the switch between the two diodes. Full scale then read 3.935,
+3.946 and 3.931 mA at tt, slow and fast, 1.6% low at every corner, so xmn_bp is 1.7% wider.
+
+Phase gates with short gaps left out. The NAND clock_gen with the short gaps met track and reset
+at tt and fast (2.264 and 2.288 ns), but the track driver's turn-on then fell inside the end of
+reset, and the end-of-reset residue rose to 0.58, 0.86 and 0.37 LSB at tt, slow and fast. On the
+64-sample sine at tt it left mismatch sample 2 at 56.69 dBc from the period areas against the
+model's 60.03 dBc, so model_agreement read 3.35 dB against its 3 dB limit, and the analog error
+of that sample had its largest spur at 61.3 dBc. The sine bench, both samples, per clock_gen
+(all with the RZ drivers' rail):
+
+============================================= ============== =============== ==============
+clock_gen and rz_core                          sfdr_gap_db    error_sfdr_dbc  sfdr_dbc
+============================================= ============== =============== ==============
+NAND gates, new bootstrap plate                0.56, 3.35     67.1, 61.3      58.9, 56.7
+two-inverter gaps (a290559), new plate         0.13, 1.30     64.4, 69.5      59.4, 58.4
+as before the change, new plate                1.97, 0.01     66.4, 69.6      58.7, 60.4
+as before the change, plate joined late        2.01, 2.13     66.9, 66.4      58.6, 58.3
+============================================= ============== =============== ==============
+
+The cells keep the two-inverter clock_gen of a290559, whose track is still short of 2.25 ns.
+
+Rail capacitors tried for the tail. With the RZ drivers on their own rail the tail at slow fell
+to 0.018 LSB, and what is left at fast comes from two places. On the side that turns off, vdrv
+falls 160 mV on a full-scale step and the off steering switches, whose gates sit on vdrv, leak
+for several samples. On the side that turns on, vlow's kick reaches each cascode's source
+through com and through vcs. Trial cells, settle at fast: vdrv at 150 pF and vcs at 60 pF took
+the tail from 0.101 to 0.067 LSB, vdrv at 300 pF to 0.058 LSB, and vlow at 300 pF on top to
+0.041 LSB. The larger capacitors took the power-down current at fast to 12.7 and 14.1 uA, because
+their rails discharge through the clamps after power-down entry and kick sum_n 84 mV below gnd
+on the way (device voltage 3.714 V). They were not kept, and the tail row stays open.
+
+Wake bench operating point. With the new cells the wake bench at slow, which starts in
+power-down, failed its operating point in every fallback. Literal guesses of the power-down
+state in the deck (rails at gnd, the enable shifter's high side down, vbp and vbleed at avdd,
+vcs at dvdd) let dynamic gmin stepping converge. The same guesses written as expressions of vdd
+did not help.

@@ -205,3 +205,72 @@ The landed tree was run on a clean clone and single decks were rerun by hand at 
        synthesis now removes every buffer there, and ``signoff sim`` of the power-down bench at
        fast on 910162c (schematic blocks and the routed sequencer) reads 6.69 uA.
      - row powerdown_current
+
+Review of the built specification
+---------------------------------
+
+A later review read the whole tree after the sign-off had reached all rows but two, ran its CI
+on a clean clone and reran single decks with more nodes saved. A second reader then checked the
+planned fixes by hand (T1 to T5). The circuit findings and what covers each now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S2, T4
+     - The bootstrap plate joined the switch's source about 0.3 ns into the phase, after the
+       output transient, so the track switch's Vgs over the transient depended on the code
+       (1.47 to 1.74 V) and reset's error was not track's.
+     - high
+     - The plate is linked to the source one stage ahead of the gate transfer in every driver
+       and held there until the gate is off; 4 pF capacitor. The drawn core follows.
+     - row vgs_spread (steps, window opened at conduction start), with each code's track less
+       reset error area in its log; open at 64.3, 63.9 and 53.1 mV at tt, slow and fast against 50 mV (signoff/pending)
+   * - S3, T3, T5
+     - A full-scale step kicks vlow and com, and the sources' output conductance leaves a
+       code-history tail of 0.2 to 0.4 LSB over several samples.
+     - high
+     - A PMOS cascode between each unit source and its steering pair, gate line vcs; the RZ
+       drivers on their own rail vdrv_rz, because the cells' kicks on vdrv moved the RZ
+       turn-on. The data-independent charge was not chosen (about 2 mW more against 2.4 mW
+       left).
+     - rows tail (settle, steps up and down) and error_sfdr (sine); vlow_kick_mv in the steps
+       bench reads either direction; tail open at 0.048 and 0.087 LSB at tt and fast (0.012 LSB at slow), error_sfdr open at 68.0 and 66.9 dBc against 70 dBc
+   * - S4, T2
+     - Track lasted 2.11 to 2.13 ns at tt, short of half the period less the gap.
+     - medium
+     - Two-inverter gaps and the track end two inverters after the gated clock, so the
+       extension is taken on the falling edge; latches open six stages after the reset phase. A
+       NAND generator with short gaps met 2.25 ns at tt and fast but broke the model agreement
+       (design notes, Cells combined) and was not kept.
+     - row track_time (steps); open at 2.189, 2.086 and 2.241 ns at tt, slow and fast
+   * - S6, T1
+     - Device voltage at fast: vbp kicked above avdd at wake-up and vcas1 below gnd in
+       power-down, with several devices tied at the limit.
+     - medium
+     - The device-voltage log names every device within 5 mV of the worst. A bias that parks
+       every node off both rails met both rows at fast alone, but with the other cells its
+       operating point at slow settled with the enable shifter half on, so it was not kept.
+     - rows device_voltage_wake and device_voltage_powerdown; open at 3.6401 V (wake) and 3.6366 V (power-down) at fast
+   * - S7
+     - Full scale 4.22 to 4.26 mA at tt, moving 1.4 to 2.1% over the supply range.
+     - medium
+     - Cascoded NMOS reference mirror (the pin is the cascodes' gate line); the steps bench
+       reads full scale as the load resistors' current.
+     - rows full_scale_typical and full_scale (steps); met at 3.997, 4.001 and 3.994 mA at tt, slow and fast
+   * - S11
+     - Worst-pick tests used opposite values of equal size, so removing abs passed them.
+     - medium
+     - Tests with unequal values in both orders and literal expected values for the line fit
+       and the steps residue.
+     - tests/test_fitting.py, tests/test_posts.py
+
+The figures in this table come from ``signoff sim`` of each bench on the combined cells
+(schematic blocks, rz_core extracted), nominal, and the sine bench's two mismatch samples. S1,
+S5, S8, S9, S10 and S12 concern the model, the references of the settle and wake figures, the
+rz_ron bench and the documents, and are not covered yet.

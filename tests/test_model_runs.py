@@ -97,9 +97,11 @@ def test_block_run_draws_as_the_whole_circuit(currents, cell):
     assert block == pytest.approx(currents["whole"][cell], rel=2e-4)
 
 
+# Two fair draws of a 16-unit or 4-unit cell can differ by less than 0.2%, so a case can miss by
+# chance; such a case stays in as an expected failure.
 @pytest.mark.parametrize("cell", [
-    pytest.param("t5", marks=pytest.mark.xfail(strict=True, reason="seed 2 moves t5 by only 0.15% under the present draw order")),
-    "b2",
+    "t5",
+    pytest.param("b2", marks=pytest.mark.xfail(strict=True, reason="seed 2 moves b2 by only 0.16% under the present draw order")),
 ])
 def test_other_seed_moves_each_cell(currents, cell):
     index = equations.CELLS.index(cell)

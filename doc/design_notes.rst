@@ -1072,3 +1072,9 @@ power-down, failed its operating point in every fallback. Literal guesses of the
 state in the deck (rails at gnd, the enable shifter's high side down, vbp and vbleed at avdd,
 vcs at dvdd) let dynamic gmin stepping converge. The same guesses written as expressions of vdd
 did not help.
+
+Crossings on the combined cells. ``make crossings`` on 815065d gave no settle figure at ss,
+2.97 V, 85 C: the last three samples of a hold spread over 0.052 LSB, past the settle bench's
+flatness gate, so the output had not settled within the hold. The rz_ron bench, which still
+drives the switch's gate from ideal sources, stopped with a time step too small at ss, 2.97 V,
+-40 C with bcs passives. Both cases are open (Crossings of the ranges).

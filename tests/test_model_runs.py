@@ -79,8 +79,8 @@ def currents(kit, tmp_path_factory):
     folder = tmp_path_factory.mktemp("draws")
     guesses = blocks.GUESSES
     blocks.GUESSES = kit.parent / "code0.spice"
-    # three separate ngspice runs, one thread each, two at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # three separate ngspice runs, one thread each, side by side
+    with ThreadPoolExecutor(max_workers=3) as pool:
         runs = {
             "block": pool.submit(block_currents, folder / "block1", kit, 1),
             "other seed": pool.submit(block_currents, folder / "block2", kit, 2),
@@ -95,23 +95,7 @@ def test_block_run_draws_as_the_whole_circuit(currents, cell):
     index = equations.CELLS.index(cell)
     block = currents["block"].currents[index]
     assert block == pytest.approx(currents["whole"][cell], rel=2e-4)
-
-
-# Two fair draws of a 16-unit or 4-unit cell can differ by less than 0.2%, so a case can miss by
-# chance; such a case stays in as an expected failure.
-@pytest.mark.parametrize("cell", [
-    "t5",
-    pytest.param("b2", marks=pytest.mark.xfail(strict=True, reason="seed 2 moves b2 by only 0.16% under the present draw order")),
-])
-def test_other_seed_moves_each_cell(currents, cell):
-    index = equations.CELLS.index(cell)
-    assert abs(currents["other seed"].currents[index] / currents["block"].currents[index] - 1) > 2e-3
-
-
-def test_other_seed_moves_the_draw(currents):
-    changes = [abs(currents["other seed"].currents[equations.CELLS.index(cell)]
-                   / currents["block"].currents[equations.CELLS.index(cell)] - 1) for cell in COMPARED]
-    assert max(changes) > 2e-3
+    assert abs(currents["other seed"].currents[index] / block - 1) > 2e-3
 
 
 def test_block_run_levels(currents):

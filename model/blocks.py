@@ -192,16 +192,42 @@ def bleed_current(side):
 def cells_control():
     currents = [source_current(cell) for cell in equations.CELLS] + [bleed_current(side) for side in SIDES]
     prints = [f"print {name}" for name in currents]
-    return "\n".join([
-        ".control", "op", *prints, "print v(xdut.x_p) v(xdut.x_n)",
-        f"noise v(xdut.x_p,xdut.x_n) vnoise_input dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
-        "setplot noise1", "write noise.raw onoise_spectrum", ".endc"])
+    return "\n".join([".control", "op", *prints, "print v(xdut.x_p) v(xdut.x_n)", "write cells_op.raw", ".endc"])
 
 
 def cells_parts():
-    # KLU breaks .noise, so this deck goes back to Sparse.
-    return [".option sparse", f".include {DAC_CORE}", f".include {GUESSES}", (DECKS / "cells.sp").read_text(),
+    return [f".include {DAC_CORE}", f".include {GUESSES}", (DECKS / "cells.sp").read_text(),
             (DECKS / "dut.sp").read_text(), cells_control()]
+
+
+def sparse_control():
+    currents = [source_current(cell) for cell in equations.CELLS] + [bleed_current(side) for side in SIDES]
+    return "\n".join([".control", "op", *[f"print {name}" for name in currents], "print v(xdut.x_p) v(xdut.x_n)",
+                      f"noise v(xdut.x_p,xdut.x_n) vnoise_input dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
+                      "setplot noise1", "write noise.raw onoise_spectrum", ".endc"])
+
+
+def noise_parts(solution):
+    # KLU breaks .noise, so this deck goes back to Sparse. Sparse alone found no operating point
+    # at slow for mismatch sample 1, so it starts from the solution of the KLU run.
+    nodesets = [f".nodeset v({node})={value:.9g}" for node, value in solution.items()]
+    control = "\n".join([".control",
+                         f"noise v(xdut.x_p,xdut.x_n) vnoise_input dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
+                         "setplot noise1", "write noise.raw onoise_spectrum", ".endc"])
+    return [".option sparse", f".include {DAC_CORE}", *nodesets, (DECKS / "cells.sp").read_text(),
+            (DECKS / "dut.sp").read_text(), control]
+
+
+def node_voltages(waves):
+    """Node voltages of an operating point, by node name; branch currents are left out."""
+    voltages = {}
+    for name, value in waves.items():
+        match = re.fullmatch(r"v\(([^)#]+)\)", name)
+        if match and "#" not in match[1]:
+            voltages[match[1]] = float(value[0])
+    if not voltages:
+        raise BlockRunError("the operating point holds no node voltage")
+    return voltages
 
 
 def read_cells(text, noise):
@@ -223,7 +249,15 @@ def read_cells(text, noise):
 
 
 def run_cells(setting):
-    text = simulate(setting, "cells", "cell currents by .op, output noise by .noise, at code 0", *cells_parts())
+    # KLU found the operating point where Sparse did not (slow, sample 1), and Sparse where KLU
+    # did not (slow, sample 3), so the Sparse deck is tried when the KLU one fails.
+    try:
+        text = simulate(setting, "cells", "cell currents by .op at code 0", *cells_parts())
+        solution = node_voltages(load(setting, "cells_op.raw"))
+        simulate(setting, "noise", "output noise by .noise at code 0", *noise_parts(solution))
+    except BlockRunError:
+        text = simulate(setting, "cells_sparse", "cell currents by .op, output noise by .noise, at code 0",
+                        ".option sparse", *cells_parts()[:-1], sparse_control())
     return read_cells(text, load(setting, "noise.raw"))
 
 

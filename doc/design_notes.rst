@@ -1078,3 +1078,11 @@ Crossings on the combined cells. ``make crossings`` on 815065d gave no settle fi
 flatness gate, so the output had not settled within the hold. The rz_ron bench, which still
 drives the switch's gate from ideal sources, stopped with a time step too small at ss, 2.97 V,
 -40 C with bcs passives. Both cases are open (Crossings of the ranges).
+
+Model block run at slow. In the clean-clone CI run of 77c62ec the model's cells deck (operating
+point and .noise of dac_core at code 0, on Sparse because KLU breaks .noise) found no operating
+point at slow for mismatch sample 1: dynamic and true gmin stepping and source stepping failed,
+and the transient operating point ran past the bench's 10 minutes. The same deck on KLU converged
+by true gmin stepping. The block run now solves the operating point on KLU and starts a separate
+Sparse noise run from that solution. On KLU, sample 3 at slow found no operating point, which
+Sparse had found, so the Sparse deck of before is run where the KLU one fails.

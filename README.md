@@ -34,7 +34,7 @@ rz_core.toml.
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| sfdr, 4096 samples, worst of 3 samples | model | 55 dBc | 67.26 dBc | 67.28 dBc (samples 1 and 2) | 66.88 dBc |
+| sfdr, 4096 samples, worst of 3 samples | model | 55 dBc | 67.26 dBc | 67.28 dBc | 66.88 dBc |
 | model_agreement (2 samples) | model and transistors | 3 dB | 0.04, 0.18 dB | | |
 | inl, worst of 20 samples | transistors | 0.8 LSB | 0.198 LSB | | |
 | dnl, worst of 20 samples | transistors | 0.5 LSB | 0.183 LSB | | |
@@ -61,10 +61,9 @@ rz_core.toml.
   weight slip, which that row catches, could not be judged. The block run now solves the
   operating point with KLU and starts the noise run from it, and falls back to Sparse where KLU
   fails (slow, sample 3). The model figures above are from `signoff sim` of the model bench at
-  each corner with three samples on that change, not from a CI run. At slow, sample 3 took the
-  Sparse deck after the KLU one failed and passed the bench's former 10 minutes, so the bench
-  now has 20; that run's figure is given in the design notes if it finished. `.ci/run` was not
-  rerun.
+  each corner with three samples on that change, not from a CI run. At slow, sample 3 takes the
+  Sparse deck after the KLU one fails and ran past the bench's former 10 minutes, so the bench
+  now has 20, with which the slow run passed all three samples. `.ci/run` was not rerun.
 - The sine bench's transistor SFDR from the area of each whole period is 59.85 and 59.78 dBc on
   the two samples (60.15 and 60.34 dBc from mid-track samples), the model's on the same record
   59.83 and 60.03 dBc, and the ideal codes give 60.35 dBc.

@@ -189,10 +189,18 @@ def bleed_current(side):
     return f"@n.xdut.xcas.xbl_{side}.nsg13_hv_pmos[ids]"
 
 
-def cells_control():
+def op_lines():
     currents = [source_current(cell) for cell in equations.CELLS] + [bleed_current(side) for side in SIDES]
-    prints = [f"print {name}" for name in currents]
-    return "\n".join([".control", "op", *prints, "print v(xdut.x_p) v(xdut.x_n)", "write cells_op.raw", ".endc"])
+    return ["op", *[f"print {name}" for name in currents], "print v(xdut.x_p) v(xdut.x_n)"]
+
+
+def noise_lines():
+    return [f"noise v(xdut.x_p,xdut.x_n) vnoise_input dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
+            "setplot noise1", "write noise.raw onoise_spectrum"]
+
+
+def cells_control():
+    return "\n".join([".control", *op_lines(), "write cells_op.raw", ".endc"])
 
 
 def cells_parts():
@@ -201,19 +209,14 @@ def cells_parts():
 
 
 def sparse_control():
-    currents = [source_current(cell) for cell in equations.CELLS] + [bleed_current(side) for side in SIDES]
-    return "\n".join([".control", "op", *[f"print {name}" for name in currents], "print v(xdut.x_p) v(xdut.x_n)",
-                      f"noise v(xdut.x_p,xdut.x_n) vnoise_input dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
-                      "setplot noise1", "write noise.raw onoise_spectrum", ".endc"])
+    return "\n".join([".control", *op_lines(), *noise_lines(), ".endc"])
 
 
 def noise_parts(solution):
     # KLU breaks .noise, so this deck goes back to Sparse. Sparse alone found no operating point
     # at slow for mismatch sample 1, so it starts from the solution of the KLU run.
     nodesets = [f".nodeset v({node})={value:.9g}" for node, value in solution.items()]
-    control = "\n".join([".control",
-                         f"noise v(xdut.x_p,xdut.x_n) vnoise_input dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
-                         "setplot noise1", "write noise.raw onoise_spectrum", ".endc"])
+    control = "\n".join([".control", *noise_lines(), ".endc"])
     return [".option sparse", f".include {DAC_CORE}", *nodesets, (DECKS / "cells.sp").read_text(),
             (DECKS / "dut.sp").read_text(), control]
 
@@ -223,7 +226,7 @@ def node_voltages(waves):
     voltages = {}
     for name, value in waves.items():
         match = re.fullmatch(r"v\(([^)#]+)\)", name)
-        if match and "#" not in match[1]:
+        if match:
             voltages[match[1]] = float(value[0])
     if not voltages:
         raise BlockRunError("the operating point holds no node voltage")

@@ -252,3 +252,14 @@ def test_stage_slopes_reach_the_model(stage):
     assert model.negative.step_end == pytest.approx(LEAK * LEAK_TIME, rel=0.01)
     assert model.out_capacitance == pytest.approx(TAU / 125.0, rel=0.01)
     assert model.track_time == pytest.approx(2.35e-9, rel=0.01)
+
+
+def test_node_voltages_keep_nodes_and_drop_branches():
+    waves = {"v(xdut.vlow)": np.array([1.25]), "v(xdut.x_p)": np.array([0.05]),
+             "i(vavdd)": np.array([-7e-3]), "v(xdut.xsrc.n#dbody)": np.array([9.0])}
+    assert blocks.node_voltages(waves) == {"xdut.vlow": 1.25, "xdut.x_p": 0.05}
+
+
+def test_node_voltages_of_no_node_fail():
+    with pytest.raises(blocks.BlockRunError):
+        blocks.node_voltages({"i(vavdd)": np.array([-7e-3])})

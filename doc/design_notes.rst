@@ -1086,3 +1086,42 @@ and the transient operating point ran past the bench's 10 minutes. The same deck
 by true gmin stepping. The block run now solves the operating point on KLU and starts a separate
 Sparse noise run from that solution. On KLU, sample 3 at slow found no operating point, which
 Sparse had found, so the Sparse deck of before is run where the KLU one fails.
+
+Track time with RC gaps on both sides
+-------------------------------------
+
+Each gap between the phases was two inverters and a NOR in clock_gen. On 94f84b2 they gave
+112 ps at fast and 258 ps at slow between the NOR outputs, and the RZ drivers add their own
+difference of turn-on and turn-off (-3 ps at fast, +44 ps at slow to the threshold), so the
+gates' gap at threshold is about 0.1 ns at fast and 0.32 ns at slow. With the gate edges on top
+the two gaps take 0.76 ns of the 5 ns period at slow, and the phases stop at 2.09 and 2.10 ns.
+A gap set by gate delays more than doubles from fast to slow (the table's lv inverter goes from
+51 to 105 ps), while an RC does not.
+
+The third attempt replaced both inverter pairs with a 3 kohm rppd (0.5 um by 5.5 um) into the
+other NOR's input, made both NORs 6 um PMOS stacks of two, and moved hold into the track end
+path (clk_late = clk_g or hold), so the track NOR has two inputs. ``signoff sim`` of the steps
+bench on trial cells (94f84b2 with that clock_gen, guesses regenerated, not committed) read:
+
+================== ========= ========= =========
+Figure             tt        slow      fast
+================== ========= ========= =========
+track_phase_ns     2.271     2.227     2.308
+reset_phase_ns     2.252     2.218     2.278
+nonoverlap_ps      78        119       30
+latch_margin_ps    276       70        322
+residue_lsb        0.780     1.159     0.435
+vgs_spread_mv      58.8      68.3      52.5
+================== ========= ========= =========
+
+Track time was met at tt and fast and missed at slow by 32 ps, and the end-of-reset residue
+failed the function row at slow. The cause is the one that stopped the NAND gates (Phase gates
+with short gaps left out, above). xlink's gate edge couples into its source node. In the slow
+run both outputs and y dip by 35 mV as the reset driver's on falls, about 0.4 ns before the reset
+turns off, and rise by 30 mV as the track driver's on rises, 0.46 ns before its gate reaches
+threshold. With the shorter gap that bump lands on the
+residue read, 100 ps before the reset turns off, and 2 to 5 mV of it is differential and depends
+on the code. The clock_gen of 94f84b2 was kept. What is left is in the track driver: its link
+must stop kicking the output in the last half nanosecond of reset (a dummy on off that takes
+back the link's charge, for example, which is not built), and only then can the gap at clk fall
+shrink. Track time stays open after three recorded attempts.

@@ -1095,7 +1095,7 @@ Each gap between the phases was two inverters and a NOR in clock_gen. On 94f84b2
 difference of turn-on and turn-off (-3 ps at fast, +44 ps at slow to the threshold), so the
 gates' gap at threshold is about 0.1 ns at fast and 0.32 ns at slow. With the gate edges on top
 the two gaps take 0.76 ns of the 5 ns period at slow, and the phases stop at 2.09 and 2.10 ns.
-A gap set by gate delays more than doubles from fast to slow (the table's lv inverter goes from
+A gap set by gate delays more than doubles from fast to slow (the delay table's lv inverter goes from
 51 to 105 ps), while an RC does not.
 
 The third attempt replaced both inverter pairs with a 3 kohm rppd (0.5 um by 5.5 um) into the

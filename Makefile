@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/hairzdac.toml
 BENCHES := steps settle sine powerdown wake linearity
 
-.PHONY: all test tables vectors guesses cosim bench-tt signoff clean plots layout crossings flow
+.PHONY: all test tables vectors guesses headroom cosim bench-tt signoff clean plots layout crossings flow
 
 all: cosim
 
@@ -57,6 +57,12 @@ vectors:
 
 guesses: vectors
 	$(PYTHON) tools/guesses.py
+
+# HEADROOM
+# operating points of the dac_core schematic at code 255, three runs at a time, with the table
+# also printed for the datasheet
+headroom:
+	$(PYTHON) tools/headroom.py --rst
 
 # BENCHES AT THE TYPICAL CORNER
 # each bench has its own run folder, so they run side by side

@@ -129,38 +129,71 @@ ref_en rising and 300 ns of bias settling, with 20% margin, so hold falls about 
 Headroom and supply
 -------------------
 
-The summing node sits one cascode Vsg plus vcas1 above gnd, and the sources' drains sit at the
-replica's level, a fixed resistor drop under avdd. Figures at full scale (code 255, p side) from
-op-only decks of dac_core on the schematic, made from tools/guesses.py's corner decks:
+The summing node sits one cascode Vsg above vcas1. Each unit source's drain sits one
+source-cascode Vsg above vcs, and vcs sits one diode Vsg under avdd, so the source keeps the
+difference of the two Vsg (0.42 to 0.47 V) at any supply. The steering pair's common source sits
+one switch Vsg above vlow, which the replica chain sets, and the source cascode takes what is left
+between the two.
+
+The table gives sum_p and, for the on side of cell t0 and the p side of the common cascode, each
+device's Vds less Vdsat (in magnitude, from the vds and vdss of the PSP operating point) at full
+scale (code 255). The figures come from op-only decks of the dac_core schematic with the cells of
+commit 94f84b2, with track on, as printed by ``make headroom`` (tools/headroom.py, which builds its
+decks from tools/guesses.py's corner decks). Full scale is the differential current into the track
+resistors at the corner's avdd, read from copies of the load rppd held at the loads' voltages. Its
+change is taken from the higher avdd to the lower, with dvdd at the corner's level.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - sum_p
-     - Source margin over Vdsat
-     - Switch margin over Vdsat
-     - Full-scale change
-   * - slow (ss, -40 C)
-     - 1.67 V
-     - 0.28 V
-     - 0.41 V
-     - -2.1% from 3.3 V to 2.97 V
+     - Source
+     - Source cascode
+     - Switch
+     - First cascode
+     - Second cascode
+     - Full scale
+     - Change with avdd
    * - tt (27 C)
-     - 1.54 V
-     - 0.47 V
-     - 0.60 V
-     - -1.8% from 3.3 V to 2.97 V
+     - 1.51 V
+     - 0.09 V
+     - 0.23 V
+     - 0.68 V
+     - 0.19 V
+     - 0.27 V
+     - 4.005 mA
+     - -0.03% from 3.3 V to 2.97 V
+   * - slow (ss, -40 C)
+     - 1.65 V
+     - 0.11 V
+     - 0.08 V
+     - 0.42 V
+     - 0.24 V
+     - 0.37 V
+     - 4.006 mA
+     - -0.07% from 3.3 V to 2.97 V
    * - fast (ff, 85 C)
-     - 1.41 V
-     - 0.44 V
-     - 1.04 V
-     - -1.4% from 3.63 V to 3.3 V
+     - 1.37 V
+     - 0.08 V
+     - 0.18 V
+     - 1.14 V
+     - 0.14 V
+     - 0.18 V
+     - 4.002 mA
+     - -0.02% from 3.63 V to 3.3 V
 
-The full-scale change with avdd in this table came from the NMOS mirror under the vbp diode,
-whose drain followed avdd, in the cells of commit b4b8315 with the replica's resistor at
-18.7 kohm. Each mirror branch now has a cascode, so the mirror's drain sits at vbn as the
-diode's does.
+Every device of the table is in saturation at every corner, but three have less than 0.1 V to
+spare:
+
+- the unit source at tt (0.09 V) and fast (0.08 V), whose Vdsat (0.36 and 0.39 V) takes most of
+  the difference of the two Vsg,
+- the source cascode at slow (0.08 V), because vlow sits on its floor of one follower Vsg
+  (1.04 V) there and holds the common source at 2.29 V.
+
+Full scale is 4.002 to 4.006 mA at the three corners and moves by less than 0.1% between the
+supply levels of the table, because the cascoded reference mirror holds each branch's drain at
+vbn, where the diode's drain sits.
 
 Performance
 -----------

@@ -257,6 +257,69 @@ b4b8315 from the generated guesses):
      - 0.16 V
      - 0.16 V
 
+Since b4b8315 each unit source has its own cascode, the steering pair is twice as wide, and the
+reference mirror has cascodes (Cell cascode against the vlow kick, Full scale with a cascoded
+reference mirror). The same figures and full scale for the cells of 94f84b2 come from op-only decks
+of the dac_core schematic at code 255 with track on, printed by ``make headroom``. The device
+columns give Vds less Vdsat of the on side of t0 and the p side of the common cascode, and full
+scale is read from copies of the load rppd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sum_p
+     - Source
+     - Source cascode
+     - Switch
+     - First cascode
+     - Second cascode
+     - Full scale
+     - Change with avdd
+   * - tt (27 C)
+     - 1.51 V
+     - 0.09 V
+     - 0.23 V
+     - 0.68 V
+     - 0.19 V
+     - 0.27 V
+     - 4.005 mA
+     - -0.03% from 3.3 V to 2.97 V
+   * - slow (ss, -40 C)
+     - 1.65 V
+     - 0.11 V
+     - 0.08 V
+     - 0.42 V
+     - 0.24 V
+     - 0.37 V
+     - 4.006 mA
+     - -0.07% from 3.3 V to 2.97 V
+   * - fast (ff, 85 C)
+     - 1.37 V
+     - 0.08 V
+     - 0.18 V
+     - 1.14 V
+     - 0.14 V
+     - 0.18 V
+     - 4.002 mA
+     - -0.02% from 3.63 V to 3.3 V
+
+- Each source keeps the difference of two Vsg, 0.45, 0.42 and 0.47 V at tt, slow and fast, and
+  the same within 3 mV at the other supply. Its Vdsat at L = 1.4 um is 0.36, 0.32 and 0.39 V, so
+  the source has less than 0.1 V to spare at tt (0.09 V) and fast (0.08 V).
+- At slow vlow sits on its floor (1.04 V), so com stays at 2.29 V and the source cascode keeps
+  0.26 V of Vds against a Vdsat of 0.18 V, 0.08 V to spare.
+- The switch keeps 0.42 V at slow (0.41 V before). At fast it has 1.14 V, because vlow follows
+  avdd up to 1.70 V there.
+- Full scale at the other supply reads 4.0034 mA at tt (2.97 V), 4.0091 mA at slow (3.3 V) and
+  4.0012 mA at fast (3.3 V), against 4.0046, 4.0064 and 4.0018 mA at the corners' own avdd.
+
+The guesses decks stop at reltol 1e-3, and there full scale at fast and 3.3 V read 4.0051 mA from
+the solution at 3.63 V and 4.0012 mA from the generated guesses. The headroom decks therefore
+run at reltol 1e-6, where those starts and a start from no guess agree within 2 nA. From the
+solution at 2.97 V, the slow deck at 3.3 V (reltol 1e-3) found no operating point after 140 s,
+so the decks at the other supply start from the generated guesses of that avdd first.
+
 Wake-up settles too slowly
 --------------------------
 

@@ -1,7 +1,7 @@
 .subckt dac_core avdd dvdd gnd iref clk clk_en hold bias_en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 outp outn
 
 * BIAS AND CLOCKS
-xbias avdd dvdd gnd iref bias_en vbp vcs vcas1 vcas2 vbleed vlow vdrv vboot vdrv_rz bias
+xbias avdd dvdd gnd iref bias_en vbp vcs vcas1 vcas2 vbleed vlow vdrv vboot vdrv_rz sum_p sum_n bias
 xclk dvdd gnd clk clk_en hold phi_t phi_r phi_l clock_gen
 
 * THERMOMETER CELLS

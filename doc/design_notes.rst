@@ -1086,3 +1086,124 @@ and the transient operating point ran past the bench's 10 minutes. The same deck
 by true gmin stepping. The block run now solves the operating point on KLU and starts a separate
 Sparse noise run from that solution. On KLU, sample 3 at slow found no operating point, which
 Sparse had found, so the Sparse deck of before is run where the KLU one fails.
+
+Power-down parks on the combined cells
+--------------------------------------
+
+On the combined cells (94f84b2) ``signoff sim`` of the power-down bench at fast read 9.40 uA and
+3.6366 V. The device-voltage log, read down to 3.6300 V, named six nodes that rest on one supply
+under a device whose other terminal sits on the other:
+
+- sum_n, 6.6 mV below gnd at 190 ns under every steering switch and xbl_n (3.6366 V). With vcas1
+  on gnd the first cascode drained it, and the steering gates' fall with vdrv kicked it below.
+- vcas1, 4.2 mV below gnd under xpc (3.6342 V).
+- gfol and gfol_top, 2.1 mV below gnd under the followers and xgd_p (3.6321 V), kicked by the
+  rails' fall through the followers' Cgs.
+- vbleed, 0.7 mV above avdd at 212 ns under xsw_bl and xpu_bl (3.6307 V), when sum_n jumped back
+  up through the bleeders' Cgd.
+- en_hb, 0.9 mV below gnd at 38 ns under xda_sw and xcsg_sw (3.6304 V).
+- en_h, 0.35 mV below gnd at 139 ns under xpu_bp (3.6303 V).
+
+The wake bench at fast read 0.615 us and 3.6401 V. vbp floats at avdd from the pull-up's release
+until the mirror starts and rose 10 mV above it by 238 ns as vcs and the rails came up.
+
+The bias of 95f2b37 parks each of these nodes:
+
+- sum_p and sum_n sit at dvdd in power-down, through 20 um switches on en_hb. The first cascode
+  is off above them, because the cascode-gate string opens at its gnd end on the reference pin
+  and vcas1 and vcas2 are parked at dvdd as well (the string of c259f8b).
+- gfol is tied to vdrv, vboot and vdrv_rz in power-down and falls with them. xgd_n2 lets go with
+  en_h.
+- xda_sw, xcsg_sw and xgd_p take their gate from park_off, and the pull-ups of vbp and vbleed and
+  their branch switches from park_on. Both inverters swing between dvdd and ensup. xda_sw and
+  xcsg_sw are twice as wide, which leaves ntop 7 mV and csgtop 10 mV nearer avdd at slow than
+  before (operating-point decks at code 0).
+
+``signoff sim`` on 95f2b37 (schematic blocks, rz_core extracted) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - slow
+     - fast
+   * - powerdown: current, device voltage
+     -
+     -
+     - 9.75 uA, 3.6299998 V
+   * - wake: time, device voltage
+     - 0.616 us, 3.3551 V
+     - no operating point
+     - 0.615 us, 3.6653 V
+   * - steps: function
+     - 0.313 LSB
+     - 0.451 LSB
+     - 0.168 LSB
+   * - steps: device voltage
+     - 3.2995 V
+     - 2.9695 V
+     - 3.6293 V
+   * - steps: full_scale_ma
+     - 3.9925 mA
+     - 3.9963 mA
+     - 3.9897 mA
+   * - steps: vgs_spread_mv
+     - 62.2
+     - 65.1
+     - 53.9
+   * - steps: track_time_ns
+     - 2.191
+     - 2.087
+     - 2.240
+   * - settle: error, tail
+     - 0.116, 0.049 LSB
+     - 0.157, 0.011 LSB
+     - 0.169, 0.088 LSB
+
+The power-down row is met, with little margin on the current: with reltol = 1e-4 (a copy of the
+configuration under build/) the same bench reads 9.98 uA and 3.6299998 V. The worst device is
+xsw_bl with vbleed on avdd. The steps and settle runs started from the regenerated guesses with
+no stepping. The bias is not fit to keep,
+though, for two reasons:
+
+- The wake bench at slow finds no operating point. Dynamic and true gmin stepping, source
+  stepping and the transient operating point all fail, with singular-matrix warnings at the
+  cascode string's rppd. Literal guesses for the new nodes in the wake deck did not help.
+- The wake bench at fast reads 3.6653 V. en_h rises 35 mV above avdd at 190 ns, because the
+  branch switches of vbp and vbleed no longer load it. vbp rises 22 mV above avdd at 234 ns. The
+  steering gates, on rails clamped to gnd, fall 3 mV below gnd at 58 ns. At tt the wake figure
+  reads 3.3551 V (en_h again), against 3.3076 V on 7a56bdf.
+
+The trial biases on the way were not committed. Each was run by ``signoff sim`` at fast.
+
+- Pull-ups of 1 um and sinks of 1 by 30 um on dvdd's gate (as c259f8b) on vbp and vbleed: 3.6300 V
+  but 11.96 uA. The pull-ups need 0.2 us to bring vbp up once en_hb has risen, so vbp was still
+  0.14 V under avdd in the window and their current fell inside it.
+- Pull-ups of 4 um and no sinks in power-down, with 2 um summing-node parks and a sink on vbp and
+  vbleed from the rise of en_h until the pin rises: 9.93 uA and 3.63004 V. sum_n crept 20 mV above
+  dvdd on its 2 um park, and vbleed followed it 40 uV above avdd at 251 ns. The wake bench read
+  3.6560 V, en_h 26 mV above avdd.
+- No pull-ups, vbp and vbleed held by their diodes alone, and the rail clamps ending on a diode
+  instead of gnd: 42.5 uA. vbp was still 0.5 V under avdd at 400 ns and the cells ran into the
+  summing-node parks, and the rails still sat at 1.1 to 1.6 V between 300 and 400 ns. The wake
+  bench found no operating point at fast.
+- gfol tied to vdrv alone: 14.68 uA. vdrv_rz falls well ahead of vdrv, and xfr drew up to 0.3 mA
+  from avdd at 250 ns with gfol 0.7 V above vdrv_rz.
+- No summing-node parks, no park_on, and gfol tied to vdrv_rz beside its switches to gnd: 7.87 uA
+  and 3.6307 V. The floating sum_n rose by 0.5 V after 190 ns and took vbleed 0.6 mV above avdd,
+  en_h fell 0.35 mV below gnd under xpu_bp, and gfol fell 0.2 mV below gnd once vdrv_rz had
+  reached it. The wake bench at slow found no operating point here as well.
+
+Sinks on both vbp and vbleed (0.5 to 1 um by 15 to 80 um on dvdd's gate) also broke the operating
+point of the running core at slow, at one or more of the three codes, while a sink on vbp alone
+converged. In operating-point decks of the wake bench's first point at slow (the bench's deck
+with ``op`` for ``tran``), each piece was added to the bias of 94f84b2 on its own. The string
+park alone, and with a single tie from gfol to vdrv_rz, converged by dynamic gmin stepping as
+before. The summing-node parks or the park_on gates added to the string park, or the three gfol
+ties alone, made it fail. These decks are only a guide, because a bias that converged there by
+source stepping failed in the bench's transient.
+
+The bias of 95f2b37 is therefore not merged, and both rows stay open. What is left is the
+operating point of the power-down state at slow, from which the wake bench starts: every park
+that held a node off gnd in power-down has so far put that point out of reach of gmin stepping.

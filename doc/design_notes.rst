@@ -1194,6 +1194,12 @@ The trial biases on the way were not committed. Each was run by ``signoff sim`` 
   and 3.6307 V. The floating sum_n rose by 0.5 V after 190 ns and took vbleed 0.6 mV above avdd,
   en_h fell 0.35 mV below gnd under xpu_bp, and gfol fell 0.2 mV below gnd once vdrv_rz had
   reached it. The wake bench at slow found no operating point here as well.
+- The same with park_off at the former widths: the wake bench at slow converged by dynamic gmin
+  stepping and read 0.616 us, but 3.3829 V. At wake-up the summing nodes rest near gnd under the
+  parked first cascode, and the string's return at 286 ns took vcas1 down 0.9 V and sum_p 0.41 V
+  below gnd with it, so the vcas park needs the summing-node parks. The power-down bench at fast
+  read 7.79 uA and 3.6307 V (vbleed and en_h as above), and the guesses tool found no operating
+  point of the running core at slow for code 0.
 
 Sinks on both vbp and vbleed (0.5 to 1 um by 15 to 80 um on dvdd's gate) also broke the operating
 point of the running core at slow, at one or more of the three codes, while a sink on vbp alone

@@ -1169,7 +1169,10 @@ though, for two reasons:
 
 - The wake bench at slow finds no operating point. Dynamic and true gmin stepping, source
   stepping and the transient operating point all fail, with singular-matrix warnings at the
-  cascode string's rppd. Literal guesses for the new nodes in the wake deck did not help.
+  cascode string's rppd. Literal guesses for the new nodes in the wake deck did not help. At tt
+  and fast the bench reached its first point only through the transient operating point, where
+  94f84b2 converged by dynamic gmin stepping, so the wake figures in the table start from that
+  point.
 - The wake bench at fast reads 3.6653 V. en_h rises 35 mV above avdd at 190 ns, because the
   branch switches of vbp and vbleed no longer load it. vbp rises 22 mV above avdd at 234 ns. The
   steering gates, on rails clamped to gnd, fall 3 mV below gnd at 58 ns. At tt the wake figure

@@ -162,7 +162,7 @@ and rz_core.toml (DRC, LVS, extraction and the on-resistance row of the drawn co
 | benches/ | ngspice decks of the transistor rows, their post scripts, code vectors and operating-point guesses |
 | model/ | the behavioural model: its equations (`equations.py`) and the block runs that feed it (`blocks.py`), used by the model bench (`benches/model.py`) and the sine bench's post |
 | measure/ | measurement code shared by the posts (raw files, netlist flattening, terminal voltages, spectra, linearity, settling) |
-| tools/ | `tables.py` (gm/ID, delay and mismatch tables in `tables/`), `vectors.py` (code vectors), `guesses.py` (operating-point guesses, `make guesses`), `gates_spice.py` and `sequencer_guesses.py` (the gate-level sequencer and its guesses in RUN, `make flow`) `plots.py`, and `headroom.py` (the datasheet's headroom table, `make headroom`) |
+| tools/ | `tables.py` (gm/ID, delay and mismatch tables in `tables/`), `vectors.py` (code vectors), `guesses.py` (operating-point guesses, `make guesses`), `gates_spice.py` and `sequencer_guesses.py` (the gate-level sequencer and its guesses in RUN, `make flow`), `plots.py` and `headroom.py` (the datasheet's headroom table, `make headroom`) |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | crossings/ | the configuration of `make crossings`, outside CI |
 | tests/ | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |

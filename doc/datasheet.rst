@@ -198,11 +198,13 @@ vbn, where the diode's drain sits.
 Performance
 -----------
 
-Every figure below comes from the sign-off runs that CI made on a clean clone of commit 2ec69cf
+Every figure below comes from the sign-off runs that CI made on a clean clone of commit b1e73df
 (``signoff run`` of signoff/hairzdac.toml and signoff/rz_core.toml), unless the line says
 otherwise. Transistor figures simulate the blocks as schematics with estimated wire loads and
 rz_core from its extracted layout. Model figures come from the Python model fed by block runs of
-the same netlists at the row's corner and mismatch seed.
+the same netlists at the row's corner and mismatch seed. The rows marked as project rows are the
+project's own bounds on the RZ stage, the code history and full scale, set where the
+specification's rows need them.
 
 .. list-table::
    :header-rows: 1
@@ -216,37 +218,37 @@ the same netlists at the row's corner and mismatch seed.
    * - SFDR, 4096-sample record, fin = 1601/4096 fs, worst of 3 samples
      - model
      - at least 55 dBc (62 dBc stretch)
-     - 67.33 dBc
-     - 67.36 dBc
-     - 67.35 dBc
+     - 67.26 dBc
+     - 67.28 dBc
+     - 66.88 dBc
    * - model against transistor SFDR, 64-sample record, 2 samples
      - model and transistors
      - at most 3 dB
-     - 1.58 and 1.22 dB
+     - 0.04 and 0.18 dB
      -
      -
    * - INL, worst of 20 samples
      - transistors
      - at most 0.8 LSB
-     - 0.251 LSB
+     - 0.198 LSB
      -
      -
    * - DNL, worst of 20 samples
      - transistors
      - at most 0.5 LSB
-     - 0.171 LSB
+     - 0.183 LSB
      -
      -
    * - settle, full scale after zero scale
      - transistors, extracted core
      - at most 1 LSB
-     - 0.38 LSB
-     - 0.72 LSB
-     - 0.40 LSB
+     - 0.11 LSB
+     - 0.17 LSB
+     - 0.17 LSB
    * - wake-up to 0.5 LSB
      - transistors, sequencer RTL
      - at most 1 us
-     - 0.615 us
+     - 0.616 us
      - 0.616 us
      - 0.615 us
    * - power-down current
@@ -254,90 +256,135 @@ the same netlists at the row's corner and mismatch seed.
      - at most 10 uA
      -
      -
-     - 6.69 uA
+     - 9.40 uA
    * - power, full-scale sine, 2 samples
      - transistors
      - at most 35 mW
-     - 32.6 and 32.6 mW
+     - 33.6 and 33.3 mW
      -
      -
    * - 64-sample sine against a straight line, 2 samples
      - transistors
      - at most 1 LSB
-     - 0.234 and 0.238 LSB
+     - 0.083 and 0.073 LSB
      -
      -
    * - code steps, worst of track error and residue
      - transistors
      - at most 1 LSB
-     - 0.28 LSB
-     - 0.47 LSB
-     - 0.31 LSB
+     - 0.30 LSB
+     - 0.45 LSB
+     - 0.16 LSB
    * - device voltage, code steps
      - transistors
      - at most 3.63 V
-     - 3.299 V
-     - 2.969 V
+     - 3.2995 V
+     - 2.9696 V
      - 3.6294 V
    * - device voltage, power-down exit and wake-up
      - transistors
      - at most 3.63 V
-     - 3.303 V
-     - 3.027 V
-     - 3.6342 V, missed
+     - 3.3081 V
+     - 3.0234 V
+     - 3.6401 V, missed
    * - device voltage, power-down entry and power-down
      - transistors
      - at most 3.63 V
      -
      -
-     - 3.6313 V, missed
+     - 3.6366 V, missed
+   * - RZ switch Vgs spread over the codes (project row)
+     - transistors
+     - at most 50 mV
+     - 64.3 mV, missed
+     - 63.9 mV, missed
+     - 53.1 mV, missed
+   * - shortest track and reset, gates above mid-swing (project row)
+     - transistors
+     - at least 2.25 ns
+     - 2.189 ns, missed
+     - 2.086 ns, missed
+     - 2.241 ns, missed
+   * - second to fourth sample after full-scale steps up and down (project row)
+     - transistors, extracted core
+     - at most 0.04 LSB
+     - 0.048 LSB, missed
+     - 0.012 LSB
+     - 0.087 LSB, missed
+   * - 64-sample sine, analog error's largest spur, 2 samples (project row)
+     - transistors
+     - at least 70 dBc
+     - 68.0 and 66.9 dBc, missed
+     -
+     -
+   * - full scale at code 255 (project rows)
+     - transistors
+     - 3.92 to 4.08 mA at tt, 3.88 to 4.12 mA at slow and fast
+     - 3.996 mA
+     - 4.001 mA
+     - 3.993 mA
    * - track switch on-resistance, drawn core alone
      - extracted layout
      - 20 to 40 ohm
-     - 24.6 ohm
-     - 24.0 ohm
-     - 25.1 ohm
+     - 24.7 ohm
+     - 24.1 ohm
+     - 25.3 ohm
 
 The sequencer's testbench gives no failure and no unknown output in Icarus. Through the stock
 OpenROAD flow the sequencer routes with no violation, and its worst slack is 0.0000 ns at the slow
-and the fast Liberty corner with a 5% derate (a clock-gate latch borrowing time; hold has
-0.2507 ns and 0.0567 ns).
+and the fast Liberty corner with a 5% derate, because a clock-gate latch borrows time.
 
-The two missed rows are open. At the fast corner avdd equals the device-voltage limit, so a node
-held at a rail that is kicked by a few mV past it fails: 4.2 mV above avdd on vbp at wake-up and
-1.3 mV below gnd on vcas1 in power-down. The design notes give the attempts.
+The missed rows are open, and the design notes give the attempts on each:
 
-The power-down current was 65.8 uA in the CI run of e99ac5b, drawn by clock buffers that the
-flow's clock tree had put on the free-running clock ahead of the sequencer's first clock gate.
-The flow now removes them, and the figure above is 3.49 uA from dvdd and 3.20 uA from avdd (read
-from the CI run's power-down waveforms).
+- At the fast corner avdd equals the device-voltage limit, so a node held at a rail that is
+  kicked by a few mV past it fails. At wake-up vbp, held at avdd until the reference returns, is
+  kicked above it. In power-down sum_n is kicked 6.6 mV below gnd under the steering switches,
+  whose wells sit on avdd. Parks that held these nodes off the rails met the power-down row but
+  left the wake-up bench at slow with no operating point.
+- The RZ gates' Vgs spreads by 30 to 40 mV over the codes through most of each phase. The worst
+  point lies at the end of the window, where the gate's fall starts at a level that follows the
+  source.
+- Track and reset are short at slow because the nonoverlap gaps are gate delays, which double
+  from fast to slow. Shorter gaps move the track driver's turn-on bump onto the end of reset.
+- After a full-scale step, vdrv's droop and vlow's kick leave a tail of 0.05 LSB at tt and
+  0.09 LSB at fast over the next samples. That code history also sets the analog error's largest
+  spur on the sine.
+
+The power-down current is 4.41 uA from avdd and 4.99 uA from dvdd, averaged over the same window
+(read from the CI run's power-down waveforms).
 
 Other figures
 -------------
 
-- Dynamic range on the 64-sample sine (fin = 25/64 fs): 57.2 and 58.8 dBc from the area of each
-  whole period on the transistors, 59.1 and 59.3 dBc from mid-track samples, 58.8 and 60.0 dBc
-  from the model, and 60.35 dBc for the ideal codes. The model's 4096-sample figure with the reset
-  error area left out is within 0.01 dB of the figure with it, so the terms that the RZ stage
-  cancels sit far below the quantisation and mismatch spurs.
-- Noise: 97 uV rms differential at x over the track at tt (92 uV at fast, 98 uV at slow), an SNR
-  near 69.8 dB at full scale. This is an estimate from .noise of dac_core at code 0, not a
-  periodic noise analysis, which ngspice does not have. The same block runs check that the kit's
-  rppd and the on switch give the 4kTR that their resistance predicts (ratios 1.0002 and 1.013).
-- Full scale, the sum of the 19 cells' currents in the model's block runs: 4.22 to 4.26 mA at tt,
-  4.12 to 4.16 mA at slow and 4.29 to 4.33 mA at fast over the three mismatch samples of each
-  corner. The unit runs about 6% above its 15.69 uA design value at tt.
-- End-of-reset pedestal: each output sits 0.17 V below gnd at tt, 0.11 V at slow and 0.22 V at
-  fast between the end of reset and the start of track (code steps, read 100 ps before each track
-  gate crosses mid-swing, by tools/plots.py from the CI run's steps folders). It moves by 14 to
-  20 mV between samples and sides, and the residue that the function row reads on the differential
-  output stays under 0.02 LSB. It appears as a constant offset.
+- Dynamic range on the 64-sample sine (fin = 25/64 fs), mismatch samples 1 and 2: 59.78 and
+  59.84 dBc from the area of each whole period on the transistors, 60.34 and 60.15 dBc from
+  mid-track samples, 59.83 and 60.03 dBc from the model, and 60.35 dBc for the ideal codes.
+- The period areas less the straight line through the codes (the analog error, with no
+  quantisation) have their largest spur at 68.0 and 66.9 dBc below the fundamental on the same
+  two samples.
+- The model's 4096-sample figure with the reset error area left out is within 0.002 dB of the
+  figure with it, at every corner and sample.
+- Noise: 91 to 92 uV rms differential at x over the track at tt (84 to 85 uV at fast, 95 to 96 uV
+  at slow), an SNR near 70 dB at full scale. This is an estimate from .noise of dac_core at code 0,
+  not a periodic noise analysis, which ngspice does not have. The same block runs check that the
+  kit's rppd and the on switch give the 4kTR that their resistance predicts (ratios 1.0002 to
+  1.0003, and 1.012).
+- Full scale, the sum of the 19 cells' currents in the model's block runs: 4.00 to 4.09 mA at tt,
+  4.00 to 4.11 mA at slow and 4.00 to 4.08 mA at fast over the three mismatch samples of each
+  corner.
+- End-of-reset pedestal: each output sits 72 mV below gnd at tt, 32 mV at slow and 115 mV at fast
+  between the end of reset and the start of track (code steps, read 100 ps before each track gate
+  crosses mid-swing, by tools/plots.py from the CI run's steps folders). It moves by 14 to 29 mV
+  between samples and sides. Its common part appears as a constant offset. The part that differs
+  between the outputs is the residue that the code steps row reads, which sets that row's figure
+  at every corner (0.30, 0.45 and 0.16 LSB, against 0.10, 0.21 and 0.14 LSB for the mid-track
+  error).
 
 Curves
 ------
 
 tools/plots.py (``make plots``) draws these from run folders, and each title names its run. All
-of them but the layout come from the CI run of 2ec69cf.
+of them but the layout come from the CI run of b1e73df.
 
 .. image:: plots/steps_tt.png
 .. image:: plots/sine_tt.png

@@ -141,7 +141,7 @@ were designed.
 Review of the first landing
 ---------------------------
 
-The landed tree was run on a clean clone and single decks were rerun by hand at the failing corners and samples. The findings and what covers each now:
+The landed tree was run on a clean clone and single decks were rerun at the failing corners and samples. The findings and what covers each now:
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +210,8 @@ Review of the built specification
 ---------------------------------
 
 A later review read the whole tree after the sign-off had reached all rows but two, ran its CI
-on a clean clone and reran single decks with more nodes saved. A second reader then checked the
-planned fixes by hand (T1 to T5). The circuit findings and what covers each now:
+on a clean clone and reran single decks with more nodes saved. A second pass then checked the
+planned fixes (T1 to T5). The circuit findings and what covers each now:
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +247,9 @@ planned fixes by hand (T1 to T5). The circuit findings and what covers each now:
      - Two-inverter gaps and the track end two inverters after the gated clock, so the
        extension is taken on the falling edge; latches open six stages after the reset phase. A
        NAND generator with short gaps met 2.25 ns at tt and fast but broke the model agreement
-       (design notes, Cells combined) and was not kept.
+       (design notes, Cells combined), and RC gaps on both sides met tt and fast but took the
+       residue at slow past 1 LSB (design notes, Track time with RC gaps on both sides). Neither
+       was kept. Both moved the track driver's turn-on bump onto the end of reset.
      - row track_time (steps); open at 2.189, 2.086 and 2.241 ns at tt, slow and fast
    * - S6, T1
      - Device voltage at fast: vbp kicked above avdd at wake-up and vcas1 below gnd in
@@ -256,6 +258,9 @@ planned fixes by hand (T1 to T5). The circuit findings and what covers each now:
      - The device-voltage log names every device within 5 mV of the worst. A bias that parks
        every node off both rails met both rows at fast alone, but with the other cells its
        operating point at slow settled with the enable shifter half on, so it was not kept.
+       Parks of the summing nodes, the cascode gates and gfol met the power-down row but left
+       the wake bench at slow with no operating point (design notes, Power-down parks on the
+       combined cells), so they were not kept either.
      - rows device_voltage_wake and device_voltage_powerdown; open at 3.6401 V (wake) and 3.6366 V (power-down) at fast
    * - S7
      - Full scale 4.22 to 4.26 mA at tt, moving 1.4 to 2.1% over the supply range.

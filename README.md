@@ -25,12 +25,11 @@ from dvdd (1.2 V).
 ## Results
 
 The figures below are from the `signoff run signoff/hairzdac.toml` and `signoff run
-signoff/rz_core.toml` that `.ci/run` made on a clean clone of commit 77c62ec, with an empty HOME,
-except the model's sfdr rows, which that run could not finish at slow (below). The transistor rows
-simulate the blocks as schematics with estimated wire loads, except rz_core, which is simulated
-from its extracted layout (capacitance only). `signoff/pending` lists every row not met, with its
-reason and best figure. That CI run ended in SIGNOFF FAIL for hairzdac.toml and SIGNOFF PASS for
-rz_core.toml.
+signoff/rz_core.toml` that `.ci/run` made on a clean clone of commit b1e73df, with an empty HOME.
+The transistor rows simulate the blocks as schematics with estimated wire loads, except rz_core,
+which is simulated from its extracted layout (capacitance only). `signoff/pending` lists every
+row not met, with its reason and best figure. That CI run ended in SIGNOFF OPEN for hairzdac.toml
+(six rows open, all listed in signoff/pending) and SIGNOFF PASS for rz_core.toml.
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -41,8 +40,8 @@ rz_core.toml.
 | settle | transistors, extracted core | 1 LSB | 0.114 LSB | 0.172 LSB | 0.170 LSB |
 | wake | transistors and sequencer RTL | 1 us | 0.616 us | 0.616 us | 0.615 us |
 | powerdown_current | transistors and routed sequencer | 10 uA | | | 9.40 uA |
-| power (2 samples) | transistors | 35 mW | 33.3, 33.6 mW | | |
-| function_typical (2 samples) | transistors | 1 LSB | 0.073, 0.083 LSB | | |
+| power (2 samples) | transistors | 35 mW | 33.6, 33.3 mW | | |
+| function_typical (2 samples) | transistors | 1 LSB | 0.083, 0.073 LSB | | |
 | function | transistors | 1 LSB | 0.300 LSB | 0.448 LSB | 0.160 LSB |
 | device_voltage | transistors | 3.63 V | 3.2995 V | 2.9696 V | 3.6294 V |
 | device_voltage_wake | transistors | 3.63 V | 3.308 V | 3.023 V | **3.6401 V, missed** |
@@ -56,47 +55,34 @@ rz_core.toml.
 | flow_violations, flow_slack_slow, flow_slack_fast | stock OpenROAD flow | 0, 0 ns, 0 ns | 0 violations, 0.0000 ns at slow and fast | | |
 | track_ron, drawn core alone | extracted layout | 20 to 40 ohm | 24.7 ohm | 24.1 ohm | 25.3 ohm |
 
-- In that CI run the model bench's block run at slow, mismatch sample 1, found no operating point
-  by Sparse within the bench's 10 minutes, so the sfdr row had no figure there, and the planted
-  weight slip, which that row catches, could not be judged. The block run now solves the
-  operating point with KLU and starts the noise run from it, and falls back to Sparse where KLU
-  fails (slow, sample 3). The model figures above are from `signoff sim` of the model bench at
-  each corner with three samples on that change, not from a CI run. At slow, sample 3 takes the
-  Sparse deck after the KLU one fails and ran past the bench's former 10 minutes, so the bench
-  now has 20, with which the slow run passed all three samples. `.ci/run` was not rerun.
-- The sine bench's transistor SFDR from the area of each whole period is 59.85 and 59.78 dBc on
-  the two samples (60.15 and 60.34 dBc from mid-track samples), the model's on the same record
-  59.83 and 60.03 dBc, and the ideal codes give 60.35 dBc.
+- The sine bench's transistor SFDR from the area of each whole period is 59.78 and 59.84 dBc on
+  mismatch samples 1 and 2 (60.34 and 60.15 dBc from mid-track samples), the model's on the same
+  record 59.83 and 60.03 dBc, and the ideal codes give 60.35 dBc.
 - The flow's setup slack reads 0.0000 ns because a clock-gate latch borrows time.
 - The swapped thermometer cell is caught by the function row, the falling-edge clock gate
-  written as an AND gate by the sequencer bench, and the short switch finger in the drawn core by
-  LVS.
+  written as an AND gate by the sequencer bench, the slipped b3 weight by the sfdr row, and the
+  short switch finger in the drawn core by LVS.
 - The missed rows are open (signoff/pending), with the reasons and attempts in the design notes.
 
-The clean-clone `.ci/run` of 77c62ec took 36 min 40 s and exited 1 (hairzdac.toml: SIGNOFF FAIL
-on the model's run at slow, above). The table below is from the earlier CI run of 2ec69cf, before
-the cell cascode, the new bootstrap plate and the settle bench's step down; it gives the wall time
-of one run, with up to eight single-threaded runs on the machine's 8 cores, so close to each
-run's CPU time:
+The clean-clone `.ci/run` of b1e73df took 19 min 13 s (user time 116 minutes) and exited 0. The
+table below gives the wall time of each run in it, from the first to the last file of its run
+folder, with up to eight single-threaded runs on the machine's 8 cores:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| steps | 2.9 min | 2.6 min | 2.9 min |
-| settle | 1.4 min | 1.3 min | 1.6 min |
-| wake | 7.4 min | 7.4 min | 7.1 min |
-| powerdown, with the routed sequencer | | | 5.3 min |
-| sine, each sample, deck only (its post adds about 1.7 minutes of block runs) | 7.0 min | | |
-| linearity, each of 20 samples | 4.0 to 4.7 min | | |
-| model, each of 3 samples | 1.9 min | 1.7 to 2.0 min | 1.6 to 1.9 min |
-| flow | 2.2 min (no corner) | | |
+| steps | 1.3 min | 1.4 min | 1.4 min |
+| settle | 1.4 min | 1.6 min | 1.5 min |
+| wake | 4.2 min | 4.2 min | 3.8 min |
+| powerdown, with the routed sequencer | | | 3.0 min |
+| sine, each sample, with the model's block runs | 4.7 min | | |
+| linearity, each of 20 samples | 2.2 to 2.8 min | | |
+| model, each of 3 samples | 1.0 min | 1.3, 1.9 and 8.4 min | 1.0 to 1.1 min |
+| flow | 0.9 min (no corner) | | |
 
-That whole `.ci/run` took 32 min 40 s (user time 183 minutes): 22 minutes for the rows and 9 for
-the planted faults, whose model reruns take two runs at a time. The CI run of e99ac5b took 44 min
-49 s, with the power-down run at 12.1 minutes while the flow's clock buffers toggled in it. Earlier
-landings took 44 to 47 minutes with the wake runs at 15 to 16 minutes each, so the wake and
-power-down benches cap their time step at 250 ps, the wake count is 120 cycles, and the static
-sweep integrates with the trapezoidal rule. It is still above the 30 minutes we aim at: the 20
-static-sweep samples take about 85 CPU-minutes.
+The rows took 13.6 minutes and the planted faults 5.3 minutes. At slow, mismatch sample 3, the
+model's block run finds no operating point on KLU and falls back to the Sparse deck, which is why
+it takes 8.4 minutes. Earlier CI runs took 25.7 to 47 minutes (32 min 40 s on 2ec69cf, with the
+wake runs at 7.4 minutes each).
 
 ![Code steps at tt](doc/plots/steps_tt.png)
 

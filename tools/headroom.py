@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import functools
-import math
 import re
 import subprocess
 import sys
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 import guesses  # noqa: E402
 from measure import rawfile  # noqa: E402
+from model import blocks  # noqa: E402
 
 CODE = 255
 CELL = "xt0"  # t0 is high at code 255, so its current goes to sum_p
@@ -102,20 +102,10 @@ def deck(corner, nodesets, name="op"):
 # FIGURES
 
 def printed(text, names):
-    """Values of ngspice print lines 'name = value', each name exactly once."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
-        if len(found) != 1:
-            raise HeadroomError(f"expected one printed value of {name}, found {len(found)}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise HeadroomError(f"{name} = {found[0]} is not a number") from None
-        if not math.isfinite(value):
-            raise HeadroomError(f"{name} = {found[0]} is not finite")
-        values[name] = value
-    return values
+    try:
+        return blocks.printed(text, names)
+    except blocks.BlockRunError as error:
+        raise HeadroomError(str(error)) from None
 
 
 def margin(vds, vdss):

@@ -356,6 +356,9 @@ The power-down current is 4.41 uA from avdd and 4.99 uA from dvdd, averaged over
 Other figures
 -------------
 
+These come from the same CI run of b1e73df, from the transistors (schematic blocks, rz_core
+extracted) unless the line names the model.
+
 - Dynamic range on the 64-sample sine (fin = 25/64 fs), mismatch samples 1 and 2: 59.78 and
   59.84 dBc from the area of each whole period on the transistors, 60.34 and 60.15 dBc from
   mid-track samples, 59.83 and 60.03 dBc from the model, and 60.35 dBc for the ideal codes.
@@ -364,7 +367,7 @@ Other figures
   two samples.
 - The model's 4096-sample figure with the reset error area left out is within 0.002 dB of the
   figure with it, at every corner and sample.
-- Noise: 91 to 92 uV rms differential at x over the track at tt (84 to 85 uV at fast, 95 to 96 uV
+- Noise, from the model's block runs: 91 to 92 uV rms differential at x over the track at tt (84 to 85 uV at fast, 95 to 96 uV
   at slow), an SNR near 70 dB at full scale. This is an estimate from .noise of dac_core at code 0,
   not a periodic noise analysis, which ngspice does not have. The same block runs check that the
   kit's rppd and the on switch give the 4kTR that their resistance predicts (ratios 1.0002 to

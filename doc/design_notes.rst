@@ -1153,9 +1153,10 @@ Sparse had found, so the Sparse deck of before is run where the KLU one fails.
 Track time with RC gaps on both sides
 -------------------------------------
 
-Each gap between the phases was two inverters and a NOR in clock_gen. On 94f84b2 they gave
-112 ps at fast and 258 ps at slow between the NOR outputs, and the RZ drivers add their own
-difference of turn-on and turn-off (-3 ps at fast, +44 ps at slow to the threshold), so the
+Each gap between the phases was two inverters and a NOR in clock_gen. In the steps runs of
+``signoff sim`` on 815065d, whose cells 94f84b2 keeps (schematic blocks, rz_core extracted),
+they gave 112 ps at fast and 258 ps at slow between the NOR outputs, and the RZ drivers add their
+own difference of turn-on and turn-off (-3 ps at fast, +44 ps at slow to the threshold), so the
 gates' gap at threshold is about 0.1 ns at fast and 0.32 ns at slow. With the gate edges on top
 the two gaps take 0.76 ns of the 5 ns period at slow, and the phases stop at 2.09 and 2.10 ns.
 A gap set by gate delays more than doubles from fast to slow (the delay table's lv inverter goes from
@@ -1164,7 +1165,8 @@ A gap set by gate delays more than doubles from fast to slow (the delay table's 
 The third attempt replaced both inverter pairs with a 3 kohm rppd (0.5 um by 5.5 um) into the
 other NOR's input, made both NORs 6 um PMOS stacks of two, and moved hold into the track end
 path (clk_late = clk_g or hold), so the track NOR has two inputs. ``signoff sim`` of the steps
-bench on trial cells (94f84b2 with that clock_gen, guesses regenerated, not committed) read:
+bench on trial cells (94f84b2 with that clock_gen, guesses regenerated, not committed; schematic
+blocks, rz_core extracted) read:
 
 ================== ========= ========= =========
 Figure             tt        slow      fast
@@ -1192,8 +1194,8 @@ shrink. Track time stays open after three recorded attempts.
 Power-down parks on the combined cells
 --------------------------------------
 
-On the combined cells (94f84b2) ``signoff sim`` of the power-down bench at fast read 9.40 uA and
-3.6366 V. The device-voltage log, read down to 3.6300 V, named six nodes that rest on one supply
+On the combined cells (94f84b2) ``signoff sim`` of the power-down bench at fast (schematic blocks,
+rz_core extracted) read 9.40 uA and 3.6366 V. The device-voltage log, read down to 3.6300 V, named six nodes that rest on one supply
 under a device whose other terminal sits on the other:
 
 - sum_n, 6.6 mV below gnd at 190 ns under every steering switch and xbl_n (3.6366 V). With vcas1

@@ -26,8 +26,15 @@ for figure in failures unknown_outputs; do
         echo "expected one '$figure = N' line in $log, found $found" >&2
         status=1
     else
-        grep -E "^$figure = [0-9]+$" "$log"
+        line=$(grep -E "^$figure = [0-9]+$" "$log")
+        echo "$line"
+        if [ "${line##* = }" -ne 0 ]; then
+            status=1
+        fi
     fi
 done
 grep -vE "^(failures|unknown_outputs) = |finish called at" "$log" >&2 || true
+if [ "$status" -ne 0 ]; then
+    echo "sequencer testbench reports failures or unknown outputs, or its figures are missing" >&2
+fi
 exit $status

@@ -65,12 +65,15 @@ headroom:
 	$(PYTHON) tools/headroom.py --rst
 
 # BENCHES AT THE TYPICAL CORNER
-# each bench has its own run folder, so they run side by side
+# Each bench has its own output folder, so they run side by side. Rows with mismatch samples take
+# the first sample only here; the 20-sample static sweep stays in make signoff and CI.
 bench-tt: cosim
+	mkdir -p build/bench-tt
 	status=0; pids=; for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt > build/$$bench.tt.log 2>&1 & pids="$$pids $$!"; \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 1 --out build/bench-tt/$$bench \
+			> build/bench-tt/$$bench.log 2>&1 & pids="$$pids $$!"; \
 	done; for pid in $$pids; do wait $$pid || status=1; done; \
-	for bench in $(BENCHES); do cat build/$$bench.tt.log; done; exit $$status
+	for bench in $(BENCHES); do cat build/bench-tt/$$bench.log; done; exit $$status
 
 signoff: cosim
 	signoff run $(CONFIG)

@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each design failure met while the first cut was built, with its cause and the fix that was
-taken. Every figure here comes from the transistor schematic, in runs of the benches at the
-corner named or in short trial decks derived from them.
+taken. Each figure names its run and where it comes from: the blocks as schematics, the drawn
+rz_core from its extracted layout once it existed, the model's block runs, or short trial decks
+derived from the benches at the corner named.
 
 Steering driver with no overdrive at the slow corner
 ----------------------------------------------------
@@ -472,7 +473,17 @@ The same run drew 127 uA from avdd in power-down. The vlow replica chain (two di
 ran into its gate node glow, which power-down pulled to gnd. glow is now pulled to avdd
 instead, so the chain carries no current. The next run read 10.7 uA between 150 and 250 ns,
 still falling as vbp crept up to avdd through a 1 um pull-up. With 4 um pull-ups on vbp and
-vbleed and the current read from 300 to 400 ns it reads 2.65 uA at fast.
+vbleed and the current read from 300 to 400 ns it reads 2.65 uA at fast (8605af7, schematic, ideal
+power-down sources in place of the sequencer).
+
+The power-down current without the sequencer's logic was read three times as the bias changed,
+each time at fast from 300 to 400 ns, so the three figures are not in conflict:
+
+- 2.65 uA on 8605af7, with glow pulled to avdd and the 4 um pull-ups
+- 3.47 uA on b4b8315, with glow shorted to vlow, whose follower path now leaks in power-down
+- 2.15 uA on a4c3f8c, after the reference mirror's own power-down switches
+
+The row is judged on the bench with the routed sequencer (9.40 uA in the CI run of b1e73df).
 
 Track pulse before the first clock edge
 ---------------------------------------

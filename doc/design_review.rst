@@ -55,7 +55,8 @@ finding yet, the table says so.
      - medium
      - 0.5 mA bleeders on each summing node; the swing of the summing node is stated as about
        0.25 V; the model carries the residual at track start.
-     - row settle; the model's residual term is not built yet
+     - row settle; the model carries the residual of the step into each sample and the leak of
+       the next (its step terms, fitted from the model's stage run)
    * - R7
      - The reset switch's turn-off charge leaves out 0.24 to 0.38 V below ground, so a residue
        read after phi_r falls reads 150 to 240 LSB.
@@ -68,7 +69,8 @@ finding yet, the table says so.
        loses SFDR margin.
      - low
      - Unit length 1.4 um; tools/tables.py includes the W and L draws in its mismatch table.
-     - rows inl and dnl (20 mismatch samples); row sfdr is not built yet
+     - rows inl and dnl (20 mismatch samples) and sfdr (the model, 3 mismatch samples at each
+       corner)
    * - R9
      - Slow corner: vboot of 2.4 V cannot come from an NMOS follower under avdd of 2.97 V.
      - medium
@@ -157,7 +159,8 @@ The landed tree was run on a clean clone and single decks were rerun at the fail
        first code (19) and the operating point fails every fallback.
      - high
      - Generated guesses for each first code (0, 19 and 255) at each locked corner, picked by vdd
-       (tools/guesses.py). Cause and trials in doc/design_notes.rst.
+       (tools/guesses.py). Cause and trials in the design notes (Operating points of mismatch samples and
+       the slow corner).
      - every dac_core bench; both sine samples converge with no stepping at tt
    * - L2
      - Slow corner: the operating point fails down to NaN even at code 0.
@@ -174,13 +177,14 @@ The landed tree was run on a clean clone and single decks were rerun at the fail
      - vcas2 0.05 V and vcas1 0.45 V, second cascode twice as wide, a resistor source replica. At
        slow the source keeps 0.28 V and the switch 0.41 V above Vdsat (op-only decks of the
        b4b8315 schematic).
-     - op-only decks at the three corners (doc/design_notes.rst); rows function and settle at slow
+     - op-only decks at the three corners (design notes, Headroom at the slow corner); rows
+       function and settle at slow
    * - L4
      - XSPICE sources cut trtol to 1: the settle deck takes 297 s where the same deck with trtol 7
        and KLU takes 124 s.
      - medium
      - set xtrtol=7 and KLU in the configuration's [spice] section for every run.
-     - CPU times in README.md
+     - run times in the README
    * - L5
      - Static sweep by DC needs stepping at every point; as a transient it costs about 170 CPU-
        minutes for 20 samples.

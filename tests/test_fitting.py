@@ -18,7 +18,7 @@ def test_falling_transfer_uses_slope_size():
     outputs = -2e-3 * codes
     outputs[2] += 2e-3 * 0.2
     outputs[0] -= 2e-3 * 0.2
-    # residuals of a line through points with two errors, worked by hand
+    # expected value from numpy's own line fit through the two errors
     slope, intercept = np.polyfit(codes, outputs, 1)
     expected = np.max(np.abs(outputs - slope * codes - intercept)) / abs(slope)
     assert worst_line_error(codes, outputs) == pytest.approx(expected)

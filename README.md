@@ -102,9 +102,9 @@ All of them, the sine record with its model spectrum and the model's long record
 from the CI run above. The layout picture is made by layout/plot.py from the GDS that
 `make layout` writes.
 
-Design failures met so far are in `doc/design_notes.rst`, the review findings in
-`doc/design_review.rst`, the block topologies and pins in `doc/datasheet.rst`, the drawn core in
-`doc/rz_core_layout.rst` and the runs at the crossings of the ranges in `doc/crossings.rst`.
+Design failures met so far are in the design notes, the review findings in the design review,
+the block topologies and pins in the datasheet, the drawn core in its layout notes and the runs at
+the crossings of the ranges in the crossings notes, all under doc/.
 
 ## Setting up
 

@@ -476,14 +476,17 @@ still falling as vbp crept up to avdd through a 1 um pull-up. With 4 um pull-ups
 vbleed and the current read from 300 to 400 ns it reads 2.65 uA at fast (8605af7, schematic, ideal
 power-down sources in place of the sequencer).
 
-The power-down current without the sequencer's logic was read three times as the bias changed,
-each time at fast from 300 to 400 ns, so the three figures are not in conflict:
+The power-down current without the sequencer's logic was read three times, each at fast from
+300 to 400 ns with the blocks as schematics, on three different biases:
 
-- 2.65 uA on 8605af7, with glow pulled to avdd and the 4 um pull-ups
-- 3.47 uA on b4b8315, with glow shorted to vlow, whose follower path now leaks in power-down
-- 2.15 uA on a4c3f8c, after the reference mirror's own power-down switches
+- 2.65 uA on 8605af7, with glow pulled to avdd and the 4 um pull-ups (not rerun)
+- 3.48 uA on b4b8315, with glow shorted to vlow in power-down
+- 2.15 uA on a4c3f8c, whose history branched from a3dc8e8 before b4b8315, so its bias still
+  pulled glow to gnd (3.747 V across a steering switch in the same run)
 
-The row is judged on the bench with the routed sequencer (9.40 uA in the CI run of b1e73df).
+The last two were rerun with ``signoff sim`` of each commit's own power-down deck without the
+sequencer, and read 3.477 uA with 3.6313 V and 2.147 uA with 3.747 V. The row is judged on the
+bench with the routed sequencer (9.40 uA in the CI run of b1e73df).
 
 Track pulse before the first clock edge
 ---------------------------------------

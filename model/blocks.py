@@ -2,12 +2,13 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from measure import bench, rawfile, timing
+from measure import bench, netlist, rawfile, timing
 from model import equations
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,20 +21,30 @@ PERIOD = 5e-9
 FIRST_EDGE = 1e-9
 LAUNCH = 0.3e-9  # code change after each rising clk edge, as in the benches
 CODE_EDGE = 100e-12
-LEVEL_READ = 20e-12  # x is read this long before each track starts
-SWEEP_STEP = 0.01  # V
-SWEEP_TOP = 0.6  # V, above the largest output at the slow corner
 CHECK_FREQUENCY = 100e6  # Hz, above the flicker corner of either device
 NOISE_RATIO = (0.5, 2.0)  # accepted .noise density against 4kTR, in power
 NOISE_START, NOISE_STOP, NOISE_POINTS = 1e3, 1e10, 10  # Hz, Hz, points a decade
 
-# Stage sequence: a start-up code, then every level three times, so that its first sample
-# carries the step in, its last the step out, and the middle one neither.
+# Level run: a start-up code, then every level three times, so that its first sample
+# carries the step in, its last the step out, and the middle one neither. The levels rise
+# by one thermometer cell, so the history that reaches each middle sample is a small step.
 STAGE_WARMUP = (0,)
-STAGE_LEVELS = (255, 64, 192, 0)
+STAGE_LEVELS = tuple(range(0, 256, 16)) + (255,)
 STAGE_REPEAT = 3
 STAGE_LAST = 128
+
+# Code run: pseudo-random codes for the residual fit, after code 0, which the guesses solve.
+# The first two samples lack the history that the fit's terms read, and the last only ends
+# the one before it.
+CODES_SEED = 2024
+CODES_COUNT = 48
+CODES_SKIP = 2
+RESIDUAL_LIMIT = 3.0  # standard errors a kept term must stand above
+
 SIDES = ("p", "n")
+SWITCHES = {"gtp": ("track", "p"), "gtn": ("track", "n"), "grp": ("reset", "p"), "grn": ("reset", "n")}
+SWITCH_MODELS = ("sg13_hv_nmos", "sg13_lv_nmos")
+DUT = "xdut.xrz"  # rz_core inside the block decks
 
 
 class BlockRunError(ValueError):
@@ -58,30 +69,36 @@ class Cells:
 
 
 @dataclass
-class StageSide:
-    level: np.ndarray  # V, x of each level's middle sample
-    reset_area: np.ndarray  # V s, from reset turn-on to the next track
-    step_start: np.ndarray  # s, area per volt of step into the sample
-    step_end: np.ndarray  # s, area per volt of step to the next sample
-    step_in: np.ndarray  # V
-    step_out: np.ndarray  # V
+class Windows:
+    """Areas of out over each code's period, split where its track ends."""
+    start: np.ndarray  # s, each window's start, one for each code but the last
+    track_time: float  # s, median track, the length of every track window
+    track: dict  # "p", "n": V s over the track window
+    rest: dict  # "p", "n": V s over the rest of the period
 
 
 @dataclass
 class Stage:
-    track_time: float
+    windows: Windows  # of the middle sample of each level
     vgs_track: float
     vgs_reset: float
-    sides: dict  # "p", "n": StageSide
+    ron_track: dict  # "p", "n": ohm at each level, mid-track
+    ron_reset: dict  # ohm at each level, mid-reset
 
 
 @dataclass
 class Switches:
-    level: np.ndarray
-    ron_track: np.ndarray
-    ron_reset: np.ndarray
     resistor_noise_ratio: float  # density squared over 4kTR
     switch_noise_ratio: float
+
+
+@dataclass
+class Details:
+    """What the model bench prints beside the model."""
+    stage: Stage
+    switches: Switches
+    levels: dict  # "p", "n": V, model level of each stage level
+    residual_spread: tuple  # V s, rms of the residual areas before and after the fit
 
 
 # RUN SETTINGS AND RECORDS
@@ -264,6 +281,59 @@ def run_cells(setting):
     return read_cells(text, load(setting, "noise.raw"))
 
 
+# SWITCH INSTANCES
+
+def switch_devices(netlist_path):
+    """Every device of rz_core's track and reset switches in the netlist, by phase and side.
+
+    An extracted core holds each finger as its own device, with drain and source in either
+    order, so a device belongs to a switch by its gate and by the nodes that its channel joins.
+    """
+    try:
+        lines = list(netlist.logical_lines(netlist_path, False, set()))
+    except netlist.NetlistError as error:
+        raise BlockRunError(str(error)) from None
+    starts = [index for index, tokens in enumerate(lines) if tokens[:2] == [".subckt", "rz_core"]]
+    if len(starts) != 1:
+        raise BlockRunError(f"{netlist_path} defines rz_core {len(starts)} times")
+    body = []
+    for tokens in lines[starts[0] + 1:]:
+        if tokens[0] == ".ends":
+            break
+        if tokens[0] == ".subckt":
+            raise BlockRunError(f"rz_core in {netlist_path} ends in .subckt {tokens[1]}, not .ends")
+        body.append(tokens)
+    else:
+        raise BlockRunError(f"rz_core in {netlist_path} has no .ends")
+
+    found = {(phase, side): [] for phase, side in SWITCHES.values()}
+    for tokens in body:
+        positional = [token for token in tokens[1:] if "=" not in token]
+        if not tokens[0].startswith("x") or len(positional) != 5 or positional[-1] not in SWITCH_MODELS:
+            continue
+        drain, gate, source, _, model = positional
+        if gate not in SWITCHES:
+            continue
+        phase, side = SWITCHES[gate]
+        channel = {drain, source}
+        if not channel & {"outp", "outn"} or not channel & {"x_p", "x_n", "y_p", "y_n"}:
+            continue
+        expected = {f"out{side}", f"{'x' if phase == 'track' else 'y'}_{side}"}
+        if channel != expected:
+            raise BlockRunError(f"rz_core device {tokens[0]} on gate {gate} joins {sorted(channel)}, "
+                                f"not {sorted(expected)}")
+        found[phase, side].append((tokens[0], model))
+    for (phase, side), devices in found.items():
+        if not devices:
+            raise BlockRunError(f"no {phase} device of side {side} in rz_core of {netlist_path}")
+    return found
+
+
+def conductance_name(device):
+    name, model = device
+    return f"@n.{DUT}.{name}.n{model}[gds]"
+
+
 # OUTPUT STAGE
 
 def stage_codes():
@@ -271,6 +341,15 @@ def stage_codes():
     for level in STAGE_LEVELS:
         codes += [level] * STAGE_REPEAT
     return codes + [STAGE_LAST]
+
+
+def stage_middles():
+    return [len(STAGE_WARMUP) + STAGE_REPEAT * number + STAGE_REPEAT // 2 for number in range(len(STAGE_LEVELS))]
+
+
+def random_codes():
+    generator = np.random.default_rng(CODES_SEED)
+    return [0] + [int(code) for code in generator.integers(0, equations.FULL_SCALE + 1, CODES_COUNT)]
 
 
 def stage_stop(codes):
@@ -295,19 +374,52 @@ def code_sources(codes):
     return "\n".join(lines)
 
 
-def stage_parts():
-    codes = stage_codes()
-    saved = ["v(clk)", "v(outp)", "v(outn)"] + [f"v(xdut.{node})" for node in (
-        "x_p", "x_n", "y_p", "y_n", "xrz.gtp", "xrz.gtn", "xrz.grp", "xrz.grn")]
-    control = [".control", f"save {' '.join(saved)}", f"tran 50p {stage_stop(codes):.4g}", "write stage.raw", ".endc"]
+def transient_parts(codes, saved, raw):
+    control = [".control", f"save {' '.join(saved)}", f"tran 50p {stage_stop(codes):.4g}", f"write {raw}", ".endc"]
     return [f".include {DAC_CORE}", f".include {GUESSES}", (DECKS / "stage.sp").read_text(), "* CODE",
             code_sources(codes), (DECKS / "dut.sp").read_text(), "\n".join(control)]
+
+
+def stage_parts(devices):
+    saved = ["v(clk)", "v(outp)", "v(outn)", "v(xdut.y_p)", "v(xdut.y_n)"]
+    saved += [f"v({DUT}.{gate})" for gate in SWITCHES]
+    saved += [conductance_name(device) for group in devices.values() for device in group]
+    return transient_parts(stage_codes(), saved, "stage.raw")
+
+
+def codes_parts():
+    return transient_parts(random_codes(), ["v(clk)", "v(outp)", "v(outn)", f"v({DUT}.gtp)"], "codes.raw")
+
+
+def read_windows(waves, codes):
+    """Track and rest areas of every code but the last, whose own window the run cuts short.
+
+    The windows follow the clock edges, each offset by the median delay from edge to track start,
+    as the sine post's period areas are.
+    """
+    time = waves["time"]
+    edges, tracks = bench.tracks(waves, DUT)
+    if edges[0] != 0 or edges[-1] < len(codes) - 2:
+        raise BlockRunError(f"tracks follow edges {edges[0]} to {edges[-1]}, not 0 to {len(codes) - 2}")
+    edges, tracks = edges[:len(codes) - 1], tracks[:len(codes) - 1]
+    launches = bench.clock_edges(waves)[edges]
+    start = launches + float(np.median(tracks[:, 0] - launches))
+    track_time = float(np.median(tracks[:, 1] - tracks[:, 0]))
+    track, rest = {}, {}
+    for side in SIDES:
+        out = bench.voltage(waves, f"out{side}")
+        track[side] = np.array([timing.average(time, out, begin, begin + track_time) * track_time
+                                for begin in start])
+        rest[side] = np.array([timing.average(time, out, begin + track_time, begin + PERIOD)
+                               * (PERIOD - track_time) for begin in start])
+    return Windows(start, track_time, track, rest)
 
 
 def side_interval(intervals, after, before):
     inside = intervals[(intervals[:, 0] >= after) & (intervals[:, 0] < before)]
     if len(inside) != 1:
-        raise BlockRunError(f"expected one reset between {after:.4g} and {before:.4g} s, found {len(inside)}")
+        raise BlockRunError(f"expected one switch phase starting between {after:.4g} and {before:.4g} s, "
+                            f"found {len(inside)}")
     return inside[0]
 
 
@@ -316,97 +428,74 @@ def middle_mean(time, values, start, stop):
     return timing.average(time, values, start + quarter, stop - quarter)
 
 
-def read_stage(waves, codes):
-    """Areas, levels and gate drive of each side from the stage run."""
+def on_resistance(waves, devices, start, stop):
+    """1 / sum of the devices' gds, averaged over the middle half of the phase."""
+    try:
+        total = sum(waves[conductance_name(device)] for device in devices)
+    except KeyError as error:
+        raise BlockRunError(f"the stage run saved no {error.args[0]}") from None
+    conductance = middle_mean(waves["time"], total, start, stop)
+    if not conductance > 0:
+        raise BlockRunError(f"switch conductance {conductance:.3g} S from {start:.4g} s is not positive")
+    return 1 / conductance
+
+
+def read_stage(waves, codes, devices):
+    """Areas, switch on-resistance and gate drive at each level's middle sample."""
+    windows = read_windows(waves, codes)
+    middles = stage_middles()
     time = waves["time"]
-    edges, tracks = bench.tracks(waves, "xdut.xrz")
-    launches = bench.clock_edges(waves)
-    # The last code only gives the step out of the last level; its own track is cut short.
-    if edges[0] > len(STAGE_WARMUP) - 1 or edges[-1] < len(codes) - 2:
-        raise BlockRunError(f"stage tracks follow edges {edges[0]} to {edges[-1]}, not 0 to {len(codes) - 2}")
-    starts = launches[edges] + float(np.median(tracks[:, 0] - launches[edges]))
-    track_of = {edge: index for index, edge in enumerate(edges)}
-    track_time = float(np.median(tracks[:, 1] - tracks[:, 0]))
-
-    blocks = [len(STAGE_WARMUP) + STAGE_REPEAT * number for number in range(len(STAGE_LEVELS))]
-    middles = [first + STAGE_REPEAT // 2 for first in blocks]
-    sides, vgs_track, vgs_reset = {}, [], []
+    ron_track, ron_reset, vgs_track, vgs_reset = {}, {}, [], []
     for side in SIDES:
-        out, x = bench.voltage(waves, f"out{side}"), bench.voltage(waves, f"xdut.x_{side}")
-        gate_track = bench.voltage(waves, f"xdut.xrz.gt{side}")
-        gate_reset = bench.voltage(waves, f"xdut.xrz.gr{side}")
+        out, source = bench.voltage(waves, f"out{side}"), bench.voltage(waves, f"xdut.y_{side}")
+        gate_track = bench.voltage(waves, f"{DUT}.gt{side}")
+        gate_reset = bench.voltage(waves, f"{DUT}.gr{side}")
+        tracks = timing.on_intervals(time, gate_track, bench.GATE_SWING)
         resets = timing.on_intervals(time, gate_reset, bench.GATE_SWING)
-        source = bench.voltage(waves, f"xdut.y_{side}")
-
-        def area(code_index):
-            start = starts[track_of[code_index]]
-            return timing.average(time, out, start, start + PERIOD) * PERIOD
-
-        level, reset_area = [], []
+        ron_track[side], ron_reset[side] = [], []
         for middle in middles:
-            index = track_of[middle]
-            start, stop = tracks[index]
-            level.append(float(timing.sample(time, x, [starts[index] - LEVEL_READ])[0]))
-            reset = side_interval(resets, stop, starts[index] + PERIOD)
-            reset_area.append(timing.average(time, out, reset[0], starts[index] + PERIOD)
-                              * (starts[index] + PERIOD - reset[0]))
-            vgs_track.append(middle_mean(time, gate_track - out, start, stop))
+            begin = windows.start[middle]
+            track = side_interval(tracks, begin - PERIOD / 2, begin + PERIOD / 2)
+            reset = side_interval(resets, track[1], begin + PERIOD)
+            ron_track[side].append(on_resistance(waves, devices["track", side], *track))
+            ron_reset[side].append(on_resistance(waves, devices["reset", side], *reset))
+            vgs_track.append(middle_mean(time, gate_track - out, *track))
             vgs_reset.append(middle_mean(time, gate_reset - source, *reset))
-        level = np.array(level)
-
-        # levels of the codes around each block, from a straight line through the measured ones
-        slope, offset = np.polyfit(np.array(STAGE_LEVELS) if side == "p" else 255 - np.array(STAGE_LEVELS), level, 1)
-
-        def level_of(code_index):
-            code = codes[code_index] if side == "p" else 255 - codes[code_index]
-            return slope * code + offset
-
-        step_start, step_end, step_in, step_out = [], [], [], []
-        for first, middle in zip(blocks, middles):
-            last = first + STAGE_REPEAT - 1
-            clean = area(middle)
-            step_in.append(level_of(first - 1) - level_of(middle))
-            step_out.append(level_of(last + 1) - level_of(middle))
-            step_start.append((area(first) - clean) / step_in[-1])
-            step_end.append((area(last) - clean) / step_out[-1])
-        sides[side] = StageSide(level, np.array(reset_area), np.array(step_start), np.array(step_end),
-                                np.array(step_in), np.array(step_out))
-    return Stage(track_time, float(np.mean(vgs_track)), float(np.mean(vgs_reset)), sides)
+        ron_track[side], ron_reset[side] = np.array(ron_track[side]), np.array(ron_reset[side])
+    chosen = Windows(windows.start[middles], windows.track_time,
+                     {side: windows.track[side][middles] for side in SIDES},
+                     {side: windows.rest[side][middles] for side in SIDES})
+    return Stage(chosen, float(np.mean(vgs_track)), float(np.mean(vgs_reset)), ron_track, ron_reset)
 
 
-def run_stage(setting):
-    simulate(setting, "stage", "dac_core transient through four levels", *stage_parts())
-    return read_stage(load(setting, "stage.raw"), stage_codes())
+def run_stage(setting, devices):
+    simulate(setting, "stage", "dac_core transient through the levels", *stage_parts(devices))
+    return read_stage(load(setting, "stage.raw"), stage_codes(), devices)
 
 
-# SWITCHES AND THE NOISE CHECK
+def run_codes(setting):
+    simulate(setting, "codes", "dac_core transient through pseudo-random codes", *codes_parts())
+    return read_windows(load(setting, "codes.raw"), random_codes())
+
+
+# THE NOISE CHECK
 
 def switches_parts(stage):
     control = [
-        ".control", f"dc vlevel 0 {SWEEP_TOP:g} {SWEEP_STEP:g}",
-        "write switches.raw v(level) v(track_drain) v(reset_drain)",
-        "op", "print v(resistor) v(track_drain)",
+        ".control", "op", "print v(resistor) v(track_drain)",
         f"noise v(resistor) iresistor lin 1 {CHECK_FREQUENCY:g} {CHECK_FREQUENCY:g}",
         "print onoise_spectrum",
         f"noise v(track_drain) itrack lin 1 {CHECK_FREQUENCY:g} {CHECK_FREQUENCY:g}",
         "print onoise_spectrum", ".endc"]
-    return [".option sparse", f".param vgs_track={stage.vgs_track:.6g} vgs_reset={stage.vgs_reset:.6g}",
-            (DECKS / "switches.sp").read_text(), "\n".join(control)]
+    return [".option sparse", f".param vgs_track={stage.vgs_track:.6g}", (DECKS / "switches.sp").read_text(),
+            "\n".join(control)]
 
 
 def thermal_ratio(density, resistance, temperature):
     return density ** 2 / (4 * BOLTZMANN * (temperature + 273.15) * resistance)
 
 
-def read_switches(waves, text, temperature):
-    level = waves.get("v(level)")
-    if level is None or "v(track_drain)" not in waves or "v(reset_drain)" not in waves:
-        raise BlockRunError("switches.raw lacks the level or a drain")
-    ron_track = (waves["v(track_drain)"] - level) / 100e-6
-    ron_reset = (waves["v(reset_drain)"] - level) / 100e-6
-    if np.any(ron_track <= 0) or np.any(ron_reset <= 0):
-        raise BlockRunError("a switch on-resistance is not positive")
-
+def read_switches(text, temperature):
     values = printed(text, ["v(resistor)", "v(track_drain)"])
     densities = re.findall(r"^onoise_spectrum = (\S+)\s*$", text, re.MULTILINE)
     if len(densities) != 2:
@@ -415,64 +504,120 @@ def read_switches(waves, text, temperature):
         resistor, switch = (float(value) for value in densities)
     except ValueError:
         raise BlockRunError(f"noise densities {densities} are not numbers") from None
+    if not values["v(resistor)"] > 0 or not values["v(track_drain)"] > 0:
+        raise BlockRunError("the resistor or the switch copy drops no voltage")
     resistor_ratio = thermal_ratio(resistor, values["v(resistor)"] / 1e-3, temperature)
     switch_ratio = thermal_ratio(switch, values["v(track_drain)"] / 100e-6, temperature)
     for name, ratio in (("rppd", resistor_ratio), ("on switch", switch_ratio)):
         if not NOISE_RATIO[0] <= ratio <= NOISE_RATIO[1]:
             raise BlockRunError(f".noise of the {name} gives {ratio:.3g} times 4kTR, so the noise estimate "
                                 f"cannot rest on it")
-    return Switches(level, ron_track, ron_reset, resistor_ratio, switch_ratio)
+    return Switches(resistor_ratio, switch_ratio)
 
 
 def run_switches(setting, stage):
-    text = simulate(setting, "switches", "switch Ron by .dc and the 4kTR check by .noise", *switches_parts(stage))
-    return read_switches(load(setting, "switches.raw"), text, setting.temperature)
+    text = simulate(setting, "switches", "4kTR check of the rppd and a switch by .noise", *switches_parts(stage))
+    return read_switches(text, setting.temperature)
 
 
 # MODEL PARAMETERS
 
-def fit_capacitance(stage, sides):
-    """C_out from the reset areas, which are C F_reset(v) above a common pedestal."""
-    swing, area = [], []
-    for name in SIDES:
-        swing.append(equations.swing_integral(stage.sides[name].level, sides[name].resistance,
-                                              equations.reset_ron(sides[name])))
-        area.append(stage.sides[name].reset_area)
-    swing, area = np.concatenate(swing), np.concatenate(area)
-    if np.ptp(swing) <= 0:
-        raise BlockRunError("the stage levels do not spread, so C_out cannot be fitted")
-    capacitance, _ = np.polyfit(swing, area, 1)
-    if not capacitance > 0:
-        raise BlockRunError(f"fitted C_out of {capacitance:.3g} F is not positive")
-    return float(capacitance)
+def stage_levels(cells):
+    """Model level of each stage level on both sides, from the cells' currents."""
+    positive, negative = equations.static_levels(np.array(STAGE_LEVELS), cells.currents, cells.resistance,
+                                                 cells.bleed)
+    return {"p": positive, "n": negative}
 
 
-def step_slope(slopes, steps):
-    """Area per volt of step, fitted through the origin over the stage's steps.
+def error_curves(stage, levels):
+    """E_track and E_reset of each side against the model's level."""
+    curves = {}
+    for side in SIDES:
+        order = np.argsort(levels[side])
+        level = levels[side][order]
+        track = level * stage.windows.track_time - stage.windows.track[side][order]
+        curves[side] = (equations.Curve(level, track), equations.Curve(level, stage.windows.rest[side][order]))
+    return curves
 
-    The slopes of single steps spread with level and direction more than four levels can
-    resolve, so the model carries their least-squares line and the spread is printed.
+
+def residual_rows(windows, cells, curves, track_time):
+    """Residual area and candidate terms of each fitted sample of the code run, by side."""
+    codes = np.array(random_codes())
+    positive, negative = equations.static_levels(codes, cells.currents, cells.resistance, cells.bleed)
+    fitted = slice(CODES_SKIP, len(codes) - 1)
+    rows = {}
+    for number, (side, level) in enumerate(zip(SIDES, (positive, negative))):
+        toggles = equations.toggled(codes, cells.currents, cells.resistance[number])
+        track_error, reset_error = curves[side]
+        clean = level * track_time - track_error(level) + reset_error(level)
+        area = windows.track[side] + windows.rest[side]
+        residual = area[fitted] - clean[:len(area)][fitted]
+        rows[side] = (equations.terms(level, toggles)[fitted], residual)
+    return rows
+
+
+def build(cells, stage, windows, switches, lowest_frequency):
+    """The model, with one residual fit over the rows of both sides.
+
+    The two sides are the same cells, so they share the residual's coefficients. Fits of each
+    side alone kept different terms within their spread, and that difference alone gave even
+    harmonics that the transistors do not show.
     """
-    return float(np.sum(slopes * steps ** 2) / np.sum(steps ** 2))
-
-
-def build(cells, stage, switches, lowest_frequency):
-    sides = {}
-    for index, name in enumerate(SIDES):
-        ron_track = equations.Curve(switches.level, switches.ron_track)
-        ron_reset = equations.Curve(switches.level, switches.ron_reset)
-        measured = stage.sides[name]
-        sides[name] = equations.Side(cells.resistance[index], cells.bleed[index], ron_track, ron_reset,
-                                     step_slope(measured.step_start, measured.step_in),
-                                     step_slope(measured.step_end, measured.step_out))
-    capacitance = fit_capacitance(stage, sides)
-    noise = equations.sampled_noise(cells.noise_frequency, cells.noise_density, stage.track_time, lowest_frequency)
-    return equations.Blocks(cells.currents, sides["p"], sides["n"], stage.track_time, capacitance, noise)
+    levels = stage_levels(cells)
+    curves = error_curves(stage, levels)
+    rows = residual_rows(windows, cells, curves, stage.windows.track_time)
+    table = np.vstack([rows[side][0] for side in SIDES])
+    residual = np.concatenate([rows[side][1] for side in SIDES])
+    try:
+        fit = equations.fit_residual(table, residual, RESIDUAL_LIMIT)
+    except ValueError as error:
+        raise BlockRunError(f"residual fit: {error}") from None
+    left = residual - equations.terms_of(table, fit)
+    spread = (float(np.sqrt(np.mean(residual ** 2))), float(np.sqrt(np.mean(left ** 2))))
+    sides = {side: equations.Side(cells.resistance[number], cells.bleed[number], *curves[side], fit)
+             for number, side in enumerate(SIDES)}
+    noise = equations.sampled_noise(cells.noise_frequency, cells.noise_density, stage.windows.track_time,
+                                    lowest_frequency)
+    model = equations.Blocks(cells.currents, sides["p"], sides["n"], stage.windows.track_time, noise)
+    return model, Details(stage, switches, levels, spread)
 
 
 def measure(setting, lowest_frequency):
-    """Every block run at the setting's corner and seed, and the model they make."""
+    """Every block run at the setting's corner and seed, and the model they make.
+
+    The two transients run side by side, one ngspice thread each.
+    """
+    devices = switch_devices(setting.netlist)
     cells = run_cells(setting)
-    stage = run_stage(setting)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        stage_run = pool.submit(run_stage, setting, devices)
+        codes_run = pool.submit(run_codes, setting)
+        stage, windows = stage_run.result(), codes_run.result()
     switches = run_switches(setting, stage)
-    return build(cells, stage, switches, lowest_frequency), stage, switches
+    return build(cells, stage, windows, switches, lowest_frequency)
+
+
+def residual_words(model, details):
+    """The kept residual terms and the fit's spread, for the run's log."""
+    residual = model.positive.residual
+    kept = ", ".join(f"{term} {value:.4g} (+-{error:.2g})" for term, value, error in
+                     zip(residual.names, residual.coefficients, residual.errors)) or "none"
+    dropped = ", ".join(term for term in equations.TERMS if term not in residual.names) or "none"
+    before, after = details.residual_spread
+    rows = 2 * (CODES_COUNT + 1 - CODES_SKIP - 1)
+    return [f"residual, both sides: kept {kept}; left out {dropped}",
+            f"residual rms {before:.3g} V s before the fit and {after:.3g} V s after, over {rows} rows of the "
+            f"code run (seed {CODES_SEED}, {CODES_COUNT} codes)"]
+
+
+def table_words(details):
+    """Level, Ron and error areas of each side, a line a stage level, for the run's log."""
+    words = []
+    for side in SIDES:
+        for number, code in enumerate(STAGE_LEVELS):
+            level = details.levels[side][number]
+            track = level * details.stage.windows.track_time - details.stage.windows.track[side][number]
+            words.append(f"stage {side} code {code}: level {level:.6f} V, ron_track {details.stage.ron_track[side][number]:.3f} "
+                         f"ohm, ron_reset {details.stage.ron_reset[side][number]:.3f} ohm, E_track {track:.5e} V s, "
+                         f"E_reset {details.stage.windows.rest[side][number]:.5e} V s")
+    return words

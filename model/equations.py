@@ -11,7 +11,18 @@ CELLS = [f"t{index}" for index in range(THERMOMETER)] + [f"b{bit}" for bit in ra
 FULL_SCALE = 255
 RECORD = 4096
 CYCLES = 1601  # fin = 1601/4096 fs, near 0.4 fs and coprime with the record
-SWING_POINTS = 201
+TERMS = (
+    "step_in",  # V, level less the level before
+    "step_out",  # V, next level less this one
+    "step_size",  # V, size of the step in
+    "step_level",  # V^2, step in times the level
+    "step_back",  # V, the step into the sample before
+    "toggled_in",  # V, R times the current of every cell that toggles into the sample
+    "toggled_out",  # V, the same at the step out
+    "toggled_in_level",  # V^2
+    "toggled_out_level",  # V^2
+    "toggled_back",  # V, cells toggled into the sample before
+)
 
 
 @dataclass
@@ -35,13 +46,34 @@ class Curve:
 
 
 @dataclass
+class Residual:
+    """Residual area of a sample as a sum of kept terms, each a coefficient times a candidate."""
+    names: tuple  # kept candidates, from TERMS
+    coefficients: np.ndarray  # s or s/V, as the term is in V or V^2
+    errors: np.ndarray  # standard errors of the coefficients
+
+    def __post_init__(self):
+        self.names = tuple(self.names)
+        self.coefficients = np.asarray(self.coefficients, dtype=float).reshape(-1)
+        self.errors = np.asarray(self.errors, dtype=float).reshape(-1)
+        unknown = [name for name in self.names if name not in TERMS]
+        if unknown:
+            raise ValueError(f"unknown residual terms {unknown}")
+        if len(set(self.names)) != len(self.names):
+            raise ValueError("a residual term is named twice")
+        if not len(self.names) == self.coefficients.size == self.errors.size:
+            raise ValueError("residual names, coefficients and errors differ in number")
+        if not np.all(np.isfinite(self.coefficients)) or not np.all(self.errors >= 0):
+            raise ValueError("residual coefficients are not finite or their errors not positive")
+
+
+@dataclass
 class Side:
     resistance: float  # ohm, track resistor
     bleed: float  # A
-    ron_track: Curve  # ohm against out
-    ron_reset: Curve  # ohm against the reset switch's source y
-    step_start: float  # s, residual area per volt of code step into this sample
-    step_end: float  # s, area per volt of the step to the next sample
+    track_error: Curve  # V s against the level, v T_track less the track window's area
+    reset_error: Curve  # V s against the level, the area of the rest of the period
+    residual: Residual
 
 
 @dataclass
@@ -50,7 +82,6 @@ class Blocks:
     positive: Side
     negative: Side
     track_time: float  # s
-    out_capacitance: float  # F
     noise: float = 0.0  # V rms on each level, an estimate from .noise
 
     def __post_init__(self):
@@ -59,9 +90,8 @@ class Blocks:
             raise ValueError(f"{len(CELLS)} cell currents are needed, not {self.cell_currents.size}")
         if not np.all(self.cell_currents > 0):
             raise ValueError("every cell current must be positive")
-        for name in ("track_time", "out_capacitance"):
-            if not getattr(self, name) > 0:
-                raise ValueError(f"{name} must be positive")
+        if not self.track_time > 0:
+            raise ValueError("track_time must be positive")
         if not self.noise >= 0:
             raise ValueError("noise must be zero or positive")
 
@@ -91,59 +121,111 @@ def sine_codes(record=RECORD, cycles=CYCLES, amplitude=127.5, phase=0.0):
 
 # LEVELS
 
-def levels(codes, blocks):
-    """v = R (I_bleed + sum of the cell currents that the code steers to the side), both sides."""
+def static_levels(codes, currents, resistance, bleed):
+    """v = R (I_bleed + sum of the cell currents that the code steers to the side), p and n."""
     on = selected(codes)
-    positive = blocks.positive.resistance * (blocks.positive.bleed + on @ blocks.cell_currents)
-    negative = blocks.negative.resistance * (blocks.negative.bleed + ~on @ blocks.cell_currents)
+    currents = np.asarray(currents, dtype=float)
+    positive = resistance[0] * (bleed[0] + on @ currents)
+    negative = resistance[1] * (bleed[1] + ~on @ currents)
     return positive, negative
 
 
-# ERROR AREAS
-
-def swing_integral(level, resistance, ron):
-    """F(v) = integral from 0 to v of (R + Ron(u)) du, so that E(v) = C F(v) = tau(v) v."""
-    level = np.asarray(level, dtype=float)
-    top = max(float(np.max(level, initial=0.0)), 1e-3)
-    grid = np.linspace(0.0, top, SWING_POINTS)
-    integrand = resistance + ron(grid)
-    steps = 0.5 * (integrand[1:] + integrand[:-1]) * np.diff(grid)
-    return np.interp(level, grid, np.concatenate(([0.0], np.cumsum(steps))))
+def levels(codes, blocks):
+    return static_levels(codes, blocks.cell_currents, (blocks.positive.resistance, blocks.negative.resistance),
+                         (blocks.positive.bleed, blocks.negative.bleed))
 
 
-def reset_ron(side):
-    """Reset Ron against out: the reset switch's source y sits at out R / (R + Ron)."""
-    def ron(out):
-        source = out * side.resistance / (side.resistance + side.ron_reset(0.0))
-        return side.ron_reset(source)
-    return ron
+def toggled(codes, currents, resistance):
+    """R times the current of the cells that change side at the step into each sample.
 
-
-def track_error(level, side, capacitance):
-    return capacitance * swing_integral(level, side.resistance, side.ron_track)
-
-
-def reset_error(level, side, capacitance):
-    return capacitance * swing_integral(level, side.resistance, reset_ron(side))
-
-
-def residual_area(level, side):
-    """E_x: the summing node's residual after the step into each sample, and the next step's leak.
-
-    The record is taken as periodic, as a coherent record is.
+    The record is taken as periodic, so the first sample's step comes from the last.
     """
+    on = selected(codes)
+    changed = on != np.roll(on, 1, axis=0)
+    return resistance * (changed @ np.asarray(currents, dtype=float))
+
+
+# RESIDUAL TERMS
+
+def terms(level, toggles):
+    """Every candidate of TERMS for each sample, one column a term, the record taken as periodic."""
+    level, toggles = np.asarray(level, dtype=float), np.asarray(toggles, dtype=float)
+    if level.ndim != 1 or level.shape != toggles.shape:
+        raise ValueError("levels and toggled currents must be matching lists")
     before, after = np.roll(level, 1), np.roll(level, -1)
-    return side.step_start * (before - level) + side.step_end * (after - level)
+    step = level - before
+    toggles_out = np.roll(toggles, -1)
+    columns = {
+        "step_in": step,
+        "step_out": after - level,
+        "step_size": np.abs(step),
+        "step_level": step * level,
+        "step_back": np.roll(step, 1),
+        "toggled_in": toggles,
+        "toggled_out": toggles_out,
+        "toggled_in_level": toggles * level,
+        "toggled_out_level": toggles_out * level,
+        "toggled_back": np.roll(toggles, 1),
+    }
+    return np.column_stack([columns[name] for name in TERMS])
+
+
+def terms_of(table, residual):
+    """The kept terms' sum on each row of a table of every candidate."""
+    chosen = [TERMS.index(name) for name in residual.names]
+    return np.asarray(table, dtype=float)[:, chosen] @ residual.coefficients
+
+
+def residual_area(level, toggles, residual):
+    """E_x of each sample from the kept terms."""
+    return terms_of(terms(level, toggles), residual)
+
+
+def fit_residual(table, residual, limit=3.0, spare=5):
+    """Least squares of the residual areas on the candidate columns, by backward elimination.
+
+    The term whose coefficient is least resolved (|coefficient| over its standard error) is
+    dropped until every kept one stands above limit. There is no constant, because a sample
+    that no step reaches has no residual by construction.
+    """
+    table, residual = np.asarray(table, dtype=float), np.asarray(residual, dtype=float)
+    if table.ndim != 2 or table.shape != (residual.size, len(TERMS)):
+        raise ValueError(f"the fit needs one row of {len(TERMS)} candidates for each residual")
+    if not np.all(np.isfinite(table)) or not np.all(np.isfinite(residual)):
+        raise ValueError("the residual fit holds values that are not finite")
+    if residual.size < len(TERMS) + spare:
+        raise ValueError(f"{residual.size} residuals cannot resolve {len(TERMS)} candidate terms")
+    kept = list(range(len(TERMS)))
+    while kept:
+        columns = table[:, kept]
+        if np.linalg.matrix_rank(columns) < len(kept):
+            # columns that the codes cannot tell apart: drop the last of the dependent ones
+            for index in range(len(kept)):
+                if np.linalg.matrix_rank(columns[:, :index + 1]) < index + 1:
+                    kept.pop(index)
+                    break
+            continue
+        coefficients, _, _, _ = np.linalg.lstsq(columns, residual, rcond=None)
+        left = residual - columns @ coefficients
+        variance = left @ left / (residual.size - len(kept))
+        errors = np.sqrt(variance * np.diag(np.linalg.inv(columns.T @ columns)))
+        ratio = np.abs(coefficients) / np.where(errors > 0, errors, 1.0)
+        ratio[errors == 0] = np.where(coefficients[errors == 0] == 0, 0.0, np.inf)
+        weakest = int(np.argmin(ratio))
+        if ratio[weakest] > limit:
+            return Residual([TERMS[index] for index in kept], coefficients, errors)
+        kept.pop(weakest)
+    return Residual([], [], [])
 
 
 # SAMPLE AREAS
 
-def side_areas(level, side, blocks, reset=True):
+def side_areas(level, toggles, side, blocks, reset=True):
     """A_k = v_k T_track - E_track(v_k) + E_reset(v_k) + E_x(k)."""
-    area = level * blocks.track_time - track_error(level, side, blocks.out_capacitance)
+    area = level * blocks.track_time - side.track_error(level)
     if reset:
-        area = area + reset_error(level, side, blocks.out_capacitance)
-    return area + residual_area(level, side)
+        area = area + side.reset_error(level)
+    return area + residual_area(level, toggles, side.residual)
 
 
 def areas(codes, blocks, reset=True, generator=None):
@@ -152,14 +234,24 @@ def areas(codes, blocks, reset=True, generator=None):
     if generator is not None and blocks.noise > 0:
         positive = positive + generator.normal(0.0, blocks.noise / np.sqrt(2), positive.size)
         negative = negative + generator.normal(0.0, blocks.noise / np.sqrt(2), negative.size)
-    return (side_areas(positive, blocks.positive, blocks, reset)
-            - side_areas(negative, blocks.negative, blocks, reset))
+    return (side_areas(positive, toggled(codes, blocks.cell_currents, blocks.positive.resistance),
+                       blocks.positive, blocks, reset)
+            - side_areas(negative, toggled(codes, blocks.cell_currents, blocks.negative.resistance),
+                         blocks.negative, blocks, reset))
+
+
+def fundamental_bin(codes):
+    codes = np.asarray(codes)
+    return int(np.argmax(np.abs(np.fft.rfft(codes - codes.mean()))[1:])) + 1
 
 
 def sfdr(codes, blocks, reset=True, generator=None):
-    codes = np.asarray(codes)
-    fundamental = int(np.argmax(np.abs(np.fft.rfft(codes - codes.mean()))[1:])) + 1
-    return spectrum.sfdr(areas(codes, blocks, reset, generator), fundamental)
+    return spectrum.sfdr(areas(codes, blocks, reset, generator), fundamental_bin(codes))
+
+
+def error_sfdr(codes, blocks, reset=True, generator=None):
+    """SFDR of the areas' analog error, the areas less their straight line through the codes."""
+    return spectrum.error_sfdr(codes, areas(codes, blocks, reset, generator), fundamental_bin(codes))
 
 
 # NOISE

@@ -1,4 +1,7 @@
+import argparse
+import importlib.util
 import os
+import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -117,3 +120,53 @@ def test_sine_model_needs_its_run_header(tmp_path, sine_codes):  # noqa: F811
     assert_fails(run_post("sine.py", folder, *arguments, environment=environment), "no .lib and .temp lines")
     environment.pop("SIGNOFF_TEMP")
     assert_fails(run_post("sine.py", folder, *arguments, environment=environment), "SIGNOFF_TEMP")
+
+
+def sine_post():
+    loaded = importlib.util.spec_from_file_location("sine_post", ROOT / "benches" / "post" / "sine.py")
+    module = importlib.util.module_from_spec(loaded)
+    loaded.loader.exec_module(module)
+    return module
+
+
+def stub_model(units):
+    unit = 4e-3 / 255
+    currents = unit * equations.CELL_UNITS.astype(float)
+    currents[equations.CELLS.index("t0")] = unit * units
+    flat = equations.Curve([0.0, 1.0], [0.0, 0.0])
+    side = equations.Side(100.0, 0.5e-3, flat, flat, equations.Residual([], [], []))
+    return equations.Blocks(currents, side, side, 2.35e-9, 1e-4)
+
+
+@pytest.mark.parametrize("units", [15.0, 40.0])
+def test_sine_model_half_prints_both_gaps(tmp_path, monkeypatch, capsys, sine_codes, units):  # noqa: F811
+    # a 4 LSB tone in the transistor record against a thermometer cell off by 1 or 24 LSB in the
+    # model, so the model's analog error lies above the record's in one case and below in the other
+    record = np.arange(64)
+    tone = np.concatenate(([0.0, 0.0, 0.0], 4 * np.cos(2 * np.pi * 11 * record / 64)))
+    waves, _ = transient(OFFSET + LSB * (np.array(sine_codes, dtype=float) + tone))
+    folder = folder_with(tmp_path, waves, sine_codes)
+    (folder / "run.sp").write_text("* sine\n.lib models.lib mos_tt_mismatch\n.temp 27\n.include cells.spice\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    model = stub_model(units)
+    details = blocks.Details(None, None, None, (1e-13, 5e-14))
+    monkeypatch.setattr(blocks, "measure", lambda setting, lowest: (model, details))
+    sine_post().measure(argparse.Namespace(codes=str(tmp_path / "bench.codes"), rz="xdut.xrz", skip=3, model=True))
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE)}
+
+    codes = np.array(sine_codes[3:])
+    expected = equations.error_sfdr(codes, model)
+    assert figures["model_error_sfdr_dbc"] == pytest.approx(expected, abs=1e-4)
+    assert (expected > figures["error_sfdr_dbc"]) == (units == 15.0)
+    assert figures["error_sfdr_gap_db"] == pytest.approx(abs(expected - figures["error_sfdr_dbc"]), abs=1e-4)
+    assert figures["error_sfdr_gap_db"] > 2.5
+    assert figures["sfdr_gap_db"] == pytest.approx(abs(figures["model_sfdr_dbc"] - figures["sfdr_dbc"]), abs=1e-4)
+    # the SFDR is taken with the run's noise draw, the analog error without it
+    drawn = equations.sfdr(codes, model, generator=np.random.default_rng(1))
+    assert figures["model_sfdr_dbc"] == pytest.approx(drawn, abs=1e-4)
+    if units == 15.0:
+        assert abs(drawn - equations.sfdr(codes, model)) > 0.01
+    assert (folder / "model_record.csv").is_file()

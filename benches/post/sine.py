@@ -11,18 +11,23 @@ from measure import bench, fitting, spectrum, timing  # noqa: E402
 from model import blocks, equations  # noqa: E402
 
 
-def model_sfdr(codes):
-    """The same record through the model, from block runs at this run's corner and seed."""
+def model_figures(codes):
+    """The same record through the model, from block runs at this run's corner and seed.
+
+    The analog error is taken without the noise draw, as the transistor transient has none.
+    """
     folder = bench.run_folder()
     temperature, seed = os.environ.get("SIGNOFF_TEMP"), blocks.mismatch_seed()
     if temperature is None:
         raise ValueError("SIGNOFF_TEMP must be set for the model")
     setting = blocks.Setting(folder / "model", blocks.header_from_run(folder / "run.sp"), folder / "cells.spice",
                              float(temperature))
-    model, _, _ = blocks.measure(setting, 1 / (blocks.PERIOD * len(codes)))
+    model, details = blocks.measure(setting, 1 / (blocks.PERIOD * len(codes)))
     blocks.write_record(folder / "model_record.csv", codes,
                         equations.areas(codes, model, generator=np.random.default_rng(seed)))
-    return equations.sfdr(codes, model, generator=np.random.default_rng(seed))
+    figures = {"model_sfdr_dbc": equations.sfdr(codes, model, generator=np.random.default_rng(seed)),
+               "model_error_sfdr_dbc": equations.error_sfdr(codes, model)}
+    return figures, blocks.residual_words(model, details)
 
 
 def measure(arguments):
@@ -48,10 +53,16 @@ def measure(arguments):
         "midtrack_sfdr_dbc": spectrum.sfdr(samples.value, fundamental),
         "ideal_sfdr_dbc": spectrum.sfdr(samples.code, fundamental),
     }
+    words = []
     if arguments.model:
-        figures["model_sfdr_dbc"] = model_sfdr(samples.code)
+        model, words = model_figures(samples.code)
+        figures["model_sfdr_dbc"] = model["model_sfdr_dbc"]
         figures["sfdr_gap_db"] = abs(figures["model_sfdr_dbc"] - figures["sfdr_dbc"])
-    bench.report(figures)
+        figures["model_error_sfdr_dbc"] = model["model_error_sfdr_dbc"]
+        figures["error_sfdr_gap_db"] = abs(figures["model_error_sfdr_dbc"] - figures["error_sfdr_dbc"])
+        words.append("model_error_sfdr_dbc is the model's analog error without its noise draw, as the transistor "
+                     "transient has no noise")
+    bench.report(figures, words)
 
 
 def main():
@@ -59,7 +70,7 @@ def main():
     parser.add_argument("--codes", required=True, help="code file, start-up codes and then the record")
     parser.add_argument("--rz", required=True, help="hierarchical prefix of the rz_core instance, such as xdut.xrz")
     parser.add_argument("--skip", type=int, default=0, help="start-up tracks before the record")
-    parser.add_argument("--model", action="store_true", help="also run the model's blocks and print the SFDR gap")
+    parser.add_argument("--model", action="store_true", help="also run the model's blocks and print the SFDR and analog-error SFDR gaps")
     arguments = parser.parse_args()
     bench.run(lambda: measure(arguments))
 

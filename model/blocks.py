@@ -25,20 +25,21 @@ CHECK_FREQUENCY = 100e6  # Hz, above the flicker corner of either device
 NOISE_RATIO = (0.5, 2.0)  # accepted .noise density against 4kTR, in power
 NOISE_START, NOISE_STOP, NOISE_POINTS = 1e3, 1e10, 10  # Hz, Hz, points a decade
 
-# Level run: a start-up code, then every level three times, so that its first sample
-# carries the step in, its last the step out, and the middle one neither. The levels rise
-# by one thermometer cell, so the history that reaches each middle sample is a small step.
-STAGE_WARMUP = (0,)
+# Level run: start-up codes, then every level three times, so that its first sample carries
+# the step in, its last the step out, and the middle one neither. The levels rise by one
+# thermometer cell, so the history that reaches each middle sample is a small step. The area
+# of each sample after the operating point still halves its distance to the settled one from
+# sample to sample (11, 5 and 2 V ps at tt), so five start-up samples come first in both runs.
+STARTUP = 5
+STAGE_WARMUP = (0,) * STARTUP
 STAGE_LEVELS = tuple(range(0, 256, 16)) + (255,)
 STAGE_REPEAT = 3
 STAGE_LAST = 128
 
-# Code run: pseudo-random codes for the residual fit, after code 0, which the guesses solve.
-# The first two samples lack the history that the fit's terms read, and the last only ends
-# the one before it.
+# Code run: pseudo-random codes for the residual fit, after the start-up at code 0, which the
+# guesses solve. The last code only ends the one before it.
 CODES_SEED = 2024
 CODES_COUNT = 48
-CODES_SKIP = 2
 RESIDUAL_LIMIT = 3.0  # standard errors a kept term must stand above
 
 SIDES = ("p", "n")
@@ -349,7 +350,7 @@ def stage_middles():
 
 def random_codes():
     generator = np.random.default_rng(CODES_SEED)
-    return [0] + [int(code) for code in generator.integers(0, equations.FULL_SCALE + 1, CODES_COUNT)]
+    return [0] * STARTUP + [int(code) for code in generator.integers(0, equations.FULL_SCALE + 1, CODES_COUNT)]
 
 
 def stage_stop(codes):
@@ -544,7 +545,7 @@ def residual_rows(windows, cells, curves, track_time):
     """Residual area and candidate terms of each fitted sample of the code run, by side."""
     codes = np.array(random_codes())
     positive, negative = equations.static_levels(codes, cells.currents, cells.resistance, cells.bleed)
-    fitted = slice(CODES_SKIP, len(codes) - 1)
+    fitted = slice(STARTUP, len(codes) - 1)
     rows = {}
     for number, (side, level) in enumerate(zip(SIDES, (positive, negative))):
         toggles = equations.toggled(codes, cells.currents, cells.resistance[number])
@@ -604,7 +605,7 @@ def residual_words(model, details):
                      zip(residual.names, residual.coefficients, residual.errors)) or "none"
     dropped = ", ".join(term for term in equations.TERMS if term not in residual.names) or "none"
     before, after = details.residual_spread
-    rows = 2 * (CODES_COUNT + 1 - CODES_SKIP - 1)
+    rows = 2 * (CODES_COUNT - 1)
     return [f"residual, both sides: kept {kept}; left out {dropped}",
             f"residual rms {before:.3g} V s before the fit and {after:.3g} V s after, over {rows} rows of the "
             f"code run (seed {CODES_SEED}, {CODES_COUNT} codes)"]

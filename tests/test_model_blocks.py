@@ -165,7 +165,7 @@ def test_residual_fit_finds_the_planted_terms(stage, windows):
     assert after < 0.05 * before
     assert model.track_time == pytest.approx(2.35e-9, rel=0.01)
     words = blocks.residual_words(model, details)
-    assert "kept step_in 1.999e-11" in words[0] and "left out step_out," in words[0] and "92 rows" in words[1]
+    assert "kept step_in 1.99" in words[0] and "toggled_in_level -4" in words[0] and "left out step_out," in words[0] and "94 rows" in words[1]
 
 
 def test_stage_areas_reach_the_model(stage, windows):
@@ -177,7 +177,7 @@ def test_stage_areas_reach_the_model(stage, windows):
     # the model's record is periodic, so its first samples differ from the run's
     predicted = equations.areas(codes, model)[:len(areas)]
     lsb = 100.0 * UNIT * 2 * stage.windows.track_time
-    assert np.max(np.abs(predicted - areas)[blocks.CODES_SKIP:]) < 0.01 * lsb
+    assert np.max(np.abs(predicted - areas)[blocks.STARTUP:]) < 0.01 * lsb
 
 
 def test_swapped_gates_fail():
@@ -205,8 +205,8 @@ def test_missing_node_fails():
 def test_codes_are_fixed_and_fill_the_fit():
     codes = blocks.random_codes()
     assert codes == blocks.random_codes()
-    assert codes[0] == 0 and len(codes) == blocks.CODES_COUNT + 1
-    assert len(codes) - 1 - blocks.CODES_SKIP >= len(equations.TERMS) + 5
+    assert codes[:blocks.STARTUP] == [0] * blocks.STARTUP and len(codes) == blocks.CODES_COUNT + blocks.STARTUP
+    assert 2 * (len(codes) - 1 - blocks.STARTUP) >= len(equations.TERMS) + 5
     assert min(codes) >= 0 and max(codes) <= 255 and len(set(codes)) > 30
 
 

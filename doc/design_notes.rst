@@ -1320,3 +1320,129 @@ source stepping failed in the bench's transient.
 The bias of 95f2b37 is therefore not merged, and both rows stay open. What is left is the
 operating point of the power-down state at slow, from which the wake bench starts: every park
 that held a node off gnd in power-down has so far put that point out of reach of gmin stepping.
+
+
+Model from the output stage's own transients
+--------------------------------------------
+
+The model gave 67.26, 67.28 and 66.88 dBc at tt, slow and fast on the 4096-sample record, where
+the ideal codes give 67.40 dBc, so the sfdr row read the quantisation and not the circuit. We
+compared it with the transistors on the 64-sample sine of the CI run of b1e73df (tt, mismatch
+samples 1 and 2, rz_core extracted), reading each record's period areas against its codes:
+
+- The transistors' analog error was 0.083 and 0.103 LSB rms. The static part of it (the cell
+  currents of the model's own .op, same seed) was 0.036 and 0.035 LSB, and correlated with the
+  whole by only 0.27 and 0.11. The rest is the output stage's dynamics.
+- The old model's analog error (0.078 and 0.143 LSB rms) was the static weights and its noise
+  draw. It correlated with the transistors' by 0.05 and 0.42.
+- Its step residual was one slope per volt of step on each side. In a coherent sine that is a
+  first difference of the signal, which lands on the fundamental and makes no spur.
+- Its error areas were C_out (R + Ron) v, with Ron from two typed transistor copies of their own
+  mismatch draw and ideal gate sources, so the track and reset areas cancelled by construction.
+
+The model now takes its error areas from the transistors.
+
+- Ron. rz_core's track and reset devices are found in the netlist that the run simulates (its
+  cells.spice, where rz_core is extracted): every device whose gate is gtp, gtn, grp or grn and
+  whose channel joins out with x or y, in either order. The extracted core has eight 10 um
+  fingers per switch. The stage transient saves each finger's gds, and Ron is 1 / sum(gds) over
+  the middle half of the phase. The typed copy stays only for the 4kTR check by .noise, because
+  that needs a switch held on at an operating point, which the clocked core never has.
+- Track and reset error areas. A dac_core transient (the "stage" run) holds codes 0, 16, ...,
+  240 and 255 for three samples each, with the gates driven by their own bootstrap drivers. On
+  the middle sample of each, E_track(v) = v T_track less the area of out over the track window,
+  and E_reset(v) is the area over the rest of the period, each side against its level v from
+  the cells' .op currents. The area of a sample is v T_track - E_track(v) + E_reset(v) + E_x, and
+  without reset E_reset is left out.
+- Code residual E_x. A second transient (the "codes" run) steps through 48 pseudo-random codes
+  (seed 2024). On each side, the residual of a sample is its area less the clean area of its
+  level. The candidates are the step in and out, its size, the step times the level, the step
+  before, the toggled cells' current in and out (R times the sum of the toggled cells' currents,
+  whatever their direction), those two times the level, and the cells toggled one sample back.
+  A least-squares fit drops the least resolved candidate until every kept one stands above
+  three standard errors. The run's log prints the kept terms, their values and errors, the
+  dropped ones, and the residual spread before and after the fit, and the tables of Ron and
+  error areas at every level.
+
+Both transients run side by side, one ngspice thread each, after the cell .op and .noise. C_out
+is no longer fitted. It enters no area, and the track error area holds more than
+C_out (R + Ron) v (the summing node's dip as out joins it), so a fit to it gave 0.94 to
+1.02 pF against 0.47 to 0.52 pF from the reset areas of the old model. c_out_pf is no longer
+printed.
+
+Three things in the first runs changed the fit (model bench, tt, mismatch samples 1 and 2).
+
+- One fit for both sides. Fitted on each side alone, the two sides kept different terms within
+  their own spread (p: step_in, step_out and step_level; n: step_in, step_level and
+  toggled_in_level at sample 1). The difference alone made even harmonics (bins 894 and 1788 of
+  the 4096-sample record) and gave error_sfdr_dbc of 58.4 dBc at sample 1, and 59.2 dBc on the
+  64-sample sine where the transistors give 68.0 dBc. The two sides are the same cells, so they
+  now share one set of coefficients, fitted over the rows of both. Separate asymmetric
+  candidates (each term with opposite signs on the two sides) were tried on the same rows, and
+  none stood above three standard errors but step_back at 3.3 at sample 1.
+- Start-up. The area of each sample after the operating point still halves its distance from the
+  settled one from sample to sample (11, 5 and 2 V ps on p at tt), which had reached the code 0
+  entry of both sides' tables and the first rows of the fit. Both runs now begin with five
+  samples at code 0.
+- A further candidate, the cells toggled one sample back times the level, was not resolved and
+  was left out.
+
+The model is that of commit 11191ca, on the cells of b1e73df. Model bench, ``signoff sim ...
+model --samples 2 -j 1`` at each corner, schematic blocks with rz_core extracted, 4096-sample
+record:
+
+======================== ====== ====== ====== ====== ====== ======
+Figure                   tt 1   tt 2   slow 1 slow 2 fast 1 fast 2
+======================== ====== ====== ====== ====== ====== ======
+sfdr_dbc                 66.53  67.42  64.11  63.14  67.26  67.40
+sfdr_no_reset_dbc        64.05  67.40  58.07  60.98  67.26  67.39
+error_sfdr_dbc           65.44  70.58  64.82  63.91  73.26  76.79
+error_sfdr_no_reset_dbc  63.15  68.90  57.58  60.38  68.59  72.75
+ron_track_ohm            26.02  26.09  28.72  28.81  25.38  25.45
+ron_reset_ohm            25.01  25.20  26.25  26.44  24.78  24.97
+run time (s), about      246    296    295    245    243    172
+======================== ====== ====== ====== ====== ====== ======
+
+The run times were taken with about eight other ngspice runs on the eight cores. The reset now
+buys 1.7 to 7.2 dB of analog-error SFDR. At fast both samples sit at the quantisation
+(67.3 and 67.4 dBc) with the analog error 6 and 9 dB below it. The kept terms differ from
+sample to sample and corner to corner. step_in and step_level are kept in every run and
+step_out in five of the six, and each of toggled_in_level, toggled_out_level, step_back,
+step_size, toggled_in, toggled_out and toggled_back in one to three of them.
+
+Against the transistors, on the 64-sample sine of the CI run of b1e73df (its sine post with
+``--model`` run again on copies of those folders, so the block runs are those of 11191ca):
+
+============================== ========= =========
+Figure                         sample 1  sample 2
+============================== ========= =========
+error_sfdr_dbc (transistors)   68.01     66.94
+model_error_sfdr_dbc           65.99     71.12
+error_sfdr_gap_db              2.01      4.18
+sfdr_dbc (transistors)         59.78     59.84
+model_sfdr_dbc                 58.12     59.52
+sfdr_gap_db                    1.66      0.32
+============================== ========= =========
+
+model_error_sfdr_dbc has no noise draw, because the transistor transient has none. The gap is
+met at sample 1 and not at sample 2, and at sample 1 it is met by a different harmonic. The
+analog error's harmonics on the 64-sample record, in dBc:
+
+============== ====== ====== ====== ======
+Record         H2     H3     H4     H5
+============== ====== ====== ====== ======
+transistors 1  -68.0  -77.3  -75.6  -69.5
+model 1        -84.2  -66.0  -87.6  -80.4
+transistors 2  -67.8  -79.2  -69.7  -66.9
+model 2        -91.8  -75.8  -71.1  -74.5
+============== ====== ====== ====== ======
+
+The transistors show H2 near -68 dBc in both samples, and the model, whose residual is the same
+on both sides, carries none of it. No subset of the candidates moved sample 2 from 71.1 dBc, so
+what sets it is not in the candidates. On a 512-sample record (205 cycles) the model's H3 is
+-65.4 dBc at sample 1 and -80.7 dBc at sample 2.
+
+The random codes also move further from the clean levels than the sine does: their analog error
+is 0.28 LSB rms at tt sample 1, against 0.08 LSB on the sine. Over the rows of both sides the
+fit leaves 1.0 and 0.75 V ps rms of residual areas of 2.5 and 2.6 V ps rms (samples 1 and 2,
+where 1 LSB on one side is 3.6 V ps).

@@ -1446,3 +1446,7 @@ The random codes also move further from the clean levels than the sine does: the
 is 0.28 LSB rms at tt sample 1, against 0.08 LSB on the sine. Over the rows of both sides the
 fit leaves 1.0 and 0.75 V ps rms of residual areas of 2.5 and 2.6 V ps rms (samples 1 and 2,
 where 1 LSB on one side is 3.6 V ps).
+
+The b3 weight slip (b3 built with 7 units) still fails the sfdr row. With the fault's patch on a
+copy of the tree, the model bench at tt sample 1 (the header and netlist of the run above) reads
+sfdr_dbc 54.17 dBc and error_sfdr_dbc 54.57 dBc, against 55 dBc.

@@ -146,6 +146,15 @@ def test_missing_finger_fails():
         blocks.read_stage(waves, codes, DEVICES)
 
 
+def test_dead_switch_fails():
+    codes = blocks.stage_codes()
+    waves = run(codes)
+    for device in DEVICES["track", "p"]:
+        waves[blocks.conductance_name(device)] = np.zeros_like(waves["time"])
+    with pytest.raises(BlockRunError):
+        blocks.read_stage(waves, codes, DEVICES)
+
+
 def test_error_curves_rise_on_both_sides(stage):
     model_levels = levels(blocks.STAGE_LEVELS)
     curves = blocks.error_curves(stage, model_levels)

@@ -26,25 +26,50 @@ acode [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 e0 e1 e2 e3] codes
 .model codes d_source(input_file="$ROOT/benches/vectors/settle.vec")
 abridge [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 e0 e1 e2 e3] [t0_s t1_s t2_s t3_s t4_s t5_s t6_s t7_s t8_s t9_s t10_s t11_s t12_s t13_s t14_s b0_s b1_s b2_s b3_s] bridge
 .model bridge dac_bridge(out_low=0 out_high={dvdd} t_rise=100p t_fall=100p)
-rt0 t0_s t0 1k
-rt1 t1_s t1 1k
-rt2 t2_s t2 1k
-rt3 t3_s t3 1k
-rt4 t4_s t4 1k
-rt5 t5_s t5 1k
-rt6 t6_s t6 1k
-rt7 t7_s t7 1k
-rt8 t8_s t8 1k
-rt9 t9_s t9 1k
-rt10 t10_s t10 1k
-rt11 t11_s t11 1k
-rt12 t12_s t12 1k
-rt13 t13_s t13 1k
-rt14 t14_s t14 1k
-rb0 b0_s b0 1k
-rb1 b1_s b1 1k
-rb2 b2_s b2 1k
-rb3 b3_s b3 1k
+
+* REFERENCE HOLDS
+* The code file ends at clock edge 21 in zero scale. Zero scale is held to edge 36 and full scale
+* from edge 37 to the end of the run, so that both levels come from holds long enough to flatten.
+* Each pin is driven by its bridge output plus vreference, which is 0 V through the code file.
+vreference reference 0 pwl(0 0 186.3n 0 186.4n {dvdd})
+et0 t0_f t0_s reference 0 1
+et1 t1_f t1_s reference 0 1
+et2 t2_f t2_s reference 0 1
+et3 t3_f t3_s reference 0 1
+et4 t4_f t4_s reference 0 1
+et5 t5_f t5_s reference 0 1
+et6 t6_f t6_s reference 0 1
+et7 t7_f t7_s reference 0 1
+et8 t8_f t8_s reference 0 1
+et9 t9_f t9_s reference 0 1
+et10 t10_f t10_s reference 0 1
+et11 t11_f t11_s reference 0 1
+et12 t12_f t12_s reference 0 1
+et13 t13_f t13_s reference 0 1
+et14 t14_f t14_s reference 0 1
+eb0 b0_f b0_s reference 0 1
+eb1 b1_f b1_s reference 0 1
+eb2 b2_f b2_s reference 0 1
+eb3 b3_f b3_s reference 0 1
+rt0 t0_f t0 1k
+rt1 t1_f t1 1k
+rt2 t2_f t2 1k
+rt3 t3_f t3 1k
+rt4 t4_f t4 1k
+rt5 t5_f t5 1k
+rt6 t6_f t6 1k
+rt7 t7_f t7 1k
+rt8 t8_f t8 1k
+rt9 t9_f t9 1k
+rt10 t10_f t10 1k
+rt11 t11_f t11 1k
+rt12 t12_f t12 1k
+rt13 t13_f t13 1k
+rt14 t14_f t14 1k
+rb0 b0_f b0 1k
+rb1 b1_f b1 1k
+rb2 b2_f b2 1k
+rb3 b3_f b3 1k
 
 xdut avdd dvdd 0 iref clk en hold en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 outp outn dac_core
 xlp outp 0 cap_cmim w=18.26u l=18.26u
@@ -53,7 +78,7 @@ xln outn 0 cap_cmim w=18.26u l=18.26u
 * only what the post reads, to keep the raw file small
 .control
 save v(outp) v(outn) v(clk) v(xdut.xrz.gtp) v(xdut.xrz.grp) v(avdd_src) v(dvdd_src) i(vavdd) i(vdvdd)
-tran 50p 109.5n
+tran 50p 284.5n
 write bench.raw
 .endc
 .end

@@ -72,8 +72,9 @@ xlp outp 0 cap_cmim w=18.26u l=18.26u
 xln outn 0 cap_cmim w=18.26u l=18.26u
 
 .control
-* the sequencer holds the output for most of the run, where a 250 ps cap on the step is enough
-tran 50p 752n 0 250p
+* The sequencer holds the output for most of the run, where a 250 ps cap on the step is enough.
+* The run goes on 20 periods past release plus 1 us, which give the settled level.
+tran 50p 1115n 0 250p
 write bench.raw
 .endc
 .end

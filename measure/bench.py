@@ -109,16 +109,20 @@ def tracks(waves, rz):
     return edges, intervals
 
 
-def coded_samples(waves, rz, codes, skip=0):
+def coded_samples(waves, rz, codes, skip=0, trailing=False):
+    """Mid-track samples, one per code. With trailing, the run may go on past the code file,
+    and its later tracks come last with code -1."""
     edges, intervals = tracks(waves, rz)
-    if edges[-1] != len(codes) - 1:
-        raise ValueError(f"last track follows clock edge {edges[-1]}, but the code file ends at edge {len(codes) - 1}")
+    last = len(codes) - 1
+    if edges[-1] < last or (edges[-1] > last and not trailing):
+        raise ValueError(f"last track follows clock edge {edges[-1]}, but the code file ends at edge {last}")
     if not 0 <= skip < len(edges):
         raise ValueError(f"cannot skip {skip} of {len(edges)} tracks")
     edges, intervals = edges[skip:], intervals[skip:]
     middle = timing.middles(intervals)
     value = timing.sample(waves["time"], differential(waves), middle)
-    return Samples(edges, intervals[:, 0], intervals[:, 1], middle, value, codes[edges])
+    code = np.where(edges <= last, codes[np.minimum(edges, last)], -1)
+    return Samples(edges, intervals[:, 0], intervals[:, 1], middle, value, code)
 
 
 def period_areas(waves, samples, period):

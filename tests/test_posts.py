@@ -344,21 +344,30 @@ def test_steps_missing_track_fails(tmp_path):
 
 SETTLE = [0] * 3 + [255] * 9 + [0] * 9
 UP, DOWN = 3, 12
+LATER_ZERO, LATER_FULL = 11, 12  # tracks after the code file, as the deck's reference holds
 
 
 def settle_run(tmp_path, first=0.6, first_down=-0.25, up_tail=(0.03, -0.05, 0.01), down_tail=(-0.02, 0.035, 0.0),
-               swap=False, codes=SETTLE, late=0.0):
-    errors = np.zeros(len(codes))
+               swap=False, codes=SETTLE, later=None, creep=0.0):
+    """A settle run whose reference holds sit 0.02 LSB over the code file's own hold ends."""
+    if later is None:
+        later = [0] * LATER_ZERO + [255] * LATER_FULL
+    errors = np.zeros(len(codes) + len(later))
     errors[0] = 40.0   # start-up, not a settled level
-    if codes is SETTLE:
+    if codes is SETTLE and later:
         errors[UP] = first
         errors[UP + 1:UP + 4] = up_tail
         errors[UP + 4] = 0.3   # fifth sample, past the tail
+        errors[UP + 5:DOWN] = -0.02
         errors[DOWN] = first_down
         errors[DOWN + 1:DOWN + 4] = down_tail
         errors[DOWN + 4] = -0.3
-        errors[DOWN - 2] = late  # inside the full-scale hold's settled samples
-    waves, _ = transient(OFFSET + LSB * (np.array(codes) + errors))
+        errors[DOWN + 5:len(codes)] = -0.02
+        errors[len(codes) + LATER_ZERO - 1] = 0.05  # the next code's feedthrough, which the post leaves out
+        errors[len(codes) + LATER_ZERO] = 0.8  # first sample of the full-scale reference hold
+        # a creep through the last ten samples of the full-scale reference hold
+        errors[-10:] += creep * np.linspace(-1, 0, 10)
+    waves, _ = transient(OFFSET + LSB * (np.array(codes + later) + errors))
     if swap:
         waves["v(outp)"], waves["v(outn)"] = waves["v(outn)"], waves["v(outp)"]
     return folder_with(tmp_path, waves, codes)
@@ -376,6 +385,7 @@ def test_settle_known_answer(tmp_path, first, first_down):
     assert figures["first_up_lsb"] == pytest.approx(first, abs=0.002)
     assert figures["first_down_lsb"] == pytest.approx(first_down, abs=0.002)
     assert figures["tail_lsb"] == pytest.approx(0.05, abs=0.002)
+    assert figures["reference_drift_lsb"] == pytest.approx(0.0, abs=0.002)
 
 
 def test_settle_tail_after_step_down(tmp_path):
@@ -385,22 +395,48 @@ def test_settle_tail_after_step_down(tmp_path):
     assert figures["tail_lsb"] == pytest.approx(0.07, abs=0.002)
 
 
-def test_settle_moving_hold_fails(tmp_path):
-    assert_fails(settle_post(settle_run(tmp_path, late=0.045), tmp_path), "not settled")
+def test_settle_reference_drift_within_the_gate(tmp_path):
+    # a creep of 0.0162 LSB over ten samples moves the mean of the last five by 0.009 LSB against
+    # the five before, and leaves that mean 0.0036 LSB under the end of the creep
+    code, figures, process = settle_post(settle_run(tmp_path, creep=0.0162), tmp_path)
+    assert code == 0, process.stderr
+    assert figures["reference_drift_lsb"] == pytest.approx(0.009, abs=0.0005)
+    assert figures["error_lsb"] == pytest.approx(0.6036, abs=0.0005)
+
+
+@pytest.mark.parametrize("creep", [0.025, -0.025])
+def test_settle_moving_reference_fails(tmp_path, creep):
+    assert_fails(settle_post(settle_run(tmp_path, creep=creep), tmp_path), "not settled")
 
 
 def test_settle_swapped_outputs_fail(tmp_path):
     assert_fails(settle_post(settle_run(tmp_path, swap=True), tmp_path), "not above zero scale")
 
 
+@pytest.mark.parametrize("later, words", [
+    ([], "zero scale and then full scale"),
+    ([0] * 16, "zero scale and then full scale"),
+    ([255] * 8 + [0] * 8, "zero scale and then full scale"),
+    ([0] * 4 + [255] * 6 + [0] * 2 + [255] * 10, "zero scale and then full scale"),
+    ([0] * 11 + [255] * 9, "at least 10 needed"),
+])
+def test_settle_bad_reference_holds_fail(tmp_path, later, words):
+    assert_fails(settle_post(settle_run(tmp_path, later=later), tmp_path), words)
+
+
 @pytest.mark.parametrize("codes, words", [
-    ([0] * 3 + [255] * 5 + [0] * 9, "at least 7 needed"),
     ([0] * 3 + [255] * 18, "must end in a step to zero scale"),
     ([0] * 3 + [255] * 9 + [0] * 4 + [128] * 5, "held to the end"),
     ([255] * 12 + [0] * 9, "no tracked zero-scale code"),
 ])
 def test_settle_bad_codes_fail(tmp_path, codes, words):
     assert_fails(settle_post(settle_run(tmp_path, codes=codes), tmp_path), words)
+
+
+def test_settle_code_file_longer_than_the_run_fails(tmp_path):
+    folder = settle_run(tmp_path, later=[])
+    (tmp_path / "bench.codes").write_text("".join(f"{code}\n" for code in SETTLE + [0]))
+    assert_fails(settle_post(folder, tmp_path), "code file ends at edge 21")
 
 
 # WAKE
@@ -417,9 +453,17 @@ def wake_run(tmp_path, deviations=WAKE_DEVIATIONS, pd=True):
     return folder_with(tmp_path, waves), edges
 
 
+# the last 20 tracks, from clk edge 30, lie past release plus WAKE_WINDOW
+WAKE_WINDOW = "132n"
+
+
+def wake_post(folder, *window):
+    return run_post("wake.py", folder, "--rz", "xdut.xrz", *window)
+
+
 def test_wake_known_answer(tmp_path):
     folder, edges = wake_run(tmp_path)
-    code, figures, process = run_post("wake.py", folder, "--rz", "xdut.xrz")
+    code, figures, process = wake_post(folder, "--window", WAKE_WINDOW)
     assert code == 0, process.stderr
     # sixth excursion is the last, so the output has woken at the seventh track
     middle = edges[26] + (2.85e-9 + 5.2e-9) / 2 + EDGE / 2
@@ -427,16 +471,33 @@ def test_wake_known_answer(tmp_path):
     assert figures["max_terminal_v"] == pytest.approx(3.6, abs=1e-6)
 
 
+def test_wake_settled_level_after_the_window(tmp_path):
+    # inside the window the output sits 0.3 LSB under the later level, and 0.6 LSB under it at
+    # the track of edge 29, so the figure ends at the track of edge 30
+    deviations = [4, 2, 1] + [-0.3] * 6 + [-0.6] + [0.03, -0.03] * 10
+    folder, edges = wake_run(tmp_path, deviations)
+    code, figures, process = wake_post(folder, "--window", WAKE_WINDOW)
+    assert code == 0, process.stderr
+    middle = edges[30] + (2.85e-9 + 5.2e-9) / 2 + EDGE / 2
+    assert figures["time_us"] == pytest.approx((middle - RELEASE) * 1e6, abs=1e-5)
+
+
 def test_wake_unsettled_fails(tmp_path):
     deviations = list(WAKE_DEVIATIONS)
     deviations[-3] = 0.25
     folder, _ = wake_run(tmp_path, deviations)
-    assert_fails(run_post("wake.py", folder, "--rz", "xdut.xrz"), "not settled")
+    assert_fails(wake_post(folder, "--window", WAKE_WINDOW), "not settled")
+
+
+def test_wake_run_shorter_than_the_window_fails(tmp_path):
+    folder, _ = wake_run(tmp_path)
+    assert_fails(wake_post(folder), "0 samples later than 1 us after release, at least 20 needed")
+    assert_fails(wake_post(folder, "--window", "140n"), "18 samples later than 0.14 us")
 
 
 def test_wake_without_pd_fails(tmp_path):
     folder, _ = wake_run(tmp_path, pd=False)
-    assert_fails(run_post("wake.py", folder, "--rz", "xdut.xrz"), "node pd")
+    assert_fails(wake_post(folder, "--window", WAKE_WINDOW), "node pd")
 
 
 # POWERDOWN

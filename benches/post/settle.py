@@ -24,31 +24,51 @@ def holds(codes):
     return up, down
 
 
+def references(later, full_hold, zero_hold):
+    """The zero-scale hold with its continuation past the code file, and the full-scale hold after it."""
+    if not np.mean(full_hold) > np.mean(zero_hold):
+        raise ValueError("the full-scale output is not above zero scale")
+    middle = 0.5 * (np.mean(full_hold) + np.mean(zero_hold))
+    high = later > middle
+    if len(later) == 0 or not high[-1] or np.any(np.diff(high.astype(int)) < 0):
+        raise ValueError("the tracks after the code file must hold zero scale and then full scale to the end")
+    first = int(np.argmax(high))
+
+    # The next code reaches the pins 0.4 ns before mid-track and moves that sample by about
+    # 0.01 LSB at slow, so the zero-scale hold's last sample, ahead of the step up, is left out.
+    return np.concatenate((zero_hold, later[:first - 1])), later[first:]
+
+
 def measure(arguments):
     waves = bench.load("bench.raw", "time")
     codes = bench.read_codes(arguments.codes)
-    samples = bench.coded_samples(waves, arguments.rz, codes)
-    up, down = holds(samples.code)
-    full_hold, zero_hold = samples.value[up:down], samples.value[down:]
+    samples = bench.coded_samples(waves, arguments.rz, codes, trailing=True)
+    coded = samples.code >= 0
+    up, down = holds(samples.code[coded])
+    values = samples.value[coded]
+    full_hold, zero_hold = values[up:down], values[down:]
 
-    # The LSB comes from the raw hold ends, and hold_errors then gates their flatness.
-    settled = settling.HOLD_SETTLED
-    lsb = (full_hold[-settled:].mean() - zero_hold[-settled:].mean()) / FULL_SCALE
+    # Both levels come from the long holds after the code file, whose flatness hold_drift gates.
+    zero_reference, full_reference = references(samples.value[~coded], full_hold, zero_hold)
+    full_level, zero_level = settling.hold_level(full_reference), settling.hold_level(zero_reference)
+    lsb = (full_level - zero_level) / FULL_SCALE
     if not lsb > 0:
         raise ValueError("the settled full-scale output is not above zero scale")
-    rise = settling.hold_errors(full_hold, lsb)
-    fall = settling.hold_errors(zero_hold, lsb)
+    drifts = [settling.hold_drift(full_reference, lsb), settling.hold_drift(zero_reference, lsb)]
+    rise = settling.hold_errors(full_hold, full_level, lsb)
+    fall = settling.hold_errors(zero_hold, zero_level, lsb)
 
     bench.report({
         "error_lsb": abs(rise[0]),
         "tail_lsb": max(settling.tail_lsb(rise), settling.tail_lsb(fall)),
         "first_up_lsb": rise[0],
         "first_down_lsb": fall[0],
+        "reference_drift_lsb": max(drifts, key=abs),
     })
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Full-scale step up and back down: first sample and tail against the settled levels.")
+    parser = argparse.ArgumentParser(description="Full-scale step up and back down: first sample and tail against the levels of long holds after the code file.")
     parser.add_argument("--codes", required=True, help="code file: zeros, a full-scale hold, then zeros to the end")
     parser.add_argument("--rz", required=True, help="hierarchical prefix of the rz_core instance, such as xdut.xrz")
     arguments = parser.parse_args()

@@ -24,11 +24,13 @@ def measure(arguments):
     middle = timing.middles(intervals)
     value = timing.sample(time, bench.differential(waves), middle)
 
-    # The held code is full scale, so the settled output is half the
-    # differential span of 255 LSB.
-    lsb = 2 * abs(np.mean(value[-settling.SETTLED_COUNT:])) / FULL_SCALE
     # A pd pulse during wake-up restarts the count, so the last fall is the release.
-    wake = settling.wake_time(middle, value, releases[-1], lsb)
+    release = releases[-1]
+
+    # The held code is full scale, so the settled output, read after the row's window, is half
+    # the differential span of 255 LSB.
+    lsb = 2 * abs(np.mean(settling.late_samples(middle, value, release, arguments.window))) / FULL_SCALE
+    wake = settling.wake_time(middle, value, release, lsb, arguments.window)
     stresses = bench.device_stress(waves)
     bench.report({"time_us": wake * 1e6, "max_terminal_v": stresses[0].volts}, [bench.stress_words(stresses)])
 
@@ -36,6 +38,8 @@ def measure(arguments):
 def main():
     parser = argparse.ArgumentParser(description="Wake-up from the fall of pd to the output within 0.5 LSB, and device voltage.")
     parser.add_argument("--rz", required=True, help="hierarchical prefix of the rz_core instance, such as xdut.xcore.xrz")
+    parser.add_argument("--window", type=bench.number, default=settling.WAKE_WINDOW,
+                        help="time after release past which the output gives its settled level, such as 1u")
     arguments = parser.parse_args()
     bench.run(lambda: measure(arguments))
 

@@ -28,7 +28,7 @@ abridge [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 e0 e1 e2 e3] [t0_s t1
 .model bridge dac_bridge(out_low=0 out_high={dvdd} t_rise=100p t_fall=100p)
 
 * REFERENCE HOLDS
-* The code file ends at clock edge 21 in zero scale. Zero scale is held to edge 36 and full scale
+* The code file ends at clock edge 20 in zero scale. Zero scale is held to edge 36 and full scale
 * from edge 37 to the end of the run, so that both levels come from holds long enough to flatten.
 * Each pin is driven by its bridge output plus vreference, which is 0 V through the code file.
 vreference reference 0 pwl(0 0 186.3n 0 186.4n {dvdd})
@@ -78,7 +78,7 @@ xln outn 0 cap_cmim w=18.26u l=18.26u
 * only what the post reads, to keep the raw file small
 .control
 save v(outp) v(outn) v(clk) v(xdut.xrz.gtp) v(xdut.xrz.grp) v(avdd_src) v(dvdd_src) i(vavdd) i(vdvdd)
-tran 50p 284.5n
+tran 50p 364.5n
 write bench.raw
 .endc
 .end

@@ -17,11 +17,7 @@ def error_lsb(sample, settled, lsb):
 
 
 def late_samples(times, samples, release, window=WAKE_WINDOW):
-    """Samples later than release plus window, which give the settled level of a wake-up run.
-
-    They must agree within SETTLED_FLATNESS once divided by lsb, which the caller checks with
-    wake_time, because the LSB is itself taken from their mean.
-    """
+    """Samples later than release plus window, which give the settled level of a wake-up run."""
     times = np.asarray(times, dtype=float)
     samples = np.asarray(samples, dtype=float)
     late = samples[times > release + window]

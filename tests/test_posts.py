@@ -242,6 +242,18 @@ def test_full_scale_reads_the_named_probes(probes, expected):
     assert bench.full_scale_current(waves, samples, probes, code=127) == pytest.approx(expected - 3.84e-3, abs=2e-6)
 
 
+def test_coded_samples_with_trailing_tracks():
+    waves, _ = transient(OFFSET + LSB * np.array([0, 255, 7, 9, 200]))
+    codes = np.array([0, 255, 7])
+    with pytest.raises(ValueError, match="follows clock edge 4, but the code file ends at edge 2"):
+        bench.coded_samples(waves, "xdut.xrz", codes)
+    samples = bench.coded_samples(waves, "xdut.xrz", codes, trailing=True)
+    assert list(samples.code) == [0, 255, 7, -1, -1]
+    assert (samples.value[3:] - OFFSET) / LSB == pytest.approx([9, 200], abs=0.01)
+    with pytest.raises(ValueError, match="follows clock edge 4, but the code file ends at edge 5"):
+        bench.coded_samples(waves, "xdut.xrz", np.array([0, 255, 7, 9, 200, 1]), trailing=True)
+
+
 def test_full_scale_swapped_or_missing_probes_fail():
     targets, bumps = steps_targets()
     waves, _ = transient(targets, bumps=bumps)
@@ -419,6 +431,7 @@ def test_settle_swapped_outputs_fail(tmp_path):
     ([255] * 8 + [0] * 8, "zero scale and then full scale"),
     ([0] * 4 + [255] * 6 + [0] * 2 + [255] * 10, "zero scale and then full scale"),
     ([0] * 11 + [255] * 9, "at least 10 needed"),
+    ([255] * 12, "at least 10 needed"),
 ])
 def test_settle_bad_reference_holds_fail(tmp_path, later, words):
     assert_fails(settle_post(settle_run(tmp_path, later=later), tmp_path), words)

@@ -36,7 +36,7 @@ def references(later, full_hold, zero_hold):
 
     # The next code reaches the pins 0.4 ns before mid-track and moves that sample by about
     # 0.01 LSB at slow, so the zero-scale hold's last sample, ahead of the step up, is left out.
-    return np.concatenate((zero_hold, later[:first - 1])), later[first:]
+    return np.concatenate((zero_hold, later[:first]))[:-1], later[first:]
 
 
 def measure(arguments):

@@ -395,3 +395,57 @@ of them but the layout come from the CI run of b1e73df.
 .. image:: plots/wake_tt.png
 .. image:: plots/model_tt.png
 .. image:: plots/rz_core_layout.png
+
+Stability and start-up
+----------------------
+
+The macro contains no feedback amplifier and no self-biased block. Every bias current is a
+mirror of the 50 uA on iref, every bias voltage is a diode or a resistor string fed by such a
+mirror, and every rail is a source follower on one of those voltages:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Set by
+     - Fed by
+   * - vbn
+     - NMOS diode under the cascode diode on the iref pin
+     - iref
+   * - vbp, vbleed
+     - PMOS diodes from avdd
+     - cascoded NMOS mirrors of vbn, 200 uA each
+   * - vcas1, vcas2
+     - rppd string to gnd
+     - PMOS mirror of vbp, 200 uA
+   * - vcs
+     - PMOS diode from avdd
+     - cascoded NMOS mirror of vbn, 100 uA
+   * - glow
+     - replica chain (rppd and two PMOS diodes) from avdd
+     - NMOS mirror of vbn, 50 uA
+   * - gfol
+     - rppd from avdd
+     - NMOS mirror of vbn, 2.5 uA
+   * - vlow
+     - PMOS source follower on glow, 150 pF
+     - PMOS mirror of vbp, 1 mA
+   * - vdrv, vboot, vdrv_rz
+     - NMOS source followers on gfol, 50, 50 and 25 pF
+     - cascoded NMOS mirrors of vbn
+
+No node in the table feeds its own gate line, so there is no loop whose gain and phase could be
+shown. Each follower is a single device into its decoupling capacitor, with one dominant pole.
+Without iref every branch is off, and with iref the intended operating point is the only one, so
+no start-up circuit is needed.
+
+The positive-feedback loops of the macro are bistables set by their inputs: the retiming latch of
+each current cell, the NOR pair of the clock generator, the set and hold devices of each RZ
+driver, and the cross-coupled enable level shifter in bias. The first three are rewritten every
+clock period. The level shifter follows bias_en once dvdd is up.
+
+Start-up from power-down is the wake row: 0.616 us at tt and slow and 0.615 us at fast, from
+``signoff sim`` of the wake bench with its settled level read after the 1 us window (transistors,
+schematic blocks, rz_core extracted). A supply ramp was not simulated. With avdd up and dvdd still at gnd, both
+pull-downs of the enable level shifter are off and its state is not defined, so pd must be
+asserted while dvdd comes up.

@@ -1320,3 +1320,79 @@ source stepping failed in the bench's transient.
 The bias of 95f2b37 is therefore not merged, and both rows stay open. What is left is the
 operating point of the power-down state at slow, from which the wake bench starts: every park
 that held a node off gnd in power-down has so far put that point out of reach of gmin stepping.
+
+Flat references for settle and wake, and rz_ron from its own driver
+-------------------------------------------------------------------
+
+The settle bench read each hold against the mean of its own last three tracks, and the nine-track
+holds of its code file were too short for that. After a full-scale step up the error rises past
+zero to an overshoot of 0.026 LSB at tt and 0.036 LSB at fast near the seventh track, falls
+through zero after about 16 tracks, undershoots by 0.004 LSB (tt) and 0.008 LSB (fast), and is
+flat only after about 30 tracks. The nine-track hold ended on the overshoot, so the old level sat
+0.022 LSB (tt) and 0.033 LSB (fast) over the flat one, and the tail figure carried that offset.
+At slow there is no overshoot, but the zero-scale hold still crept by 0.012 LSB over its last
+five tracks.
+
+The deck now runs on past the code file in the same transient, so no second operating point is
+needed. A PWL source added to every pin's bridge output holds zero scale to clock edge 36 and full
+scale from edge 37 to edge 71. The post takes each level as the mean of the last five tracks of
+the 24-track zero-scale hold and of the 35-track full-scale hold, and fails when those five spread
+over more than 0.03 LSB or their mean moved by more than 0.01 LSB from the five before. It prints
+the larger move as reference_drift_lsb.
+
+Each code reaches the pins 0.3 ns after its clk edge, which falls 0.4 ns before mid-track of the
+track of the previous code (tracks run from 4.6 to 6.8 ns after their launching edge). The last
+sample of a hold therefore moves towards the next code, by 0.006 to 0.010 LSB at slow. The post
+leaves out the zero-scale hold's last track, which comes before the step up. This feedthrough is
+part of every sample of the steps and sine benches, and we have not measured its share there.
+
+``signoff sim`` of the settle bench (schematic blocks, rz_core extracted), in the run folders
+build/runs/settle_slow and settle_fast, and crossings_settle/spec/settle/tt for tt (the
+crossings' tt is the locked tt):
+
+================== ================ ================ ================
+Figure             tt               slow             fast
+================== ================ ================ ================
+error_lsb          0.092 (0.114)    0.183 (0.172)    0.137 (0.170)
+tail_lsb           0.028 (0.048)    0.030 (0.012)    0.055 (0.087)
+reference drift    0.0016           0.0020           0.0028
+time points        11067 (3328)     9973 (2999)      11921 (3592)
+================== ================ ================ ================
+
+The figures in parentheses are the CI run of b1e73df with the old reference. The settle row stays
+met. The tail row is now met at tt and slow and missed at fast, where the second sample after
+the step up reads 0.055 LSB under the flat full-scale level. At ss, 2.97 V and 85 C the bench
+now gives a figure, and it misses the settle row (Crossings of the ranges). At slow the honest reference raises
+the tail from 0.012 to 0.030 LSB. The deck runs 72 clock periods instead of 21, so a run costs
+about 3.3 times the time points, and took 334 s at slow and at fast on the shared machine here
+(the old deck took about 90 s in CI).
+
+The wake bench read its settled level from the last 20 tracks of a 752 ns run, inside the 1 us
+window that its figure is judged in. The run now ends at 1115 ns, and the level is the mean of
+the 21 tracks later than release plus 1 us, which must spread over at most 0.1 LSB. At slow the
+old level sat 0.026 LSB under the new one. The figures do not move: 0.616 us at tt
+(build/runs/wake_tt), 0.616 us at slow (wake_slow) and 0.615 us at fast (wake_fast), with device
+voltages of 3.3081, 3.0234 and 3.6401 V. The run has about twice the time points (20655 against
+10558 at tt) and took 517 to 568 s here, against about 250 s in CI.
+
+The rz_ron bench drove the switch gates through ideal vdrv and vboot at 0.9 V under avdd. It now
+holds the bias cell as well, and the track switch runs from its own bootstrap driver with vdrv_rz
+and vboot from the cell's followers, wired as in dac_core. The followers sit 1.02 V (tt), 1.08 to 1.09 V
+(slow) and 0.96 to 0.97 V (fast) under avdd, so the gate is lower than with the estimate at every
+corner:
+
+================== ================ ================ ================
+Figure             tt               slow             fast
+================== ================ ================ ================
+ron_ohm            26.27 (24.7)     27.95 (24.1)     25.84 (25.3)
+gate_v             2.426 V          2.100 V          2.739 V
+vdrv_rz_v          2.279 V          1.887 V          2.663 V
+vboot_v            2.277 V          1.879 V          2.671 V
+================== ================ ================ ================
+
+These come from ``signoff sim`` of signoff/rz_core.toml (rz_core extracted, bias from its
+schematic), run folders build/runs/rz_ron_tt, rz_ron_slow and rz_ron_fast. The figures in
+parentheses are the ideal-source bench. At the crossings (Crossings of the ranges) the bench now
+runs at ss with bcs passives, where it had stopped on a time step too small, and reads 43.2 ohm at
+ss, 2.97 V and 85 C, past the 40 ohm bound of the block's own row. There the followers sit 1.01 to
+1.03 V under avdd and the gate reaches only 2.13 V.

@@ -47,9 +47,12 @@ Planted fault (one finger off) caught by LVS
 ============================== ==========================================
 
 The on-resistance bench (benches/rz_ron.sp) holds outp at 0.4 V, returns x_p to gnd through
-100 ohm and reads the switch 6 ns after phi_t rises. vdrv and vboot are ideal sources at 0.9 V
-under avdd, our estimate of the followers in bias. The bootstrapped gate then reaches 2.28 V
-(slow) to 2.82 V (fast).
+100 ohm and reads the switch 6 ns after phi_t rises. The switch runs from its own bootstrap
+driver, and vdrv_rz and vboot come from the bias cell's followers (its schematic), wired as in
+dac_core. The followers sit 0.96 to 1.09 V under avdd. With that driver the bench reads 26.3 ohm
+at tt, 28.0 ohm at slow and 25.8 ohm at fast (``signoff sim`` of 5be481a). Until 5be481a the
+bench took vdrv and vboot from ideal sources at 0.9 V under avdd, and the table above still
+gives that bench's figures from the CI run of b1e73df.
 
 Wire loads
 ----------

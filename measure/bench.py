@@ -127,12 +127,21 @@ def period_areas(waves, samples, period):
     The windows follow the clock edges, each offset by the median delay from edge to track
     start, so they tile the record with no gap or overlap whatever the jitter of the gates.
     """
+    return window_areas(waves, samples, period, differential(waves))
+
+
+def output_period_areas(waves, samples, period, node):
+    """Area of one output over each period, in the windows of period_areas."""
+    return window_areas(waves, samples, period, voltage(waves, node))
+
+
+def window_areas(waves, samples, period, values):
     if not period > 0:
         raise ValueError(f"period {period:.4g} s is not positive")
-    time, difference = waves["time"], differential(waves)
+    time = waves["time"]
     launches = clock_edges(waves)[samples.edge]
     starts = launches + float(np.median(samples.start - launches))
-    return np.array([timing.average(time, difference, start, start + period) * period for start in starts])
+    return np.array([timing.average(time, values, start, start + period) * period for start in starts])
 
 
 def residues(waves, rz, samples):

@@ -52,6 +52,41 @@ def error_sfdr(codes, record, fundamental=None):
     return float(20 * np.log10(magnitude[fundamental - 1] / spur))
 
 
+def harmonic_bin(order, fundamental, size):
+    """Bin of a harmonic of a coherent record of SIZE samples, folded into bins 0 to SIZE/2."""
+    if order < 2 or not 1 <= fundamental <= size // 2:
+        raise ValueError(f"harmonic {order} of bin {fundamental} in {size} samples is not a harmonic spur")
+    folded = order * fundamental % size
+    folded = min(folded, size - folded)
+    if folded in (0, fundamental):
+        raise ValueError(f"harmonic {order} of bin {fundamental} folds onto DC or the fundamental")
+    return folded
+
+
+def error_harmonic(codes, record, order, fundamental=None, reference=None):
+    """One harmonic of a record's analog error in dBc, against the fundamental of reference.
+
+    The analog error is taken as in error_sfdr. Reference is the record itself unless given, so
+    the error of one output can be read against the differential fundamental.
+    """
+    codes = np.asarray(codes, dtype=float)
+    record = np.asarray(record, dtype=float)
+    reference = record if reference is None else np.asarray(reference, dtype=float)
+    if codes.shape != record.shape or reference.shape != record.shape:
+        raise ValueError(f"{codes.size} codes against {record.size} record and {reference.size} reference samples")
+    if not np.all(np.isfinite(reference)):
+        raise ValueError("reference samples that are not finite")
+    magnitude = np.abs(np.fft.rfft(reference))[1:]
+    if fundamental is None:
+        fundamental = int(np.argmax(magnitude)) + 1
+    harmonic = harmonic_bin(order, fundamental, record.size)
+    slope, intercept = fitting.line(codes, record)
+    error = np.abs(np.fft.rfft(record - (slope * codes + intercept)))[harmonic]
+    if magnitude[fundamental - 1] == 0 or error == 0:
+        raise ValueError("the reference has no fundamental or the error no harmonic to compare")
+    return float(20 * np.log10(error / magnitude[fundamental - 1]))
+
+
 def best_sine_codes(record=RECORD, cycles=CYCLES):
     """Codes of the quantised sine with the highest ideal SFDR over amplitude and phase."""
     if np.gcd(record, cycles) != 1:

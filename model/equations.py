@@ -228,16 +228,22 @@ def side_areas(level, toggles, side, blocks, reset=True):
     return area + residual_area(level, toggles, side.residual)
 
 
-def areas(codes, blocks, reset=True, generator=None):
-    """Differential area of each sample; noise is drawn on each level when a generator is given."""
+def output_areas(codes, blocks, reset=True, generator=None):
+    """Area of each sample on outp and on outn; noise is drawn on each level when a generator is given."""
     positive, negative = levels(codes, blocks)
     if generator is not None and blocks.noise > 0:
         positive = positive + generator.normal(0.0, blocks.noise / np.sqrt(2), positive.size)
         negative = negative + generator.normal(0.0, blocks.noise / np.sqrt(2), negative.size)
     return (side_areas(positive, toggled(codes, blocks.cell_currents, blocks.positive.resistance),
-                       blocks.positive, blocks, reset)
-            - side_areas(negative, toggled(codes, blocks.cell_currents, blocks.negative.resistance),
-                         blocks.negative, blocks, reset))
+                       blocks.positive, blocks, reset),
+            side_areas(negative, toggled(codes, blocks.cell_currents, blocks.negative.resistance),
+                       blocks.negative, blocks, reset))
+
+
+def areas(codes, blocks, reset=True, generator=None):
+    """Differential area of each sample."""
+    positive, negative = output_areas(codes, blocks, reset, generator)
+    return positive - negative
 
 
 def fundamental_bin(codes):

@@ -93,6 +93,17 @@ def test_reset_error_adds_and_track_error_subtracts():
     assert equations.areas(codes, blocks) == pytest.approx((positive - negative) * (TRACK - 1.5 * TAU), rel=1e-9)
 
 
+def test_each_output_keeps_its_own_errors():
+    # a track error on outn alone shows on outn and not on outp
+    codes = np.array([0, 64, 255])
+    blocks = Blocks(UNIT * equations.CELL_UNITS, side(), side(track_error=straight(3 * TAU)), TRACK)
+    positive, negative = equations.output_areas(codes, blocks)
+    level_p, level_n = equations.levels(codes, blocks)
+    assert positive == pytest.approx(level_p * TRACK, rel=1e-9)
+    assert negative == pytest.approx(level_n * (TRACK - 2 * TAU), rel=1e-9)
+    assert equations.areas(codes, blocks) == pytest.approx(positive - negative, rel=1e-12)
+
+
 def cubic(scale):
     level = np.linspace(0.0, 0.5, 501)
     return Curve(level, scale * level ** 3)

@@ -573,6 +573,25 @@ def test_sine_areas_see_track_error_that_mid_track_misses(tmp_path, sine_codes):
     assert figures["error_sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
 
 
+def test_sine_second_harmonic_of_each_output(tmp_path, sine_codes):
+    # a bump on outp alone whose area follows a 2 LSB tone at the second harmonic's bin (14)
+    record = np.arange(64)
+    tone = np.concatenate(([0.0, 0.0, 0.0], 2 * np.cos(2 * np.pi * 14 * record / 64)))
+    waves, edges = transient(OFFSET + LSB * np.array(sine_codes, dtype=float))
+    area_per_lsb = LSB * (2.35e-9 - 100e-12 + 50e-12)
+    bumps = [(edge + 2.85e-9 + 0.6e-9, size * area_per_lsb / 0.2e-9, 0.2e-9) for edge, size in zip(edges, tone)]
+    waves["v(outp)"] = waves["v(outp)"] + triangles(waves["time"], 0.0, bumps)
+    folder = folder_with(tmp_path, waves, sine_codes)
+
+    arguments = ["--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", "3"]
+    code, figures, process = run_post("sine.py", folder, *arguments)
+    assert code == 0, process.stderr
+    amplitude = 2 * np.abs(np.fft.rfft(sine_codes[3:]))[25] / 64
+    assert figures["error_h2_dbc"] == pytest.approx(20 * np.log10(2 / amplitude), abs=0.3)
+    assert figures["error_h2_p_dbc"] == pytest.approx(20 * np.log10(2 / amplitude), abs=0.3)
+    assert figures["error_h2_n_dbc"] < figures["error_h2_p_dbc"] - 40
+
+
 def test_sine_run_ending_inside_last_period_fails(tmp_path, sine_codes):
     waves, edges = transient(OFFSET + LSB * np.array(sine_codes, dtype=float), tail=2.95e-9)
     keep = waves["time"] < edges[-2] + 6e-9

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.spectrum import best_sine_codes, error_sfdr, sfdr
+from measure.spectrum import best_sine_codes, error_harmonic, error_sfdr, harmonic_bin, sfdr
 
 N = np.arange(64)
 
@@ -80,3 +80,55 @@ def test_error_leaves_out_gain_and_quantisation():
 def test_error_bad_inputs_fail(codes, record, fundamental):
     with pytest.raises(ValueError):
         error_sfdr(codes, record, fundamental)
+
+
+# HARMONICS OF THE ANALOG ERROR
+
+@pytest.mark.parametrize("order, fundamental, size, expected", [
+    (2, 25, 64, 14), (3, 25, 64, 11), (4, 25, 64, 28), (5, 25, 64, 3), (2, 1601, 4096, 894), (3, 5, 64, 15),
+])
+def test_harmonic_bins_fold(order, fundamental, size, expected):
+    assert harmonic_bin(order, fundamental, size) == expected
+
+
+@pytest.mark.parametrize("order, fundamental, size", [(1, 25, 64), (2, 0, 64), (2, 33, 64), (2, 32, 64), (3, 16, 64)])
+def test_harmonic_bins_that_are_no_spur_fail(order, fundamental, size):
+    with pytest.raises(ValueError):
+        harmonic_bin(order, fundamental, size)
+
+
+def second_harmonic(size):
+    return size * np.cos(2 * np.pi * 14 * N / 64 + 0.3)
+
+
+def test_error_harmonic_known_answer():
+    record = 0.01 + 3e-3 * (SINE + second_harmonic(0.6) + 0.2 * np.cos(2 * np.pi * 11 * N / 64))
+    assert error_harmonic(SINE, record, 2) == pytest.approx(20 * np.log10(0.6 / 120), abs=1e-6)
+    assert error_harmonic(SINE, record, 3, 25) == pytest.approx(20 * np.log10(0.2 / 120), abs=1e-6)
+    assert error_harmonic(SINE, record, 4) < -250
+
+
+def test_error_harmonic_of_one_output_against_the_difference():
+    # the tone sits on outp alone, and each output carries half the differential signal
+    positive = 0.2 + 1.5e-3 * SINE + 3e-3 * second_harmonic(0.6)
+    negative = 0.2 - 1.5e-3 * SINE
+    difference = positive - negative
+    assert error_harmonic(SINE, positive, 2, 25, difference) == pytest.approx(20 * np.log10(0.6 / 120), abs=1e-6)
+    assert error_harmonic(SINE, negative, 2, 25, difference) < -250
+    assert error_harmonic(SINE, difference, 2) == pytest.approx(20 * np.log10(0.6 / 120), abs=1e-6)
+    # against its own half-size fundamental, one output reads 6 dB higher
+    assert error_harmonic(SINE, positive, 2) == pytest.approx(20 * np.log10(0.6 / 60), abs=0.01)
+
+
+@pytest.mark.parametrize("codes, record, order, reference", [
+    (SINE, SINE[:60], 2, None),
+    (SINE, SINE, 2, SINE[:60]),
+    (SINE, SINE, 2, np.where(N == 3, np.nan, SINE)),
+    (SINE, np.where(N == 3, np.nan, SINE), 2, None),
+    (SINE, SINE + second_harmonic(1.0), 1, None),
+    (np.full(64, 7.0), SINE, 2, None),
+    (SINE, np.zeros(64), 2, SINE),
+])
+def test_error_harmonic_bad_inputs_fail(codes, record, order, reference):
+    with pytest.raises(ValueError):
+        error_harmonic(codes, record, order, None, reference)

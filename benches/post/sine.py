@@ -27,7 +27,17 @@ def model_figures(codes):
                         equations.areas(codes, model, generator=np.random.default_rng(seed)))
     figures = {"model_sfdr_dbc": equations.sfdr(codes, model, generator=np.random.default_rng(seed)),
                "model_error_sfdr_dbc": equations.error_sfdr(codes, model)}
+    positive, negative = equations.output_areas(codes, model)
+    figures.update(second_harmonics("model_", codes, positive, negative, equations.fundamental_bin(codes)))
     return figures, blocks.residual_words(model, details)
+
+
+def second_harmonics(prefix, codes, positive, negative, fundamental):
+    """H2 of the analog error of the difference and of each output, against the differential fundamental."""
+    difference = positive - negative
+    return {f"{prefix}error_h2_dbc": spectrum.error_harmonic(codes, difference, 2, fundamental),
+            f"{prefix}error_h2_p_dbc": spectrum.error_harmonic(codes, positive, 2, fundamental, difference),
+            f"{prefix}error_h2_n_dbc": spectrum.error_harmonic(codes, negative, 2, fundamental, difference)}
 
 
 def measure(arguments):
@@ -53,6 +63,8 @@ def measure(arguments):
         "midtrack_sfdr_dbc": spectrum.sfdr(samples.value, fundamental),
         "ideal_sfdr_dbc": spectrum.sfdr(samples.code, fundamental),
     }
+    outputs = [bench.output_period_areas(waves, samples, period, node) for node in ("outp", "outn")]
+    figures.update(second_harmonics("", samples.code, *outputs, fundamental))
     words = []
     if arguments.model:
         model, words = model_figures(samples.code)
@@ -60,6 +72,7 @@ def measure(arguments):
         figures["sfdr_gap_db"] = abs(figures["model_sfdr_dbc"] - figures["sfdr_dbc"])
         figures["model_error_sfdr_dbc"] = model["model_error_sfdr_dbc"]
         figures["error_sfdr_gap_db"] = abs(figures["model_error_sfdr_dbc"] - figures["error_sfdr_dbc"])
+        figures.update({name: value for name, value in model.items() if "_h2_" in name})
         words.append("model_error_sfdr_dbc is the model's analog error without its noise draw, as the transistor "
                      "transient has no noise")
     bench.report(figures, words)

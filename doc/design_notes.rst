@@ -1464,3 +1464,89 @@ where 1 LSB on one side is 3.6 V ps).
 The b3 weight slip (b3 built with 7 units) still fails the sfdr row. With the fault's patch on a
 copy of the tree, the model bench at tt sample 1 (the header and netlist of the run above) reads
 sfdr_dbc 54.17 dBc and error_sfdr_dbc 54.57 dBc, against 55 dBc.
+
+Second harmonic of the analog error, model against transistors
+--------------------------------------------------------------
+
+On the 64-sample sine the transistors' analog error has its second harmonic near -68 dBc at tt,
+mismatch samples 1 and 2, and the model has almost none of it (section above), so the
+error_sfdr_gap row is met at sample 1 only by another harmonic and missed at sample 2. We read
+the harmonic on each output to find what the model lacks.
+
+The sine post now also prints the second harmonic of the analog error of the difference
+(error_h2_dbc) and of each output (error_h2_p_dbc, error_h2_n_dbc), all against the
+differential fundamental. An output's analog error is its area over each period, in the windows
+of the differential areas, less its straight line through the codes. With ``--model`` it prints
+the same three for the model (model_error_h2_dbc and so on), without the noise draw. The figures
+below are from the sine bench of the CI run of b1e73df (tt, rz_core extracted), with the post
+run again with ``--model`` on copies of those folders, so the model is that of 11191ca:
+
+============================== ========= =========
+Figure (dBc)                   sample 1  sample 2
+============================== ========= =========
+error_h2_dbc (transistors)     -68.01    -67.84
+error_h2_p_dbc                 -61.05    -61.86
+error_h2_n_dbc                 -66.21    -65.41
+model_error_h2_dbc             -84.23    -91.75
+model_error_h2_p_dbc           -66.41    -66.84
+model_error_h2_n_dbc           -67.60    -66.67
+============================== ========= =========
+
+What we found:
+
+- The second harmonic is mostly common mode. Each output carries -61 to -66 dBc of it, and the
+  two outputs' phasors lie within 2 degrees of each other at sample 1 and 27 degrees at
+  sample 2. The difference keeps only what outp has beyond outn, 1.8 and 1.5 times in
+  amplitude. The model gives both outputs the same harmonic, within 1.2 dB and 3 degrees, so
+  its difference keeps none.
+- Only a difference between the two halves makes an even harmonic in the difference. A mechanism
+  that acts alike on both halves sees code c on outp as code 255 - c on outn, so its part of the
+  difference is odd in the code. That holds for a dependence on the other output's level, for a
+  longer code history, for the cells toggling in one direction, for bias rails that move with the
+  code and for a track window that moves with the code. With a coefficient shared by both sides,
+  none of them can give the model the harmonic. The model's halves differ in R, bleed, cell
+  currents and their E_track and E_reset curves, which alone give -84.8 and -91.4 dBc. Its step
+  residual is shared.
+- The halves differ without mismatch too. The sample-1 sine deck run at tt without mismatch (the
+  corner libraries' sections without _mismatch) gives error_h2_dbc of -71.6 dBc with rz_core
+  extracted and -76.7 dBc with its schematic. The schematic is not an exact mirror (for one,
+  the level shifter of current_cell takes q on one branch and qb, one inverter earlier, on the
+  other), and the extracted core adds its layout's differences, for example 13.6 fF from grp
+  to gnd against 8.3 fF on grn, and 7.8 fF from grn to phi_r against 3.3 fF on grp. Mismatch
+  then brings it to -68 dBc. We did not separate these causes further.
+- The block runs carry it. The model's own transient (the codes run's deck with the sample-1
+  header and cells) through the 67 sine codes, after its five start-up samples, gives an analog
+  error whose second harmonic is -68.3 dBc, against -68.0 dBc from the sine bench. Its common
+  mode differs (outp -65.4, outn -75.9 dBc), and so do its code sources (PWL) and its start-up.
+  It is the fit that loses the harmonic, not the transients.
+- The fit cannot resolve it. On the sine, the halves' residuals would need step_level
+  coefficients 8.4 and 10.8 ps/V apart (the shared fit keeps 44.6 and 18.0 ps/V). At sample 1
+  that candidate's harmonic has the transistors' phase within 1 degree, against 18 degrees or
+  more for the others, and at sample 2 it and toggled_out are both about 30 degrees off.
+  toggled_in or toggled_out alone would need 2.0 to 2.5 ps. We added each candidate with
+  opposite signs on the two halves to the shared fit of the codes run:
+
+======================== ================= ============= ============= ============================
+Halves' difference in    sine needs (1, 2) 48 codes, 1   48 codes, 2   192 codes, 1
+======================== ================= ============= ============= ============================
+step_level (ps/V)        8.4, 10.8         -5.0 +- 4.2   4.1 +- 3.3    1.2 +- 1.9
+toggled_in (ps)          2.0, 2.5          0.3 +- 1.2    0.3 +- 0.9    1.0 +- 0.5
+toggled_out (ps)         2.0, 2.5          0.1 +- 1.2    0.0 +- 0.9    0.7 +- 0.5
+toggled_in_level (ps/V)  7.8, 10.0         0.3 +- 4.0    1.7 +- 3.2    4.0 +- 1.8
+======================== ================= ============= ============= ============================
+
+The 192 codes are the codes run's 48 and 144 more (seed 2025) from a second transient with the
+same header, three times the codes run's length. Of the ten candidates only step_back stood
+above three standard errors on the 48 codes (3.3 at sample 1, and 2.8 with the other sign at
+sample 2), and step_back is linear, so it adds nothing to an even harmonic. On 192 codes none
+stood above 2.3, and step_level's difference lies 3.8 standard errors short of what the sine
+needs.
+
+So what sets the second harmonic is a difference between the halves in the code-dependent part
+of the areas, and not a term that the pseudo-random run can resolve, even with four times its
+codes. No candidate was added and the model is unchanged, so its figures in the section above
+stand, and error_sfdr_gap_db stays at 2.01 and 4.18 dB. The two posts with ``--model`` took 198
+and 194 s, block runs included, with other runs on the cores.
+
+Without mismatch the sine's analog-error SFDR is 68.5 dBc with rz_core extracted and 69.7 dBc
+with its schematic, so the error_sfdr row is not met by the nominal circuit either.

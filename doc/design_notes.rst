@@ -1496,14 +1496,14 @@ What we found:
 
 - The second harmonic is mostly common mode. Each output carries -61 to -66 dBc of it, and the
   two outputs' phasors lie within 2 degrees of each other at sample 1 and 27 degrees at
-  sample 2. The difference keeps only what outp has beyond outn, 1.8 and 1.5 times in
+  sample 2. The difference keeps what outp has beyond outn, 1.8 and 1.5 times in
   amplitude. The model gives both outputs the same harmonic, within 1.2 dB and 3 degrees, so
   its difference keeps none.
 - Only a difference between the two halves makes an even harmonic in the difference. A mechanism
-  that acts alike on both halves sees code c on outp as code 255 - c on outn, so its part of the
-  difference is odd in the code. That holds for a dependence on the other output's level, for a
-  longer code history, for the cells toggling in one direction, for bias rails that move with the
-  code and for a track window that moves with the code. With a coefficient shared by both sides,
+  that acts alike on both halves does to outn at code 255 - c what it does to outp at code c, so
+  its part of the difference is odd in the code. That holds for a dependence on the other
+  output's level, for a longer code history, for a term in the cells toggling in one direction,
+  for bias rails that move with the code and for a track window that moves with the code. With a coefficient shared by both sides,
   none of them can give the model the harmonic. The model's halves differ in R, bleed, cell
   currents and their E_track and E_reset curves, which alone give -84.8 and -91.4 dBc. Its step
   residual is shared.
@@ -1526,21 +1526,21 @@ What we found:
   toggled_in or toggled_out alone would need 2.0 to 2.5 ps. We added each candidate with
   opposite signs on the two halves to the shared fit of the codes run:
 
-======================== ================= ============= ============= ============================
-Halves' difference in    sine needs (1, 2) 48 codes, 1   48 codes, 2   192 codes, 1
-======================== ================= ============= ============= ============================
-step_level (ps/V)        8.4, 10.8         -5.0 +- 4.2   4.1 +- 3.3    1.2 +- 1.9
-toggled_in (ps)          2.0, 2.5          0.3 +- 1.2    0.3 +- 0.9    1.0 +- 0.5
-toggled_out (ps)         2.0, 2.5          0.1 +- 1.2    0.0 +- 0.9    0.7 +- 0.5
-toggled_in_level (ps/V)  7.8, 10.0         0.3 +- 4.0    1.7 +- 3.2    4.0 +- 1.8
-======================== ================= ============= ============= ============================
+======================== ================= ============= ============= ============= =============
+Halves' difference in    sine needs (1, 2) 48 codes, 1   48 codes, 2   192 codes, 1  192 codes, 2
+======================== ================= ============= ============= ============= =============
+step_level (ps/V)        8.4, 10.8         -5.0 +- 4.2   4.1 +- 3.3    1.2 +- 1.9    0.5 +- 1.6
+toggled_in (ps)          2.0, 2.5          0.3 +- 1.2    0.3 +- 0.9    1.0 +- 0.5    -0.2 +- 0.4
+toggled_out (ps)         2.0, 2.5          0.1 +- 1.2    0.0 +- 0.9    0.7 +- 0.5    -0.4 +- 0.4
+toggled_in_level (ps/V)  7.8, 10.0         0.3 +- 4.0    1.7 +- 3.2    4.0 +- 1.8    -1.4 +- 1.5
+======================== ================= ============= ============= ============= =============
 
 The 192 codes are the codes run's 48 and 144 more (seed 2025) from a second transient with the
 same header, three times the codes run's length. Of the ten candidates only step_back stood
-above three standard errors on the 48 codes (3.3 at sample 1, and 2.8 with the other sign at
-sample 2), and step_back is linear, so it adds nothing to an even harmonic. On 192 codes none
-stood above 2.3, and step_level's difference lies 3.8 standard errors short of what the sine
-needs.
+above three standard errors (3.3 on the 48 codes at sample 1, and 3.4 with the other sign on
+the 192 codes at sample 2), and step_back is linear, so it adds nothing to an even harmonic.
+The other differences stayed below 2.3 standard errors, and step_level's lies 3.8 and 6.4
+standard errors short of what the sine needs.
 
 So what sets the second harmonic is a difference between the halves in the code-dependent part
 of the areas, and not a term that the pseudo-random run can resolve, even with four times its

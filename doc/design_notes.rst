@@ -1503,10 +1503,10 @@ What we found:
   that acts alike on both halves does to outn at code 255 - c what it does to outp at code c, so
   its part of the difference is odd in the code. That holds for a dependence on the other
   output's level, for a longer code history, for a term in the cells toggling in one direction,
-  for bias rails that move with the code and for a track window that moves with the code. With a coefficient shared by both sides,
-  none of them can give the model the harmonic. The model's halves differ in R, bleed, cell
-  currents and their E_track and E_reset curves, which alone give -84.8 and -91.4 dBc. Its step
-  residual is shared.
+  for bias rails that move with the code and for a track window that moves with the code. With
+  a coefficient shared by both sides, none of them can give the model the harmonic. The model's
+  halves differ in R, bleed, cell currents and their E_track and E_reset curves, which alone
+  give -84.8 and -91.4 dBc. Its step residual is shared.
 - The halves differ without mismatch too. The sample-1 sine deck run at tt without mismatch (the
   corner libraries' sections without _mismatch) gives error_h2_dbc of -71.6 dBc with rz_core
   extracted and -76.7 dBc with its schematic. The schematic is not an exact mirror (for one,
@@ -1542,11 +1542,16 @@ the 192 codes at sample 2), and step_back is linear, so it adds nothing to an ev
 The other differences stayed below 2.3 standard errors, and step_level's lies 3.8 and 6.4
 standard errors short of what the sine needs.
 
+Per-cell toggle terms (each cell turning toward and away from the side, 38 columns) were fitted
+to what the shared fit leaves on each side's 47 rows, so with 9 rows to spare. Of their 152
+coefficients 5 stood above three standard errors, all on outn at sample 2.
+
 So what sets the second harmonic is a difference between the halves in the code-dependent part
 of the areas, and not a term that the pseudo-random run can resolve, even with four times its
 codes. No candidate was added and the model is unchanged, so its figures in the section above
 stand, and error_sfdr_gap_db stays at 2.01 and 4.18 dB. The two posts with ``--model`` took 198
-and 194 s, block runs included, with other runs on the cores.
+and 194 s, block runs included, with other runs on the cores. We did not try a fit on codes of
+another kind, such as a sine of another frequency.
 
 Without mismatch the sine's analog-error SFDR is 68.5 dBc with rz_core extracted and 69.7 dBc
 with its schematic, so the error_sfdr row is not met by the nominal circuit either.

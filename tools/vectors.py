@@ -6,6 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import bench, spectrum  # noqa: E402
+from model import equations  # noqa: E402
 
 PERIOD = 5e-9
 STATIC_PERIOD = 3e-9  # code hold time of the static sweep, with the clock stopped
@@ -13,6 +14,8 @@ LAUNCH = 0.3e-9  # code change after the clk rising edge
 THERMOMETER = 15
 BINARY = 4
 SINE_START_UP = 3
+LONG_RECORD = 512
+LONG_CYCLES = 205  # fin = 205/512 fs, near 0.4 fs and coprime with the record
 
 STEPS = [0, 0, 0, 255, 0, 1, 0, 127, 128, 127, 143, 127, 255, 254, 255, 239, 0, 128]
 SETTLE = [0] * 3 + [255] * 9 + [0] * 9
@@ -22,6 +25,15 @@ WAKE = [255]
 def sine():
     codes, _ = spectrum.best_sine_codes()
     return [int(code) for code in codes[-SINE_START_UP:]] + [int(code) for code in codes]
+
+
+def sine_long():
+    """The model's own record, after the short sine's start-up codes.
+
+    The start-up codes are kept so the operating point starts from the short sine's first code
+    and its guesses.
+    """
+    return sine()[:SINE_START_UP] + [int(code) for code in equations.sine_codes(LONG_RECORD, LONG_CYCLES)]
 
 
 def static_sweep():
@@ -35,7 +47,7 @@ def static_sweep():
 
 
 VECTORS = {"steps": lambda: STEPS, "settle": lambda: SETTLE, "sine": sine, "wake": lambda: WAKE,
-           "linearity": static_sweep}
+           "linearity": static_sweep, "sine_long": sine_long}
 PERIODS = {"linearity": STATIC_PERIOD}
 
 

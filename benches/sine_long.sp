@@ -1,0 +1,59 @@
+hairzdac 512-sample sine through the whole circuit
+.include ../cells/dac_core.spice
+.include guesses/code19.spice
+.param dvdd=1.2
+
+* SUPPLIES
+vavdd avdd_src 0 {vdd}
+ravdd avdd_src avdd 0.1
+vdvdd dvdd_src 0 {dvdd}
+rdvdd dvdd_src dvdd 0.1
+vrefsup refsup 0 {vdd}
+iref refsup iref 50u
+
+* CLOCK AND CONTROL
+* clk starts high, so that the operating point has the phases in reset and every latch open.
+* Its low time before the first rising edge at 1 ns is kept too short to open a track phase.
+vclk clk_a 0 pulse(0 {dvdd} 1n 50p 50p 2.45n 5n)
+vclk0 clk_src clk_a pwl(0 {dvdd} 0.85n {dvdd} 0.9n 0)
+rclk clk_src clk 50
+ven en 0 {dvdd}
+vhold hold 0 0
+
+* CODE
+* launched 0.3 ns after each rising clk edge, 100 ps edges, 1 kohm into each pin
+acode [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 e0 e1 e2 e3] codes
+.model codes d_source(input_file="$ROOT/benches/vectors/sine_long.vec")
+abridge [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 e0 e1 e2 e3] [t0_s t1_s t2_s t3_s t4_s t5_s t6_s t7_s t8_s t9_s t10_s t11_s t12_s t13_s t14_s b0_s b1_s b2_s b3_s] bridge
+.model bridge dac_bridge(out_low=0 out_high={dvdd} t_rise=100p t_fall=100p)
+rt0 t0_s t0 1k
+rt1 t1_s t1 1k
+rt2 t2_s t2 1k
+rt3 t3_s t3 1k
+rt4 t4_s t4 1k
+rt5 t5_s t5 1k
+rt6 t6_s t6 1k
+rt7 t7_s t7 1k
+rt8 t8_s t8 1k
+rt9 t9_s t9 1k
+rt10 t10_s t10 1k
+rt11 t11_s t11 1k
+rt12 t12_s t12 1k
+rt13 t13_s t13 1k
+rt14 t14_s t14 1k
+rb0 b0_s b0 1k
+rb1 b1_s b1 1k
+rb2 b2_s b2 1k
+rb3 b3_s b3 1k
+
+xdut avdd dvdd 0 iref clk en hold en t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 outp outn dac_core
+xlp outp 0 cap_cmim w=18.26u l=18.26u
+xln outn 0 cap_cmim w=18.26u l=18.26u
+
+* only what the post reads, to keep the raw file small
+.control
+save v(outp) v(outn) v(clk) v(xdut.xrz.gtp) v(xdut.xrz.grp) v(avdd_src) v(dvdd_src) i(vavdd) i(vdvdd)
+tran 50p 2580.5n
+write bench.raw
+.endc
+.end

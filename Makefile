@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/hairzdac.toml
 BENCHES := steps settle sine powerdown wake linearity
 
-.PHONY: all test tables vectors guesses headroom cosim bench-tt signoff clean plots layout crossings flow
+.PHONY: all test tables vectors guesses headroom cosim bench-tt signoff clean plots layout crossings flow sine-long
 
 all: cosim
 
@@ -83,6 +83,30 @@ crossings: cosim layout
 	signoff sim crossings/crossings.toml settle > build/crossings.settle.log 2>&1; status=$$?; \
 	signoff sim crossings/crossings.toml rz_ron > build/crossings.rz_ron.log 2>&1 || status=1; \
 	cat build/crossings.settle.log build/crossings.rz_ron.log; exit $$status
+
+# LONG SINE RECORD, OUTSIDE CI
+# The 512-sample sine through the whole circuit at tt and slow, with no mismatch and on sample 1,
+# beside the model on the same record. signoff runs mismatch samples at least two at a time, so
+# sample 2 follows once one of the LONG_JOBS cores of each corner is free.
+LONG := build/sine_long
+LONG_CONFIG := records/sine_long.toml
+LONG_JOBS ?= 2
+LONG_RUNS := tt tt_sample_1 slow slow_sample_1
+sine-long: layout
+	mkdir -p $(LONG)
+	status=0; pids=; for corner in tt slow; do \
+		signoff sim $(LONG_CONFIG) sine_long --corner $$corner --samples 2 -j $(LONG_JOBS) --out $(LONG)/$$corner \
+			> $(LONG)/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for corner in tt slow; do \
+		signoff sim $(LONG_CONFIG) model_long --corner $$corner --samples 2 -j 1 --out $(LONG)/model_$$corner \
+			> $(LONG)/model_$$corner.log 2>&1 || status=1; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(LONG)/tt.log $(LONG)/slow.log $(LONG)/model_tt.log $(LONG)/model_slow.log; \
+	$(PYTHON) tools/sine_long.py $(foreach run,$(LONG_RUNS),--run $(LONG)/$(firstword $(subst _, ,$(run)))/spec/sine_long/$(run) \
+		$(LONG)/model_$(firstword $(subst _, ,$(run)))/spec/model_long/$(run)) || status=1; \
+	exit $$status
 
 # DATASHEET PLOTS, from the run folders of a signoff run (RUN=... names another); the sine and
 # model records may come from other runs (SINE_RUN, MODEL_RUN and their labels)

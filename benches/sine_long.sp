@@ -53,7 +53,9 @@ xln outn 0 cap_cmim w=18.26u l=18.26u
 * only what the post reads, to keep the raw file small
 .control
 save v(outp) v(outn) v(clk) v(xdut.xrz.gtp) v(xdut.xrz.grp) v(avdd_src) v(dvdd_src) i(vavdd) i(vdvdd)
-tran 50p 2580.5n
+* At slow a track starts 4.6 ns after its clk edge, so the last period area ends 9.6 ns after the
+* last edge, past the margin of the 64-sample deck.
+tran 50p 2583n
 write bench.raw
 .endc
 .end

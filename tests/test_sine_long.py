@@ -55,7 +55,8 @@ def test_table_prints_every_run_and_says_what_the_model_lacks(tmp_path):
     assert sample.split()[3:] == ["58.95", "62.64", "64.30", "57.20", "71.35", "70.80", "-1.75", "+7.05"]
     slow = next(line for line in lines if line.startswith("slow, no mismatch  "))
     assert slow.split()[-2:] == ["+0.75", "-1.50"]
-    assert "The model gives no analog-error SFDR" in result.stdout and "at tt, no mismatch, so" in result.stdout
+    assert "The model prints no analog-error SFDR" in result.stdout
+    assert "for these runs: tt, no mismatch. Those cells" in result.stdout
 
 
 def test_rst_table_names_each_run_and_its_netlist(tmp_path):

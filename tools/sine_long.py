@@ -155,8 +155,8 @@ def rst_table(rows, commit):
         name = f"{commit}, {describe(row)}"
         error_gap = f", {cell(gaps, 'error_sfdr_gap_db', True)} dB analog error" if "error_sfdr_gap_db" in gaps else ""
         lines += [f"   * - {name}", f"     - {NETLIST}", f"     - {own['sfdr_dbc']:.2f} dBc",
-                  f"     - {own['ideal_sfdr_dbc']:.2f} dBc", f"     - {own['error_sfdr_dbc']:.2f} dBc", "     - ", "     - "]
-        lines += [f"   * - {name}", "     - model", f"     - {other['sfdr_dbc']:.2f} dBc", "     - ",
+                  f"     - {own['ideal_sfdr_dbc']:.2f} dBc", f"     - {own['error_sfdr_dbc']:.2f} dBc", "     -", "     -"]
+        lines += [f"   * - {name}", "     - model", f"     - {other['sfdr_dbc']:.2f} dBc", "     -",
                   f"     - {cell(other, 'error_sfdr_dbc')}", f"     - {cell(other, 'error_sfdr_no_reset_dbc')}",
                   f"     - {gaps['sfdr_gap_db']:+.2f} dB SFDR{error_gap}"]
     return "\n".join(lines)
@@ -185,8 +185,8 @@ def main():
         print(f"{describe(row)}: {row['transistor']['folder']}, {row['model']['folder']}")
     lacking = [describe(row) for row in rows if any(name not in row["model"]["figures"] for name in MODEL_ERROR)]
     if lacking:
-        print(f"The model gives no analog-error SFDR ({' or '.join(MODEL_ERROR)}) at {'; '.join(lacking)}, "
-              "so those cells and their gap are not given.")
+        print(f"The model prints no analog-error SFDR ({', '.join(MODEL_ERROR)}) for these runs: {'; '.join(lacking)}. "
+              "Those cells and the error SFDR gap are not given.")
     if arguments.rst:
         print()
         print(rst_table(rows, commit_name()))

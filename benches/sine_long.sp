@@ -53,9 +53,9 @@ xln outn 0 cap_cmim w=18.26u l=18.26u
 * only what the post reads, to keep the raw file small
 .control
 save v(outp) v(outn) v(clk) v(xdut.xrz.gtp) v(xdut.xrz.grp) v(avdd_src) v(dvdd_src) i(vavdd) i(vdvdd)
-* At slow a track starts 4.6 ns after its clk edge, so the last period area ends 9.6 ns after the
-* last edge, past the margin of the 64-sample deck.
-tran 50p 2583n
+* The stop falls after the last period area at slow (a track starts 3.9 ns after its clk edge at
+* tt, 4.6 ns at slow) and before the next track ends at tt, which the post would take for a code.
+tran 50p 2581.2n
 write bench.raw
 .endc
 .end

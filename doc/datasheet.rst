@@ -395,3 +395,144 @@ of them but the layout come from the CI run of b1e73df.
 .. image:: plots/wake_tt.png
 .. image:: plots/model_tt.png
 .. image:: plots/rz_core_layout.png
+
+Long sine record
+----------------
+
+The sine bench's 64-sample record is too short to resolve the analog error's harmonics below the
+quantisation, whose spurs there stand at 60.35 dBc. ``make sine-long`` runs the whole circuit
+(schematic blocks, rz_core extracted) on a 512-sample coherent record of 205 cycles (fin = 0.400
+fs, 80.08 MHz at 200 MS/s). The record is the model's own full-scale sine rounded to codes, with no
+search over amplitude or phase, so its ideal codes reach 62.64 dBc. It follows the 64-sample
+record's three start-up codes, so the operating point starts from code 19 and its guesses as in
+CI, and the sine bench's post reads it. The model runs on the same record at the same corner and
+seed (``benches/model.py --record 512 --cycles 205``). The configuration, records/sine_long.toml,
+is kept out of CI.
+
+SFDR is read from the area of each whole period. The analog-error SFDR is the fundamental
+against the largest spur of the period areas less the straight line through the codes. The gap
+is the model's figure less the transistors'. The model of these runs prints no analog-error
+SFDR, so those cells read "not printed" until it does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Netlist
+     - SFDR
+     - Ideal codes
+     - Analog-error SFDR
+     - Analog-error SFDR without reset
+     - Gap, model less transistors
+   * - 62625f1, tt, no mismatch
+     - schematic blocks, rz_core extracted
+     - 62.56 dBc
+     - 62.64 dBc
+     - 70.86 dBc
+     -
+     -
+   * - 62625f1, tt, no mismatch
+     - model
+     - 62.81 dBc
+     -
+     - not printed
+     - not printed
+     - +0.26 dB SFDR
+   * - 62625f1, tt, sample 1
+     - schematic blocks, rz_core extracted
+     - 61.89 dBc
+     - 62.64 dBc
+     - 67.34 dBc
+     -
+     -
+   * - 62625f1, tt, sample 1
+     - model
+     - 62.57 dBc
+     -
+     - not printed
+     - not printed
+     - +0.68 dB SFDR
+   * - c73085c, slow, no mismatch
+     - schematic blocks, rz_core extracted
+     - 62.64 dBc
+     - 62.64 dBc
+     - 65.81 dBc
+     -
+     -
+   * - 62625f1, slow, no mismatch
+     - model
+     - 62.83 dBc
+     -
+     - not printed
+     - not printed
+     - +0.18 dB SFDR
+   * - c73085c, slow, sample 1
+     - schematic blocks, rz_core extracted
+     - 61.48 dBc
+     - 62.64 dBc
+     - 62.90 dBc
+     -
+     -
+   * - 62625f1, slow, sample 1
+     - model
+     - 62.59 dBc
+     -
+     - not printed
+     - not printed
+     - +1.11 dB SFDR
+   * - 62625f1, tt, sample 2
+     - schematic blocks, rz_core extracted
+     - 62.96 dBc
+     - 62.64 dBc
+     - 71.39 dBc
+     -
+     -
+   * - 62625f1, tt, sample 2
+     - model
+     - 62.56 dBc
+     -
+     - not printed
+     - not printed
+     - -0.40 dB SFDR
+   * - 62625f1, slow, no mismatch and sample 1
+     - schematic blocks, rz_core extracted
+     - failed, no figure
+     -
+     -
+     -
+     -
+   * - 9834ef7, slow, no mismatch and sample 1
+     - schematic blocks, rz_core extracted
+     - failed, no figure
+     -
+     -
+     -
+     -
+
+The decks of 62625f1 and c73085c differ only in the stop time (2580.5 ns against 2581.2 ns), which
+falls after the last period area, so the tt runs stand for the committed deck. The two failed
+pairs at slow gave no figure:
+
+- 62625f1 stopped at 2580.5 ns. At slow a track starts 4.6 ns after its clk edge (3.9 ns at tt),
+  so the last period area ended 0.13 ns after the run, and the post stopped.
+- 9834ef7 ran on to 2583 ns, which let the track after the last code end inside the run, and the
+  post stopped because that track has no code.
+
+The committed deck stops at 2581.2 ns, between the two. signoff runs mismatch samples at least two
+at a time, so sample 2 ran too at tt (the make target also runs it at slow).
+
+What the long record shows:
+
+- With no mismatch the analog error's largest spur is 70.9 dBc below the fundamental at tt and
+  65.8 dBc at slow. Mismatch sample 1 lowers it to 67.3 and 62.9 dBc, and sample 2 reaches
+  71.4 dBc at tt.
+- The transistor SFDR stays within 1.2 dB of the ideal codes' 62.64 dBc in every run, since the
+  quantisation spurs are as large as the analog error's or larger. The model reads 0.2 to 1.1 dB above the transistors, and 0.4 dB
+  below on sample 2 at tt.
+- Only tt with no mismatch and tt sample 2 reach the 70 dBc that the project holds for the analog
+  error on the 64-sample record. The slow runs fall 4 to 7 dB short of it.
+
+Wall time here, with four of these runs side by side while the machine's other work kept 3 to 8
+of its 8 cores busy: 36.3 and 36.9 minutes for the tt runs (46.1 minutes for sample 2, which started as the first
+tt run ended), 27.7 and 27.5 minutes for the slow runs of c73085c, 30.7 and 41.1 minutes for the
+failed slow pairs, and 1.3 to 4.8 minutes for each model run.

@@ -127,6 +127,14 @@ against the testbench and write it as SPICE with its guesses (about 2 minutes fo
 A test fails while the RTL or the flow's files differ from those that the committed netlist was
 made from.
 
+Run the 512-sample sine (205 cycles) through the whole circuit, rz_core extracted, at tt and slow
+with no mismatch and on mismatch sample 1, and the model on the same record, then print their
+SFDR side by side (configuration `records/sine_long.toml`, outside CI). Each transistor run took
+28 to 46 minutes here, four side by side, and sample 2 of each corner follows, so the target
+takes about 80 minutes:
+
+    make sine-long
+
 Pass the tests (sequencer testbench in Icarus and the measurement code's tests):
 
     make test

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 import sine_long  # noqa: E402
 
@@ -21,6 +22,10 @@ def transistor(tmp_path, case, codes=LONG_CODES):
     (folder / "post.log.cmd").write_text(
         f"cd {ROOT} && bash -e -o pipefail -c 'python3 benches/post/sine.py --codes {codes} --rz xdut.xrz --skip 3'\n")
     return folder
+
+
+def codes(path):
+    return [int(line) for line in (ROOT / path).read_text().splitlines() if not line.startswith("#")]
 
 
 def summary(*arguments):
@@ -64,6 +69,14 @@ def test_rst_table_names_each_run_and_its_netlist(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "schematic blocks, rz_core extracted" in result.stdout
     assert "     - -1.75 dB SFDR, +7.05 dB analog error" in result.stdout
+
+
+def test_long_codes_are_the_models_record_after_the_short_start_up():
+    from model import equations
+
+    long = codes(LONG_CODES)
+    assert long[:3] == codes(SHORT_CODES)[:3]
+    assert long[3:] == list(equations.sine_codes(sine_long.RECORD, sine_long.CYCLES))
 
 
 # MISSING OR GARBLED INPUTS

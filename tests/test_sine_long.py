@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 import sine_long  # noqa: E402
+from model import equations  # noqa: E402
 
 CASES = ROOT / "tests/cases/sine_long"
 LONG_CODES = "benches/vectors/sine_long.codes"
@@ -72,8 +73,6 @@ def test_rst_table_names_each_run_and_its_netlist(tmp_path):
 
 
 def test_long_codes_are_the_models_record_after_the_short_start_up():
-    from model import equations
-
     long = codes(LONG_CODES)
     assert long[:3] == codes(SHORT_CODES)[:3]
     assert long[3:] == list(equations.sine_codes(sine_long.RECORD, sine_long.CYCLES))

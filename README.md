@@ -131,7 +131,7 @@ Run the 512-sample sine (205 cycles) through the whole circuit, rz_core extracte
 with no mismatch and on mismatch sample 1, and the model on the same record, then print their
 SFDR side by side (configuration `records/sine_long.toml`, outside CI). Each transistor run took
 28 to 46 minutes here, four side by side, and sample 2 of each corner follows, so the target
-takes about 80 minutes:
+needs about 80 minutes (from those runs; the target has not been timed as a whole):
 
     make sine-long
 

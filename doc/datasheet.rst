@@ -403,24 +403,6 @@ The macro contains no feedback amplifier and no self-biased block. Every bias cu
 mirror of the 50 uA on iref, every bias voltage is a diode or a resistor string fed by such a
 mirror, and every rail is a source follower on one of those voltages:
 
-Long sine record
-----------------
-
-The sine bench's 64-sample record is too short to resolve the analog error's harmonics below the
-quantisation, whose spurs there stand at 60.35 dBc. ``make sine-long`` runs the whole circuit
-(schematic blocks, rz_core extracted) on a 512-sample coherent record of 205 cycles (fin = 0.400
-fs, 80.08 MHz at 200 MS/s). The record is the model's own full-scale sine rounded to codes, with no
-search over amplitude or phase, so its ideal codes reach 62.64 dBc. It follows the 64-sample
-record's three start-up codes, so the operating point starts from code 19 and its guesses as in
-CI, and the sine bench's post reads it. The model runs on the same record at the same corner and
-seed (``benches/model.py --record 512 --cycles 205``). The configuration, records/sine_long.toml,
-is kept out of CI.
-
-SFDR is read from the area of each whole period. The analog-error SFDR is the fundamental
-against the largest spur of the period areas less the straight line through the codes. The gap
-is the model's figure less the transistors'. The model of these runs prints no analog-error
-SFDR, so those cells read "not printed" until it does.
-
 .. list-table::
    :header-rows: 1
 
@@ -467,6 +449,27 @@ Start-up from power-down is the wake row: 0.616 us at tt and slow and 0.615 us a
 schematic blocks, rz_core extracted). A supply ramp was not simulated. With avdd up and dvdd still at gnd, both
 pull-downs of the enable level shifter are off and its state is not defined, so pd must be
 asserted while dvdd comes up.
+
+Long sine record
+----------------
+
+The sine bench's 64-sample record is too short to resolve the analog error's harmonics below the
+quantisation, whose spurs there stand at 60.35 dBc. ``make sine-long`` runs the whole circuit
+(schematic blocks, rz_core extracted) on a 512-sample coherent record of 205 cycles (fin = 0.400
+fs, 80.08 MHz at 200 MS/s). The record is the model's own full-scale sine rounded to codes, with no
+search over amplitude or phase, so its ideal codes reach 62.64 dBc. It follows the 64-sample
+record's three start-up codes, so the operating point starts from code 19 and its guesses as in
+CI, and the sine bench's post reads it. The model runs on the same record at the same corner and
+seed (``benches/model.py --record 512 --cycles 205``). The configuration, records/sine_long.toml,
+is kept out of CI.
+
+SFDR is read from the area of each whole period. The analog-error SFDR is the fundamental
+against the largest spur of the period areas less the straight line through the codes. The gap
+is the model's figure less the transistors'. The model of these runs prints no analog-error
+SFDR, so those cells read "not printed" until it does.
+
+.. list-table::
+   :header-rows: 1
 
    * - Run
      - Netlist

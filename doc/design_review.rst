@@ -280,6 +280,72 @@ planned fixes (T1 to T5). The circuit findings and what covers each now:
      - tests/test_fitting.py, tests/test_posts.py
 
 The figures in this table come from ``signoff sim`` of each bench on the combined cells
-(schematic blocks, rz_core extracted), nominal, and the sine bench's two mismatch samples. S1,
-S5, S8, S9, S10 and S12 concern the model, the references of the settle and wake figures, the
-rz_ron bench and the documents, and are not covered yet.
+(schematic blocks, rz_core extracted), nominal, and the sine bench's two mismatch samples. The
+findings on the model, the references, the rz_ron bench and the documents, and what covers
+each now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The model's sfdr read the ideal codes' 67.40 dBc at every corner, since its step
+       residual was one linear slope a side and made no spur.
+     - high
+     - Error areas tabulated level by level from a dac_core transient with the gates on their
+       own drivers, and a step residual fitted on a 48-code pseudo-random run, keeping only the
+       terms resolved above three standard errors (design notes, Model from the output stage's
+       own transients). The model prints its analog-error SFDR with and without the reset
+       error area.
+     - row sfdr (63.1 to 67.4 dBc over tt, slow and fast in ``signoff sim`` of 11191ca); the
+       sine bench's model half prints model_error_sfdr_dbc and error_sfdr_gap_db, which is met
+       at sample 1 (2.01 dB) and missed at sample 2 (4.18 dB), so the project row
+       error_sfdr_gap is not added and stands in signoff/pending; ``make sine-long`` compares
+       the model with a 512-sample transistor record (datasheet, Long sine record)
+   * - S5
+     - The model's switch on-resistance came from two typed copies with ideal gate sources.
+     - medium
+     - Ron from 1/sum(gds) of rz_core's own fingers in the run's netlist (extracted where the
+       layout key is set), read over the middle of each phase in the level run. The copies stay
+       only for the 4kTR check of .noise.
+     - model bench (ron_track_ohm, ron_reset_ohm), tests/test_model_blocks.py
+   * - S8
+     - Neither the datasheet nor the notes said whether a feedback amplifier or a self-biased
+       block exists.
+     - medium
+     - The datasheet (Stability and start-up) names every bias node and rail and what sets
+       it. There is no feedback amplifier and no self-biased block, so no loop gain or start-up
+       circuit to show. A supply ramp was not simulated.
+     - the datasheet section; the wake row for start-up from power-down
+   * - S9
+     - The settle reference was the mean of its own last three tracks, still moving at slow,
+       and the wake reference lay inside its own window.
+     - medium
+     - The settle deck runs on past its code file with a 24-track zero-scale and a 35-track
+       full-scale hold, whose last five tracks give the levels under a spread and drift gate.
+       The wake level is the mean of the 21 tracks after the 1 us window, under the 0.1 LSB
+       flatness gate.
+     - rows settle, tail and wake; tests/test_posts.py and tests/test_settling.py
+   * - S10
+     - rz_ron drove the gates from ideal sources at vdd - 0.9 V.
+     - low
+     - The bench holds the bias cell and runs the track switch from its own bootstrap driver on
+       vdrv_rz and vboot from the followers.
+     - row track_ron (26.3, 28.0 and 25.8 ohm at tt, slow and fast in ``signoff sim`` of
+       5be481a); the crossings at ss with bcs passives now run (28.6 ohm)
+   * - S12
+     - Stale review entries, "every figure from the schematic", citations by file name, "by
+       hand", three figures for one power-down current, a false reason in the b3 fault's
+       comment, a sequencer script that exits 0 on failures, and guesses without a digest.
+     - low
+     - Each line mended: R6 and R8 name what covers them, the design notes say where each
+       figure comes from and give the three power-down currents with their runs, documents are
+       cited by title, the fault comment gives the run-time reason, tb/run_sequencer.sh exits
+       non-zero on a reported failure, an unknown output or a missing figure, and each
+       dac_core guesses file carries the sha256 of the cells it was solved from.
+     - tests/test_run_sequencer.py, tests/test_guesses.py

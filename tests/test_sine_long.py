@@ -66,9 +66,11 @@ def test_table_prints_every_run_and_says_what_the_model_lacks(tmp_path):
 
 
 def test_rst_table_names_each_run_and_its_netlist(tmp_path):
-    result = summary("--rst", "--run", transistor(tmp_path, "transistor/tt_sample_1"), CASES / "model/tt_sample_1")
+    result = summary("--rst", "1111111", "2222222", "--run", transistor(tmp_path, "transistor/tt_sample_1"),
+                     CASES / "model/tt_sample_1")
     assert result.returncode == 0, result.stderr
-    assert "schematic blocks, rz_core extracted" in result.stdout
+    assert "   * - 1111111, tt, sample 1\n     - schematic blocks, rz_core extracted" in result.stdout
+    assert "   * - 2222222, tt, sample 1\n     - model" in result.stdout
     assert "     - -1.75 dB SFDR, +7.05 dB analog error" in result.stdout
 
 

@@ -2,7 +2,6 @@
 import argparse
 import re
 import shlex
-import subprocess
 import sys
 from pathlib import Path
 
@@ -146,32 +145,29 @@ def text_table(rows):
                      for cells in [HEADER, *lines])
 
 
-def rst_table(rows, commit):
+def rst_table(rows, transistor_commit, model_commit):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Run", "     - Netlist", "     - SFDR", "     - Ideal codes", "     - Analog-error SFDR",
              "     - Analog-error SFDR without reset", "     - Gap, model less transistors"]
     for row in rows:
         own, other, gaps = row["transistor"]["figures"], row["model"]["figures"], row["gaps"]
-        name = f"{commit}, {describe(row)}"
+        name = describe(row)
         error_gap = f", {cell(gaps, 'error_sfdr_gap_db', True)} dB analog error" if "error_sfdr_gap_db" in gaps else ""
-        lines += [f"   * - {name}", f"     - {NETLIST}", f"     - {own['sfdr_dbc']:.2f} dBc",
+        lines += [f"   * - {transistor_commit}, {name}", f"     - {NETLIST}", f"     - {own['sfdr_dbc']:.2f} dBc",
                   f"     - {own['ideal_sfdr_dbc']:.2f} dBc", f"     - {own['error_sfdr_dbc']:.2f} dBc", "     -", "     -"]
-        lines += [f"   * - {name}", "     - model", f"     - {other['sfdr_dbc']:.2f} dBc", "     -",
+        lines += [f"   * - {model_commit}, {name}", "     - model", f"     - {other['sfdr_dbc']:.2f} dBc", "     -",
                   f"     - {cell(other, 'error_sfdr_dbc')}", f"     - {cell(other, 'error_sfdr_no_reset_dbc')}",
                   f"     - {gaps['sfdr_gap_db']:+.2f} dB SFDR{error_gap}"]
     return "\n".join(lines)
-
-
-def commit_name():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else "unknown commit"
 
 
 def main():
     parser = argparse.ArgumentParser(description=f"Transistor and model SFDR of the {RECORD}-sample sine, side by side.")
     parser.add_argument("--run", nargs=2, action="append", required=True, metavar=("TRANSISTOR", "MODEL"), type=Path,
                         help="run folders of the sine_long and model_long benches at one corner and sample")
-    parser.add_argument("--rst", action="store_true", help="also print the table as a reStructuredText list-table")
+    parser.add_argument("--rst", nargs=2, metavar=("TRANSISTOR_COMMIT", "MODEL_COMMIT"),
+                        help="also print the table as a reStructuredText list-table, naming the commits the runs "
+                             "were made on (the run folders do not record them)")
     arguments = parser.parse_args()
 
     try:
@@ -189,7 +185,7 @@ def main():
               "Those cells and the error SFDR gap are not given.")
     if arguments.rst:
         print()
-        print(rst_table(rows, commit_name()))
+        print(rst_table(rows, *arguments.rst))
 
 
 if __name__ == "__main__":

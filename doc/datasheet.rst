@@ -465,8 +465,10 @@ is kept out of CI.
 
 SFDR is read from the area of each whole period. The analog-error SFDR is the fundamental
 against the largest spur of the period areas less the straight line through the codes. The gap
-is the model's figure less the transistors'. The model of these runs prints no analog-error
-SFDR, so those cells read "not printed" until it does.
+is the model's figure less the transistors'. The transistor runs were made on 62625f1 (tt) and
+c73085c (slow), whose decks differ only in a stop time that falls after the last period area.
+The model runs were made on fbfe361, whose model is the one in CI, and the table is printed by
+tools/sine_long.py from those run folders.
 
 .. list-table::
    :header-rows: 1
@@ -485,13 +487,13 @@ SFDR, so those cells read "not printed" until it does.
      - 70.86 dBc
      -
      -
-   * - 62625f1, tt, no mismatch
+   * - fbfe361, tt, no mismatch
      - model
-     - 62.81 dBc
+     - 62.79 dBc
      -
-     - not printed
-     - not printed
-     - +0.26 dB SFDR
+     - 70.29
+     - 61.27
+     - +0.23 dB SFDR, -0.57 dB analog error
    * - 62625f1, tt, sample 1
      - schematic blocks, rz_core extracted
      - 61.89 dBc
@@ -499,41 +501,13 @@ SFDR, so those cells read "not printed" until it does.
      - 67.34 dBc
      -
      -
-   * - 62625f1, tt, sample 1
+   * - fbfe361, tt, sample 1
      - model
-     - 62.57 dBc
+     - 62.48 dBc
      -
-     - not printed
-     - not printed
-     - +0.68 dB SFDR
-   * - c73085c, slow, no mismatch
-     - schematic blocks, rz_core extracted
-     - 62.64 dBc
-     - 62.64 dBc
-     - 65.81 dBc
-     -
-     -
-   * - 62625f1, slow, no mismatch
-     - model
-     - 62.83 dBc
-     -
-     - not printed
-     - not printed
-     - +0.18 dB SFDR
-   * - c73085c, slow, sample 1
-     - schematic blocks, rz_core extracted
-     - 61.48 dBc
-     - 62.64 dBc
-     - 62.90 dBc
-     -
-     -
-   * - 62625f1, slow, sample 1
-     - model
-     - 62.59 dBc
-     -
-     - not printed
-     - not printed
-     - +1.11 dB SFDR
+     - 65.28
+     - 62.97
+     - +0.59 dB SFDR, -2.05 dB analog error
    * - 62625f1, tt, sample 2
      - schematic blocks, rz_core extracted
      - 62.96 dBc
@@ -541,52 +515,72 @@ SFDR, so those cells read "not printed" until it does.
      - 71.39 dBc
      -
      -
-   * - 62625f1, tt, sample 2
+   * - fbfe361, tt, sample 2
      - model
-     - 62.56 dBc
+     - 62.55 dBc
      -
-     - not printed
-     - not printed
-     - -0.40 dB SFDR
-   * - 62625f1, slow, no mismatch and sample 1
+     - 71.60
+     - 69.54
+     - -0.41 dB SFDR, +0.21 dB analog error
+   * - c73085c, slow, no mismatch
      - schematic blocks, rz_core extracted
-     - failed, no figure
+     - 62.64 dBc
+     - 62.64 dBc
+     - 65.81 dBc
      -
      -
+   * - fbfe361, slow, no mismatch
+     - model
+     - 61.96 dBc
      -
-     -
-   * - 9834ef7, slow, no mismatch and sample 1
+     - 60.99
+     - 54.59
+     - -0.68 dB SFDR, -4.82 dB analog error
+   * - c73085c, slow, sample 1
      - schematic blocks, rz_core extracted
-     - failed, no figure
+     - 61.48 dBc
+     - 62.64 dBc
+     - 62.90 dBc
      -
      -
+   * - fbfe361, slow, sample 1
+     - model
+     - 62.48 dBc
      -
-     -
-
-The decks of 62625f1 and c73085c differ only in the stop time (2580.5 ns against 2581.2 ns), which
-falls after the last period area, so the tt runs stand for the committed deck. The two failed
-pairs at slow gave no figure:
-
-- 62625f1 stopped at 2580.5 ns. At slow a track starts 4.6 ns after its clk edge (3.9 ns at tt),
-  so the last period area ended 0.13 ns after the run, and the post stopped.
-- 9834ef7 ran on to 2583 ns, which let the track after the last code end inside the run, and the
-  post stopped because that track has no code.
-
-The committed deck stops at 2581.2 ns, between the two. signoff runs mismatch samples at least two
-at a time, so sample 2 ran too at tt (the make target also runs it at slow).
+     - 65.56
+     - 57.40
+     - +0.99 dB SFDR, +2.66 dB analog error
 
 What the long record shows:
 
-- With no mismatch the analog error's largest spur is 70.9 dBc below the fundamental at tt and
-  65.8 dBc at slow. Mismatch sample 1 lowers it to 67.3 and 62.9 dBc, and sample 2 reaches
-  71.4 dBc at tt.
+- With no mismatch the transistors' analog error has its largest spur 70.9 dBc below the
+  fundamental at tt and 65.8 dBc at slow. Mismatch sample 1 lowers it to 67.3 and 62.9 dBc, and
+  sample 2 reaches 71.4 dBc at tt.
 - The transistor SFDR stays within 1.2 dB of the ideal codes' 62.64 dBc in every run, since the
-  quantisation spurs are as large as the analog error's or larger. The model reads 0.2 to 1.1 dB above the transistors, and 0.4 dB
-  below on sample 2 at tt.
-- Only tt with no mismatch and tt sample 2 reach the 70 dBc that the project holds for the analog
-  error on the 64-sample record. The slow runs fall 4 to 7 dB short of it.
+  quantisation spurs are as large as the analog error's or larger. The model's SFDR is within
+  1 dB of the transistors' in all five runs.
+- The model's analog-error SFDR is within 3 dB of the transistors' in four of the five runs
+  (-2.05 to +2.66 dB). At slow with no mismatch it reads 61.0 dBc against 65.8 dBc, 4.8 dB
+  pessimistic. Its largest spur there is the fifth harmonic at -61.0 dBc, where the transistors
+  show -72.2 dBc (their largest is the second, at -65.8 dBc). The model's odd harmonics come
+  from its step residual, which is fitted on pseudo-random codes whose steps are far larger than
+  the sine's (0.28 against 0.08 LSB rms of analog error at tt), and whose kept terms change from
+  run to run. A residual that carries over from those steps to the sine's is what the model
+  lacks there. It was not built.
+- The cancellation shows in the model: leaving out the reset error area costs 9.0 dB of
+  analog-error SFDR at tt with no mismatch (70.3 to 61.3 dBc) and 6.4 dB at slow (61.0 to
+  54.6 dBc).
+- Only tt with no mismatch and tt sample 2 reach the 70 dBc that the project holds for the
+  analog error on the 64-sample record. The slow runs fall 4 to 7 dB short of it.
+
+Two earlier slow pairs gave no figure. 62625f1 stopped at 2580.5 ns, and at slow a track starts
+4.6 ns after its clk edge (3.9 ns at tt), so the last period area ended 0.13 ns after the run.
+9834ef7 ran on to 2583 ns, which let the track after the last code end inside the run, and the
+post refused a track with no code. The committed deck stops at 2581.2 ns, between the two.
+signoff runs mismatch samples at least two at a time, so sample 2 ran too at tt, and the make
+target also runs it at slow. Slow sample 2 was stopped before its end and has no figure.
 
 Wall time here, with four of these runs side by side while the machine's other work kept 3 to 8
-of its 8 cores busy: 36.3 and 36.9 minutes for the tt runs (46.1 minutes for sample 2, which started as the first
-tt run ended), 27.7 and 27.5 minutes for the slow runs of c73085c, 30.7 and 41.1 minutes for the
-failed slow pairs, and 1.3 to 4.8 minutes for each model run.
+of its 8 cores busy: 36.3 and 36.9 minutes for the tt runs (46.1 minutes for sample 2, which
+started as the first tt run ended), 27.7 and 27.5 minutes for the slow runs of c73085c, and
+about 9 minutes for the six model runs of fbfe361, two at a time on each corner.

@@ -1631,3 +1631,25 @@ another kind, such as a sine of another frequency.
 
 Without mismatch the sine's analog-error SFDR is 68.5 dBc with rz_core extracted and 69.7 dBc
 with its schematic, so the error_sfdr row is not met by the nominal circuit either.
+
+Model against the long sine record
+----------------------------------
+
+``make sine-long`` runs the whole circuit (schematic blocks, rz_core extracted) on a 512-sample
+sine of 205 cycles, and the model on the same codes at the same corner and seed. The transistor
+runs are those of 62625f1 (tt) and c73085c (slow), the model runs those of fbfe361. The model's
+SFDR is within 1 dB of the transistors' in all five runs (tt with no mismatch and samples 1 and
+2, slow with no mismatch and sample 1). Its analog-error SFDR is within 3 dB in four of them and
+4.8 dB pessimistic at slow with no mismatch (61.0 against 65.8 dBc).
+
+There the model's largest spur is the fifth harmonic at -61.0 dBc, where the transistors have
+-72.2 dBc, and its third is -64.5 dBc against -66.7 dBc. At tt sample 1 the model's third is
+-65.3 dBc against -79.9 dBc, while the transistors' largest is the fifth (-67.3 dBc). The odd
+harmonics of the model come from its step residual. The residual is fitted on pseudo-random
+codes whose steps, and whose analog error, are several times those of the sine, and its kept
+terms differ from run to run, so their extrapolation to the sine's small steps is loose by
+several dB. The transistors show no such spread. What the model lacks is a residual that holds
+from the random steps down to the sine's, for example one fitted on a record of sine-like steps
+or with the level dependence of each term resolved. It was not built, and the row that would hold
+the model to the 64-sample analog error (error_sfdr_gap) stays out of the configuration and in
+signoff/pending.

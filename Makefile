@@ -66,11 +66,12 @@ headroom:
 
 # BENCHES AT THE TYPICAL CORNER
 # Each bench has its own output folder, so they run side by side. Rows with mismatch samples take
-# the first sample only here; the 20-sample static sweep stays in make signoff and CI.
+# two here, the fewest that signoff sim runs; the 20-sample static sweep stays in make signoff
+# and CI.
 bench-tt: cosim
 	mkdir -p build/bench-tt
 	status=0; pids=; for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 1 --out build/bench-tt/$$bench \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 2 --out build/bench-tt/$$bench \
 			> build/bench-tt/$$bench.log 2>&1 & pids="$$pids $$!"; \
 	done; for pid in $$pids; do wait $$pid || status=1; done; \
 	for bench in $(BENCHES); do cat build/bench-tt/$$bench.log; done; exit $$status

@@ -382,7 +382,7 @@ limit. The attempts, each run by ``signoff sim`` at fast:
    instead of pulled to avdd. At wake-up glow first rises with vlow and then falls only from
    about 2.6 V, so in a deck of the bias block alone vlow stays 19 mV above gnd as the replica
    starts. ``signoff sim`` of the wake bench at fast (b4b8315, step capped at 250 ps, schematic
-  blocks, rz_core extracted) then read 3.6342 V. xpl no longer appears, and the worst
+   blocks, rz_core extracted) then read 3.6342 V. xpl no longer appears, and the worst
    device is xpc: vbp, which floats at avdd from the release of its pull-up until the reference
    returns, is kicked 4.2 mV above avdd at 236 ns as the mirror starts. In the wake run of the
    first version (a3dc8e8, which read the same 3.6342 V) six more devices sat between 3.6305 and
@@ -518,7 +518,7 @@ the next track starting about 3.75 ns after it, so a track lasts 2.11 ns at tt a
 of the timing plan. The cells change the summing node after the switch has opened in these runs.
 
 Model stage run too short at slow
---------------------------------
+---------------------------------
 
 The first ``signoff sim`` of the model bench at slow (f36aedb) failed every sample: the stage
 transient ended 4.2 ns after its last clock edge, but at slow the window of the last sample closes
@@ -730,6 +730,7 @@ Two tries failed on the way, each in the steps bench on trial cells not committe
   Moving the track start earlier moved the residue read (100 ps before the reset turns off) onto
   that bump. The residue against the gap at clk fall was 0.44 LSB at 282 ps, 0.86 LSB at 187 ps
   and 1.27 LSB at 158 ps at slow, which is why track still waits on gate delays.
+
 ``signoff sim`` of the steps and settle benches on e2f836e (schematic blocks, rz_core extracted)
 reads:
 

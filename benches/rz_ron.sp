@@ -1,4 +1,5 @@
 rz_core track switch on-resistance
+.include ../cells/bias.spice
 .param dvdd=1.2
 
 * SUPPLIES
@@ -12,7 +13,8 @@ ven en 0 {dvdd}
 
 * BIAS
 * vdrv_rz and vboot come from the bias cell's followers, as in dac_core. The cell's other
-* outputs are left unloaded because no current cell is in this bench.
+* outputs are left unloaded because no current cell is in this bench. bias is included from its
+* schematic as a fixture of the bench, so the configuration's cells stay the drawn core alone.
 xbias avdd dvdd 0 iref en vbp vcs vcas1 vcas2 vbleed vlow vdrv vboot vdrv_rz bias
 xw_vdrv_rz vdrv_rz 0 cparasitic c=50f
 

@@ -114,7 +114,11 @@ matplotlib for `make plots`), KLayout's Python module in the interpreter named b
 the stock OpenROAD flow in `$FLOW_HOME` (for the sequencer's flow bench), the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 
-Run the main benches at the typical corner, side by side:
+Draw the core (5 s) and run the main benches at the typical corner, side by side, each in its
+own folder under build/bench-tt/. Rows with mismatch samples take two of them here, the fewest
+that `signoff sim` runs, so the static sweep runs two samples where CI runs 20. On 8c62603 this
+took 9.9 minutes on the idle machine, and it exits non-zero while a row is missed at tt
+(vgs_spread, track_time and error_sfdr today):
 
     make layout bench-tt
 
@@ -135,9 +139,16 @@ needs about 80 minutes (from those runs; the target has not been timed as a whol
 
     make sine-long
 
-Pass the tests (sequencer testbench in Icarus and the measurement code's tests):
+Pass the tests (sequencer testbench in Icarus and the measurement code's tests, 17 s in the CI
+run below):
 
     make test
+
+Solve the operating-point guesses of the dac_core benches again after a cell changes (14 s on
+734e619, with other runs on the machine); a test fails while a cell differs from the one the
+guesses were solved from:
+
+    make guesses
 
 `.ci/run` installs the Python packages, builds the sequencer's co-simulation file, runs
 `make test`, draws the core (`make layout`) and then runs `signoff run` on every configuration in

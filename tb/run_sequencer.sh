@@ -1,6 +1,14 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
+# With --figures the script exits 0 once both figures are printed, whatever they are, so that
+# the sign-off judges a failing bench as a failed row rather than a run that gave no value.
+judge=1
+if [ "${1:-}" = "--figures" ]; then
+    judge=0
+    shift
+fi
+
 root=$(cd "$(dirname "$0")/.." && pwd)
 out="${1:-$root/build/sequencer}"
 mkdir -p "$out"
@@ -28,7 +36,7 @@ for figure in failures unknown_outputs; do
     else
         line=$(grep -E "^$figure = [0-9]+$" "$log")
         echo "$line"
-        if [ "${line##* = }" -ne 0 ]; then
+        if [ "$judge" -eq 1 ] && [ "${line##* = }" -ne 0 ]; then
             status=1
         fi
     fi

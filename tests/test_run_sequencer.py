@@ -12,8 +12,8 @@ def project_copy(tmp_path):
     return copy
 
 
-def run(copy, tmp_path):
-    return subprocess.run(["bash", str(copy / "tb" / "run_sequencer.sh"), str(tmp_path / "out")],
+def run(copy, tmp_path, *options):
+    return subprocess.run(["bash", str(copy / "tb" / "run_sequencer.sh"), *options, str(tmp_path / "out")],
                           capture_output=True, text=True)
 
 
@@ -42,3 +42,21 @@ def test_missing_figure_exits_non_zero(tmp_path):
     result = run(copy, tmp_path)
     assert result.returncode == 1
     assert "expected one 'failures = N' line" in result.stderr
+
+
+def test_figures_mode_leaves_the_judgement_to_the_sign_off(tmp_path):
+    copy = project_copy(tmp_path)
+    subprocess.run(["git", "apply", "tests/faults/launch_gate_and.patch"], cwd=copy, check=True, capture_output=True)
+    result = run(copy, tmp_path, "--figures")
+    assert result.returncode == 0, result.stderr
+    failures = [line for line in result.stdout.splitlines() if line.startswith("failures = ")]
+    assert len(failures) == 1 and failures[0] != "failures = 0"
+
+
+def test_figures_mode_still_fails_on_a_missing_figure(tmp_path):
+    copy = project_copy(tmp_path)
+    bench = copy / "tb" / "sequencer_tb.sv"
+    bench.write_text(bench.read_text().replace('$display("unknown_outputs = %0d"', '$display("unknown count %0d"'))
+    result = run(copy, tmp_path, "--figures")
+    assert result.returncode == 1
+    assert "expected one 'unknown_outputs = N' line" in result.stderr

@@ -198,7 +198,7 @@ vbn, where the diode's drain sits.
 Performance
 -----------
 
-Every figure below comes from the sign-off runs that CI made on a clean clone of commit b1e73df
+Every figure below comes from the sign-off runs that CI made on a clean clone of commit 6a021fe
 (``signoff run`` of signoff/hairzdac.toml and signoff/rz_core.toml), unless the line says
 otherwise. Transistor figures simulate the blocks as schematics with estimated wire loads and
 rz_core from its extracted layout. Model figures come from the Python model fed by block runs of
@@ -218,13 +218,13 @@ specification's rows need them.
    * - SFDR, 4096-sample record, fin = 1601/4096 fs, worst of 3 samples
      - model
      - at least 55 dBc (62 dBc stretch)
-     - 67.26 dBc
-     - 67.28 dBc
-     - 66.88 dBc
+     - 66.53 dBc
+     - 61.49 dBc, stretch missed
+     - 66.91 dBc
    * - model against transistor SFDR, 64-sample record, 2 samples
      - model and transistors
      - at most 3 dB
-     - 0.04 and 0.18 dB
+     - 1.66 and 0.32 dB
      -
      -
    * - INL, worst of 20 samples
@@ -242,9 +242,9 @@ specification's rows need them.
    * - settle, full scale after zero scale
      - transistors, extracted core
      - at most 1 LSB
-     - 0.11 LSB
-     - 0.17 LSB
-     - 0.17 LSB
+     - 0.09 LSB
+     - 0.18 LSB
+     - 0.14 LSB
    * - wake-up to 0.5 LSB
      - transistors, sequencer RTL
      - at most 1 us
@@ -308,9 +308,9 @@ specification's rows need them.
    * - second to fourth sample after full-scale steps up and down (project row)
      - transistors, extracted core
      - at most 0.04 LSB
-     - 0.048 LSB, missed
-     - 0.012 LSB
-     - 0.087 LSB, missed
+     - 0.028 LSB
+     - 0.030 LSB
+     - 0.055 LSB, missed
    * - 64-sample sine, analog error's largest spur, 2 samples (project row)
      - transistors
      - at least 70 dBc
@@ -326,9 +326,9 @@ specification's rows need them.
    * - track switch on-resistance, drawn core alone
      - extracted layout
      - 20 to 40 ohm
-     - 24.7 ohm
-     - 24.1 ohm
-     - 25.3 ohm
+     - 26.3 ohm
+     - 27.9 ohm
+     - 25.8 ohm
 
 The sequencer's testbench gives no failure and no unknown output in Icarus. Through the stock
 OpenROAD flow the sequencer routes with no violation, and its worst slack is 0.0000 ns at the slow
@@ -346,48 +346,58 @@ The missed rows are open, and the design notes give the attempts on each:
   source.
 - Track and reset are short at slow because the nonoverlap gaps are gate delays, which double
   from fast to slow. Shorter gaps move the track driver's turn-on bump onto the end of reset.
-- After a full-scale step, vdrv's droop and vlow's kick leave a tail of 0.05 LSB at tt and
-  0.09 LSB at fast over the next samples. That code history also sets the analog error's largest
-  spur on the sine.
+- After a full-scale step up the level overshoots its flat value by up to 0.036 LSB near the
+  seventh sample and is flat only after about 30 samples, which leaves a tail of 0.055 LSB at
+  fast. That code history also sets part of the analog error on the sine.
 
-The power-down current is 4.41 uA from avdd and 4.99 uA from dvdd, averaged over the same window
-(read from the CI run's power-down waveforms).
+The power-down current was 4.41 uA from avdd and 4.99 uA from dvdd, averaged over the same window, in
+the CI run of b1e73df (read from its power-down waveforms). The power-down bench and the cells
+have not changed since, and the total reads 9.40 uA in both runs.
 
 Other figures
 -------------
 
-These come from the same CI run of b1e73df, from the transistors (schematic blocks, rz_core
+These come from the same CI run of 6a021fe, from the transistors (schematic blocks, rz_core
 extracted) unless the line names the model.
 
 - Dynamic range on the 64-sample sine (fin = 25/64 fs), mismatch samples 1 and 2: 59.78 and
   59.84 dBc from the area of each whole period on the transistors, 60.34 and 60.15 dBc from
-  mid-track samples, 59.83 and 60.03 dBc from the model, and 60.35 dBc for the ideal codes.
+  mid-track samples, 58.12 and 59.52 dBc from the model, and 60.35 dBc for the ideal codes.
 - The period areas less the straight line through the codes (the analog error, with no
   quantisation) have their largest spur at 68.0 and 66.9 dBc below the fundamental on the same
-  two samples.
-- The model's 4096-sample figure with the reset error area left out is within 0.002 dB of the
-  figure with it, at every corner and sample.
+  two samples. The model's analog error on the same records (no noise draw) gives 66.0 and
+  71.1 dBc, 2.0 and 4.2 dB away. Its second harmonic, the transistors' largest spur at sample 1
+  (-68.0 and -67.8 dBc), is -84.2 and -91.8 dBc in the model (design notes, Second harmonic of
+  the analog error, model against transistors).
+- The model's analog-error SFDR on the 4096-sample record, with the reset error area and
+  without it, shows what the cancellation buys once the quantisation is taken out:
+
+  ============ ================== ================== ==================
+  Sample       tt                 slow               fast
+  ============ ================== ================== ==================
+  1            65.4 / 63.2 dBc    64.8 / 57.6 dBc    73.3 / 68.6 dBc
+  2            70.6 / 68.9 dBc    63.9 / 60.4 dBc    76.8 / 72.7 dBc
+  3            67.1 / 61.2 dBc    60.7 / 51.7 dBc    67.0 / 65.2 dBc
+  ============ ================== ================== ==================
+
+  The reset area buys 1.7 to 9.0 dB. The model's sfdr (with quantisation) is below the ideal
+  codes' 67.40 dBc where its analog error comes above the quantisation, as at slow.
+- Switch on-resistance in the model's level run, from the conductance of rz_core's own extracted
+  fingers over the middle of each phase: 26.0 to 26.1 ohm (track) at tt, 28.7 to 28.8 ohm at
+  slow and 25.4 to 25.5 ohm at fast.
 - Noise, from the model's block runs: 91 to 92 uV rms differential at x over the track at tt (84 to 85 uV at fast, 95 to 96 uV
   at slow), an SNR near 70 dB at full scale. This is an estimate from .noise of dac_core at code 0,
   not a periodic noise analysis, which ngspice does not have. The same block runs check that the
-  kit's rppd and the on switch give the 4kTR that their resistance predicts (ratios 1.0002 to
-  1.0003, and 1.012).
+  kit's rppd and the on switch give the 4kTR that their resistance predicts.
 - Full scale, the sum of the 19 cells' currents in the model's block runs: 4.00 to 4.09 mA at tt,
   4.00 to 4.11 mA at slow and 4.00 to 4.08 mA at fast over the three mismatch samples of each
   corner.
-- End-of-reset pedestal: each output sits 72 mV below gnd at tt, 32 mV at slow and 115 mV at fast
-  between the end of reset and the start of track (code steps, read 100 ps before each track gate
-  crosses mid-swing, by tools/plots.py from the CI run's steps folders). It moves by 14 to 29 mV
-  between samples and sides. Its common part appears as a constant offset. The part that differs
-  between the outputs is the residue that the code steps row reads, which sets that row's figure
-  at every corner (0.30, 0.45 and 0.16 LSB, against 0.10, 0.21 and 0.14 LSB for the mid-track
-  error).
 
 Curves
 ------
 
 tools/plots.py (``make plots``) draws these from run folders, and each title names its run. All
-of them but the layout come from the CI run of b1e73df.
+of them but the layout come from the CI run of 6a021fe.
 
 .. image:: plots/steps_tt.png
 .. image:: plots/sine_tt.png

@@ -346,6 +346,8 @@ each now:
      - Each line mended: R6 and R8 name what covers them, the design notes say where each
        figure comes from and give the three power-down currents with their runs, documents are
        cited by title, the fault comment gives the run-time reason, tb/run_sequencer.sh exits
-       non-zero on a reported failure, an unknown output or a missing figure, and each
+       non-zero on a reported failure, an unknown output or a missing figure (with
+       ``--figures``, which the sign-off's bench passes, only on a missing figure, so that a
+       failing bench reads as a failed row), and each
        dac_core guesses file carries the sha256 of the cells it was solved from.
      - tests/test_run_sequencer.py, tests/test_guesses.py

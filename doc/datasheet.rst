@@ -583,6 +583,11 @@ What the long record shows:
 - Only tt with no mismatch and tt sample 2 reach the 70 dBc that the project holds for the
   analog error on the 64-sample record. The slow runs fall 4 to 7 dB short of it.
 
+The analog-error spectra of tt, mismatch sample 1, below are drawn by ``tools/plots.py --long``
+from the same run folders. H5 folds to bin 1 and H3 to bin 103 on this record.
+
+.. image:: plots/long_tt.png
+
 Two earlier slow pairs gave no figure. 62625f1 stopped at 2580.5 ns, and at slow a track starts
 4.6 ns after its clk edge (3.9 ns at tt), so the last period area ended 0.13 ns after the run.
 9834ef7 ran on to 2583 ns, which let the track after the last code end inside the run, and the

@@ -142,6 +142,35 @@ def model_plot(folder, out, label):
     finish(figure, f"Model, long record, {label}", out)
 
 
+def analog_error(codes, areas):
+    """Areas less their least-squares line through the codes, as measure.spectrum.error_sfdr takes them."""
+    codes, areas = np.asarray(codes, dtype=float), np.asarray(areas, dtype=float)
+    slope, offset = np.polyfit(codes, areas, 1)
+    return areas - slope * codes - offset
+
+
+def long_plot(transistor, model, out, label):
+    """Analog-error spectra of the long sine record, transistors and model, against the fundamental."""
+    waves = load(transistor)
+    codes = bench.read_codes(ROOT / "benches/vectors/sine_long.codes")
+    samples = bench.coded_samples(waves, "xdut.xrz", codes, 3)
+    period = float(np.median(np.diff(bench.clock_edges(waves))))
+    areas = np.asarray(bench.period_areas(waves, samples, period))
+    model_codes, model_areas = blocks.read_record(Path(model) / "record.csv")
+    if not np.array_equal(np.asarray(samples.code), model_codes):
+        raise SystemExit(f"{transistor} and {model} hold different code records")
+    bins = np.arange(areas.size // 2 + 1)
+
+    figure, axis = plt.subplots(figsize=(8, 3.4), dpi=90)
+    for name, record, marker in (("transistors", areas, "o"), ("model", model_areas, "+")):
+        fundamental = np.abs(np.fft.rfft(record - record.mean())).max()
+        error = np.abs(np.fft.rfft(analog_error(model_codes, record)))
+        axis.plot(bins, 20 * np.log10(error / fundamental + 1e-12), marker, ms=3, label=name)
+    axis.set_ylim(-120, -40)
+    label_axis(axis, f"bin ({areas.size}-sample record, fin = 205/512 fs)", "analog error (dBc)", "lower right")
+    finish(figure, f"Long sine, analog error, {label}", out)
+
+
 def pedestal(folder):
     """Mean and spread of the end-of-reset level over both outputs, after the first three tracks."""
     levels = bench.pedestals(load(folder), "xdut.xrz", 3)
@@ -150,24 +179,36 @@ def pedestal(folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--steps", type=Path, required=True, help="run folder of the steps bench")
-    parser.add_argument("--sine", type=Path, required=True, help="run folder of the sine bench")
-    parser.add_argument("--steps-label", required=True, help="which run made the steps data, for the title")
-    parser.add_argument("--sine-label", required=True, help="which run made the sine data, for the title")
-    parser.add_argument("--linearity", type=Path, nargs="+", required=True, help="run folders of the static sweep's samples")
-    parser.add_argument("--wake", type=Path, required=True, help="run folder of the wake bench")
-    parser.add_argument("--label", required=True, help="which run made the static sweep and wake data, for the titles")
-    parser.add_argument("--model", type=Path, required=True, help="run folder of the model bench, whose record.csv is plotted")
+    parser.add_argument("--steps", type=Path, help="run folder of the steps bench")
+    parser.add_argument("--sine", type=Path, help="run folder of the sine bench")
+    parser.add_argument("--steps-label", help="which run made the steps data, for the title")
+    parser.add_argument("--sine-label", help="which run made the sine data, for the title")
+    parser.add_argument("--linearity", type=Path, nargs="+", help="run folders of the static sweep's samples")
+    parser.add_argument("--wake", type=Path, help="run folder of the wake bench")
+    parser.add_argument("--label", help="which run made the static sweep and wake data, for the titles")
+    parser.add_argument("--model", type=Path, help="run folder of the model bench, whose record.csv is plotted")
     parser.add_argument("--model-label", default="", help="which run made the model record, for the title")
     parser.add_argument("--pedestal", type=Path, nargs="*", default=[], help="run folders of the steps bench whose end-of-reset pedestal is printed")
+    parser.add_argument("--long", type=Path, nargs=2, metavar=("TRANSISTOR", "MODEL"),
+                        help="run folders of the long sine and of the model on the same record")
+    parser.add_argument("--long-label", default="", help="which runs made the long record, for the title")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
-    steps_plot(arguments.steps, arguments.out / "steps_tt.png", arguments.steps_label)
-    sine_plot(arguments.sine, arguments.out / "sine_tt.png", arguments.sine_label)
-    linearity_plot(arguments.linearity, arguments.out / "linearity_tt.png", arguments.label)
-    wake_plot(arguments.wake, arguments.out / "wake_tt.png", arguments.label)
-    model_plot(arguments.model, arguments.out / "model_tt.png", arguments.model_label)
+    sign_off = [arguments.steps, arguments.sine, arguments.steps_label, arguments.sine_label, arguments.linearity,
+                arguments.wake, arguments.label, arguments.model]
+    if any(value is not None for value in sign_off):
+        if any(value is None for value in sign_off):
+            parser.error("the sign-off plots need --steps, --sine, their labels, --linearity, --wake, --label and --model")
+        steps_plot(arguments.steps, arguments.out / "steps_tt.png", arguments.steps_label)
+        sine_plot(arguments.sine, arguments.out / "sine_tt.png", arguments.sine_label)
+        linearity_plot(arguments.linearity, arguments.out / "linearity_tt.png", arguments.label)
+        wake_plot(arguments.wake, arguments.out / "wake_tt.png", arguments.label)
+        model_plot(arguments.model, arguments.out / "model_tt.png", arguments.model_label)
+    elif arguments.long is None:
+        parser.error("nothing to plot: give the sign-off run folders or --long")
+    if arguments.long is not None:
+        long_plot(*arguments.long, arguments.out / "long_tt.png", arguments.long_label)
     for folder in arguments.pedestal:
         level, spread = pedestal(folder)
         print(f"pedestal {folder}: {level:.3f} V, spread {spread * 1e3:.1f} mV")

@@ -392,6 +392,12 @@ extracted) unless the line names the model.
 - Full scale, the sum of the 19 cells' currents in the model's block runs: 4.00 to 4.09 mA at tt,
   4.00 to 4.11 mA at slow and 4.00 to 4.08 mA at fast over the three mismatch samples of each
   corner.
+- End-of-reset pedestal: each output sits 72 mV below gnd at tt, 32 mV at slow and 115 mV at fast
+  between the end of reset and the start of track (code steps, read 100 ps before each track gate
+  crosses mid-swing, printed by tools/plots.py from the CI run's steps folders). It moves by 14 to
+  29 mV between samples and sides. Its common part appears as a constant offset. The part that
+  differs between the outputs is the residue that the code steps row reads, which sets that row's
+  figure at every corner (0.30, 0.45 and 0.16 LSB).
 
 Curves
 ------

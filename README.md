@@ -25,19 +25,20 @@ from dvdd (1.2 V).
 ## Results
 
 The figures below are from the `signoff run signoff/hairzdac.toml` and `signoff run
-signoff/rz_core.toml` that `.ci/run` made on a clean clone of commit b1e73df, with an empty HOME.
+signoff/rz_core.toml` that `.ci/run` made on a clean clone of commit 6a021fe, with an empty HOME.
 The transistor rows simulate the blocks as schematics with estimated wire loads, except rz_core,
-which is simulated from its extracted layout (capacitance only). `signoff/pending` lists every
-row not met, with its reason and best figure. That CI run ended in SIGNOFF OPEN for hairzdac.toml
-(six rows open, all listed in signoff/pending) and SIGNOFF PASS for rz_core.toml.
+which is simulated from its extracted layout (capacitance only). The model rows come from the
+Python model, fed by block runs of the same netlists. `signoff/pending` lists every row not met,
+with its reason and best figure. That CI run ended in SIGNOFF OPEN for hairzdac.toml (six rows
+open, all listed in signoff/pending) and SIGNOFF PASS for rz_core.toml.
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| sfdr, 4096 samples, worst of 3 samples | model | 55 dBc | 67.26 dBc | 67.28 dBc | 66.88 dBc |
-| model_agreement (2 samples) | model and transistors | 3 dB | 0.04, 0.18 dB | | |
+| sfdr, 4096 samples, worst of 3 samples | model | 55 dBc | 66.53 dBc | 61.49 dBc | 66.91 dBc |
+| model_agreement (2 samples) | model and transistors | 3 dB | 1.66, 0.32 dB | | |
 | inl, worst of 20 samples | transistors | 0.8 LSB | 0.198 LSB | | |
 | dnl, worst of 20 samples | transistors | 0.5 LSB | 0.183 LSB | | |
-| settle | transistors, extracted core | 1 LSB | 0.114 LSB | 0.172 LSB | 0.170 LSB |
+| settle | transistors, extracted core | 1 LSB | 0.092 LSB | 0.183 LSB | 0.137 LSB |
 | wake | transistors and sequencer RTL | 1 us | 0.616 us | 0.616 us | 0.615 us |
 | powerdown_current | transistors and routed sequencer | 10 uA | | | 9.40 uA |
 | power (2 samples) | transistors | 35 mW | 33.6, 33.3 mW | | |
@@ -48,41 +49,55 @@ row not met, with its reason and best figure. That CI run ended in SIGNOFF OPEN 
 | device_voltage_powerdown | transistors | 3.63 V | | | **3.6366 V, missed** |
 | vgs_spread (project row) | transistors | 50 mV | **64.3 mV** | **63.9 mV** | **53.1 mV** |
 | track_time (project row) | transistors | 2.25 ns | **2.189 ns** | **2.086 ns** | **2.241 ns** |
-| tail (project row) | transistors, extracted core | 0.04 LSB | **0.048 LSB** | 0.012 LSB | **0.087 LSB** |
+| tail (project row) | transistors, extracted core | 0.04 LSB | 0.028 LSB | 0.030 LSB | **0.055 LSB** |
 | error_sfdr (project row, 2 samples) | transistors | 70 dBc | **68.0, 66.9 dBc** | | |
-| full_scale_typical, full_scale (project rows) | transistors | 3.92 to 4.08 mA, 3.88 to 4.12 mA | 3.997 mA | 4.001 mA | 3.994 mA |
+| full_scale_typical, full_scale (project rows) | transistors | 3.92 to 4.08 mA, 3.88 to 4.12 mA | 3.996 mA | 4.001 mA | 3.993 mA |
 | sequencer_bench, sequencer_reset | RTL in Icarus | 0, 0 | 0 failures, 0 unknown outputs | | |
 | flow_violations, flow_slack_slow, flow_slack_fast | stock OpenROAD flow | 0, 0 ns, 0 ns | 0 violations, 0.0000 ns at slow and fast | | |
-| track_ron, drawn core alone | extracted layout | 20 to 40 ohm | 24.7 ohm | 24.1 ohm | 25.3 ohm |
+| track_ron, drawn core alone | extracted layout, bias schematic | 20 to 40 ohm | 26.3 ohm | 27.9 ohm | 25.8 ohm |
 
 - The sine bench's transistor SFDR from the area of each whole period is 59.78 and 59.84 dBc on
   mismatch samples 1 and 2 (60.34 and 60.15 dBc from mid-track samples), the model's on the same
-  record 59.83 and 60.03 dBc, and the ideal codes give 60.35 dBc.
+  record 58.12 and 59.52 dBc, and the ideal codes give 60.35 dBc. The model's analog error is 2.0
+  and 4.2 dB from the transistors', so the project row that would bound that gap at 3 dB is not
+  added (signoff/pending, error_sfdr_gap).
+- The model's sfdr misses the 62 dBc stretch goal at slow, sample 3 (61.49 dBc), where its analog
+  error comes above the quantisation.
 - The flow's setup slack reads 0.0000 ns because a clock-gate latch borrows time.
 - The swapped thermometer cell is caught by the function row, the falling-edge clock gate
   written as an AND gate by the sequencer bench, the slipped b3 weight by the sfdr row, and the
   short switch finger in the drawn core by LVS.
 - The missed rows are open (signoff/pending), with the reasons and attempts in the design notes.
+- `make sine-long` (outside CI) compares the model with a 512-sample transistor record at tt and
+  slow; the datasheet gives its table (Long sine record).
 
-The clean-clone `.ci/run` of b1e73df took 19 min 13 s (user time 116 minutes) and exited 0. The
-table below gives the wall time of each run in it, from the first to the last file of its run
-folder, with up to eight single-threaded runs on the machine's 8 cores:
+The clean-clone `.ci/run` of 6a021fe took 40.0 minutes (2398 s) and exited 0, above the
+30 minutes that CI aims at: `make test` took 19 s, `make layout` 5 s, `signoff run
+signoff/rz_core.toml` 31 s and `signoff run signoff/hairzdac.toml` 39.6 minutes, of which the
+rows took 24.8 minutes and the planted faults 14.7 minutes. The table below gives the wall time
+of each run in it, from the first to the last file of its run folder. The wake runs and eight of
+the model runs have their folders written in the first half minute, and each model run drives
+two ngspice processes side by side, so the machine's 8 cores were shared by more processes than
+cores until the model runs ended at about 7 minutes:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| steps | 1.3 min | 1.4 min | 1.4 min |
-| settle | 1.4 min | 1.6 min | 1.5 min |
-| wake | 4.2 min | 4.2 min | 3.8 min |
-| powerdown, with the routed sequencer | | | 3.0 min |
-| sine, each sample, with the model's block runs | 4.7 min | | |
-| linearity, each of 20 samples | 2.2 to 2.8 min | | |
-| model, each of 3 samples | 1.0 min | 1.3, 1.9 and 8.4 min | 1.0 to 1.1 min |
-| flow | 0.9 min (no corner) | | |
+| steps | 0.9 min | 1.1 min | 1.0 min |
+| settle, with its long reference holds | 3.5 min | 3.2 min | 3.4 min |
+| wake, run 1 us past release | 25.2 min | 25.2 min | 25.2 min |
+| powerdown, with the routed sequencer | | | 2.1 min |
+| sine, each sample, with the model's block runs | 9.2 to 9.3 min | | |
+| linearity, each of 20 samples | 2.3 to 3.6 min | | |
+| model, each of 3 samples | 6.7 to 6.8 min | 6.7, 7.2 and 15.4 min | 3.8 to 7.0 min |
+| flow | 0.7 min (no corner) | | |
 
-The rows took 13.6 minutes and the planted faults 5.3 minutes. At slow, mismatch sample 3, the
-model's block run finds no operating point on KLU and falls back to the Sparse deck, which is why
-it takes 8.4 minutes. Earlier CI runs took 25.7 to 47 minutes (32 min 40 s on 2ec69cf, with the
-wake runs at 7.4 minutes each).
+The wake runs set the rows' length. They took 8.6 to 9.5 minutes each in `signoff sim` of the
+wake bench on c30ab14, with the machine shared with other work, and 25.2 minutes here while they
+shared the cores with the model runs. The planted b3 weight slip reruns the nine model runs, two at a time.
+At slow, mismatch sample 3, the model's cell run finds no operating point on KLU and falls back
+to the Sparse deck, which is why it takes 15.4 minutes. The clean-clone run of b1e73df, before
+the model's stage runs, the long reference holds and the wake run past its window, took
+19.2 minutes.
 
 ![Code steps at tt](doc/plots/steps_tt.png)
 
@@ -94,13 +109,16 @@ wake runs at 7.4 minutes each).
 
 ![Model, 4096-sample record](doc/plots/model_tt.png)
 
+![Long sine record, analog error, transistors and model](doc/plots/long_tt.png)
+
 ![Drawn rz_core](doc/plots/rz_core_layout.png)
 
-`make plots` (tools/plots.py) draws the plots from run folders and names each run in its title
-(RUN for the sign-off run, SINE_RUN and MODEL_RUN for the sine and model records).
-All of them, the sine record with its model spectrum and the model's long record included, come
-from the CI run above. The layout picture is made by layout/plot.py from the GDS that
-`make layout` writes.
+`make plots` (tools/plots.py, 6 s) draws the plots from run folders and names each run in its
+title (RUN for the sign-off run, SINE_RUN and MODEL_RUN for the sine and model records).
+All of them, the sine record with its model spectrum and the model's 4096-sample record
+included, come from the CI run above. The long sine record's plot comes from the runs of
+`make sine-long` that the datasheet names (`tools/plots.py --long TRANSISTOR MODEL`). The layout
+picture is made by layout/plot.py from the GDS that `make layout` writes.
 
 Design failures met so far are in the design notes, the review findings in the design review,
 the block topologies and pins in the datasheet, the drawn core in its layout notes and the runs at
@@ -139,8 +157,8 @@ needs about 80 minutes (from those runs; the target has not been timed as a whol
 
     make sine-long
 
-Pass the tests (sequencer testbench in Icarus and the measurement code's tests, 17 s in the CI
-run below):
+Pass the tests (sequencer testbench in Icarus and the measurement code's tests, 19 s in the CI
+run of 6a021fe):
 
     make test
 
@@ -150,10 +168,23 @@ guesses were solved from:
 
     make guesses
 
+Print the headroom table of the datasheet from operating points of the dac_core schematic at
+code 255 (7 s):
+
+    make headroom
+
+Run the settle and rz_ron benches at the crossings of the specification's ranges, outside CI
+(4.4 minutes on 6a021fe's tree with the headroom decks beside it; it exits non-zero while a
+crossing misses a row, as three do today, listed in signoff/pending):
+
+    make crossings
+
 `.ci/run` installs the Python packages, builds the sequencer's co-simulation file, runs
 `make test`, draws the core (`make layout`) and then runs `signoff run` on every configuration in
-`signoff/`, side by side: hairzdac.toml (every transistor row, with rz_core simulated from its extracted layout)
-and rz_core.toml (DRC, LVS, extraction and the on-resistance row of the drawn core).
+`signoff/`, side by side: hairzdac.toml (every transistor row, with rz_core simulated from its
+extracted layout) and rz_core.toml (DRC, LVS, extraction and the on-resistance row of the drawn
+core). It took 40.0 minutes on a clean clone of 6a021fe. `make signoff` runs the first of those
+alone (39.6 minutes in that run).
 
 ## Layout of the tree
 

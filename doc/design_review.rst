@@ -302,7 +302,7 @@ each now:
        terms resolved above three standard errors (design notes, Model from the output stage's
        own transients). The model prints its analog-error SFDR with and without the reset
        error area.
-     - row sfdr (63.1 to 67.4 dBc over tt, slow and fast in ``signoff sim`` of 11191ca); the
+     - row sfdr (61.5 to 67.4 dBc over tt, slow and fast in the CI run of 6a021fe); the
        sine bench's model half prints model_error_sfdr_dbc and error_sfdr_gap_db, which is met
        at sample 1 (2.01 dB) and missed at sample 2 (4.18 dB), so the project row
        error_sfdr_gap is not added and stands in signoff/pending; ``make sine-long`` compares
@@ -336,8 +336,8 @@ each now:
      - low
      - The bench holds the bias cell and runs the track switch from its own bootstrap driver on
        vdrv_rz and vboot from the followers.
-     - row track_ron (26.3, 28.0 and 25.8 ohm at tt, slow and fast in ``signoff sim`` of
-       5be481a); the crossings at ss with bcs passives now run (28.6 ohm)
+     - row track_ron (26.3, 27.9 and 25.8 ohm at tt, slow and fast in the CI run of 6a021fe);
+       the crossing at ss with bcs passives now runs (28.6 ohm)
    * - S12
      - Stale review entries, "every figure from the schematic", citations by file name, "by
        hand", three figures for one power-down current, a false reason in the b3 fault's

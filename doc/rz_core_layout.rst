@@ -33,7 +33,9 @@ gnd is the only substrate net. Every port is labelled on its Metal3 track in the
 Results
 -------
 
-Figures from ``signoff run signoff/rz_core.toml`` on commit 3791c69 (extracted layout, capacitance only):
+Figures from ``signoff run signoff/rz_core.toml`` on commit 3791c69 (extracted layout, capacitance
+only), whose layout and rz_core schematic are unchanged since, except the on-resistance, which
+comes from the CI run of 6a021fe with the bench's own driver:
 
 ============================== ==========================================
 Check                          Result
@@ -42,17 +44,16 @@ DRC                            no violation
 LVS                            104 devices and 12 ports match
 Extracted wiring               1086 fF
 Area                           26,886 um2
-Track switch on-resistance     24.7 ohm (tt), 24.1 ohm (slow), 25.3 ohm (fast)
+Track switch on-resistance     26.3 ohm (tt), 27.9 ohm (slow), 25.8 ohm (fast)
 Planted fault (one finger off) caught by LVS
 ============================== ==========================================
 
 The on-resistance bench (benches/rz_ron.sp) holds outp at 0.4 V, returns x_p to gnd through
 100 ohm and reads the switch 6 ns after phi_t rises. The switch runs from its own bootstrap
 driver, and vdrv_rz and vboot come from the bias cell's followers (its schematic), wired as in
-dac_core. The followers sit 0.96 to 1.09 V under avdd. With that driver the bench reads 26.3 ohm
-at tt, 28.0 ohm at slow and 25.8 ohm at fast (``signoff sim`` of 5be481a). Until 5be481a the
-bench took vdrv and vboot from ideal sources at 0.9 V under avdd, and the table above still
-gives that bench's figures from the CI run of b1e73df.
+dac_core. The followers sit 0.96 to 1.09 V under avdd. Until 5be481a the bench took vdrv and
+vboot from ideal sources at 0.9 V under avdd, and read 24.7, 24.1 and 25.3 ohm at tt, slow and
+fast in the CI run of b1e73df.
 
 Wire loads
 ----------

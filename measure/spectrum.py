@@ -28,6 +28,14 @@ def sfdr(record, fundamental=None):
     return float(20 * np.log10(signal / spur))
 
 
+def analog_error(codes, record):
+    """The record less its least-squares straight line through the codes, which holds no quantisation."""
+    codes = np.asarray(codes, dtype=float)
+    record = np.asarray(record, dtype=float)
+    slope, intercept = fitting.line(codes, record)
+    return record - (slope * codes + intercept)
+
+
 def error_sfdr(codes, record, fundamental=None):
     """Fundamental of the record against the largest spur of its analog error.
 
@@ -38,8 +46,7 @@ def error_sfdr(codes, record, fundamental=None):
     record = np.asarray(record, dtype=float)
     if codes.shape != record.shape:
         raise ValueError(f"{codes.size} codes against {record.size} record samples")
-    slope, intercept = fitting.line(codes, record)
-    error = record - (slope * codes + intercept)
+    error = analog_error(codes, record)
 
     magnitude = np.abs(np.fft.rfft(record))[1:]
     if fundamental is None:
@@ -80,8 +87,7 @@ def error_harmonic(codes, record, order, fundamental=None, reference=None):
     if fundamental is None:
         fundamental = int(np.argmax(magnitude)) + 1
     harmonic = harmonic_bin(order, fundamental, record.size)
-    slope, intercept = fitting.line(codes, record)
-    error = np.abs(np.fft.rfft(record - (slope * codes + intercept)))[harmonic]
+    error = np.abs(np.fft.rfft(analog_error(codes, record)))[harmonic]
     if magnitude[fundamental - 1] == 0 or error == 0:
         raise ValueError("the reference has no fundamental or the error no harmonic to compare")
     return float(20 * np.log10(error / magnitude[fundamental - 1]))

@@ -626,13 +626,18 @@ def test_sine_known_answer(tmp_path, sine_codes):
     assert without["power_mw"] > 30
 
 
+def tone_bumps(edges, tone):
+    """Triangles 0.6 ns into each track whose areas are the tone, in LSB of period area."""
+    area_per_lsb = LSB * (2.35e-9 - 100e-12 + 50e-12)
+    return [(edge + 2.85e-9 + 0.6e-9, size * area_per_lsb / 0.2e-9, 0.2e-9) for edge, size in zip(edges, tone)]
+
+
 def test_sine_areas_see_track_error_that_mid_track_misses(tmp_path, sine_codes):
     # A code-dependent bump early in each track, over by mid-track, as a tone of 4 LSB of area.
     record = np.arange(64)
     tone = np.concatenate(([0.0, 0.0, 0.0], 4 * np.cos(2 * np.pi * 11 * record / 64)))
     waves, edges = transient(OFFSET + LSB * np.array(sine_codes, dtype=float))
-    area_per_lsb = LSB * (2.35e-9 - 100e-12 + 50e-12)
-    bumps = [(edge + 2.85e-9 + 0.6e-9, size * area_per_lsb / 0.2e-9, 0.2e-9) for edge, size in zip(edges, tone)]
+    bumps = tone_bumps(edges, tone)
     difference = waves["v(outp)"] - waves["v(outn)"] + triangles(waves["time"], 0.0, bumps)
     waves["v(outp)"], waves["v(outn)"] = 0.05 + difference / 2, 0.05 - difference / 2
     folder = folder_with(tmp_path, waves, sine_codes)
@@ -652,8 +657,7 @@ def test_sine_second_harmonic_of_each_output(tmp_path, sine_codes):
     record = np.arange(64)
     tone = np.concatenate(([0.0, 0.0, 0.0], 2 * np.cos(2 * np.pi * 14 * record / 64)))
     waves, edges = transient(OFFSET + LSB * np.array(sine_codes, dtype=float))
-    area_per_lsb = LSB * (2.35e-9 - 100e-12 + 50e-12)
-    bumps = [(edge + 2.85e-9 + 0.6e-9, size * area_per_lsb / 0.2e-9, 0.2e-9) for edge, size in zip(edges, tone)]
+    bumps = tone_bumps(edges, tone)
     waves["v(outp)"] = waves["v(outp)"] + triangles(waves["time"], 0.0, bumps)
     folder = folder_with(tmp_path, waves, sine_codes)
 

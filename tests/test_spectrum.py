@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.spectrum import best_sine_codes, error_harmonic, error_sfdr, harmonic_bin, sfdr
+from measure.spectrum import analog_error, best_sine_codes, error_harmonic, error_sfdr, harmonic_bin, sfdr
 
 N = np.arange(64)
 
@@ -132,3 +132,11 @@ def test_error_harmonic_of_one_output_against_the_difference():
 def test_error_harmonic_bad_inputs_fail(codes, record, order, reference):
     with pytest.raises(ValueError):
         error_harmonic(codes, record, order, None, reference)
+
+
+def test_analog_error_is_the_record_less_its_line():
+    # an error with no mean and no slope of its own, so the fitted line is the straight part exactly
+    codes = np.array([0, 10, 20, 30, 40])
+    error = np.array([1e-3, -1e-3, -1e-3, 1e-3, 0.0])
+    assert analog_error(codes, 0.5 + 2e-3 * codes + error) == pytest.approx(error, abs=1e-12)
+    assert analog_error(codes, 0.5 - 2e-3 * codes + error[::-1]) == pytest.approx(error[::-1], abs=1e-12)

@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure import bench, linearity, settling, timing  # noqa: E402
+from measure import bench, linearity, settling, spectrum, timing  # noqa: E402
 from model import blocks  # noqa: E402
 
 SWEEP_START = 1.3e-9  # s, as the linearity bench's post
@@ -59,8 +59,8 @@ def steps_plot(folder, out, label):
 
 
 def decibels(record):
-    spectrum = np.abs(np.fft.rfft(record - record.mean()))
-    return 20 * np.log10(spectrum / spectrum.max() + 1e-12)
+    magnitude = np.abs(np.fft.rfft(record - record.mean()))
+    return 20 * np.log10(magnitude / magnitude.max() + 1e-12)
 
 
 def sine_plot(folder, out, label):
@@ -142,13 +142,6 @@ def model_plot(folder, out, label):
     finish(figure, f"Model, long record, {label}", out)
 
 
-def analog_error(codes, areas):
-    """Areas less their least-squares line through the codes, as measure.spectrum.error_sfdr takes them."""
-    codes, areas = np.asarray(codes, dtype=float), np.asarray(areas, dtype=float)
-    slope, offset = np.polyfit(codes, areas, 1)
-    return areas - slope * codes - offset
-
-
 def long_plot(transistor, model, out, label):
     """Analog-error spectra of the long sine record, transistors and model, against the fundamental."""
     waves = load(transistor)
@@ -164,7 +157,7 @@ def long_plot(transistor, model, out, label):
     figure, axis = plt.subplots(figsize=(8, 3.4), dpi=90)
     for name, record, marker in (("transistors", areas, "o"), ("model", model_areas, "+")):
         fundamental = np.abs(np.fft.rfft(record - record.mean())).max()
-        error = np.abs(np.fft.rfft(analog_error(model_codes, record)))
+        error = np.abs(np.fft.rfft(spectrum.analog_error(model_codes, record)))
         axis.plot(bins, 20 * np.log10(error / fundamental + 1e-12), marker, ms=3, label=name)
     axis.set_ylim(-120, -40)
     label_axis(axis, f"bin ({areas.size}-sample record, fin = 205/512 fs)", "analog error (dBc)", "lower right")

@@ -460,9 +460,9 @@ each current cell, the NOR pair of the clock generator, the set and hold devices
 driver, and the cross-coupled enable level shifter in bias. The first three are rewritten every
 clock period. The level shifter follows bias_en once dvdd is up.
 
-Start-up from power-down is the wake row: 0.616 us at tt and slow and 0.615 us at fast, from
-``signoff sim`` of the wake bench with its settled level read after the 1 us window (transistors,
-schematic blocks, rz_core extracted). A supply ramp was not simulated. With avdd up and dvdd still at gnd, both
+Start-up from power-down is the wake row: 0.616 us at tt and slow and 0.615 us at fast in the CI
+run of 6a021fe, with the settled level read after the 1 us window (transistors, schematic blocks,
+rz_core extracted). A supply ramp was not simulated. With avdd up and dvdd still at gnd, both
 pull-downs of the enable level shifter are off and its state is not defined, so pd must be
 asserted while dvdd comes up.
 

@@ -1654,3 +1654,30 @@ from the random steps down to the sine's, for example one fitted on a record of 
 or with the level dependence of each term resolved. It was not built, and the row that would hold
 the model to the 64-sample analog error (error_sfdr_gap) stays out of the configuration and in
 signoff/pending.
+
+Sign-off runs after the model and reference changes
+---------------------------------------------------
+
+The first clean-clone CI run with the new model and references (8c62603) ended in SIGNOFF FAIL
+for both configurations. Both causes were in the project's own files.
+
+- The sequencer script had been made to exit non-zero when the testbench reports a failure, so
+  that ``make test`` fails with it. The sign-off runs the same script as the sequencer bench, so
+  under the planted clock-gate fault the bench gave no value instead of a failed row, and the
+  fault was not counted as caught. The sign-off now calls the script with ``--figures``, which
+  exits 0 once both figures are printed, and ``make test`` keeps the strict exit
+  (tests/test_run_sequencer.py covers both).
+- rz_ron had taken the bias cell as a library cell of signoff/rz_core.toml with no layout, so the
+  track_ron row held only on a schematic and the analog configuration failed its spec check.
+  ``signoff sim`` had printed the row as met, which hid this. The bench now includes the bias
+  schematic itself as a fixture, and the configuration holds the drawn core alone. The next CI
+  run (6a021fe) passed rz_core.toml with the same 26.3, 27.9 and 25.8 ohm.
+
+Two more failures of this change did not reach CI:
+
+- ``make bench-tt`` with ``--samples 1`` stopped at once, because ``signoff sim`` takes 0 or at
+  least 2 samples. It now takes 2.
+- The long sine deck at slow first stopped 0.13 ns before the last period area ended, and then
+  ran long enough for a track after the last code. Its stop time now lies between (datasheet,
+  Long sine record).
+

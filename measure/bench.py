@@ -11,6 +11,7 @@ from measure import netlist, rawfile, terminals, timing
 
 GATE_SWING = 0.5  # V, below this a gate or the clock never switched
 RESIDUE_ADVANCE = 100e-12  # s, residue read before the reset switch starts to turn off
+CONTINUOUS_POINTS = 100  # parts of a period in the continuous output record
 SUFFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9}
 
 
@@ -146,6 +147,20 @@ def window_areas(waves, samples, period, values):
     launches = clock_edges(waves)[samples.edge]
     starts = launches + float(np.median(samples.start - launches))
     return np.array([timing.average(time, values, start, start + period) * period for start in starts])
+
+
+def continuous_record(waves, samples, period, points=CONTINUOUS_POINTS):
+    """The differential output averaged over POINTS equal parts of each period, one row a sample.
+
+    The periods are the windows of period_areas, so the rows join into one stretch of whole periods.
+    """
+    if not period > 0 or points < 2:
+        raise ValueError(f"period {period:.4g} s in {points} parts cannot be sampled")
+    time = waves["time"]
+    launches = clock_edges(waves)[samples.edge]
+    first = launches[0] + float(np.median(samples.start - launches))
+    bounds = first + period * np.arange(len(samples.edge) * points + 1) / points
+    return timing.averages(time, differential(waves), bounds).reshape(len(samples.edge), points)
 
 
 def residues(waves, rz, samples):

@@ -111,3 +111,70 @@ def best_sine_codes(record=RECORD, cycles=CYCLES):
     figure = 20 * np.log10(signal / magnitude.max(axis=-1))
     best = np.unravel_index(np.argmax(figure), figure.shape)
     return codes[best].astype(int), float(figure[best])
+
+
+# CONTINUOUS OUTPUT
+
+PULSE_TAPS = 2  # periods of the fitted linear pulse response, from the period before its own
+
+
+def _continuous(codes, record):
+    codes = np.asarray(codes, dtype=float)
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 2 or record.shape[0] != codes.size or record.shape[1] < 2:
+        raise ValueError(f"record of shape {record.shape} is not one row of at least 2 points for each of {codes.size} codes")
+    if codes.size < 8 or not np.all(np.isfinite(record)):
+        raise ValueError("record must hold at least 8 periods of finite values")
+    return codes, record
+
+
+def continuous_magnitude(record):
+    """Magnitudes of the periodic record, one row a period, at bins 0 to half the period count."""
+    flat = np.asarray(record, dtype=float).ravel()
+    return np.abs(np.fft.rfft(flat))[:record.shape[0] // 2 + 1]
+
+
+def pulse_residual(codes, record, taps=PULSE_TAPS):
+    """The record less its least-squares linear response to the codes.
+
+    A code is launched in the period before its own row, so each point of the period is fitted
+    on its own as an offset plus the next code, the current one and TAPS - 2 earlier ones, taken
+    cyclically: the record must be one period of a steady periodic run. The fitted response holds
+    the codes' quantisation, so the residual holds none. Two taps take the fundamental whatever
+    its phase at each point. Three or more can also null it, and then take the part of a spur that
+    the codes' quantisation shares at its bin (0.5 dB of a tone at -30 dBc on the 64-sample record).
+    """
+    codes, record = _continuous(codes, record)
+    if not 2 <= taps < codes.size // 2:
+        raise ValueError(f"{taps} taps for {codes.size} periods")
+    design = np.column_stack([np.ones(codes.size)] + [np.roll(codes, lag) for lag in range(-1, taps - 1)])
+    weights, *_ = np.linalg.lstsq(design, record, rcond=None)
+    return record - design @ weights
+
+
+def continuous_figures(codes, record, fundamental=None, taps=PULSE_TAPS):
+    """SFDR of the continuous output, and of its pulse residual, with the residual's third harmonic.
+
+    Record holds one row for each code, the output averaged over equal parts of its period, over
+    a whole number of periods of a coherent record. Bins run from 1 to half the period count
+    (Nyquist of the sample rate); the residual's own fundamental bin is a gain error and is left
+    out with DC.
+    """
+    codes, record = _continuous(codes, record)
+    magnitude = continuous_magnitude(record)[1:]
+    if fundamental is None:
+        fundamental = int(np.argmax(magnitude)) + 1
+    if not 1 <= fundamental <= len(magnitude):
+        raise ValueError(f"fundamental bin {fundamental} is outside 1 to {len(magnitude)}")
+    signal = magnitude[fundamental - 1]
+    spurs = np.delete(magnitude, fundamental - 1)
+    error = continuous_magnitude(pulse_residual(codes, record, taps))[1:]
+    error_spurs = np.delete(error, fundamental - 1)
+    third = error[harmonic_bin(3, fundamental, codes.size) - 1]
+    if signal == 0 or spurs.max() == 0 or error_spurs.max() == 0 or third == 0:
+        raise ValueError("the output has no fundamental, or it or its residual has no spur to compare")
+    others = np.arange(1, len(magnitude) + 1) != fundamental
+    return {"output_sfdr_dbc": float(20 * np.log10(signal / spurs.max())),
+            "output_error_sfdr_dbc": float(20 * np.log10(signal / error_spurs.max())),
+            "output_error_spur_bin": float(np.arange(1, len(magnitude) + 1)[others][np.argmax(error_spurs)]),
+            "output_error_h3_dbc": float(20 * np.log10(third / signal))}

@@ -80,6 +80,28 @@ def average(time, values, start, stop):
     return float(np.trapezoid(levels, points) / (stop - start))
 
 
+def averages(time, values, bounds):
+    """Time average between each pair of neighbouring bounds, exact for the piecewise-linear waveform."""
+    bounds = np.asarray(bounds, dtype=float)
+    slack = 1e-9 * (bounds[-1] - bounds[0]) if bounds.size else 0.0
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise ValueError("bounds must rise, at least two of them")
+    if bounds[0] < time[0] - slack or bounds[-1] > time[-1] + slack:
+        raise ValueError(f"bounds {bounds[0]:.4g} to {bounds[-1]:.4g} s are not inside the run")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("waveform values that are not finite")
+    bounds = np.clip(bounds, time[0], time[-1])
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+
+    # integral up to each bound: whole steps, then the part of the step that holds it
+    step = np.clip(np.searchsorted(time, bounds, side="right") - 1, 0, len(time) - 2)
+    width = time[step + 1] - time[step]
+    into = bounds - time[step]
+    slope = (values[step + 1] - values[step]) / width
+    total = integral[step] + values[step] * into + 0.5 * slope * into ** 2
+    return np.diff(total) / np.diff(bounds)
+
+
 def excursion(time, values, start, stop):
     """Largest departure, either way, from the level at start over [start, stop]."""
     if not (start < stop and time[0] <= start and stop <= time[-1]):

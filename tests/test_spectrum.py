@@ -140,3 +140,106 @@ def test_analog_error_is_the_record_less_its_line():
     error = np.array([1e-3, -1e-3, -1e-3, 1e-3, 0.0])
     assert analog_error(codes, 0.5 + 2e-3 * codes + error) == pytest.approx(error, abs=1e-12)
     assert analog_error(codes, 0.5 - 2e-3 * codes + error[::-1]) == pytest.approx(error[::-1], abs=1e-12)
+
+
+# CONTINUOUS OUTPUT
+
+from measure.spectrum import continuous_figures, pulse_residual  # noqa: E402
+
+POINTS = 20
+CODES = best_sine_codes()[0].astype(float)
+
+
+def pulse_train(codes, pulse):
+    """Each code times a pulse that starts a period before its own row, summed, one row a period."""
+    taps = pulse.reshape(-1, POINTS)
+    return sum(np.outer(np.roll(codes, lag - 1), taps[lag]) for lag in range(len(taps)))
+
+
+# a precursor late in the period before (the code's steering seen through the reset), then half a
+# period of track with a settling edge and a small reset tail
+PHASE = np.arange(POINTS) / POINTS
+PULSE = np.concatenate([np.where(PHASE > 0.7, 0.04 * np.sin(np.pi * (PHASE - 0.7) / 0.3), 0.0),
+                        np.where(PHASE < 0.5, 1 - np.exp(-PHASE / 0.05), -0.02)])
+OWN = PULSE[POINTS:]
+
+
+def tone(bin_, level, shape=None):
+    """A tone at BIN in the sample sequence, held in each period with SHAPE, LEVEL codes in size."""
+    shape = OWN if shape is None else shape
+    return np.outer(level * np.cos(2 * np.pi * bin_ * N / 64 + 0.4), shape)
+
+
+def gain(shape, bin_):
+    """Magnitude of the transform of a pulse SHAPE (one or more periods) at BIN of the 64-period record."""
+    return abs(np.sum(shape * np.exp(-2j * np.pi * bin_ * np.arange(shape.size) / (64 * POINTS))))
+
+
+def relative(level, bin_):
+    """A tone of LEVEL codes at BIN in the pulse's own period, against the codes' fundamental through the pulse."""
+    return 20 * np.log10(level * 32 * gain(OWN, bin_) / (abs(np.fft.rfft(CODES)[25]) * gain(PULSE, 25)))
+
+
+def test_linear_pulse_train_has_no_spur():
+    record = 0.01 + 2e-3 * pulse_train(CODES, PULSE)
+    figures = continuous_figures(CODES, record)
+    # the codes' quantisation is in the output and nowhere in its residual
+    assert 55 < figures["output_sfdr_dbc"] < 62
+    assert figures["output_error_sfdr_dbc"] > 200
+    assert figures["output_error_h3_dbc"] < -200
+
+
+def test_third_harmonic_reads_back_at_its_level_and_bin():
+    # 0.2 LSB against a fundamental of about 127 LSB, about -56 dBc
+    record = 2e-3 * (pulse_train(CODES, PULSE) + tone(11, 0.2))
+    figures = continuous_figures(CODES, record, 25)
+    expected = relative(0.2, 11)
+    assert -57 < expected < -55
+    assert figures["output_error_h3_dbc"] == pytest.approx(expected, abs=0.05)
+    assert figures["output_error_sfdr_dbc"] == pytest.approx(-expected, abs=0.05)
+    assert figures["output_error_spur_bin"] == 11
+
+
+@pytest.mark.parametrize("levels", [(0.2, 0.05), (0.05, 0.2)])
+def test_largest_residual_spur_wins_in_either_order(levels):
+    record = 2e-3 * (pulse_train(CODES, PULSE) + tone(11, levels[0]) + tone(17, levels[1]))
+    figures = continuous_figures(CODES, record, 25)
+    worst = max(relative(levels[0], 11), relative(levels[1], 17))
+    assert figures["output_error_sfdr_dbc"] == pytest.approx(-worst, abs=0.05)
+    assert figures["output_error_spur_bin"] == (11 if levels[0] > levels[1] else 17)
+    assert figures["output_error_h3_dbc"] == pytest.approx(relative(levels[0], 11), abs=0.1)
+
+
+def test_charge_moved_within_the_period_is_a_spur():
+    # the same charge in every period, arriving later for larger codes: period areas see nothing
+    late = np.outer(((CODES - 127.5) / 127.5) ** 2, np.sin(2 * np.pi * PHASE))
+    record = 2e-3 * (pulse_train(CODES, PULSE) + 2.0 * late)
+    assert np.allclose(late.sum(axis=1), 0)
+    assert continuous_figures(CODES, record, 25)["output_error_sfdr_dbc"] < 70
+
+
+def test_residual_removes_the_linear_response_only():
+    record = pulse_train(CODES, PULSE) + tone(11, 0.3)
+    residual = pulse_residual(CODES, record)
+    assert np.abs(residual).max() == pytest.approx(0.3 * np.abs(OWN).max(), rel=0.02)
+    assert np.abs(pulse_residual(CODES, pulse_train(CODES, PULSE))).max() < 1e-9
+
+
+@pytest.mark.parametrize("codes, record, fundamental", [
+    (CODES, pulse_train(CODES, PULSE)[:60], None),
+    (CODES, pulse_train(CODES, PULSE).ravel(), None),
+    (CODES, np.where(np.arange(64)[:, None] == 3, np.nan, pulse_train(CODES, PULSE)), None),
+    (CODES, pulse_train(CODES, PULSE), 40),
+    (CODES, pulse_train(CODES, PULSE)[:, :1], None),
+    (CODES[:4], pulse_train(CODES, PULSE)[:4], None),
+])
+def test_garbled_continuous_records_fail(codes, record, fundamental):
+    with pytest.raises(ValueError):
+        continuous_figures(codes, record, fundamental)
+
+
+def test_too_many_taps_fail():
+    with pytest.raises(ValueError):
+        pulse_residual(CODES, pulse_train(CODES, PULSE), taps=40)
+    with pytest.raises(ValueError):
+        pulse_residual(CODES, pulse_train(CODES, PULSE), taps=1)

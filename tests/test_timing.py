@@ -97,3 +97,32 @@ def test_excursion_either_way():
         timing.excursion(TIME, drop, 8.0, 4.0)
     with pytest.raises(ValueError):
         timing.excursion(TIME, drop, 2.0, 30.0)
+
+
+def test_averages_exact_between_unequal_steps():
+    # a ramp of 2 per s from 0 to 3 s, then flat, on uneven time steps
+    time = np.array([0.0, 0.4, 1.5, 3.0, 3.1, 6.0])
+    values = np.array([0.0, 0.8, 3.0, 6.0, 6.0, 6.0])
+    averages = timing.averages(time, values, [0.2, 1.0, 2.5, 5.0])
+    # 0.2 to 1: 0.4 to 2.0, mean 1.2; 1 to 2.5: 2 to 5, mean 3.5; 2.5 to 5: half a second of ramp then flat at 6
+    assert averages == pytest.approx([1.2, 3.5, 5.9])
+
+
+def test_averages_match_the_trapezoid_average():
+    wave = np.interp(TIME, [0, 3, 7, 20], [0, 2, -1, 1])
+    bounds = np.linspace(0.5, 19.5, 8)
+    expected = [timing.average(TIME, wave, start, stop) for start, stop in zip(bounds[:-1], bounds[1:])]
+    assert timing.averages(TIME, wave, bounds) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("bounds", [[1.0], [2.0, 1.0], [1.0, 1.0, 2.0], [-1.0, 2.0], [1.0, 21.0]])
+def test_averages_bad_bounds_fail(bounds):
+    wave = np.interp(TIME, [0, 20], [0, 10])
+    with pytest.raises(ValueError):
+        timing.averages(TIME, wave, bounds)
+
+
+def test_averages_of_a_garbled_wave_fail():
+    wave = np.where(TIME > 5, np.nan, 1.0)
+    with pytest.raises(ValueError):
+        timing.averages(TIME, wave, [1.0, 2.0])

@@ -55,7 +55,7 @@ xln outn 0 cap_cmim w=18.26u l=18.26u
 save v(outp) v(outn) v(clk) v(xdut.xrz.gtp) v(xdut.xrz.grp) v(avdd_src) v(dvdd_src) i(vavdd) i(vdvdd)
 * The stop falls after the last period area at slow (a track starts 3.9 ns after its clk edge at
 * tt, 4.6 ns at slow) and before the next track ends at tt, which the post would take for a code.
-tran 50p 2581.2n
+tran 50p 2686.2n
 write bench.raw
 .endc
 .end

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -6,6 +7,7 @@ from measure import bench, timing
 
 STEP = 5e-12  # s, grid of the aligned Vgs
 VTH_RANGE = (0.2, 1.2)  # V, a replica threshold outside it is a wrong vector
+STEER_FRACTION = 0.3  # of a steering gate's swing; the off gate rides on vdrv's ripple, up to a fifth of it
 SWITCHES = {  # gate inside rz_core, source node beside rz_core, phase
     "track_p": ("gtp", "outp", "track"),
     "reset_p": ("grp", "y_p", "reset"),
@@ -135,7 +137,43 @@ def latch_margins(time, latch, starts, stops):
     return np.array(before), np.array(after)
 
 
+def steering_margins(time, gates, starts, stops, ends):
+    """For each track, from both track switches below Vth to the first steering gate leaving its level.
+
+    A gate leaves its level when it moves by STEER_FRACTION of its swing from its value at
+    conduction start. Each search runs to the track's end of period (the next conduction start),
+    and a track after which no gate moves has no margin. A gate that moves during the track
+    gives a negative margin.
+    """
+    if not gates:
+        raise ValueError("no steering gate to read")
+    margins = []
+    for start, stop, end in zip(starts, stops, ends):
+        inside = (time >= start) & (time <= end)
+        moves = []
+        for gate in gates:
+            low, high = timing.swing(gate, bench.GATE_SWING)
+            level = timing.sample(time, gate, [start])[0]
+            away = np.nonzero(inside & (np.abs(gate - level) > STEER_FRACTION * (high - low)))[0]
+            if len(away):
+                moves.append(time[away[0]])
+        if moves:
+            margins.append(min(moves) - stop)
+    if not margins:
+        raise ValueError("no steering gate moved after any track")
+    return np.array(margins)
+
+
 # BENCH
+
+def steering_gates(waves, parent):
+    """Both steering gates of every current cell (instances xt and xb) under PARENT."""
+    pattern = re.compile(rf"v\({re.escape(parent + '.') if parent else ''}x[tb]\d+\.g[pn]\)")
+    names = sorted(name for name in waves if pattern.fullmatch(name))
+    if not names:
+        raise KeyError(f"no steering gate of a current cell under {parent or 'the top'} is in the waveforms")
+    return [waves[name] for name in names]
+
 
 def threshold(waves, vector):
     # ngspice writes a saved device parameter as a voltage vector
@@ -207,8 +245,10 @@ def measure(waves, rz, samples, vth_vector):
     stops = np.array([max(fall[fall > start][0] for fall in falls) for start in starts])
     latch = bench.voltage(waves, f"{parent}.phi_l" if parent else "phi_l")
     closed, opened = latch_margins(time, latch, starts, stops)
-    words.append(f"phi_l falls at least {closed.min() * 1e12:.0f} ps before a track switch conducts and rises at least "
-                 f"{opened.min() * 1e12:.0f} ps after both are below threshold")
+    steering = steering_margins(time, steering_gates(waves, parent), starts, stops, np.append(starts[1:], time[-1]))
+    words.append(f"phi_l falls at least {closed.min() * 1e12:.0f} ps before a track switch conducts and rises "
+                 f"{opened.min() * 1e12:+.0f} ps from both being below threshold; the first steering gate moves at least "
+                 f"{steering.min() * 1e12:.0f} ps after both are below threshold")
 
     figures = {
         "vgs_spread_mv": spreads[worst][0] * 1e3,
@@ -217,6 +257,6 @@ def measure(waves, rz, samples, vth_vector):
         "reset_phase_ns": reset_time * 1e9,
         "nonoverlap_ps": min(gaps) * 1e12,
         "turn_on_spread_ps": max(turn_on.values()) * 1e12,
-        "latch_margin_ps": float(min(closed.min(), opened.min())) * 1e12,
+        "steering_margin_ps": float(steering.min()) * 1e12,
     }
     return figures, words

@@ -12,7 +12,7 @@ import pytest
 
 from measure import netlist as spice, rawfile
 from model import blocks, equations
-from test_posts import assert_fails, folder_with, run_post, sine_codes, transient, OFFSET, LSB  # noqa: F401
+from test_posts import assert_fails, folder_with, run_post, sine_codes, transient, LSB, OFFSET, WARM_UP  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -65,8 +65,8 @@ def whole_circuit_currents(folder, netlist, seed):
                         f".include {ROOT}/cells/dac_core.spice")
     deck = deck.replace(".include guesses/", f".include {netlist.parent}/").replace("$ROOT", str(ROOT))
     saved = " ".join(blocks.source_current(cell) for cell in COMPARED)
-    assert "tran 50p 340.5n" in deck and "\nsave " in deck
-    deck = deck.replace("tran 50p 340.5n", "tran 50p 0.8n").replace("\nsave ", f"\nsave {saved} ")
+    assert "tran 50p 445.5n" in deck and "\nsave " in deck
+    deck = deck.replace("tran 50p 445.5n", "tran 50p 0.8n").replace("\nsave ", f"\nsave {saved} ")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sine.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "sine.sp"], cwd=folder, capture_output=True, text=True)
@@ -143,7 +143,7 @@ def test_sine_model_half_prints_both_gaps(tmp_path, monkeypatch, capsys, sine_co
     # a 4 LSB tone in the transistor record against a thermometer cell off by 1 or 24 LSB in the
     # model, so the model's analog error lies above the record's in one case and below in the other
     record = np.arange(64)
-    tone = np.concatenate(([0.0, 0.0, 0.0], 4 * np.cos(2 * np.pi * 11 * record / 64)))
+    tone = np.concatenate((np.zeros(WARM_UP), 4 * np.cos(2 * np.pi * 11 * record / 64)))
     waves, _ = transient(OFFSET + LSB * (np.array(sine_codes, dtype=float) + tone))
     folder = folder_with(tmp_path, waves, sine_codes)
     (folder / "run.sp").write_text("* sine\n.lib models.lib mos_tt_mismatch\n.temp 27\n.include cells.spice\n")
@@ -153,11 +153,11 @@ def test_sine_model_half_prints_both_gaps(tmp_path, monkeypatch, capsys, sine_co
     model = stub_model(units)
     details = blocks.Details(None, None, None, (1e-13, 5e-14))
     monkeypatch.setattr(blocks, "measure", lambda setting, lowest: (model, details))
-    sine_post().measure(argparse.Namespace(codes=str(tmp_path / "bench.codes"), rz="xdut.xrz", skip=3, model=True))
+    sine_post().measure(argparse.Namespace(codes=str(tmp_path / "bench.codes"), rz="xdut.xrz", skip=WARM_UP, model=True))
     figures = {name: float(value) for name, value in
                re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE)}
 
-    codes = np.array(sine_codes[3:])
+    codes = np.array(sine_codes[WARM_UP:])
     expected = equations.error_sfdr(codes, model)
     assert figures["model_error_sfdr_dbc"] == pytest.approx(expected, abs=1e-4)
     assert (expected > figures["error_sfdr_dbc"]) == (units == 15.0)

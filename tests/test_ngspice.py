@@ -126,7 +126,7 @@ def test_vectors_read_by_d_source(tmp_path):
                   f"a_{name}_bridge [{digital}] [{analog}] bridge"]
         lines += [f"r_{name}_{pin} {name}_v{pin} 0 1k" for pin in PINS]
     lines += [".model bridge dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)",
-              ".control", "set num_threads=1", "tran 20p 340n", "write vectors.raw", ".endc", ".end"]
+              ".control", "set num_threads=1", "tran 20p 445n", "write vectors.raw", ".endc", ".end"]
     (tmp_path / "vectors.sp").write_text("\n".join(lines) + "\n")
     simulate(tmp_path, "vectors.sp")
     waves = rawfile.read(tmp_path / "vectors.raw")

@@ -44,6 +44,21 @@ def triangles(time, base, features):
     return wave
 
 
+def steering(time, edges, targets, track_edges, side):
+    """Steering gate of the cell that the upper half of the codes turns on, 1.0 ns after the clk edge
+    that launches each code, 50 ps edges between 1.0 and 2.0 V (low is on)."""
+    upper = [target > OFFSET + LSB * 127.5 for target in targets]
+    on = [(edges[k] + 1e-9, high) for k, high in zip(track_edges, upper)]
+    points, levels = [time[0]], [1.0 if (on[0][1] == (side == "p")) else 2.0]
+    for when, high in on[1:]:
+        level = 1.0 if high == (side == "p") else 2.0
+        points += [when, when + 50e-12]
+        levels += [levels[-1], level]
+    points.append(time[-1])
+    levels.append(levels[-1])
+    return np.interp(time, points, levels)
+
+
 def transient(targets, track_edges=None, bumps=None, vlow=(), extra_edges=1, tail=2.95e-9):
     """Waveforms of a run with one track per target, each started 2.85 ns after its clk edge."""
     count = len(targets)
@@ -81,6 +96,8 @@ def transient(targets, track_edges=None, bumps=None, vlow=(), extra_edges=1, tai
         "v(xdut.y_p)": np.zeros_like(time),
         "v(xdut.y_n)": np.zeros_like(time),
         "v(xdut.phi_l)": pulses(time, [(edge + 0.45e-9, edge + 2.7e-9) for edge in edges], 1.2),
+        "v(xdut.xt0.gp)": steering(time, edges, targets, track_edges, "p"),
+        "v(xdut.xt0.gn)": steering(time, edges, targets, track_edges, "n"),
         "@n.xvth.nsg13_hv_nmos[vth]": np.full_like(time, 0.6),
         "v(xdut.xrz.x)": np.full_like(time, 0.3),
         "v(xdut.xrz.y)": triangles(time, 0.0, [(STRESS_TIME, -0.3, 0.2e-9)]),
@@ -189,8 +206,11 @@ def test_steps_known_answer(tmp_path):
     assert figures["track_phase_ns"] == pytest.approx(2.35, abs=1e-3)
     assert figures["reset_phase_ns"] == pytest.approx(2.425, abs=1e-3)
     assert figures["track_time_ns"] == pytest.approx(2.35, abs=1e-3)
-    # phi_l crosses mid-swing 25 ps into its fall at 2.7 ns, and a track conducts 13 ps into its rise at 2.85 ns
-    assert figures["latch_margin_ps"] == pytest.approx(138, abs=1.5)
+    # the steering gate swaps 1.0 ns after a clk edge and is 30% through its swing 15 ps later; the
+    # last track switch below threshold is the n side at full scale, its source near -0.33 V, about
+    # 0.24 ns after the edge
+    assert figures["steering_margin_ps"] == pytest.approx(775, abs=10)
+    assert "phi_l falls at least 137 ps before a track switch conducts" in process.stdout
     assert figures["vgs_spread_mv"] > 300
     # every gate rises at the same time after its clk edge, and the synthetic output has moved
     # towards its code by about 1 ps worth before a track's Vgs reaches the threshold
@@ -580,6 +600,8 @@ def test_powerdown_bad_window_fails(tmp_path):
 
 # SINE
 
+WARM_UP = 24
+
 @pytest.fixture(scope="module")
 def sine_codes(tmp_path_factory):
     folder = tmp_path_factory.mktemp("vectors")
@@ -590,34 +612,46 @@ def sine_codes(tmp_path_factory):
 
 
 def test_sine_vector_is_periodic(sine_codes):
+    # the searched record, turned so that the run starts on code 19, after its own last 24 codes
     codes, figure = spectrum.best_sine_codes()
-    assert sine_codes == list(codes[-3:]) + list(codes)
+    record = sine_codes[WARM_UP:]
+    turn = record.index(int(codes[0]))
+    assert record[turn:] + record[:turn] == list(codes)
+    assert sine_codes[:WARM_UP] == record[-WARM_UP:]
+    assert sine_codes[0] == 19
 
 
 def test_sine_known_answer(tmp_path, sine_codes):
     record = np.arange(64)
     tone = 4 * np.cos(2 * np.pi * 11 * record / 64)
-    errors = np.concatenate(([20.0, -20.0, 20.0], tone))
+    errors = np.concatenate((20.0 * (-1.0) ** np.arange(WARM_UP), tone))
     waves, edges = transient(OFFSET + LSB * (np.array(sine_codes) + errors))
     time = waves["time"]
-    inside = (time > edges[3] + 2.8e-9) & (time < edges[66] + 7.9e-9)
-    burst = (time > edges[66] + 6e-9) & (time < edges[66] + 7e-9)
+    inside = (time > edges[WARM_UP] + 2.8e-9) & (time < edges[WARM_UP + 63] + 7.9e-9)
+    burst = (time > edges[WARM_UP + 63] + 6e-9) & (time < edges[WARM_UP + 63] + 7e-9)
     waves["i(vavdd)"] = np.where(inside, np.where(burst, -20e-3, -7.6e-3), -50e-3)
     waves["i(vdvdd)"] = np.where(inside, -0.4e-3, -50e-3)
     folder = folder_with(tmp_path, waves, sine_codes)
 
     arguments = ["--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz"]
-    code, figures, process = run_post("sine.py", folder, *arguments, "--skip", "3")
+    code, figures, process = run_post("sine.py", folder, *arguments, "--skip", str(WARM_UP))
     assert code == 0, process.stderr
-    amplitude = 2 * np.abs(np.fft.rfft(sine_codes[3:]))[25] / 64
+    amplitude = 2 * np.abs(np.fft.rfft(sine_codes[WARM_UP:]))[25] / 64
     assert figures["sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
     assert figures["midtrack_sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
     assert figures["error_sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
     assert figures["ideal_sfdr_dbc"] == pytest.approx(spectrum.best_sine_codes()[1], abs=1e-4)
+    # the tone rides on every track, so the continuous output's residual holds it alone, through the
+    # track's 2.35 ns pulse, whose sinc is 0.39 dB higher at bin 11 (34 MHz) than at bin 25 (78 MHz)
+    pulse = np.sinc(11 / 64 * 200e6 * 2.35e-9) / np.sinc(25 / 64 * 200e6 * 2.35e-9)
+    assert figures["output_error_sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4 / pulse), abs=0.1)
+    assert figures["output_error_h3_dbc"] == pytest.approx(-20 * np.log10(amplitude / 4 / pulse), abs=0.1)
+    assert figures["output_error_spur_bin"] == 11
+    assert figures["output_sfdr_dbc"] == pytest.approx(figures["sfdr_dbc"], abs=0.5)
     # the last period carries 12.4 mA more for 1 ns of the 320 ns record
     assert figures["power_mw"] == pytest.approx(3.3 * (7.6 + 12.4 / 320) + 1.2 * 0.4, rel=1e-4)
-    slope, intercept = np.polyfit(sine_codes[3:], tone + sine_codes[3:], 1)
-    expected = np.max(np.abs(tone + sine_codes[3:] - slope * np.array(sine_codes[3:]) - intercept)) / slope
+    slope, intercept = np.polyfit(sine_codes[WARM_UP:], tone + sine_codes[WARM_UP:], 1)
+    expected = np.max(np.abs(tone + sine_codes[WARM_UP:] - slope * np.array(sine_codes[WARM_UP:]) - intercept)) / slope
     assert figures["sample_error_lsb"] == pytest.approx(expected, abs=0.01)
 
     code, without, process = run_post("sine.py", folder, *arguments)
@@ -635,36 +669,58 @@ def tone_bumps(edges, tone):
 def test_sine_areas_see_track_error_that_mid_track_misses(tmp_path, sine_codes):
     # A code-dependent bump early in each track, over by mid-track, as a tone of 4 LSB of area.
     record = np.arange(64)
-    tone = np.concatenate(([0.0, 0.0, 0.0], 4 * np.cos(2 * np.pi * 11 * record / 64)))
+    tone = np.concatenate((np.zeros(WARM_UP), 4 * np.cos(2 * np.pi * 11 * record / 64)))
     waves, edges = transient(OFFSET + LSB * np.array(sine_codes, dtype=float))
     bumps = tone_bumps(edges, tone)
     difference = waves["v(outp)"] - waves["v(outn)"] + triangles(waves["time"], 0.0, bumps)
     waves["v(outp)"], waves["v(outn)"] = 0.05 + difference / 2, 0.05 - difference / 2
     folder = folder_with(tmp_path, waves, sine_codes)
 
-    arguments = ["--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", "3"]
+    arguments = ["--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", str(WARM_UP)]
     code, figures, process = run_post("sine.py", folder, *arguments)
     assert code == 0, process.stderr
-    amplitude = 2 * np.abs(np.fft.rfft(sine_codes[3:]))[25] / 64
+    amplitude = 2 * np.abs(np.fft.rfft(sine_codes[WARM_UP:]))[25] / 64
     assert figures["sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
     assert figures["midtrack_sfdr_dbc"] == pytest.approx(figures["ideal_sfdr_dbc"], abs=0.01)
     # the areas' error is the tone alone, while the mid-track samples carry none of it
     assert figures["error_sfdr_dbc"] == pytest.approx(20 * np.log10(amplitude / 4), abs=0.3)
 
 
+def test_sine_charge_moved_within_the_period(tmp_path, sine_codes):
+    # a bump early in each track and an equal dip late in it, both following a 4 LSB tone: each
+    # period keeps its area, so only the continuous output sees the tone
+    record = np.arange(64)
+    tone = np.concatenate((np.zeros(WARM_UP), 4 * np.cos(2 * np.pi * 11 * record / 64)))
+    waves, edges = transient(OFFSET + LSB * np.array(sine_codes, dtype=float))
+    early, late = tone_bumps(edges, tone), tone_bumps(np.array(edges) + 1.2e-9, -tone)
+    difference = waves["v(outp)"] - waves["v(outn)"] + triangles(waves["time"], 0.0, early + late)
+    waves["v(outp)"], waves["v(outn)"] = 0.05 + difference / 2, 0.05 - difference / 2
+    folder = folder_with(tmp_path, waves, sine_codes)
+
+    arguments = ["--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", str(WARM_UP)]
+    code, figures, process = run_post("sine.py", folder, *arguments)
+    assert code == 0, process.stderr
+    assert figures["error_sfdr_dbc"] > 75
+    # the pair is a doublet 1.2 ns wide, whose transform at bin 11 (34.4 MHz) is 2 sin(pi f 1.2 ns)
+    amplitude = 2 * np.abs(np.fft.rfft(sine_codes[WARM_UP:]))[25] / 64
+    doublet = 4 * 2 * np.sin(np.pi * 11 / 64 * 200e6 * 1.2e-9)
+    assert figures["output_error_h3_dbc"] == pytest.approx(20 * np.log10(doublet / amplitude), abs=1.0)
+    assert figures["output_error_spur_bin"] == 11
+
+
 def test_sine_second_harmonic_of_each_output(tmp_path, sine_codes):
     # a bump on outp alone whose area follows a 2 LSB tone at the second harmonic's bin (14)
     record = np.arange(64)
-    tone = np.concatenate(([0.0, 0.0, 0.0], 2 * np.cos(2 * np.pi * 14 * record / 64)))
+    tone = np.concatenate((np.zeros(WARM_UP), 2 * np.cos(2 * np.pi * 14 * record / 64)))
     waves, edges = transient(OFFSET + LSB * np.array(sine_codes, dtype=float))
     bumps = tone_bumps(edges, tone)
     waves["v(outp)"] = waves["v(outp)"] + triangles(waves["time"], 0.0, bumps)
     folder = folder_with(tmp_path, waves, sine_codes)
 
-    arguments = ["--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", "3"]
+    arguments = ["--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", str(WARM_UP)]
     code, figures, process = run_post("sine.py", folder, *arguments)
     assert code == 0, process.stderr
-    amplitude = 2 * np.abs(np.fft.rfft(sine_codes[3:]))[25] / 64
+    amplitude = 2 * np.abs(np.fft.rfft(sine_codes[WARM_UP:]))[25] / 64
     assert figures["error_h2_dbc"] == pytest.approx(20 * np.log10(2 / amplitude), abs=0.3)
     assert figures["error_h2_p_dbc"] == pytest.approx(20 * np.log10(2 / amplitude), abs=0.3)
     assert figures["error_h2_n_dbc"] < figures["error_h2_p_dbc"] - 40
@@ -674,7 +730,7 @@ def test_sine_run_ending_inside_last_period_fails(tmp_path, sine_codes):
     waves, edges = transient(OFFSET + LSB * np.array(sine_codes, dtype=float), tail=2.95e-9)
     keep = waves["time"] < edges[-2] + 6e-9
     folder = folder_with(tmp_path, {name: wave[keep] for name, wave in waves.items()}, sine_codes)
-    result = run_post("sine.py", folder, "--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", "3")
+    result = run_post("sine.py", folder, "--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", str(WARM_UP))
     assert_fails(result, "not inside the run")
 
 
@@ -682,7 +738,7 @@ def test_sine_missing_supply_fails(tmp_path, sine_codes):
     waves, _ = transient(OFFSET + LSB * np.array(sine_codes, dtype=float))
     del waves["v(dvdd_src)"]
     folder = folder_with(tmp_path, waves, sine_codes)
-    result = run_post("sine.py", folder, "--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", "3")
+    result = run_post("sine.py", folder, "--codes", str(tmp_path / "bench.codes"), "--rz", "xdut.xrz", "--skip", str(WARM_UP))
     assert_fails(result, "dvdd_src")
 
 

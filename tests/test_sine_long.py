@@ -21,7 +21,7 @@ def transistor(tmp_path, case, codes=LONG_CODES):
     folder = tmp_path / "transistor" / Path(case).name
     shutil.copytree(CASES / case, folder)
     (folder / "post.log.cmd").write_text(
-        f"cd {ROOT} && bash -e -o pipefail -c 'python3 benches/post/sine.py --codes {codes} --rz xdut.xrz --skip 3'\n")
+        f"cd {ROOT} && bash -e -o pipefail -c 'python3 benches/post/sine.py --codes {codes} --rz xdut.xrz --skip 24'\n")
     return folder
 
 
@@ -39,7 +39,8 @@ def summary(*arguments):
 def test_gap_is_model_less_transistor(tmp_path):
     row = sine_long.pair(transistor(tmp_path, "transistor/tt"), CASES / "model/tt")
     assert row["gaps"]["sfdr_gap_db"] == pytest.approx(59.9 - 58.4)
-    assert row["transistor"]["figures"] == {"sfdr_dbc": 58.4, "ideal_sfdr_dbc": 62.635273, "error_sfdr_dbc": 66.1}
+    assert row["transistor"]["figures"] == {"output_sfdr_dbc": 58.1, "ideal_sfdr_dbc": 62.635273,
+                                            "output_error_sfdr_dbc": 65.2, "sfdr_dbc": 58.4, "error_sfdr_dbc": 66.1}
 
 
 def test_gap_keeps_its_sign_when_the_model_is_lower(tmp_path):
@@ -56,9 +57,10 @@ def test_table_prints_every_run_and_says_what_the_model_lacks(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     nominal = next(line for line in lines if line.startswith("tt, no mismatch  "))
-    assert nominal.split()[3:] == ["58.40", "62.64", "66.10", "59.90", "not", "given", "not", "given", "+1.50", "not", "given"]
+    assert nominal.split()[3:] == ["58.10", "62.64", "65.20", "58.40", "66.10", "59.90", "not", "given", "not", "given",
+                                   "+1.50", "not", "given"]
     sample = next(line for line in lines if line.startswith("tt, sample 1  "))
-    assert sample.split()[3:] == ["58.95", "62.64", "64.30", "57.20", "71.35", "70.80", "-1.75", "+7.05"]
+    assert sample.split()[3:] == ["58.70", "62.64", "63.60", "58.95", "64.30", "57.20", "71.35", "70.80", "-1.75", "+7.05"]
     slow = next(line for line in lines if line.startswith("slow, no mismatch  "))
     assert slow.split()[-2:] == ["+0.75", "-1.50"]
     assert "The model prints no analog-error SFDR" in result.stdout
@@ -69,15 +71,19 @@ def test_rst_table_names_each_run_and_its_netlist(tmp_path):
     result = summary("--rst", "1111111", "2222222", "--run", transistor(tmp_path, "transistor/tt_sample_1"),
                      CASES / "model/tt_sample_1")
     assert result.returncode == 0, result.stderr
-    assert "   * - 1111111, tt, sample 1\n     - schematic blocks, rz_core extracted" in result.stdout
-    assert "   * - 2222222, tt, sample 1\n     - model" in result.stdout
+    assert ("   * - 1111111, tt, sample 1\n     - schematic blocks, rz_core extracted\n     - 58.70 dBc\n"
+            "     - 62.64 dBc\n     - 63.60 dBc\n     - 58.95, 64.30 dBc") in result.stdout
+    assert "   * - 2222222, tt, sample 1\n     - model\n     -\n     -\n     -\n     - 57.20, 71.35 dBc" in result.stdout
     assert "     - -1.75 dB SFDR, +7.05 dB analog error" in result.stdout
 
 
-def test_long_codes_are_the_models_record_after_the_short_start_up():
+def test_long_codes_are_the_models_record_after_its_own_end():
+    # the model's record, turned to start on the short sine's first code, after its last 24 codes
     long = codes(LONG_CODES)
-    assert long[:3] == codes(SHORT_CODES)[:3]
-    assert long[3:] == list(equations.sine_codes(sine_long.RECORD, sine_long.CYCLES))
+    record, model = long[24:], list(equations.sine_codes(sine_long.RECORD, sine_long.CYCLES))
+    assert any(record[turn:] + record[:turn] == model for turn in range(len(record)))
+    assert long[:24] == record[-24:]
+    assert long[0] == codes(SHORT_CODES)[0] == 19
 
 
 # MISSING OR GARBLED INPUTS
@@ -86,6 +92,7 @@ def test_long_codes_are_the_models_record_after_the_short_start_up():
     ("broken/garbled/tt", "error_sfdr_dbc is '6b.1', not a number"),
     ("broken/nan/tt", "sfdr_dbc is 'nan', not a number"),
     ("broken/missing/tt", "gives no ideal_sfdr_dbc"),
+    ("broken/no_output/tt", "gives no output_sfdr_dbc, output_error_sfdr_dbc"),
 ])
 def test_bad_transistor_log_fails(tmp_path, case, words):
     result = summary("--run", transistor(tmp_path, case), CASES / "model/tt")

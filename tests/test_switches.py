@@ -161,3 +161,50 @@ def test_threshold_read_and_checked():
         switches.threshold(waves, "@n.xvth.nsg13_hv_nmos[vth]")
     with pytest.raises(ValueError, match="outside"):
         switches.threshold({"time": TIME, "vth": np.zeros_like(TIME)}, "vth")
+
+
+# STEERING
+
+def steering_gate(moves):
+    """A gate between 1.0 and 2.0 V that swaps level at each time in MOVES (ps), 50 ps edges."""
+    points, levels, level = [0], [1.0], 1.0
+    for move in moves:
+        points += [move, move + 50]
+        levels += [level, 3.0 - level]
+        level = 3.0 - level
+    points.append(6000)
+    levels.append(level)
+    return ramp(points, levels)
+
+
+TRACKS = (np.array([700, 3600]) * PS, np.array([2400, 5300]) * PS, np.array([3600, 6000]) * PS)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_steering_margins_unequal_in_both_orders(order):
+    # one gate moves 150 ps after the first track ends and 400 ps after the second; the other later
+    first = steering_gate([2550, 5700])
+    second = steering_gate([2900, 5800])
+    gates = [first, second] if order == (0, 1) else [second, first]
+    margins = switches.steering_margins(TIME, gates, *TRACKS)
+    # a 50 ps edge from 1.0 to 2.0 V passes 30% of the swing 15 ps after it starts
+    assert margins == pytest.approx(np.array([165, 415]) * PS, abs=6 * PS)
+
+
+def test_steering_move_inside_a_track_is_negative():
+    gates = [steering_gate([2550, 5700]), steering_gate([2300, 5800])]
+    margins = switches.steering_margins(TIME, gates, *TRACKS)
+    assert margins[0] == pytest.approx(-85 * PS, abs=6 * PS)
+
+
+def test_steering_ripple_under_the_fraction_is_no_move():
+    ripple = steering_gate([2550, 5700]) + 0.2 * np.clip(1 - np.abs(TIME - 1500 * PS) / (100 * PS), 0, None)
+    assert switches.steering_margins(TIME, [ripple], *TRACKS)[0] == pytest.approx(165 * PS, abs=6 * PS)
+
+
+def test_steering_without_moves_fails():
+    with pytest.raises(ValueError, match="no steering gate moved"):
+        # the gate's only move comes before the first track
+        switches.steering_margins(TIME, [steering_gate([300])], *TRACKS)
+    with pytest.raises(ValueError, match="no steering gate"):
+        switches.steering_margins(TIME, [], *TRACKS)

@@ -63,21 +63,33 @@ def decibels(record):
     return 20 * np.log10(magnitude / magnitude.max() + 1e-12)
 
 
+SINE_START_UP = 24  # the sine benches' start-up tracks before their records
+
+
+def continuous_spectra(waves, samples, period):
+    """Spectra of the continuous output and of its residual, bins 0 to Nyquist, in dBc."""
+    record = bench.continuous_record(waves, samples, period)
+    fundamental = np.abs(np.fft.rfft(samples.code - np.mean(samples.code))).argmax()
+    output = spectrum.continuous_magnitude(record)
+    error = spectrum.continuous_magnitude(spectrum.pulse_residual(samples.code, record))
+    return [20 * np.log10(magnitude / output[fundamental] + 1e-12) for magnitude in (output, error)]
+
+
 def sine_plot(folder, out, label):
     waves = load(folder)
     codes = bench.read_codes(ROOT / "benches/vectors/sine.codes")
-    samples = bench.coded_samples(waves, "xdut.xrz", codes, 3)
+    samples = bench.coded_samples(waves, "xdut.xrz", codes, SINE_START_UP)
     period = float(np.median(np.diff(bench.clock_edges(waves))))
     values = np.asarray(samples.value)
-    areas = bench.period_areas(waves, samples, period)
+    output, error = continuous_spectra(waves, samples, period)
     bins = np.arange(len(values) // 2 + 1)
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=90)
     left.plot(np.arange(len(values)), values, ".-", lw=0.6, ms=4)
     label_axis(left, "sample", "outp - outn at mid-track (V)")
-    right.plot(bins, decibels(areas), "o", ms=4, label="period areas")
-    right.plot(bins, decibels(values), "x", ms=4, label="mid-track")
-    right.plot(bins, decibels(blocks.read_record(Path(folder) / "model_record.csv")[1]), "+", ms=5, label="model")
+    right.plot(bins[1:], output[1:], "o", ms=4, label="continuous output")
+    right.plot(bins[1:], error[1:], "x", ms=4, label="less its linear response")
+    right.plot(bins, decibels(blocks.read_record(Path(folder) / "model_record.csv")[1]), "+", ms=5, label="model, period areas")
     right.set_ylim(-100, 5)
     label_axis(right, "bin (64-sample record, fin = 25/64 fs)", "dBc", "lower right")
     finish(figure, f"Sine, {label}", out)
@@ -143,24 +155,26 @@ def model_plot(folder, out, label):
 
 
 def long_plot(transistor, model, out, label):
-    """Analog-error spectra of the long sine record, transistors and model, against the fundamental."""
+    """Analog-error spectra of the long sine record: the transistors' continuous output less its
+    linear response, and the model's period areas less their straight line, against the fundamental."""
     waves = load(transistor)
     codes = bench.read_codes(ROOT / "benches/vectors/sine_long.codes")
-    samples = bench.coded_samples(waves, "xdut.xrz", codes, 3)
+    samples = bench.coded_samples(waves, "xdut.xrz", codes, SINE_START_UP)
     period = float(np.median(np.diff(bench.clock_edges(waves))))
-    areas = np.asarray(bench.period_areas(waves, samples, period))
+    _, error = continuous_spectra(waves, samples, period)
     model_codes, model_areas = blocks.read_record(Path(model) / "record.csv")
-    if not np.array_equal(np.asarray(samples.code), model_codes):
+    record = list(samples.code)
+    if not any(record[turn:] + record[:turn] == list(model_codes) for turn in range(len(record))):
         raise SystemExit(f"{transistor} and {model} hold different code records")
-    bins = np.arange(areas.size // 2 + 1)
+    bins = np.arange(len(record) // 2 + 1)
 
     figure, axis = plt.subplots(figsize=(8, 3.4), dpi=90)
-    for name, record, marker in (("transistors", areas, "o"), ("model", model_areas, "+")):
-        fundamental = np.abs(np.fft.rfft(record - record.mean())).max()
-        error = np.abs(np.fft.rfft(spectrum.analog_error(model_codes, record)))
-        axis.plot(bins, 20 * np.log10(error / fundamental + 1e-12), marker, ms=3, label=name)
+    axis.plot(bins[1:], error[1:], "o", ms=3, label="transistors, continuous output")
+    fundamental = np.abs(np.fft.rfft(model_areas - model_areas.mean())).max()
+    model_error = np.abs(np.fft.rfft(spectrum.analog_error(model_codes, model_areas)))
+    axis.plot(bins, 20 * np.log10(model_error / fundamental + 1e-12), "+", ms=3, label="model, period areas")
     axis.set_ylim(-120, -40)
-    label_axis(axis, f"bin ({areas.size}-sample record, fin = 205/512 fs)", "analog error (dBc)", "lower right")
+    label_axis(axis, f"bin ({len(record)}-sample record, fin = 205/512 fs)", "analog error (dBc)", "lower right")
     finish(figure, f"Long sine, analog error, {label}", out)
 
 

@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = 512
 CYCLES = 205
-TRANSISTOR = ("sfdr_dbc", "ideal_sfdr_dbc", "error_sfdr_dbc")
+# the continuous output's spectrum, and the period areas that the model is compared on
+TRANSISTOR = ("output_sfdr_dbc", "ideal_sfdr_dbc", "output_error_sfdr_dbc", "sfdr_dbc", "error_sfdr_dbc")
 MODEL = ("sfdr_dbc",)
 MODEL_ERROR = ("error_sfdr_dbc", "error_sfdr_no_reset_dbc")
 NETLIST = "schematic blocks, rz_core extracted"
@@ -129,15 +130,16 @@ def cell(values, name, signed=False):
     return f"{values[name]:+.2f}" if signed else f"{values[name]:.2f}"
 
 
-HEADER = ["run", "SFDR", "ideal codes", "error SFDR", "model SFDR", "model error SFDR",
-          "model error SFDR no reset", "SFDR gap", "error SFDR gap"]
+HEADER = ["run", "SFDR", "ideal codes", "error SFDR", "area SFDR", "area error SFDR", "model SFDR",
+          "model error SFDR", "model error SFDR no reset", "SFDR gap", "error SFDR gap"]
 
 
 def text_table(rows):
     lines = []
     for row in rows:
         own, other, gaps = row["transistor"]["figures"], row["model"]["figures"], row["gaps"]
-        lines.append([describe(row), cell(own, "sfdr_dbc"), cell(own, "ideal_sfdr_dbc"), cell(own, "error_sfdr_dbc"),
+        lines.append([describe(row), cell(own, "output_sfdr_dbc"), cell(own, "ideal_sfdr_dbc"),
+                      cell(own, "output_error_sfdr_dbc"), cell(own, "sfdr_dbc"), cell(own, "error_sfdr_dbc"),
                       cell(other, "sfdr_dbc"), cell(other, "error_sfdr_dbc"), cell(other, "error_sfdr_no_reset_dbc"),
                       cell(gaps, "sfdr_gap_db", True), cell(gaps, "error_sfdr_gap_db", True)])
     widths = [max(len(cells[index]) for cells in [HEADER, *lines]) for index in range(len(HEADER))]
@@ -148,16 +150,18 @@ def text_table(rows):
 def rst_table(rows, transistor_commit, model_commit):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Run", "     - Netlist", "     - SFDR", "     - Ideal codes", "     - Analog-error SFDR",
-             "     - Analog-error SFDR without reset", "     - Gap, model less transistors"]
+             "     - Period areas: SFDR, analog error", "     - Analog-error SFDR without reset",
+             "     - Gap, model less transistors, period areas"]
     for row in rows:
         own, other, gaps = row["transistor"]["figures"], row["model"]["figures"], row["gaps"]
         name = describe(row)
         error_gap = f", {cell(gaps, 'error_sfdr_gap_db', True)} dB analog error" if "error_sfdr_gap_db" in gaps else ""
-        lines += [f"   * - {transistor_commit}, {name}", f"     - {NETLIST}", f"     - {own['sfdr_dbc']:.2f} dBc",
-                  f"     - {own['ideal_sfdr_dbc']:.2f} dBc", f"     - {own['error_sfdr_dbc']:.2f} dBc", "     -", "     -"]
-        lines += [f"   * - {model_commit}, {name}", "     - model", f"     - {other['sfdr_dbc']:.2f} dBc", "     -",
-                  f"     - {cell(other, 'error_sfdr_dbc')}", f"     - {cell(other, 'error_sfdr_no_reset_dbc')}",
-                  f"     - {gaps['sfdr_gap_db']:+.2f} dB SFDR{error_gap}"]
+        lines += [f"   * - {transistor_commit}, {name}", f"     - {NETLIST}", f"     - {own['output_sfdr_dbc']:.2f} dBc",
+                  f"     - {own['ideal_sfdr_dbc']:.2f} dBc", f"     - {own['output_error_sfdr_dbc']:.2f} dBc",
+                  f"     - {own['sfdr_dbc']:.2f}, {own['error_sfdr_dbc']:.2f} dBc", "     -", "     -"]
+        lines += [f"   * - {model_commit}, {name}", "     - model", "     -", "     -", "     -",
+                  f"     - {other['sfdr_dbc']:.2f}, {cell(other, 'error_sfdr_dbc')} dBc",
+                  f"     - {cell(other, 'error_sfdr_no_reset_dbc')}", f"     - {gaps['sfdr_gap_db']:+.2f} dB SFDR{error_gap}"]
     return "\n".join(lines)
 
 
@@ -175,7 +179,9 @@ def main():
     except SummaryError as error:
         raise SystemExit(f"sine_long: {error}")
 
-    print(f"{RECORD}-sample sine, {CYCLES} cycles, in dBc; gaps are the model less the transistors ({NETLIST})")
+    print(f"{RECORD}-sample sine, {CYCLES} cycles, in dBc; SFDR and error SFDR from the spectrum of the continuous "
+          f"output, area figures and the model's from period areas; gaps are the model less the transistors' area "
+          f"figures ({NETLIST})")
     print(text_table(rows))
     for row in rows:
         print(f"{describe(row)}: {row['transistor']['folder']}, {row['model']['folder']}")

@@ -2,6 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # The package sits at the project root, which is not on the path of a script.
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -13,7 +15,8 @@ STATIC_PERIOD = 3e-9  # code hold time of the static sweep, with the clock stopp
 LAUNCH = 0.3e-9  # code change after the clk rising edge
 THERMOMETER = 15
 BINARY = 4
-SINE_START_UP = 3
+SINE_START_UP = 24
+SINE_FIRST_CODE = 19  # the sine benches' operating-point guesses are solved at this code
 LONG_RECORD = 512
 LONG_CYCLES = 205  # fin = 205/512 fs, near 0.4 fs and coprime with the record
 
@@ -22,18 +25,25 @@ SETTLE = [0] * 3 + [255] * 9 + [0] * 9
 WAKE = [255]
 
 
+def periodic(codes, start_up=SINE_START_UP, first=SINE_FIRST_CODE):
+    """A coherent record after its own last START_UP codes, so that the run is periodic from its start.
+
+    The record is rotated, which leaves its spectrum as it is, so that the run starts on FIRST.
+    """
+    codes = [int(code) for code in codes]
+    turns = [shift for shift in range(len(codes)) if (codes[shift:] + codes[:shift])[-start_up] == first]
+    if not turns:
+        raise ValueError(f"the record never takes code {first}")
+    codes = codes[turns[0]:] + codes[:turns[0]]
+    return codes[-start_up:] + codes
+
+
 def sine():
-    codes, _ = spectrum.best_sine_codes()
-    return [int(code) for code in codes[-SINE_START_UP:]] + [int(code) for code in codes]
+    return periodic(spectrum.best_sine_codes()[0])
 
 
 def sine_long():
-    """The model's own record, after the short sine's start-up codes.
-
-    The start-up codes are kept so the operating point starts from the short sine's first code
-    and its guesses.
-    """
-    return sine()[:SINE_START_UP] + [int(code) for code in equations.sine_codes(LONG_RECORD, LONG_CYCLES)]
+    return periodic(equations.sine_codes(LONG_RECORD, LONG_CYCLES))
 
 
 def static_sweep():

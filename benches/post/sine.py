@@ -63,6 +63,8 @@ def measure(arguments):
         "midtrack_sfdr_dbc": spectrum.sfdr(samples.value, fundamental),
         "ideal_sfdr_dbc": spectrum.sfdr(samples.code, fundamental),
     }
+    # the continuous output, whose spectrum keeps where in each period the charge arrives
+    figures.update(spectrum.continuous_figures(samples.code, bench.continuous_record(waves, samples, period), fundamental))
     outputs = [bench.output_period_areas(waves, samples, period, node) for node in ("outp", "outn")]
     figures.update(second_harmonics("", samples.code, *outputs, fundamental))
     words = []
@@ -79,7 +81,7 @@ def measure(arguments):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Coherent sine: mid-track line error, power, measured, analog-error and ideal SFDR.")
+    parser = argparse.ArgumentParser(description="Coherent sine: mid-track line error, power, SFDR of the continuous output and of the period areas, analog-error and ideal SFDR.")
     parser.add_argument("--codes", required=True, help="code file, start-up codes and then the record")
     parser.add_argument("--rz", required=True, help="hierarchical prefix of the rz_core instance, such as xdut.xrz")
     parser.add_argument("--skip", type=int, default=0, help="start-up tracks before the record")

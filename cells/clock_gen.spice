@@ -49,20 +49,14 @@ xtd2_n t_del td1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u p
 xtd2_p t_del td1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
 * LATCH OPEN DELAY
-* six long-channel inverters, about 0.15 ns each at tt, which follow the RZ drivers' turn-off
-* delay over the corners
-xld1_n ld1 r_pre gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xld1_p ld1 r_pre dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
-xld2_n ld2 ld1 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xld2_p ld2 ld1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
-xld3_n ld3 ld2 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xld3_p ld3 ld2 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
-xld4_n ld4 ld3 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xld4_p ld4 ld3 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
-xld5_n ld5 ld4 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xld5_p ld5 ld4 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
-xld6_n r_late ld5 gnd gnd sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xld6_p r_late ld5 dvdd dvdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+* Two long-channel inverters, about 0.15 ns each at tt. The latches open while the track gates
+* are still falling, because the path from phi_l to a steering gate is longer than that lead at
+* every corner (the steps bench prints the margin), and the summing node then has the rest of
+* reset to settle in.
+xld1_n ld1 r_pre gnd gnd sg13_lv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xld1_p ld1 r_pre dvdd dvdd sg13_lv_pmos w=0.6u l=0.6u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xld2_n r_late ld1 gnd gnd sg13_lv_nmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xld2_p r_late ld1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.6u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 
 * OUTPUT BUFFERS
 xtb1_n tb1 t_pre gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -73,9 +67,8 @@ xrb1_n rb1 r_pre gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u p
 xrb1_p rb1 r_pre dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xrb2_n phi_r rb1 gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrb2_p phi_r rb1 dvdd dvdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* phi_l drives 19 latches (about 60 fF of gates) and its rail. It rises with r_late, after the
-* track gates are below threshold, so no code reaches the cells while the output is tracked,
-* and falls with r_pre, well before the next track.
+* phi_l drives the clock devices of 19 latches (about 90 fF of gates) and its rail. It rises with
+* r_late and falls with r_pre, well before the next track.
 xlb1_n1 lb1 r_pre lb_mid gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xlb1_n2 lb_mid r_late gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xlb1_p1 lb1 r_pre dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u

@@ -27,6 +27,7 @@ CORNERS = [
     ("tt", "tt", 27, 3.3, 1.2, 2.4),
     ("slow", "ss", -40, 2.97, 1.08, 2.0),
     ("fast", "ff", 85, 3.63, 1.32, 2.8),
+    ("slow_hot", "ss", 85, 2.97, 1.08, 1.8),
 ]
 
 # device, polarity, lengths in um, drain-source bias for the sweep
@@ -126,7 +127,12 @@ def inverter(prefix, device_n, device_p, wn, wp, length, vdd, inp, out):
 
 
 def delay_runs(corner, folder):
-    """Fanout-of-four inverter delays and the dvdd to vdrv level shifter."""
+    """Fanout-of-four inverter delays, the dvdd to vdrv level shifter and its clocked form.
+
+    The clocked shifter's delay runs from its clock to the inverter on one output, for that output
+    rising (rise) and falling (fall), each output loaded by a 4u/8u hv inverter. The first clock
+    edge only sets the state, since the operating point leaves it open.
+    """
     name, process, temp, avdd, dvdd, vdrv = corner
     rows = []
     chains = [
@@ -180,6 +186,33 @@ meas tran fall trig v(in) val={dvdd / 2} fall=1 targ v(y) val={vdrv / 2} rise=1
         text = ngspice(deck, folder)
         for edge in ("rise", "fall"):
             rows.append({"corner": name, "cell": "level_shifter", "size": f"wn={wn}u wp=0.5u", "supply": vdrv,
+                         "edge": edge, "delay_ps": measured(text, edge) * 1e12})
+    for wn, wp in ((8.0, 1.5), (16.0, 1.5), (16.0, 3.0)):
+        deck = f"""* clocked level shifter wn={wn} wp={wp} at {name}
+{header(process, temp)}
+vd dv 0 {dvdd}
+vh hv 0 {vdrv}
+vclk clk 0 pulse(0 {dvdd} 1n 50p 50p 4n 10n)
+vin in 0 pulse(0 {dvdd} 5.5n 50p 50p 10n 20n)
+{inverter("i", "sg13_lv_nmos", "sg13_lv_pmos", 0.5, 1.0, 0.13, "dv", "in", "inb")}
+xn1 outb in tail 0 sg13_hv_nmos w={wn}u l=0.45u {diffusion(wn)}
+xn2 out inb tail 0 sg13_hv_nmos w={wn}u l=0.45u {diffusion(wn)}
+xc tail clk 0 0 sg13_lv_nmos w=4u l=0.13u {diffusion(4)}
+xp1 outb out hv hv sg13_hv_pmos w={wp}u l=0.4u {diffusion(wp)}
+xp2 out outb hv hv sg13_hv_pmos w={wp}u l=0.4u {diffusion(wp)}
+{inverter("o", "sg13_hv_nmos", "sg13_hv_pmos", 4.0, 8.0, 0.45, "hv", "out", "y")}
+{inverter("b", "sg13_hv_nmos", "sg13_hv_pmos", 4.0, 8.0, 0.45, "hv", "outb", "yb")}
+.control
+set num_threads=1
+tran 2p 30n
+meas tran rise trig v(clk) val={dvdd / 2} rise=2 targ v(y) val={vdrv / 2} fall=1 td=10n
+meas tran fall trig v(clk) val={dvdd / 2} rise=3 targ v(y) val={vdrv / 2} rise=1 td=20n
+.endc
+.end
+"""
+        text = ngspice(deck, folder)
+        for edge in ("rise", "fall"):
+            rows.append({"corner": name, "cell": "clocked_level_shifter", "size": f"wn={wn}u wp={wp}u", "supply": vdrv,
                          "edge": edge, "delay_ps": measured(text, edge) * 1e12})
     return rows
 

@@ -83,10 +83,12 @@ clean:
 	rm -rf build
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
+# settle and rz_ron at the crossings, and the sine at the crossings and the locked corners
 crossings: cosim layout
 	signoff sim crossings/crossings.toml settle > build/crossings.settle.log 2>&1; status=$$?; \
 	signoff sim crossings/crossings.toml rz_ron > build/crossings.rz_ron.log 2>&1 || status=1; \
-	cat build/crossings.settle.log build/crossings.rz_ron.log; exit $$status
+	signoff sim crossings/crossings.toml sine > build/crossings.sine.log 2>&1 || status=1; \
+	cat build/crossings.settle.log build/crossings.rz_ron.log build/crossings.sine.log; exit $$status
 
 # LONG SINE RECORD, OUTSIDE CI
 # The 512-sample sine through the whole circuit at tt and slow, with no mismatch and on sample 1,

@@ -53,7 +53,7 @@ xln outn 0 cap_cmim w=18.26u l=18.26u
 * only what the post reads, to keep the raw file small
 .control
 save v(outp) v(outn) v(clk) v(xdut.xrz.gtp) v(xdut.xrz.grp) v(avdd_src) v(dvdd_src) i(vavdd) i(vdvdd)
-tran 50p 445.5n
+tran 50p 446.2n
 write bench.raw
 .endc
 .end

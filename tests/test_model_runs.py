@@ -65,8 +65,8 @@ def whole_circuit_currents(folder, netlist, seed):
                         f".include {ROOT}/cells/dac_core.spice")
     deck = deck.replace(".include guesses/", f".include {netlist.parent}/").replace("$ROOT", str(ROOT))
     saved = " ".join(blocks.source_current(cell) for cell in COMPARED)
-    assert "tran 50p 445.5n" in deck and "\nsave " in deck
-    deck = deck.replace("tran 50p 445.5n", "tran 50p 0.8n").replace("\nsave ", f"\nsave {saved} ")
+    assert "tran 50p 446.2n" in deck and "\nsave " in deck
+    deck = deck.replace("tran 50p 446.2n", "tran 50p 0.8n").replace("\nsave ", f"\nsave {saved} ")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sine.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "sine.sp"], cwd=folder, capture_output=True, text=True)

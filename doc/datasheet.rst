@@ -111,6 +111,9 @@ Operating conditions
 - clk may keep running in power-down. No flop of the sequencer is clocked then, and the power-down
   current below includes what its first clock gate still draws; the flow leaves clk unbuffered
   up to that gate.
+- t[14:0] and b[3:0] must be held static while pd is high. The retiming latches are open in
+  power-down, so a toggling code switches them and their input buffers, and the power-down
+  current then fails its 10 uA row.
 
 Power-down and wake-up
 ----------------------
@@ -350,9 +353,9 @@ The missed rows are open, and the design notes give the attempts on each:
   seventh sample and is flat only after about 30 samples, which leaves a tail of 0.055 LSB at
   fast. That code history also sets part of the analog error on the sine.
 
-The power-down current was 4.41 uA from avdd and 4.99 uA from dvdd, averaged over the same window, in
-the CI run of b1e73df (read from its power-down waveforms). The power-down bench and the cells
-have not changed since, and the total reads 9.40 uA in both runs.
+The power-down current row holds for the power-down bench: dac_core and the routed sequencer,
+without the top level's input and output buffers, at the fast corner with the clock running and
+the codes static, averaged from 280 to 380 ns after pd rises.
 
 Other figures
 -------------

@@ -7,10 +7,10 @@ hairzdac power-down entry with the clock running
 .param dvdd=1.2
 
 * SUPPLIES
-vavdd avdd_src 0 {vdd}
-ravdd avdd_src avdd 0.1
-vdvdd dvdd_src 0 {dvdd}
-rdvdd dvdd_src dvdd 0.1
+* The pins sit at exactly the corner's levels, where the device-voltage limit is set; a series
+* resistance would drop avdd by up to a millivolt at fast.
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 vrefsup refsup 0 {vdd}
 iref refsup iref 50u
 

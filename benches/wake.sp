@@ -4,10 +4,10 @@ hairzdac wake-up from power-down, sequencer included
 .param dvdd=1.2
 
 * SUPPLIES
-vavdd avdd_src 0 {vdd}
-ravdd avdd_src avdd 0.1
-vdvdd dvdd_src 0 {dvdd}
-rdvdd dvdd_src dvdd 0.1
+* The pins sit at exactly the corner's levels, where the device-voltage limit is set; a series
+* resistance would drop avdd by up to a millivolt at fast.
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 * The outside reference restarts at most 200 ns after ref_en rises; it is stopped until
 * 225 ns, which is pd release plus the synchroniser plus that restart time.
 vrefsup refsup 0 {vdd}
@@ -30,6 +30,47 @@ iref refsup iref pwl(0 0 225n 0 235n 50u)
 .nodeset v(xdut.xcore.vbp)=2.97
 .nodeset v(xdut.xcore.vbleed)=2.97
 .nodeset v(xdut.xcore.vcs)=1.08
+* Each cell's shifter, edge buffers and steering drivers run from vdrv, which is 0 V in
+* power-down, so no device sets their nodes and leakage alone decides them. Without these guesses
+* the operating point at slow failed every fallback once, when the pins had 0.1 ohm in series.
+.nodeset v(xdut.xcore.xt0.ls)=0 v(xdut.xcore.xt0.ls_b)=0 v(xdut.xcore.xt0.a)=0 v(xdut.xcore.xt0.a_b)=0
+.nodeset v(xdut.xcore.xt0.c)=0 v(xdut.xcore.xt0.c_b)=0 v(xdut.xcore.xt0.gp)=0 v(xdut.xcore.xt0.gn)=0
+.nodeset v(xdut.xcore.xt1.ls)=0 v(xdut.xcore.xt1.ls_b)=0 v(xdut.xcore.xt1.a)=0 v(xdut.xcore.xt1.a_b)=0
+.nodeset v(xdut.xcore.xt1.c)=0 v(xdut.xcore.xt1.c_b)=0 v(xdut.xcore.xt1.gp)=0 v(xdut.xcore.xt1.gn)=0
+.nodeset v(xdut.xcore.xt2.ls)=0 v(xdut.xcore.xt2.ls_b)=0 v(xdut.xcore.xt2.a)=0 v(xdut.xcore.xt2.a_b)=0
+.nodeset v(xdut.xcore.xt2.c)=0 v(xdut.xcore.xt2.c_b)=0 v(xdut.xcore.xt2.gp)=0 v(xdut.xcore.xt2.gn)=0
+.nodeset v(xdut.xcore.xt3.ls)=0 v(xdut.xcore.xt3.ls_b)=0 v(xdut.xcore.xt3.a)=0 v(xdut.xcore.xt3.a_b)=0
+.nodeset v(xdut.xcore.xt3.c)=0 v(xdut.xcore.xt3.c_b)=0 v(xdut.xcore.xt3.gp)=0 v(xdut.xcore.xt3.gn)=0
+.nodeset v(xdut.xcore.xt4.ls)=0 v(xdut.xcore.xt4.ls_b)=0 v(xdut.xcore.xt4.a)=0 v(xdut.xcore.xt4.a_b)=0
+.nodeset v(xdut.xcore.xt4.c)=0 v(xdut.xcore.xt4.c_b)=0 v(xdut.xcore.xt4.gp)=0 v(xdut.xcore.xt4.gn)=0
+.nodeset v(xdut.xcore.xt5.ls)=0 v(xdut.xcore.xt5.ls_b)=0 v(xdut.xcore.xt5.a)=0 v(xdut.xcore.xt5.a_b)=0
+.nodeset v(xdut.xcore.xt5.c)=0 v(xdut.xcore.xt5.c_b)=0 v(xdut.xcore.xt5.gp)=0 v(xdut.xcore.xt5.gn)=0
+.nodeset v(xdut.xcore.xt6.ls)=0 v(xdut.xcore.xt6.ls_b)=0 v(xdut.xcore.xt6.a)=0 v(xdut.xcore.xt6.a_b)=0
+.nodeset v(xdut.xcore.xt6.c)=0 v(xdut.xcore.xt6.c_b)=0 v(xdut.xcore.xt6.gp)=0 v(xdut.xcore.xt6.gn)=0
+.nodeset v(xdut.xcore.xt7.ls)=0 v(xdut.xcore.xt7.ls_b)=0 v(xdut.xcore.xt7.a)=0 v(xdut.xcore.xt7.a_b)=0
+.nodeset v(xdut.xcore.xt7.c)=0 v(xdut.xcore.xt7.c_b)=0 v(xdut.xcore.xt7.gp)=0 v(xdut.xcore.xt7.gn)=0
+.nodeset v(xdut.xcore.xt8.ls)=0 v(xdut.xcore.xt8.ls_b)=0 v(xdut.xcore.xt8.a)=0 v(xdut.xcore.xt8.a_b)=0
+.nodeset v(xdut.xcore.xt8.c)=0 v(xdut.xcore.xt8.c_b)=0 v(xdut.xcore.xt8.gp)=0 v(xdut.xcore.xt8.gn)=0
+.nodeset v(xdut.xcore.xt9.ls)=0 v(xdut.xcore.xt9.ls_b)=0 v(xdut.xcore.xt9.a)=0 v(xdut.xcore.xt9.a_b)=0
+.nodeset v(xdut.xcore.xt9.c)=0 v(xdut.xcore.xt9.c_b)=0 v(xdut.xcore.xt9.gp)=0 v(xdut.xcore.xt9.gn)=0
+.nodeset v(xdut.xcore.xt10.ls)=0 v(xdut.xcore.xt10.ls_b)=0 v(xdut.xcore.xt10.a)=0 v(xdut.xcore.xt10.a_b)=0
+.nodeset v(xdut.xcore.xt10.c)=0 v(xdut.xcore.xt10.c_b)=0 v(xdut.xcore.xt10.gp)=0 v(xdut.xcore.xt10.gn)=0
+.nodeset v(xdut.xcore.xt11.ls)=0 v(xdut.xcore.xt11.ls_b)=0 v(xdut.xcore.xt11.a)=0 v(xdut.xcore.xt11.a_b)=0
+.nodeset v(xdut.xcore.xt11.c)=0 v(xdut.xcore.xt11.c_b)=0 v(xdut.xcore.xt11.gp)=0 v(xdut.xcore.xt11.gn)=0
+.nodeset v(xdut.xcore.xt12.ls)=0 v(xdut.xcore.xt12.ls_b)=0 v(xdut.xcore.xt12.a)=0 v(xdut.xcore.xt12.a_b)=0
+.nodeset v(xdut.xcore.xt12.c)=0 v(xdut.xcore.xt12.c_b)=0 v(xdut.xcore.xt12.gp)=0 v(xdut.xcore.xt12.gn)=0
+.nodeset v(xdut.xcore.xt13.ls)=0 v(xdut.xcore.xt13.ls_b)=0 v(xdut.xcore.xt13.a)=0 v(xdut.xcore.xt13.a_b)=0
+.nodeset v(xdut.xcore.xt13.c)=0 v(xdut.xcore.xt13.c_b)=0 v(xdut.xcore.xt13.gp)=0 v(xdut.xcore.xt13.gn)=0
+.nodeset v(xdut.xcore.xt14.ls)=0 v(xdut.xcore.xt14.ls_b)=0 v(xdut.xcore.xt14.a)=0 v(xdut.xcore.xt14.a_b)=0
+.nodeset v(xdut.xcore.xt14.c)=0 v(xdut.xcore.xt14.c_b)=0 v(xdut.xcore.xt14.gp)=0 v(xdut.xcore.xt14.gn)=0
+.nodeset v(xdut.xcore.xb0.ls)=0 v(xdut.xcore.xb0.ls_b)=0 v(xdut.xcore.xb0.a)=0 v(xdut.xcore.xb0.a_b)=0
+.nodeset v(xdut.xcore.xb0.c)=0 v(xdut.xcore.xb0.c_b)=0 v(xdut.xcore.xb0.gp)=0 v(xdut.xcore.xb0.gn)=0
+.nodeset v(xdut.xcore.xb1.ls)=0 v(xdut.xcore.xb1.ls_b)=0 v(xdut.xcore.xb1.a)=0 v(xdut.xcore.xb1.a_b)=0
+.nodeset v(xdut.xcore.xb1.c)=0 v(xdut.xcore.xb1.c_b)=0 v(xdut.xcore.xb1.gp)=0 v(xdut.xcore.xb1.gn)=0
+.nodeset v(xdut.xcore.xb2.ls)=0 v(xdut.xcore.xb2.ls_b)=0 v(xdut.xcore.xb2.a)=0 v(xdut.xcore.xb2.a_b)=0
+.nodeset v(xdut.xcore.xb2.c)=0 v(xdut.xcore.xb2.c_b)=0 v(xdut.xcore.xb2.gp)=0 v(xdut.xcore.xb2.gn)=0
+.nodeset v(xdut.xcore.xb3.ls)=0 v(xdut.xcore.xb3.ls_b)=0 v(xdut.xcore.xb3.a)=0 v(xdut.xcore.xb3.a_b)=0
+.nodeset v(xdut.xcore.xb3.c)=0 v(xdut.xcore.xb3.c_b)=0 v(xdut.xcore.xb3.gp)=0 v(xdut.xcore.xb3.gn)=0
 
 * CLOCK AND CONTROL
 * pd is released at 10.4 ns; rst_n stays high

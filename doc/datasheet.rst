@@ -17,9 +17,10 @@ Topologies
      - Topology
    * - current_cell
      - PMOS unit current source (L = 1.4 um) under a PMOS cascode (8 um a unit, gate on vcs,
-       bulk on its source), a PMOS differential steering pair held in saturation, a clocked-CMOS
-       retiming latch transparent on phi_l, a cross-coupled level
-       shifter to vdrv, and an all-PMOS driver swinging each steering gate between vdrv and vlow.
+       bulk on its source), a PMOS differential steering pair held in saturation, an input
+       buffer, a clocked cross-coupled level shifter to vdrv that is also the retiming latch (its
+       pull-downs conduct only while phi_l is high), two edge buffers, and an all-PMOS driver that
+       swings each steering gate between vdrv and vlow and makes before it breaks.
        Segmentation is 15 thermometer cells of 16 units and binary cells of 1, 2, 4 and 8 units.
    * - cascode
      - Common double PMOS cascode a side (500 um then 1000 um at L = 0.4 um), bulks on their own
@@ -37,7 +38,8 @@ Topologies
    * - clock_gen
      - NOR-based nonoverlapping two-phase generator with two-inverter delays a side, track ended
        two inverters after the gated clock, clock gate on clk_en, track phase blocked by hold, and
-       a phi_l buffer that opens the latches six long-channel stages after the reset phase rises.
+       a phi_l buffer that opens the latches two long-channel inverters after the reset phase
+       rises and closes them as it falls.
    * - bias
      - Cascoded NMOS reference mirror from the 50 uA input (the pin is the cascodes' gate
        line), PMOS diode references for vbp and vbleed at 200 uA, a 200 uA resistor string for the cascode gates (0.05 V and 0.45 V), a replica

@@ -234,7 +234,7 @@ planned fixes (T1 to T5). The circuit findings and what covers each now:
      - The plate is linked to the source one stage ahead of the gate transfer in every driver
        and held there until the gate is off; 4 pF capacitor. The drawn core follows.
      - row vgs_spread (steps, window opened at conduction start), with each code's track less
-       reset error area in its log; open at 64.3, 63.9 and 53.1 mV at tt, slow and fast against 50 mV (signoff/pending)
+       reset error area in its log; open at 64.2, 57.5 and 54.2 mV at tt, slow and fast against 50 mV (signoff/pending)
    * - S3, T3, T5
      - A full-scale step kicks vlow and com, and the sources' output conductance leaves a
        code-history tail of 0.2 to 0.4 LSB over several samples.
@@ -244,17 +244,19 @@ planned fixes (T1 to T5). The circuit findings and what covers each now:
        turn-on. The data-independent charge was not chosen (about 2 mW more against 2.4 mW
        left).
      - rows tail (settle, steps up and down) and error_sfdr (sine); vlow_kick_mv in the steps
-       bench reads either direction; tail open at 0.048 and 0.087 LSB at tt and fast (0.012 LSB at slow), error_sfdr open at 68.0 and 66.9 dBc against 70 dBc
+       bench reads either direction; tail met at every corner and crossing, error_sfdr open at
+       65.7 and 62.1 dBc against 70 dBc
    * - S4, T2
      - Track lasted 2.11 to 2.13 ns at tt, short of half the period less the gap.
      - medium
      - Two-inverter gaps and the track end two inverters after the gated clock, so the
-       extension is taken on the falling edge; latches open six stages after the reset phase. A
+       extension is taken on the falling edge; latches open two long-channel stages after the
+       reset phase rises. A
        NAND generator with short gaps met 2.25 ns at tt and fast but broke the model agreement
        (design notes, Cells combined), and RC gaps on both sides met tt and fast but took the
        residue at slow past 1 LSB (design notes, Track time with RC gaps on both sides). Neither
        was kept. Both moved the track driver's turn-on bump onto the end of reset.
-     - row track_time (steps); open at 2.189, 2.086 and 2.241 ns at tt, slow and fast
+     - row track_time (steps); open at 2.181, 2.084 and 2.243 ns at tt, slow and fast
    * - S6, T1
      - Device voltage at fast: vbp kicked above avdd at wake-up and vcas1 below gnd in
        power-down, with several devices tied at the limit.
@@ -265,7 +267,17 @@ planned fixes (T1 to T5). The circuit findings and what covers each now:
        Parks of the summing nodes, the cascode gates and gfol met the power-down row but left
        the wake bench at slow with no operating point (design notes, Power-down parks on the
        combined cells), so they were not kept either.
-     - rows device_voltage_wake and device_voltage_powerdown; open at 3.6401 V (wake) and 3.6366 V (power-down) at fast
+     - rows device_voltage_wake and device_voltage_powerdown; open at 3.6401 V (wake) and 3.6364 V (power-down) at fast
+   * - S13
+     - At ss, 2.97 V, 85 C the steering ended near track start; H3 at -45.6 dBc.
+     - high
+     - Shifter retimes; latches open two stages after reset.
+     - rows output_sfdr (crossings; tt in CI) and steering_margin (steps)
+   * - S14
+     - Series 0.1 ohm hid en_hb kicked 0.31 mV below gnd (3.6303 V, fast).
+     - low
+     - Pins driven directly; five lifted gate lines worsened wake.
+     - row device_voltage; open (signoff/pending)
    * - S7
      - Full scale 4.22 to 4.26 mA at tt, moving 1.4 to 2.1% over the supply range.
      - medium

@@ -1681,3 +1681,104 @@ Two more failures of this change did not reach CI:
   ran long enough for a track after the last code. Its stop time now lies between (datasheet,
   Long sine record).
 
+Track start after a settled summing node
+----------------------------------------
+
+At ss, 2.97 V and 85 C, a crossing of the stated ranges, the output's third harmonic stood at
+-45 dBc. The project's sign-off had not seen it: the sfdr row is judged on the model at tt, slow
+and fast, the transistor sine ran only at tt, and the sine post read SFDR from period areas whose
+windows start at each track, which drops where in the period the charge arrives.
+
+The spectrum of the continuous output is now measured (measure/spectrum.py): each period is
+averaged in 100 parts, the SFDR runs to Nyquist, and the analog error is what remains after a
+fitted linear pulse response to the codes (the next and the current code) is taken out. The sine
+benches run 24 start-up periods of their own record first, so the record is a steady periodic
+run. The crossings configuration runs the sine at the four crossings and at the locked tt, slow
+and fast corners, with the row output_sfdr (the analog error's SFDR at least 55 dBc), and CI
+holds the same row at tt on two mismatch samples.
+
+The cause, read from a trial deck (the sine bench with 89 codes and the cells' inner nodes
+saved, nominal, not kept): at ss, 2.97 V, 85 C the latches opened 2.29 ns after the clk edge,
+the path from phi_l to the steering gates took another 1.9 to 2.3 ns (latch 0.42 ns, the level
+shifter's slow side about 0.75 ns, the first buffer at a fanout near 8 about 0.95 ns), and the
+track gates crossed mid-swing at 4.74 ns. The steering, and the kick that it gives vlow, the
+summing nodes and x, ended too close to the start of the track, and x before the track was
+-95 to +146 LSB off its settled level. On the same trial deck the analog error's SFDR was
+45.4 dBc there, 58.3 dBc at slow, 66.95 dBc at tt and 68.2 dBc at fast.
+
+Attempts, each on the trial deck:
+
+1. The latches opened two long-channel inverters after the reset phase rises, in place of six
+   stages, with the cells unchanged: 61.2 dBc at ss, 2.97 V, 85 C, 69.6 at tt and 73.7 at fast,
+   but 56.7 dBc at slow. There the reset window's own error (about -61 dBc) was no longer
+   partly cancelled by the unsettled track error that had masked it.
+2. The level shifter as the retiming latch: a clocked cross-coupled shifter whose pull-downs
+   conduct only while phi_l is high, edge buffers, and all-PMOS drivers that make before they
+   break, with the pull-downs' wells on their sources: 61.85 dBc at slow and 63.4 dBc at ss,
+   2.97 V, 85 C, but the settle bench's operating point at slow no longer converged.
+3. As 2 with the pull-downs' wells on vdrv, three times the pull-up's width to keep their
+   overdrive near vlow: 71.2 dBc at tt, 58.8 at slow, 74.5 at fast, 59.3 at ss, 2.97 V, 85 C,
+   69.8 at ff, 2.97 V, 85 C, 61.6 at ss with bcs passives and 77.5 at ff with wcs passives, and
+   x within 0.41 LSB of its settled level before every track at all seven. This is the circuit
+   now built. A 3 um shifter PMOS did not flip at slow with vdrv at 2.0 V, and a clock device on
+   top of the stack glitched the shifter as phi_l fell, so the clock device sits at the bottom
+   and the PMOS at 1.5 um.
+
+The steps bench prints steering_margin_ps, from both track switches off to the first steering
+gate moving by 30 % of its swing, and the row steering_margin holds it above zero: 213, 260 and
+172 ps at tt, slow and fast (``signoff sim``).
+
+{CROSS}
+
+What is left of the analog error is the reset window's: its area depends on the next step, at
+about -60 dBc at the slow-type corners, and it sets error_sfdr (signoff/pending).
+
+Device voltage with avdd on the pin
+-----------------------------------
+
+The steps, wake and power-down benches fed avdd and dvdd through 0.1 ohm, so at the fast corner
+the pins sat 0.6 to 1 mV under 3.63 V and a kick of a fraction of a millivolt past a rail did not
+show. The requirements allow 3.63 V at the pins, so the three benches now drive the pins straight
+from their sources. The steps bench at fast then read 3.6303 V (``signoff sim``): en_hb, the gate
+line of xbias.xda_sw, xbias.xcsg_sw and xbias.xgd_p, which the enable level shifter holds at gnd
+in RUN, is kicked 0.31 mV below gnd at 17.35 ns as the codes step, while those PMOS have their
+sources and wells on avdd. The wake bench read 3.6401 V and the power-down bench 3.6364 V, both
+already listed, as before.
+
+A change was kept only if it did not raise the wake row's excess (10.1 mV) or the power-down
+row's (6.4 mV) by over a tenth. Each attempt gave those three PMOS a gate line of their own,
+en_pb, that sits a little above gnd in RUN, and was run by ``signoff sim`` at fast:
+
+1. en_pb from an inverter of en_h, with ensup's sink moved to gnd through 30 kohm: steps
+   3.6300 V (met), power-down 3.6341 V at 8.82 uA, wake 3.6473 V.
+2. en_pb from a copy of en_hb's side of the shifter, ensup's sink as in 1: steps 3.6300 V,
+   power-down 3.6340 V at 9.05 uA, wake 3.6423 V.
+3. The copy with a 0.3 um / 2 um pull-up, its pull-down on a node lifted off gnd by a diode-
+   connected NMOS from vdrv: steps 3.6300 V, power-down 3.6340 V at 9.19 uA, wake 3.6419 V. The
+   copy's contention loads ensup, so en_h rises sooner at wake-up and vbp stays above avdd for
+   longer.
+4. en_hb itself lifted off gnd by a long NMOS from vdrv: steps 3.6358 V, since vdrv's ripple
+   couples through that NMOS and kicks en_hb 5.8 mV down; power-down 3.6375 V at 9.76 uA; and at
+   slow the outputs no longer moved.
+5. As 3, with a 4 um pull-up and 30 kohm and 36 pF filtering the lifted node: steps 3.6300 V,
+   power-down 3.6339 V at 9.21 uA, wake 3.6418 V.
+
+Attempts 1, 2, 3 and 5 met the steps row and eased the power-down row, but raised the wake row's
+excess by 17 to 71 %; attempt 4 missed the steps row and broke slow. None was kept, and
+device_voltage stands open at 3.6303 V (signoff/pending). A kick that is cut by capacitance is
+still a kick: with avdd at the limit, a PMOS on avdd needs
+its gate line held above gnd by some margin at every moment, and the lines tried so far take that
+margin from the enable shifter, which also sets vbp at wake-up.
+
+Wake-up operating point at slow with the retimed cells
+------------------------------------------------------
+
+The first clean-clone CI run with the retimed current cells (c99f209) failed: the wake bench at
+slow had no operating point, since dynamic gmin stepping, true gmin stepping, source stepping
+and the transient start all failed (``signoff sim`` of that commit failed the same way). The
+bench starts in power-down, where vdrv is at 0 V, so each cell's shifter, edge buffers and
+steering drivers have no device that conducts and their nodes are set by leakage alone. The
+same deck with avdd and dvdd straight on the pins converged, with each of those nodes within
+1 nV of gnd, which shows how little decides the solution. The wake bench now guesses each of
+those eight nodes of every cell at 0 V beside its other power-down guesses, and converges at
+slow by dynamic gmin stepping.

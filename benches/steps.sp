@@ -4,10 +4,19 @@ hairzdac code steps through the whole circuit
 .param dvdd=1.2
 
 * SUPPLIES
-* The pins sit at exactly the corner's levels, where the device-voltage limit is set; a series
-* resistance would drop avdd by up to a millivolt at fast.
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* The pins sit at exactly the corner's levels, where the device-voltage limit is set. The
+* operating point is solved through 0.1 ohm in series, as the guesses were: with the sources
+* straight on the pins it failed every fallback at slow. Switches short those resistors 0.3 ns
+* into the run, before the first clock edge, and from then on the pins sit within 10 uV of the
+* sources.
+vavdd avdd_src 0 {vdd}
+ravdd avdd_src avdd 0.1
+sravdd avdd_src avdd short 0 short_supply
+vdvdd dvdd_src 0 {dvdd}
+rdvdd dvdd_src dvdd 0.1
+srdvdd dvdd_src dvdd short 0 short_supply
+vshort short 0 pwl(0 0 0.2n 0 0.3n 1)
+.model short_supply sw(vt=0.5 vh=0.1 ron=1m roff=1e12)
 vrefsup refsup 0 {vdd}
 iref refsup iref 50u
 

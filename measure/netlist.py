@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 GROUND = {"0", "gnd"}
-SKIPPED = set("abefghikv")  # sources, behavioural sources, XSPICE and couplings
+SKIPPED = set("abefghiksvw")  # sources, behavioural sources, XSPICE, couplings and ideal switches
 KIT_TERMINALS = {
     "sg13_hv_nmos": ("d", "g", "s", "b"),
     "sg13_hv_pmos": ("d", "g", "s", "b"),

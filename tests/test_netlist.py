@@ -42,6 +42,12 @@ def test_comments_and_case(tmp_path):
         ("r3", {"1": "a", "2": "b"}), ("r5", {"1": "a$b", "2": "c"}), ("c7", {"1": "a", "2": "0"})]
 
 
+def test_ideal_switches_are_not_devices(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("TITLE\nvs src 0 3.3\nr1 src pin 0.1\ns1 src pin ctl 0 short\nw1 src pin vs short\nc1 pin 0 1p\n")
+    assert [device.name for device in netlist.flatten([deck])] == ["r1", "c1"]
+
+
 @pytest.mark.parametrize("name, message", [
     ("bad_ports.sp", "ports"),
     ("bad_element.sp", "not read"),

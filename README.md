@@ -173,9 +173,10 @@ code 255 (7 s):
 
     make headroom
 
-Run the settle and rz_ron benches at the crossings of the specification's ranges, outside CI
-(4.4 minutes on 6a021fe's tree with the headroom decks beside it; it exits non-zero while a
-crossing misses a row, as three do today, listed in signoff/pending):
+Run the settle and rz_ron benches at the crossings of the specification's ranges, and the
+64-sample sine there and at the locked corners, outside CI (39 minutes on c99f209's tree, with
+the long sine record's four runs and other work sharing the 8 cores; it exits non-zero while a
+crossing misses a row, as one does today, listed in signoff/pending):
 
     make crossings
 

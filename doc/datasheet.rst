@@ -203,13 +203,15 @@ vbn, where the diode's drain sits.
 Performance
 -----------
 
-Every figure below comes from the sign-off runs that CI made on a clean clone of commit 6a021fe
+Every figure below comes from the sign-off runs that CI made on a clean clone of commit 4c04229
 (``signoff run`` of signoff/hairzdac.toml and signoff/rz_core.toml), unless the line says
 otherwise. Transistor figures simulate the blocks as schematics with estimated wire loads and
 rz_core from its extracted layout. Model figures come from the Python model fed by block runs of
 the same netlists at the row's corner and mismatch seed. The rows marked as project rows are the
-project's own bounds on the RZ stage, the code history and full scale, set where the
-specification's rows need them.
+project's own bounds on the RZ stage, the code history, the order of track and steering, the
+continuous output's analog error and full scale, set where the specification's rows need them.
+The benches that read device voltage hold avdd and dvdd at exactly the corner's levels on the
+pins.
 
 .. list-table::
    :header-rows: 1
@@ -223,33 +225,33 @@ specification's rows need them.
    * - SFDR, 4096-sample record, fin = 1601/4096 fs, worst of 3 samples
      - model
      - at least 55 dBc (62 dBc stretch)
-     - 66.53 dBc
-     - 61.49 dBc, stretch missed
-     - 66.91 dBc
+     - 63.24 dBc
+     - 57.47 dBc, stretch missed
+     - 64.90 dBc
    * - model against transistor SFDR, 64-sample record, 2 samples
      - model and transistors
      - at most 3 dB
-     - 1.66 and 0.32 dB
+     - 1.03 and 2.92 dB
      -
      -
    * - INL, worst of 20 samples
      - transistors
      - at most 0.8 LSB
-     - 0.198 LSB
+     - 0.295 LSB
      -
      -
    * - DNL, worst of 20 samples
      - transistors
      - at most 0.5 LSB
-     - 0.183 LSB
+     - 0.159 LSB
      -
      -
    * - settle, full scale after zero scale
      - transistors, extracted core
      - at most 1 LSB
-     - 0.09 LSB
-     - 0.18 LSB
-     - 0.14 LSB
+     - 0.044 LSB
+     - 0.011 LSB
+     - 0.059 LSB
    * - wake-up to 0.5 LSB
      - transistors, sequencer RTL
      - at most 1 us
@@ -261,35 +263,35 @@ specification's rows need them.
      - at most 10 uA
      -
      -
-     - 9.40 uA
+     - 9.70 uA
    * - power, full-scale sine, 2 samples
      - transistors
      - at most 35 mW
-     - 33.6 and 33.3 mW
+     - 33.2 and 32.9 mW
      -
      -
    * - 64-sample sine against a straight line, 2 samples
      - transistors
      - at most 1 LSB
-     - 0.083 and 0.073 LSB
+     - 0.136 and 0.106 LSB
      -
      -
    * - code steps, worst of track error and residue
      - transistors
      - at most 1 LSB
-     - 0.30 LSB
-     - 0.45 LSB
-     - 0.16 LSB
+     - 0.26 LSB
+     - 0.37 LSB
+     - 0.17 LSB
    * - device voltage, code steps
      - transistors
      - at most 3.63 V
-     - 3.2995 V
-     - 2.9696 V
-     - 3.6294 V
+     - 3.3002 V
+     - 2.9701 V
+     - 3.6303 V, missed
    * - device voltage, power-down exit and wake-up
      - transistors
      - at most 3.63 V
-     - 3.3081 V
+     - 3.3082 V
      - 3.0234 V
      - 3.6401 V, missed
    * - device voltage, power-down entry and power-down
@@ -297,37 +299,50 @@ specification's rows need them.
      - at most 3.63 V
      -
      -
-     - 3.6366 V, missed
+     - 3.6364 V, missed
    * - RZ switch Vgs spread over the codes (project row)
      - transistors
      - at most 50 mV
-     - 64.3 mV, missed
-     - 63.9 mV, missed
-     - 53.1 mV, missed
+     - 59.0 mV, missed
+     - 59.1 mV, missed
+     - 53.8 mV, missed
    * - shortest track and reset, gates above mid-swing (project row)
      - transistors
      - at least 2.25 ns
-     - 2.189 ns, missed
-     - 2.086 ns, missed
-     - 2.241 ns, missed
+     - 2.181 ns, missed
+     - 2.083 ns, missed
+     - 2.242 ns, missed
+   * - track switches off to the first steering gate moving (project row)
+     - transistors
+     - at least 0 ps
+     - 213 ps
+     - 261 ps
+     - 172 ps
    * - second to fourth sample after full-scale steps up and down (project row)
      - transistors, extracted core
      - at most 0.04 LSB
-     - 0.028 LSB
-     - 0.030 LSB
-     - 0.055 LSB, missed
-   * - 64-sample sine, analog error's largest spur, 2 samples (project row)
+     - 0.024 LSB
+     - 0.010 LSB
+     - 0.037 LSB
+   * - 64-sample sine, period areas' analog error, largest spur, 2 samples (project row)
      - transistors
      - at least 70 dBc
-     - 68.0 and 66.9 dBc, missed
+     - 65.74 and 62.07 dBc, missed
+     -
+     -
+   * - 64-sample sine, continuous output's analog error, largest spur to Nyquist, 2 samples
+       (project row)
+     - transistors
+     - at least 55 dBc
+     - 65.89 and 61.28 dBc
      -
      -
    * - full scale at code 255 (project rows)
      - transistors
      - 3.92 to 4.08 mA at tt, 3.88 to 4.12 mA at slow and fast
      - 3.996 mA
-     - 4.001 mA
-     - 3.993 mA
+     - 3.997 mA
+     - 3.994 mA
    * - track switch on-resistance, drawn core alone
      - extracted layout
      - 20 to 40 ohm
@@ -339,21 +354,25 @@ The sequencer's testbench gives no failure and no unknown output in Icarus. Thro
 OpenROAD flow the sequencer routes with no violation, and its worst slack is 0.0000 ns at the slow
 and the fast Liberty corner with a 5% derate, because a clock-gate latch borrows time.
 
+The continuous output's analog error is also run at the crossings of the ranges, outside CI
+(``make crossings``, no mismatch): 59.14 dBc at its lowest, at ss, 2.97 V, 85 C, where the third
+harmonic is the largest spur (Crossings of the ranges).
+
 The missed rows are open, and the design notes give the attempts on each:
 
 - At the fast corner avdd equals the device-voltage limit, so a node held at a rail that is
-  kicked by a few mV past it fails. At wake-up vbp, held at avdd until the reference returns, is
-  kicked above it. In power-down sum_n is kicked 6.6 mV below gnd under the steering switches,
-  whose wells sit on avdd. Parks that held these nodes off the rails met the power-down row but
-  left the wake-up bench at slow with no operating point.
+  kicked past it by any amount fails. In RUN, en_hb, the gate line of three PMOS on avdd held at
+  gnd, is kicked 0.31 mV below gnd as the codes step. At wake-up vbp, held at avdd until the
+  reference returns, is kicked above it. In power-down sum_n is kicked 6.4 mV below gnd under the
+  steering switches, whose wells sit on avdd. Gate lines and parks that held these nodes off the
+  rails met one row each but raised another or left a bench at slow with no operating point.
 - The RZ gates' Vgs spreads by 30 to 40 mV over the codes through most of each phase. The worst
   point lies at the end of the window, where the gate's fall starts at a level that follows the
   source.
 - Track and reset are short at slow because the nonoverlap gaps are gate delays, which double
   from fast to slow. Shorter gaps move the track driver's turn-on bump onto the end of reset.
-- After a full-scale step up the level overshoots its flat value by up to 0.036 LSB near the
-  seventh sample and is flat only after about 30 samples, which leaves a tail of 0.055 LSB at
-  fast. That code history also sets part of the analog error on the sine.
+- The period areas' analog error keeps the reset window's own error, whose area depends on the
+  next step. It stands near -62 dBc on mismatch sample 2, short of the 70 dBc project row.
 
 The power-down current row holds for the power-down bench: dac_core and the routed sequencer,
 without the top level's input and output buffers, at the fast corner with the clock running and
@@ -362,53 +381,52 @@ the codes static, averaged from 280 to 380 ns after pd rises.
 Other figures
 -------------
 
-These come from the same CI run of 6a021fe, from the transistors (schematic blocks, rz_core
+These come from the same CI run of 4c04229, from the transistors (schematic blocks, rz_core
 extracted) unless the line names the model.
 
-- Dynamic range on the 64-sample sine (fin = 25/64 fs), mismatch samples 1 and 2: 59.78 and
-  59.84 dBc from the area of each whole period on the transistors, 60.34 and 60.15 dBc from
-  mid-track samples, 58.12 and 59.52 dBc from the model, and 60.35 dBc for the ideal codes.
-- The period areas less the straight line through the codes (the analog error, with no
-  quantisation) have their largest spur at 68.0 and 66.9 dBc below the fundamental on the same
-  two samples. The model's analog error on the same records (no noise draw) gives 66.0 and
-  71.1 dBc, 2.0 and 4.2 dB away. Its second harmonic, the transistors' largest spur at sample 1
-  (-68.0 and -67.8 dBc), is -84.2 and -91.8 dBc in the model (design notes, Second harmonic of
-  the analog error, model against transistors).
+- Dynamic range on the 64-sample sine (fin = 25/64 fs), mismatch samples 1 and 2: 57.40 and
+  57.34 dBc from the spectrum of the continuous output to Nyquist, 57.41 and 56.82 dBc from the
+  area of each whole period, 59.95 and 59.79 dBc from mid-track samples, 58.44 and 59.74 dBc from
+  the model's period areas, and 60.35 dBc for the ideal codes.
+- The continuous output less its fitted linear pulse response to the codes (the analog error,
+  with no quantisation) has its largest spur 65.89 and 61.28 dBc below the fundamental on the
+  same two samples: bin 8 on sample 1, where the third harmonic is at -68.27 dBc, and the folded
+  third harmonic (bin 11) on sample 2. The period areas less the straight line through the codes
+  give 65.74 and 62.07 dBc, and the model's analog error on the same records (no noise draw)
+  67.05 and 70.07 dBc, 1.3 and 8.0 dB away: the model does not reproduce the third harmonic of
+  sample 2.
 - The model's analog-error SFDR on the 4096-sample record, with the reset error area and
-  without it, shows what the cancellation buys once the quantisation is taken out:
+  without it, shows what the cancellation does once the quantisation is taken out:
 
   ============ ================== ================== ==================
   Sample       tt                 slow               fast
   ============ ================== ================== ==================
-  1            65.4 / 63.2 dBc    64.8 / 57.6 dBc    73.3 / 68.6 dBc
-  2            70.6 / 68.9 dBc    63.9 / 60.4 dBc    76.8 / 72.7 dBc
-  3            67.1 / 61.2 dBc    60.7 / 51.7 dBc    67.0 / 65.2 dBc
+  1            66.3 / 60.2 dBc    68.1 / 53.7 dBc    71.0 / 67.2 dBc
+  2            67.3 / 67.6 dBc    58.8 / 65.7 dBc    68.2 / 72.1 dBc
+  3            63.2 / 61.3 dBc    57.1 / 50.8 dBc    64.8 / 64.2 dBc
   ============ ================== ================== ==================
 
-  The reset area buys 1.7 to 9.0 dB. The model's sfdr (with quantisation) is below the ideal
-  codes' 67.40 dBc where its analog error comes above the quantisation, as at slow.
+  The reset area buys 0.6 to 14.4 dB on six of the nine samples and costs 0.3 to 6.9 dB on the
+  second sample of each corner. The model's sfdr (with quantisation) is below the ideal codes'
+  67.40 dBc where its analog error comes above the quantisation, as at slow.
 - Switch on-resistance in the model's level run, from the conductance of rz_core's own extracted
-  fingers over the middle of each phase: 26.0 to 26.1 ohm (track) at tt, 28.7 to 28.8 ohm at
-  slow and 25.4 to 25.5 ohm at fast.
-- Noise, from the model's block runs: 91 to 92 uV rms differential at x over the track at tt (84 to 85 uV at fast, 95 to 96 uV
-  at slow), an SNR near 70 dB at full scale. This is an estimate from .noise of dac_core at code 0,
-  not a periodic noise analysis, which ngspice does not have. The same block runs check that the
-  kit's rppd and the on switch give the 4kTR that their resistance predicts.
-- Full scale, the sum of the 19 cells' currents in the model's block runs: 4.00 to 4.09 mA at tt,
+  fingers over the middle of each phase: 26.0 to 26.2 ohm (track) at tt, 28.7 to 29.0 ohm at
+  slow and 25.3 to 25.5 ohm at fast.
+- Noise, from the model's block runs: 91 to 92 uV rms differential at x over the track at tt (84
+  to 85 uV at fast, 95 to 96 uV at slow), an SNR near 70 dB at full scale. This is an estimate
+  from .noise of dac_core at code 0, not a periodic noise analysis, which ngspice does not have.
+  The same block runs check that the kit's rppd and the on switch give the 4kTR that their
+  resistance predicts.
+- Full scale, the sum of the 19 cells' currents in the model's block runs: 4.00 to 4.10 mA at tt,
   4.00 to 4.11 mA at slow and 4.00 to 4.08 mA at fast over the three mismatch samples of each
   corner.
-- End-of-reset pedestal: each output sits 72 mV below gnd at tt, 32 mV at slow and 115 mV at fast
-  between the end of reset and the start of track (code steps, read 100 ps before each track gate
-  crosses mid-swing, printed by tools/plots.py from the CI run's steps folders). It moves by 14 to
-  29 mV between samples and sides. Its common part appears as a constant offset. The part that
-  differs between the outputs is the residue that the code steps row reads, which sets that row's
-  figure at every corner (0.30, 0.45 and 0.16 LSB).
+{PEDESTAL}
 
 Curves
 ------
 
 tools/plots.py (``make plots``) draws these from run folders, and each title names its run. All
-of them but the layout come from the CI run of 6a021fe.
+of them but the layout come from the CI run of 4c04229.
 
 .. image:: plots/steps_tt.png
 .. image:: plots/sine_tt.png
@@ -466,7 +484,7 @@ driver, and the cross-coupled enable level shifter in bias. The first three are 
 clock period. The level shifter follows bias_en once dvdd is up.
 
 Start-up from power-down is the wake row: 0.616 us at tt and slow and 0.615 us at fast in the CI
-run of 6a021fe, with the settled level read after the 1 us window (transistors, schematic blocks,
+run of 4c04229, with the settled level read after the 1 us window (transistors, schematic blocks,
 rz_core extracted). A supply ramp was not simulated. With avdd up and dvdd still at gnd, both
 pull-downs of the enable level shifter are off and its state is not defined, so pd must be
 asserted while dvdd comes up.
@@ -478,18 +496,18 @@ The sine bench's 64-sample record is too short to resolve the analog error's har
 quantisation, whose spurs there stand at 60.35 dBc. ``make sine-long`` runs the whole circuit
 (schematic blocks, rz_core extracted) on a 512-sample coherent record of 205 cycles (fin = 0.400
 fs, 80.08 MHz at 200 MS/s). The record is the model's own full-scale sine rounded to codes, with no
-search over amplitude or phase, so its ideal codes reach 62.64 dBc. It follows the 64-sample
-record's three start-up codes, so the operating point starts from code 19 and its guesses as in
-CI, and the sine bench's post reads it. The model runs on the same record at the same corner and
-seed (``benches/model.py --record 512 --cycles 205``). The configuration, records/sine_long.toml,
-is kept out of CI.
+search over amplitude or phase, so its ideal codes reach 62.64 dBc. The deck first runs 24
+periods of the same record from code 19, so the 512 samples read are a steady periodic run, and
+the sine bench's post reads it. The model runs on the same record at the same corner and seed
+(``benches/model.py --record 512 --cycles 205``). The configuration, records/sine_long.toml, is
+kept out of CI.
 
-SFDR is read from the area of each whole period. The analog-error SFDR is the fundamental
-against the largest spur of the period areas less the straight line through the codes. The gap
-is the model's figure less the transistors'. The transistor runs were made on 62625f1 (tt) and
-c73085c (slow), whose decks differ only in a stop time that falls after the last period area.
-The model runs were made on fbfe361, whose model is the one in CI, and the table is printed by
-tools/sine_long.py from those run folders.
+SFDR and the analog-error SFDR are read from the spectrum of the continuous differential output
+to Nyquist, each period averaged in 100 parts; the analog error is that output less its fitted
+linear pulse response to the codes. The period areas' figures stand beside them, since the model
+is read from period areas and its gap is taken on those. The transistor runs were made on
+3dca4fe and the model runs on c99f209, whose cells, model and long deck are the same, and the
+table is printed by tools/sine_long.py from those run folders.
 
 .. list-table::
    :header-rows: 1
@@ -499,114 +517,105 @@ tools/sine_long.py from those run folders.
      - SFDR
      - Ideal codes
      - Analog-error SFDR
+     - Period areas: SFDR, analog error
      - Analog-error SFDR without reset
-     - Gap, model less transistors
-   * - 62625f1, tt, no mismatch
+     - Gap, model less transistors, period areas
+   * - 3dca4fe, tt, no mismatch
      - schematic blocks, rz_core extracted
-     - 62.56 dBc
+     - 62.68 dBc
      - 62.64 dBc
-     - 70.86 dBc
+     - 69.59 dBc
+     - 62.95, 74.91 dBc
      -
      -
-   * - fbfe361, tt, no mismatch
+   * - c99f209, tt, no mismatch
      - model
-     - 62.79 dBc
      -
-     - 70.29
-     - 61.27
-     - +0.23 dB SFDR, -0.57 dB analog error
-   * - 62625f1, tt, sample 1
+     -
+     -
+     - 62.80, 66.84 dBc
+     - 62.50
+     - -0.15 dB SFDR, -8.07 dB analog error
+   * - 3dca4fe, tt, sample 1
      - schematic blocks, rz_core extracted
-     - 61.89 dBc
+     - 62.38 dBc
      - 62.64 dBc
-     - 67.34 dBc
+     - 70.69 dBc
+     - 62.76, 69.88 dBc
      -
      -
-   * - fbfe361, tt, sample 1
+   * - c99f209, tt, sample 1
      - model
-     - 62.48 dBc
      -
-     - 65.28
-     - 62.97
-     - +0.59 dB SFDR, -2.05 dB analog error
-   * - 62625f1, tt, sample 2
+     -
+     -
+     - 62.40, 66.51 dBc
+     - 60.02
+     - -0.36 dB SFDR, -3.37 dB analog error
+   * - 3dca4fe, slow, no mismatch
      - schematic blocks, rz_core extracted
-     - 62.96 dBc
+     - 56.08 dBc
      - 62.64 dBc
-     - 71.39 dBc
+     - 57.72 dBc
+     - 57.49, 59.45 dBc
      -
      -
-   * - fbfe361, tt, sample 2
+   * - c99f209, slow, no mismatch
      - model
-     - 62.55 dBc
      -
-     - 71.60
-     - 69.54
-     - -0.41 dB SFDR, +0.21 dB analog error
-   * - c73085c, slow, no mismatch
+     -
+     -
+     - 58.99, 61.33 dBc
+     - 61.04
+     - +1.49 dB SFDR, +1.88 dB analog error
+   * - 3dca4fe, slow, sample 1
      - schematic blocks, rz_core extracted
+     - 55.42 dBc
      - 62.64 dBc
-     - 62.64 dBc
-     - 65.81 dBc
+     - 56.83 dBc
+     - 57.14, 59.00 dBc
      -
      -
-   * - fbfe361, slow, no mismatch
+   * - c99f209, slow, sample 1
      - model
-     - 61.96 dBc
-     -
-     - 60.99
-     - 54.59
-     - -0.68 dB SFDR, -4.82 dB analog error
-   * - c73085c, slow, sample 1
-     - schematic blocks, rz_core extracted
-     - 61.48 dBc
-     - 62.64 dBc
-     - 62.90 dBc
      -
      -
-   * - fbfe361, slow, sample 1
-     - model
-     - 62.48 dBc
      -
-     - 65.56
-     - 57.40
-     - +0.99 dB SFDR, +2.66 dB analog error
+     - 62.32, 68.44 dBc
+     - 53.45
+     - +5.18 dB SFDR, +9.44 dB analog error
 
 What the long record shows:
 
-- With no mismatch the transistors' analog error has its largest spur 70.9 dBc below the
-  fundamental at tt and 65.8 dBc at slow. Mismatch sample 1 lowers it to 67.3 and 62.9 dBc, and
-  sample 2 reaches 71.4 dBc at tt.
-- The transistor SFDR stays within 1.2 dB of the ideal codes' 62.64 dBc in every run, since the
-  quantisation spurs are as large as the analog error's or larger. The model's SFDR is within
-  1 dB of the transistors' in all five runs.
-- The model's analog-error SFDR is within 3 dB of the transistors' in four of the five runs
-  (-2.05 to +2.66 dB). At slow with no mismatch it reads 61.0 dBc against 65.8 dBc, 4.8 dB
-  pessimistic. Its largest spur there is the fifth harmonic at -61.0 dBc, where the transistors
-  show -72.2 dBc (their largest is the second, at -65.8 dBc). The model's odd harmonics come
-  from its step residual, which is fitted on pseudo-random codes whose steps are far larger than
-  the sine's (0.28 against 0.08 LSB rms of analog error at tt), and whose kept terms change from
-  run to run. A residual that carries over from those steps to the sine's is what the model
-  lacks there. It was not built.
-- The cancellation shows in the model: leaving out the reset error area costs 9.0 dB of
-  analog-error SFDR at tt with no mismatch (70.3 to 61.3 dBc) and 6.4 dB at slow (61.0 to
-  54.6 dBc).
-- Only tt with no mismatch and tt sample 2 reach the 70 dBc that the project holds for the
-  analog error on the 64-sample record. The slow runs fall 4 to 7 dB short of it.
+- At slow the transistors' analog error has its largest spur at the folded third harmonic (bin
+  103): -57.72 dBc with no mismatch and -56.83 dBc on sample 1, under -55 dBc. There the analog
+  error comes above the quantisation, and the SFDR reads 56.08 and 55.42 dBc against the ideal
+  codes' 62.64 dBc.
+- At tt the analog error's largest spur is 69.59 dBc below the fundamental with no mismatch and
+  70.69 dBc on sample 1, and the SFDR stays within 0.3 dB of the ideal codes'.
+- The model's SFDR is within 1.5 dB of the transistors' period-area SFDR in three runs and
+  5.2 dB optimistic at slow, sample 1. Its analog error is 8.1 and 3.4 dB pessimistic at tt and
+  1.9 and 9.4 dB optimistic at slow. The model does not carry the third harmonic that the
+  transistors show at slow. Its step residual is fitted on pseudo-random codes; what it most
+  likely lacks there is the dependence of the reset window's error area on the next step, which
+  the transistors show (design notes, Track start after a settled summing node). That was not
+  built or tested.
+- The cancellation shows in the model: leaving out the reset error area costs 4.3 and 6.5 dB of
+  analog-error SFDR at tt (no mismatch and sample 1), 0.3 dB at slow with no mismatch and
+  15.0 dB at slow, sample 1.
+- The transistors' period-area analog error reaches the 70 dBc that the project holds on the
+  64-sample record only at tt with no mismatch (74.91 dBc).
 
 The analog-error spectra of tt, mismatch sample 1, below are drawn by ``tools/plots.py --long``
-from the same run folders. H5 folds to bin 1 and H3 to bin 103 on this record.
+from the same run folders: the transistors' from the continuous output and the model's from
+period areas. H5 folds to bin 1 and H3 to bin 103 on this record.
 
 .. image:: plots/long_tt.png
 
-Two earlier slow pairs gave no figure. 62625f1 stopped at 2580.5 ns, and at slow a track starts
-4.6 ns after its clk edge (3.9 ns at tt), so the last period area ended 0.13 ns after the run.
-9834ef7 ran on to 2583 ns, which let the track after the last code end inside the run, and the
-post refused a track with no code. The committed deck stops at 2581.2 ns, between the two.
-signoff runs mismatch samples at least two at a time, so sample 2 ran too at tt, and the make
-target also runs it at slow. Slow sample 2 was stopped before its end and has no figure.
-
-Wall time here, with four of these runs side by side while the machine's other work kept 3 to 8
-of its 8 cores busy: 36.3 and 36.9 minutes for the tt runs (46.1 minutes for sample 2, which
-started as the first tt run ended), 27.7 and 27.5 minutes for the slow runs of c73085c, and
-about 9 minutes for the six model runs of fbfe361, two at a time on each corner.
+signoff runs mismatch samples at least two at a time, so sample 2 of each corner started once the
+first pair had ended, and it was stopped before its end; it has no figure. A first set of these
+runs, made beside ``make crossings`` and a CI run, passed the configuration's 75-minute limit and
+was stopped; the limit is now 240 minutes. Wall time here, with the four runs side by side and a
+CI run and other work sharing the 8 cores: 73 and 75 minutes for the tt runs and 63 and
+65 minutes for the slow runs of 3dca4fe, and 8 to 29 minutes for each of the six model runs of
+c99f209.

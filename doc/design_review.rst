@@ -234,7 +234,7 @@ planned fixes (T1 to T5). The circuit findings and what covers each now:
      - The plate is linked to the source one stage ahead of the gate transfer in every driver
        and held there until the gate is off; 4 pF capacitor. The drawn core follows.
      - row vgs_spread (steps, window opened at conduction start), with each code's track less
-       reset error area in its log; open at 64.2, 57.5 and 54.2 mV at tt, slow and fast against 50 mV (signoff/pending)
+       reset error area in its log; open at 59.0, 59.1 and 53.8 mV at tt, slow and fast against 50 mV (signoff/pending)
    * - S3, T3, T5
      - A full-scale step kicks vlow and com, and the sources' output conductance leaves a
        code-history tail of 0.2 to 0.4 LSB over several samples.
@@ -256,7 +256,7 @@ planned fixes (T1 to T5). The circuit findings and what covers each now:
        (design notes, Cells combined), and RC gaps on both sides met tt and fast but took the
        residue at slow past 1 LSB (design notes, Track time with RC gaps on both sides). Neither
        was kept. Both moved the track driver's turn-on bump onto the end of reset.
-     - row track_time (steps); open at 2.181, 2.084 and 2.243 ns at tt, slow and fast
+     - row track_time (steps); open at 2.181, 2.083 and 2.242 ns at tt, slow and fast
    * - S6, T1
      - Device voltage at fast: vbp kicked above avdd at wake-up and vcas1 below gnd in
        power-down, with several devices tied at the limit.
@@ -283,7 +283,7 @@ planned fixes (T1 to T5). The circuit findings and what covers each now:
      - medium
      - Cascoded NMOS reference mirror (the pin is the cascodes' gate line); the steps bench
        reads full scale as the load resistors' current.
-     - rows full_scale_typical and full_scale (steps); met at 3.997, 4.001 and 3.994 mA at tt, slow and fast
+     - rows full_scale_typical and full_scale (steps); met at 3.996, 3.997 and 3.994 mA at tt, slow and fast
    * - S11
      - Worst-pick tests used opposite values of equal size, so removing abs passed them.
      - medium
@@ -314,9 +314,9 @@ each now:
        terms resolved above three standard errors (design notes, Model from the output stage's
        own transients). The model prints its analog-error SFDR with and without the reset
        error area.
-     - row sfdr (61.5 to 67.4 dBc over tt, slow and fast in the CI run of 6a021fe); the
+     - row sfdr (57.5 to 67.5 dBc over tt, slow and fast in the CI run of 4c04229); the
        sine bench's model half prints model_error_sfdr_dbc and error_sfdr_gap_db, which is met
-       at sample 1 (2.01 dB) and missed at sample 2 (4.18 dB), so the project row
+       at sample 1 (1.32 dB) and missed at sample 2 (8.01 dB), so the project row
        error_sfdr_gap is not added and stands in signoff/pending; ``make sine-long`` compares
        the model with a 512-sample transistor record (datasheet, Long sine record)
    * - S5

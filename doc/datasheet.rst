@@ -144,9 +144,10 @@ The table gives sum_p and, for the on side of cell t0 and the p side of the comm
 device's Vds less Vdsat (in magnitude, from the vds and vdss of the PSP operating point) at full
 scale (code 255). The figures come from op-only decks of the dac_core schematic with the cells of
 commit 94f84b2, with track on, as printed by ``make headroom`` (tools/headroom.py, which builds its
-decks from tools/guesses.py's corner decks). Full scale is the differential current into the track
-resistors at the corner's avdd, read from copies of the load rppd held at the loads' voltages. Its
-change is taken from the higher avdd to the lower, with dvdd at the corner's level.
+decks from tools/guesses.py's corner decks). The retimed cells of 138dbec print the same table.
+Full scale is the differential current into the track resistors at the corner's avdd, read from
+copies of the load rppd held at the loads' voltages. Its change is taken from the higher avdd to
+the lower, with dvdd at the corner's level.
 
 .. list-table::
    :header-rows: 1
@@ -420,7 +421,12 @@ extracted) unless the line names the model.
 - Full scale, the sum of the 19 cells' currents in the model's block runs: 4.00 to 4.10 mA at tt,
   4.00 to 4.11 mA at slow and 4.00 to 4.08 mA at fast over the three mismatch samples of each
   corner.
-{PEDESTAL}
+- End-of-reset pedestal: each output sits 71 mV below gnd at tt, 33 mV at slow and 115 mV at fast
+  between the end of reset and the start of track (code steps, read 100 ps before each track gate
+  crosses mid-swing, printed by tools/plots.py from the CI run's steps folders). It moves by 14 to
+  28 mV between samples and sides. Its common part appears as a constant offset. The part that
+  differs between the outputs is the residue that the code steps row reads, which sets that row's
+  figure at every corner (0.26, 0.37 and 0.17 LSB).
 
 Curves
 ------

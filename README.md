@@ -25,7 +25,7 @@ from dvdd (1.2 V).
 ## Results
 
 The figures below are from the `signoff run signoff/hairzdac.toml` and `signoff run
-signoff/rz_core.toml` that `.ci/run` made on a clean clone of commit 6a021fe, with an empty HOME.
+signoff/rz_core.toml` that `.ci/run` made on a clean clone of commit 4c04229, with an empty HOME.
 The transistor rows simulate the blocks as schematics with estimated wire loads, except rz_core,
 which is simulated from its extracted layout (capacitance only). The model rows come from the
 Python model, fed by block runs of the same netlists. `signoff/pending` lists every row not met,
@@ -34,35 +34,41 @@ open, all listed in signoff/pending) and SIGNOFF PASS for rz_core.toml.
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| sfdr, 4096 samples, worst of 3 samples | model | 55 dBc | 66.53 dBc | 61.49 dBc | 66.91 dBc |
-| model_agreement (2 samples) | model and transistors | 3 dB | 1.66, 0.32 dB | | |
-| inl, worst of 20 samples | transistors | 0.8 LSB | 0.198 LSB | | |
-| dnl, worst of 20 samples | transistors | 0.5 LSB | 0.183 LSB | | |
-| settle | transistors, extracted core | 1 LSB | 0.092 LSB | 0.183 LSB | 0.137 LSB |
+| sfdr, 4096 samples, worst of 3 samples | model | 55 dBc | 63.24 dBc | 57.47 dBc | 64.90 dBc |
+| model_agreement (2 samples) | model and transistors | 3 dB | 1.03, 2.92 dB | | |
+| inl, worst of 20 samples | transistors | 0.8 LSB | 0.295 LSB | | |
+| dnl, worst of 20 samples | transistors | 0.5 LSB | 0.159 LSB | | |
+| settle | transistors, extracted core | 1 LSB | 0.044 LSB | 0.011 LSB | 0.059 LSB |
 | wake | transistors and sequencer RTL | 1 us | 0.616 us | 0.616 us | 0.615 us |
-| powerdown_current | transistors and routed sequencer | 10 uA | | | 9.40 uA |
-| power (2 samples) | transistors | 35 mW | 33.6, 33.3 mW | | |
-| function_typical (2 samples) | transistors | 1 LSB | 0.083, 0.073 LSB | | |
-| function | transistors | 1 LSB | 0.300 LSB | 0.448 LSB | 0.160 LSB |
-| device_voltage | transistors | 3.63 V | 3.2995 V | 2.9696 V | 3.6294 V |
+| powerdown_current | transistors and routed sequencer | 10 uA | | | 9.70 uA |
+| power (2 samples) | transistors | 35 mW | 33.2, 32.9 mW | | |
+| function_typical (2 samples) | transistors | 1 LSB | 0.136, 0.106 LSB | | |
+| function | transistors | 1 LSB | 0.259 LSB | 0.372 LSB | 0.171 LSB |
+| device_voltage | transistors | 3.63 V | 3.3002 V | 2.9701 V | **3.6303 V, missed** |
 | device_voltage_wake | transistors | 3.63 V | 3.308 V | 3.023 V | **3.6401 V, missed** |
-| device_voltage_powerdown | transistors | 3.63 V | | | **3.6366 V, missed** |
-| vgs_spread (project row) | transistors | 50 mV | **64.3 mV** | **63.9 mV** | **53.1 mV** |
-| track_time (project row) | transistors | 2.25 ns | **2.189 ns** | **2.086 ns** | **2.241 ns** |
-| tail (project row) | transistors, extracted core | 0.04 LSB | 0.028 LSB | 0.030 LSB | **0.055 LSB** |
-| error_sfdr (project row, 2 samples) | transistors | 70 dBc | **68.0, 66.9 dBc** | | |
-| full_scale_typical, full_scale (project rows) | transistors | 3.92 to 4.08 mA, 3.88 to 4.12 mA | 3.996 mA | 4.001 mA | 3.993 mA |
+| device_voltage_powerdown | transistors | 3.63 V | | | **3.6364 V, missed** |
+| vgs_spread (project row) | transistors | 50 mV | **59.0 mV** | **59.1 mV** | **53.8 mV** |
+| track_time (project row) | transistors | 2.25 ns | **2.181 ns** | **2.083 ns** | **2.242 ns** |
+| steering_margin (project row) | transistors | 0 ps | 213 ps | 261 ps | 172 ps |
+| tail (project row) | transistors, extracted core | 0.04 LSB | 0.024 LSB | 0.010 LSB | 0.037 LSB |
+| error_sfdr (project row, 2 samples) | transistors | 70 dBc | **65.74, 62.07 dBc** | | |
+| output_sfdr (project row, 2 samples) | transistors | 55 dBc | 65.89, 61.28 dBc | | |
+| full_scale_typical, full_scale (project rows) | transistors | 3.92 to 4.08 mA, 3.88 to 4.12 mA | 3.996 mA | 3.997 mA | 3.994 mA |
 | sequencer_bench, sequencer_reset | RTL in Icarus | 0, 0 | 0 failures, 0 unknown outputs | | |
 | flow_violations, flow_slack_slow, flow_slack_fast | stock OpenROAD flow | 0, 0 ns, 0 ns | 0 violations, 0.0000 ns at slow and fast | | |
 | track_ron, drawn core alone | extracted layout, bias schematic | 20 to 40 ohm | 26.3 ohm | 27.9 ohm | 25.8 ohm |
 
-- The sine bench's transistor SFDR from the area of each whole period is 59.78 and 59.84 dBc on
-  mismatch samples 1 and 2 (60.34 and 60.15 dBc from mid-track samples), the model's on the same
-  record 58.12 and 59.52 dBc, and the ideal codes give 60.35 dBc. The model's analog error is 2.0
-  and 4.2 dB from the transistors', so the project row that would bound that gap at 3 dB is not
-  added (signoff/pending, error_sfdr_gap).
-- The model's sfdr misses the 62 dBc stretch goal at slow, sample 3 (61.49 dBc), where its analog
-  error comes above the quantisation.
+- The sine bench's transistor SFDR from the spectrum of the continuous output is 57.40 and
+  57.34 dBc on mismatch samples 1 and 2 (57.41 and 56.82 dBc from period areas, 59.95 and
+  59.79 dBc from mid-track samples), the model's on the same record 58.44 and 59.74 dBc, and the
+  ideal codes give 60.35 dBc. The model's analog error is 1.3 and 8.0 dB from the transistors',
+  so the project row that would bound that gap at 3 dB is not added (signoff/pending,
+  error_sfdr_gap).
+- output_sfdr, the continuous output's analog error, also runs at the crossings of the ranges
+  and at slow and fast (`make crossings`, outside CI): 59.14 dBc at its lowest, at ss, 2.97 V,
+  85 C (doc/crossings.rst).
+- The model's sfdr misses the 62 dBc stretch goal at slow, samples 2 and 3 (58.23 and
+  57.47 dBc), where its analog error comes above the quantisation.
 - The flow's setup slack reads 0.0000 ns because a clock-gate latch borrows time.
 - The swapped thermometer cell is caught by the function row, the falling-edge clock gate
   written as an AND gate by the sequencer bench, the slipped b3 weight by the sfdr row, and the
@@ -71,33 +77,29 @@ open, all listed in signoff/pending) and SIGNOFF PASS for rz_core.toml.
 - `make sine-long` (outside CI) compares the model with a 512-sample transistor record at tt and
   slow; the datasheet gives its table (Long sine record).
 
-The clean-clone `.ci/run` of 6a021fe took 40.0 minutes (2398 s) and exited 0, above the
-30 minutes that CI aims at: `make test` took 19 s, `make layout` 5 s, `signoff run
-signoff/rz_core.toml` 31 s and `signoff run signoff/hairzdac.toml` 39.6 minutes, of which the
-rows took 24.8 minutes and the planted faults 14.7 minutes. The table below gives the wall time
-of each run in it, from the first to the last file of its run folder. The wake runs and eight of
-the model runs have their folders written in the first half minute, and each model run drives
-two ngspice processes side by side, so the machine's 8 cores were shared by more processes than
-cores until the model runs ended at about 7 minutes:
+The clean-clone `.ci/run` of 4c04229 took 85.4 minutes (5125 s) and exited 0, far above the 30 minutes
+that CI aims at: `make test` took 62 s, `make layout` 11 s, `signoff run signoff/rz_core.toml`
+71 s and `signoff run signoff/hairzdac.toml` 84.2 minutes, of which the rows took 54.4 minutes and the planted
+faults 29.8 minutes. The table below gives the wall time of each run in it, from the first to the last
+file of its run folder. Each model run drives two ngspice processes side by side, and eight of
+them start first, so the 8 cores were shared by about twice as many processes as cores for the
+first quarter hour:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| steps | 0.9 min | 1.1 min | 1.0 min |
-| settle, with its long reference holds | 3.5 min | 3.2 min | 3.4 min |
-| wake, run 1 us past release | 25.2 min | 25.2 min | 25.2 min |
-| powerdown, with the routed sequencer | | | 2.1 min |
-| sine, each sample, with the model's block runs | 9.2 to 9.3 min | | |
-| linearity, each of 20 samples | 2.3 to 3.6 min | | |
-| model, each of 3 samples | 6.7 to 6.8 min | 6.7, 7.2 and 15.4 min | 3.8 to 7.0 min |
-| flow | 0.7 min (no corner) | | |
+| steps | 2.3 min | 2.9 min | 2.6 min |
+| settle, with its long reference holds | 8.7 min | 7.2 min | 8.7 min |
+| wake, run 1 us past release | 15.6 min | 15.2 min | 14.0 min |
+| powerdown, with the routed sequencer | | | 5.6 min |
+| sine, each sample, 24 start-up periods, with the model's block runs | 21.7 and 22.1 min | | |
+| linearity, each of 20 samples | 5.1 to 6.8 min | | |
+| model, each of 3 samples | 15.4 to 15.7 min | 15.6 to 17.2 min | 9.0 to 15.1 min |
+| flow | 1.7 min (no corner) | | |
 
-The wake runs set the rows' length. They took 8.6 to 9.5 minutes each in `signoff sim` of the
-wake bench on c30ab14, with the machine shared with other work, and 25.2 minutes here while they
-shared the cores with the model runs. The planted b3 weight slip reruns the nine model runs, two at a time.
-At slow, mismatch sample 3, the model's cell run finds no operating point on KLU and falls back
-to the Sparse deck, which is why it takes 15.4 minutes. The clean-clone run of b1e73df, before
-the model's stage runs, the long reference holds and the wake run past its window, took
-19.2 minutes.
+The 20-sample static sweep (about 123 run-minutes) and the nine model runs (about 140, each
+with two processes) take most of the cores. The planted b3 weight slip reruns the nine model
+runs. The clean-clone run of 6a021fe, before the current cells were retimed and before the sine
+benches ran 24 start-up periods, took 40.0 minutes.
 
 ![Code steps at tt](doc/plots/steps_tt.png)
 
@@ -136,7 +138,7 @@ Draw the core (5 s) and run the main benches at the typical corner, side by side
 own folder under build/bench-tt/. Rows with mismatch samples take two of them here, the fewest
 that `signoff sim` runs, so the static sweep runs two samples where CI runs 20. On 8c62603 this
 took 9.9 minutes on the idle machine, and it exits non-zero while a row is missed at tt
-(vgs_spread, track_time and error_sfdr today):
+(vgs_spread, track_time and error_sfdr today; not timed on the retimed cells):
 
     make layout bench-tt
 
@@ -152,13 +154,14 @@ made from.
 Run the 512-sample sine (205 cycles) through the whole circuit, rz_core extracted, at tt and slow
 with no mismatch and on mismatch sample 1, and the model on the same record, then print their
 SFDR side by side (configuration `records/sine_long.toml`, outside CI). Each transistor run took
-28 to 46 minutes here, four side by side, and sample 2 of each corner follows, so the target
-needs about 80 minutes (from those runs; the target has not been timed as a whole):
+63 to 75 minutes on 3dca4fe's tree, four side by side with a CI run beside them, and sample 2 of
+each corner follows, so the target needs over two hours (from those runs, whose sample 2 was
+stopped; the target has not been timed as a whole):
 
     make sine-long
 
-Pass the tests (sequencer testbench in Icarus and the measurement code's tests, 19 s in the CI
-run of 6a021fe):
+Pass the tests (sequencer testbench in Icarus and the measurement code's tests, 62 s in the CI
+run of 4c04229):
 
     make test
 
@@ -184,8 +187,8 @@ crossing misses a row, as one does today, listed in signoff/pending):
 `make test`, draws the core (`make layout`) and then runs `signoff run` on every configuration in
 `signoff/`, side by side: hairzdac.toml (every transistor row, with rz_core simulated from its
 extracted layout) and rz_core.toml (DRC, LVS, extraction and the on-resistance row of the drawn
-core). It took 40.0 minutes on a clean clone of 6a021fe. `make signoff` runs the first of those
-alone (39.6 minutes in that run).
+core). It took 85.4 minutes on a clean clone of 4c04229. `make signoff` runs the first of those
+alone (84.2 minutes in that run).
 
 ## Layout of the tree
 

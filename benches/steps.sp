@@ -6,9 +6,9 @@ hairzdac code steps through the whole circuit
 * SUPPLIES
 * The pins sit at exactly the corner's levels, where the device-voltage limit is set. The
 * operating point is solved through 0.1 ohm in series, as the guesses were: with the sources
-* straight on the pins it failed every fallback at slow. Switches short those resistors 0.3 ns
-* into the run, before the first clock edge, and from then on the pins sit within 10 uV of the
-* sources.
+* straight on the pins gmin and source stepping failed at slow, and the transient start left the
+* outputs swapped. Switches short those resistors 0.3 ns into the run, before the first clock
+* edge, and from then on the pins sit within 10 uV of the sources.
 vavdd avdd_src 0 {vdd}
 ravdd avdd_src avdd 0.1
 sravdd avdd_src avdd short 0 short_supply

@@ -1698,7 +1698,7 @@ and fast corners, with the row output_sfdr (the analog error's SFDR at least 55 
 holds the same row at tt on two mismatch samples.
 
 The cause, read from a trial deck (the sine bench with 89 codes and the cells' inner nodes
-saved, nominal, not kept): at ss, 2.97 V, 85 C the latches opened 2.29 ns after the clk edge,
+saved, schematic blocks with rz_core extracted, nominal, not kept): at ss, 2.97 V, 85 C the latches opened 2.29 ns after the clk edge,
 the path from phi_l to the steering gates took another 1.9 to 2.3 ns (latch 0.42 ns, the level
 shifter's slow side about 0.75 ns, the first buffer at a fanout near 8 about 0.95 ns), and the
 track gates crossed mid-swing at 4.74 ns. The steering, and the kick that it gives vlow, the
@@ -1740,12 +1740,13 @@ The steps, wake and power-down benches fed avdd and dvdd through 0.1 ohm, so at 
 the pins sat 0.6 to 1 mV under 3.63 V and a kick of a fraction of a millivolt past a rail did not
 show. The requirements allow 3.63 V at the pins, so the wake and power-down benches now drive the
 pins straight from their sources. The steps bench did so too in the clean-clone CI run of
-20db6d4, where its operating point at slow failed every fallback and the run then read -4.0 mA
-at code 255, the outputs swapped or dead. Its guesses, like those
+20db6d4, where gmin and source stepping failed at slow, the transient start that followed
+converged, and the run then read -4.0 mA at code 255, the outputs swapped or dead. Its guesses, like those
 of the settle, sine and linearity benches, are solved through 0.1 ohm, and tools/guesses.py
-with the sources on the pins failed at slow in the same way, so the steps bench keeps the 0.1 ohm
+with the sources on the pins found no operating point at slow, so the steps bench keeps the 0.1 ohm
 for its operating point and shorts it with an ideal switch (1 mohm) 0.3 ns into the run, before
-the first clock edge; from then on the pins sit within 10 uV of the sources. The steps bench at
+the first clock edge; from then on the pins sit within 10 uV of the sources. A 1 uohm switch
+had slowed the run more than fivefold at every corner, so the switch has 1 mohm. The steps bench at
 fast reads 3.6303 V both ways (``signoff sim``): en_hb, the gate line of xbias.xda_sw,
 xbias.xcsg_sw and xbias.xgd_p, which the enable level shifter holds at gnd in RUN, is kicked
 0.31 mV below gnd at 17.35 ns as the codes step, while those PMOS have their sources and wells on
@@ -1754,8 +1755,8 @@ already listed, as before.
 
 A change was kept only if it did not raise the wake row's excess (10.1 mV) or the power-down
 row's (6.4 mV) by over a tenth. Each attempt gave those three PMOS a gate line of their own,
-en_pb, that sits a little above gnd in RUN, and was run by ``signoff sim`` at fast, with the
-steps bench's sources straight on the pins:
+en_pb, that sits a little above gnd in RUN, and was run by ``signoff sim`` at fast (schematic
+blocks, rz_core extracted), with the steps bench's sources straight on the pins:
 
 1. en_pb from an inverter of en_h, with ensup's sink moved to gnd through 30 kohm: steps
    3.6300 V (met), power-down 3.6341 V at 8.82 uA, wake 3.6473 V.

@@ -13,6 +13,7 @@ from model import equations  # noqa: E402
 PERIOD = 5e-9
 STATIC_PERIOD = 3e-9  # code hold time of the static sweep, with the clock stopped
 LAUNCH = 0.3e-9  # code change after the clk rising edge
+TOP_LAUNCH = 0.5e-9  # the latest launch of the datasheet, for the sine benches that drive as the top level does
 THERMOMETER = 15
 BINARY = 4
 SINE_START_UP = 24
@@ -59,6 +60,7 @@ def static_sweep():
 VECTORS = {"steps": lambda: STEPS, "settle": lambda: SETTLE, "sine": sine, "wake": lambda: WAKE,
            "linearity": static_sweep, "sine_long": sine_long}
 PERIODS = {"linearity": STATIC_PERIOD}
+LAUNCHES = {"sine": TOP_LAUNCH, "sine_long": TOP_LAUNCH}
 
 
 def states(code):
@@ -69,14 +71,14 @@ def states(code):
     return thermometer + binary
 
 
-def rows(codes, offset, period=PERIOD):
+def rows(codes, offset, period=PERIOD, launch=LAUNCH):
     """The first code from time 0, then one row per change at its launch time."""
-    if LAUNCH + offset + period <= 0:
+    if launch + offset + period <= 0:
         raise ValueError(f"offset {offset:.3g} s puts the second code before time 0")
     lines = ["0 " + " ".join(states(codes[0]))]
     for k in range(1, len(codes)):
         if codes[k] != codes[k - 1]:
-            time = k * period + LAUNCH + offset
+            time = k * period + launch + offset
             lines.append(f"{time * 1e9:.4f}n " + " ".join(states(codes[k])))
     return lines
 
@@ -91,7 +93,7 @@ def write(name, folder, offset):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.codes").write_text(f"# {origin}\n" + "".join(f"{code}\n" for code in codes))
     # d_source takes a comment only with the star in the first column.
-    vector = [f"* {origin}", "* time " + " ".join(pins)] + rows(codes, offset, PERIODS.get(name, PERIOD))
+    vector = [f"* {origin}", "* time " + " ".join(pins)] + rows(codes, offset, PERIODS.get(name, PERIOD), LAUNCHES.get(name, LAUNCH))
     (folder / f"{name}.vec").write_text("\n".join(vector) + "\n")
 
 

@@ -212,7 +212,10 @@ the same netlists at the row's corner and mismatch seed. The rows marked as proj
 project's own bounds on the RZ stage, the code history, the order of track and steering, the
 continuous output's analog error and full scale, set where the specification's rows need them.
 The benches that read device voltage hold avdd and dvdd at exactly the corner's levels on the
-pins.
+pins. The rows read from the 64-sample sine (model against transistors, power, sine against a
+straight line and both analog-error rows) come from ``signoff sim`` of the sine on d6b4c3b, whose
+bench drives clk through a kit sg13g2_buf_4 and each code pin through a kit sg13g2_buf_1, 0.5 ns
+after the rising clk edge, as the top level drives dac_core.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +235,7 @@ pins.
    * - model against transistor SFDR, 64-sample record, 2 samples
      - model and transistors
      - at most 3 dB
-     - 1.03 and 2.92 dB
+     - 0.18 and 1.26 dB
      -
      -
    * - INL, worst of 20 samples
@@ -328,16 +331,16 @@ pins.
    * - 64-sample sine, period areas' analog error, largest spur, 2 samples (project row)
      - transistors
      - at least 70 dBc
-     - 65.74 and 62.07 dBc, missed
+     - 67.66 and 66.47 dBc, missed
      -
      -
    * - 64-sample sine, continuous output's analog error, largest spur to Nyquist, 2 samples
        (project row)
      - transistors
      - at least 55 dBc
-     - 65.89 and 61.28 dBc
-     -
-     -
+     - 66.56 and 65.16 dBc
+     - 55.13 and 56.37 dBc
+     - 65.97 and 63.73 dBc
    * - full scale at code 255 (project rows)
      - transistors
      - 3.92 to 4.08 mA at tt, 3.88 to 4.12 mA at slow and fast
@@ -373,7 +376,9 @@ The missed rows are open, and the design notes give the attempts on each:
 - Track and reset are short at slow because the nonoverlap gaps are gate delays, which double
   from fast to slow. Shorter gaps move the track driver's turn-on bump onto the end of reset.
 - The period areas' analog error keeps the reset window's own error, whose area depends on the
-  next step. It stands near -62 dBc on mismatch sample 2, short of the 70 dBc project row.
+  next step. It stands near -66 dBc at tt, short of the 70 dBc project row.
+- At slow the continuous output's analog error meets its 55 dBc row by 0.13 dB on sample 1, with
+  the third harmonic as the largest spur, and the model's analog error there is 13 dB optimistic.
 
 The power-down current row holds for the power-down bench: dac_core and the routed sequencer,
 without the top level's input and output buffers, at the fast corner with the clock running and
@@ -383,19 +388,19 @@ Other figures
 -------------
 
 These come from the same CI run of 4c04229, from the transistors (schematic blocks, rz_core
-extracted) unless the line names the model.
+extracted) unless the line names the model. The first two lines come from ``signoff sim`` of the
+sine on d6b4c3b, with the codes and clk through kit buffers, at tt.
 
-- Dynamic range on the 64-sample sine (fin = 25/64 fs), mismatch samples 1 and 2: 57.40 and
-  57.34 dBc from the spectrum of the continuous output to Nyquist, 57.41 and 56.82 dBc from the
-  area of each whole period, 59.95 and 59.79 dBc from mid-track samples, 58.44 and 59.74 dBc from
+- Dynamic range on the 64-sample sine (fin = 25/64 fs), mismatch samples 1 and 2: 58.35 and
+  58.82 dBc from the spectrum of the continuous output to Nyquist, 58.25 and 58.48 dBc from the
+  area of each whole period, 59.95 and 59.81 dBc from mid-track samples, 58.44 and 59.74 dBc from
   the model's period areas, and 60.35 dBc for the ideal codes.
 - The continuous output less its fitted linear pulse response to the codes (the analog error,
-  with no quantisation) has its largest spur 65.89 and 61.28 dBc below the fundamental on the
-  same two samples: bin 8 on sample 1, where the third harmonic is at -68.27 dBc, and the folded
-  third harmonic (bin 11) on sample 2. The period areas less the straight line through the codes
-  give 65.74 and 62.07 dBc, and the model's analog error on the same records (no noise draw)
-  67.05 and 70.07 dBc, 1.3 and 8.0 dB away: the model does not reproduce the third harmonic of
-  sample 2.
+  with no quantisation) has its largest spur 66.56 and 65.16 dBc below the fundamental on the
+  same two samples, at bin 14 on both, with the third harmonic at -67.31 and -65.32 dBc. The
+  period areas less the straight line through the codes give 67.66 and 66.47 dBc, and the
+  model's analog error on the same records (no noise draw) 67.05 and 70.07 dBc, 0.6 and 3.6 dB
+  away.
 - The model's analog-error SFDR on the 4096-sample record, with the reset error area and
   without it, shows what the cancellation does once the quantisation is taken out:
 
@@ -513,7 +518,9 @@ to Nyquist, each period averaged in 100 parts; the analog error is that output l
 linear pulse response to the codes. The period areas' figures stand beside them, since the model
 is read from period areas and its gap is taken on those. The transistor runs were made on
 3dca4fe and the model runs on c99f209, whose cells, model and long deck are the same, and the
-table is printed by tools/sine_long.py from those run folders.
+table is printed by tools/sine_long.py from those run folders. Those runs drove clk through 50 ohm and
+each code pin through 1 kohm from an ideal bridge, 0.3 ns after the clk edge, before the sine
+benches took the top level's buffers, and they were not rerun.
 
 .. list-table::
    :header-rows: 1

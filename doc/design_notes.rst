@@ -1791,3 +1791,53 @@ same deck with avdd and dvdd straight on the pins converged, with each of those 
 1 nV of gnd, which shows how little decides the solution. The wake bench now guesses each of
 those eight nodes of every cell at 0 V beside its other power-down guesses, and converges at
 slow by dynamic gmin stepping.
+
+Sine bench driven as the top level drives dac_core
+--------------------------------------------------
+
+The sine bench drove clk from an ideal source through 50 ohm and each code pin from an ideal
+bridge through 1 kohm, 0.3 ns after the clk edge, and the output_sfdr row ran on mismatch samples
+only at tt. A whole-core run driven as the top level drives dac_core (kit buffers on clk and on
+every code pin, codes launched 0.5 ns after the edge) read the continuous output's analog error
+at 53.95 dBc at slow on sample 1, with the third harmonic as the largest spur.
+
+The sine benches now drive clk through a kit sg13g2_buf_4 and each code pin through a kit
+sg13g2_buf_1, launched 0.5 ns after the rising clk edge at the source, which is the latest launch
+the datasheet allows. The buffers sit on their own supply, so the power figure is still the
+macro's, and they come after xdut in the deck. The kit draws mismatch per instance in netlist
+order, so buffers placed ahead of xdut gave dac_core another draw than the model's block runs
+(tests/test_model_runs.py caught it), and on that draw KLU found no operating point at slow on
+sample 1. With the buffers after xdut, KLU converges at every corner on both samples and Sparse
+fails at slow. output_sfdr now holds at tt, slow and fast on samples 1 and 2.
+
+``signoff sim`` of the sine on d6b4c3b (schematic blocks, rz_core extracted):
+
+================== ================== ================== ==================
+Analog error SFDR  tt                 slow               fast
+================== ================== ================== ==================
+sample 1           66.56 dBc          55.13 dBc (H3)     65.97 dBc
+sample 2           65.16 dBc          56.37 dBc (H3)     63.73 dBc
+model, sample 1    67.05 dBc          68.14 dBc          71.11 dBc
+model, sample 2    70.07 dBc          60.53 dBc          67.02 dBc
+================== ================== ================== ==================
+
+The row is met at slow by 0.13 dB on sample 1, where the run named above read 53.95 dBc. That
+run also fed its reference from a PMOS mirror, loaded each output with 0.5 pF and released clk_en
+and hold during the run, and what is left of the gap was not traced. The model is 13 dB
+optimistic at slow on sample 1, so the model's sfdr row at slow is not a bound on the transistors
+there (signoff/pending).
+
+Where the error sits, from a trial deck (the settle bench with rz_core's inner nodes saved, slow,
+not kept): after a full-scale step the period's area is short by about 3 LSB, and most of it lies
+between the reset gate's fall and the track gate's rise, where outp floats. The track switch's
+Vgs then carries the previous periods' levels, falling by about 0.45 of its error each period,
+because the bootstrap capacitor's precharge does not settle within the other phase at slow. vdrv
+also dips about 90 mV after a full-scale step and takes about 10 ns to recover.
+
+Attempt, on the schematic rz_core with the buffers ahead of xdut (a draw that is neither of the
+project's samples, compared on the same draw):
+
+1. xcharge, xground and xground_arm at three times their width, for a precharge about three
+   times faster: the first period's deficit after a step halved, and the analog error went from
+   57.56 to 60.09 dBc on the second draw, but the first draw found no operating point. Not kept,
+   because rz_core's layout, the guesses and every bench would follow it.

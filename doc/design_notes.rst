@@ -1830,14 +1830,15 @@ there (signoff/pending).
 Where the error sits, from a trial deck (the settle bench with rz_core's inner nodes saved, slow,
 not kept): after a full-scale step the period's area is short by about 3 LSB, and most of it lies
 between the reset gate's fall and the track gate's rise, where outp floats. The track switch's
-Vgs then carries the previous periods' levels, falling by about 0.45 of its error each period,
-because the bootstrap capacitor's precharge does not settle within the other phase at slow. vdrv
-also dips about 90 mV after a full-scale step and takes about 10 ns to recover.
+Vgs then carries the previous periods' levels, keeping about 0.4 of its error from one period to
+the next, which points to the bootstrap capacitor's precharge not settling within the other phase
+at slow. vdrv also dips about 90 mV after a full-scale step and takes about 10 ns to recover.
+Neither was traced further to the third harmonic.
 
 Attempt, on the schematic rz_core with the buffers ahead of xdut (a draw that is neither of the
 project's samples, compared on the same draw):
 
 1. xcharge, xground and xground_arm at three times their width, for a precharge about three
-   times faster: the first period's deficit after a step halved, and the analog error went from
+   times faster: the first period's deficit after a step fell to between a half and a third, and the analog error went from
    57.56 to 60.09 dBc on the second draw, but the first draw found no operating point. Not kept,
    because rz_core's layout, the guesses and every bench would follow it.

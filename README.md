@@ -80,6 +80,13 @@ open, all listed in signoff/pending) and SIGNOFF PASS for rz_core.toml.
 - `make sine-long` (outside CI) compares the model with a 512-sample transistor record at tt and
   slow; the datasheet gives its table (Long sine record).
 
+The clean-clone `.ci/run` of 512c4f4, with the sine on two samples at tt, slow and fast, took
+64.4 minutes (3861 s) and exited 0: `make test` 46 s, `make layout` 10 s, `signoff run
+signoff/rz_core.toml` 32 s (SIGNOFF PASS) and `signoff run signoff/hairzdac.toml` 63.4 minutes
+(SIGNOFF OPEN, rows 41.8 minutes with the six failures all in signoff/pending, planted faults
+21.6 minutes). The machine was shared with other runs for its first half hour, and the times
+that follow are from the earlier run.
+
 The clean-clone `.ci/run` of 4c04229 took 85.4 minutes (5125 s) and exited 0, far above the 30 minutes
 that CI aims at: `make test` took 62 s, `make layout` 11 s, `signoff run signoff/rz_core.toml`
 71 s and `signoff run signoff/hairzdac.toml` 84.2 minutes, of which the rows took 54.4 minutes and the planted

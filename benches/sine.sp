@@ -15,7 +15,8 @@ iref refsup iref 50u
 * CLOCK AND CONTROL
 * clk starts high, so that the operating point has the phases in reset and every latch open.
 * Its low time before the first rising edge at 1 ns is kept too short to open a track phase.
-* As the top level has it, clk reaches dac_core through a kit buffer of drive 4, and the codes
+* The top level wires clk and the code pins straight to dac_core. The bench drives them as the
+* driver assumed ahead of those pins does: clk through a kit buffer of drive 4, and the codes
 * through kit buffers of drive 1, each launched 0.5 ns after the rising clk edge at the source,
 * the latest launch that the datasheet allows. The buffers sit on a supply of their own, so that
 * the power figure is the macro's.
@@ -67,7 +68,7 @@ xb3_buffer b3 b3_s drive 0 sg13g2_buf_1
 * only what the post reads, to keep the raw file small
 .control
 save v(outp) v(outn) v(clk) v(xdut.xrz.gtp) v(xdut.xrz.grp) v(avdd_src) v(dvdd_src) i(vavdd) i(vdvdd)
-tran 50p 446.2n
+tran 10p 446.2n
 write bench.raw
 .endc
 .end

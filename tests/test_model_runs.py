@@ -65,8 +65,9 @@ def whole_circuit_currents(folder, netlist, seed):
                         f".include {ROOT}/cells/dac_core.spice")
     deck = deck.replace(".include guesses/", f".include {netlist.parent}/").replace("$ROOT", str(ROOT))
     saved = " ".join(blocks.source_current(cell) for cell in COMPARED)
-    assert "tran 50p 446.2n" in deck and "\nsave " in deck
-    deck = deck.replace("tran 50p 446.2n", "tran 50p 0.8n").replace("\nsave ", f"\nsave {saved} ")
+    step = re.search(r"^tran (\S+) 446.2n$", deck, re.MULTILINE)
+    assert step and "\nsave " in deck
+    deck = deck.replace(step.group(0), f"tran {step.group(1)} 0.8n").replace("\nsave ", f"\nsave {saved} ")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sine.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "sine.sp"], cwd=folder, capture_output=True, text=True)

@@ -13,7 +13,7 @@ from model import equations  # noqa: E402
 PERIOD = 5e-9
 STATIC_PERIOD = 3e-9  # code hold time of the static sweep, with the clock stopped
 LAUNCH = 0.3e-9  # code change after the clk rising edge
-TOP_LAUNCH = 0.5e-9  # the latest launch of the datasheet, for the sine benches that drive as the top level does
+TOP_LAUNCH = 0.5e-9  # the latest launch of the datasheet, for the sine benches' kit buffers ahead of the pins
 THERMOMETER = 15
 BINARY = 4
 SINE_START_UP = 24

@@ -17,11 +17,13 @@ wake, and rz_ron from its own driver).
 output_sfdr is the sine's continuous differential output, each period averaged in 100 parts,
 less its fitted linear pulse response to the codes: the fundamental against the largest spur to
 Nyquist (the analog error, with the record's quantisation taken out). H3 is that error's third
-harmonic, which folds to bin 11. These runs drove clk through 50 ohm and each code pin through 1 kohm from an
-ideal bridge, 0.3 ns after the clk edge. The sine bench now drives both through kit buffers, as
-the top level does, and the crossings were not rerun with it. With the buffers the locked slow
-corner reads 55.13 and 56.37 dBc on mismatch samples 1 and 2 (Sine bench driven as the top level
-drives dac_core).
+harmonic, which folds to bin 11. These runs drove clk through 50 ohm and each code pin through
+1 kohm from an ideal bridge, 0.3 ns after the clk edge, at a 50 ps time step. The sine bench now
+drives both through kit buffers that stand for the driver assumed ahead of the pins, at a 10 ps
+step, and the crossings were not rerun with it. With the buffers at 10 ps the locked slow corner
+reads 56.59 and 54.87 dBc on mismatch samples 1 and 2, under 55 dBc on sample 2 (``signoff sim``
+of the sine on 4ddf468; design notes, Time step of the sine benches). The sine's record runs
+from code 3 to 252.
 
 .. list-table::
    :header-rows: 1

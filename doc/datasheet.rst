@@ -213,9 +213,11 @@ project's own bounds on the RZ stage, the code history, the order of track and s
 continuous output's analog error and full scale, set where the specification's rows need them.
 The benches that read device voltage hold avdd and dvdd at exactly the corner's levels on the
 pins. The rows read from the 64-sample sine (model against transistors, power, sine against a
-straight line and both analog-error rows) come from ``signoff sim`` of the sine on d6b4c3b, whose
-bench drives clk through a kit sg13g2_buf_4 and each code pin through a kit sg13g2_buf_1, 0.5 ns
-after the rising clk edge, as the top level drives dac_core.
+straight line and both analog-error rows) come from ``signoff sim`` of the sine on 4ddf468, at a
+10 ps time step, on a 64-sample record whose codes run from 3 to 252. The top level wires clk and
+the code pins straight to dac_core; the bench drives them as the driver assumed ahead of those
+pins does, clk through a kit sg13g2_buf_4 and each code pin through a kit sg13g2_buf_1, 0.5 ns
+after the rising clk edge.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +237,7 @@ after the rising clk edge, as the top level drives dac_core.
    * - model against transistor SFDR, 64-sample record, 2 samples
      - model and transistors
      - at most 3 dB
-     - 0.18 and 1.26 dB
+     - 0.10 and 1.17 dB
      -
      -
    * - INL, worst of 20 samples
@@ -277,7 +279,7 @@ after the rising clk edge, as the top level drives dac_core.
    * - 64-sample sine against a straight line, 2 samples
      - transistors
      - at most 1 LSB
-     - 0.136 and 0.106 LSB
+     - 0.136 and 0.105 LSB
      -
      -
    * - code steps, worst of track error and residue
@@ -331,16 +333,16 @@ after the rising clk edge, as the top level drives dac_core.
    * - 64-sample sine, period areas' analog error, largest spur, 2 samples (project row)
      - transistors
      - at least 70 dBc
-     - 67.66 and 66.47 dBc, missed
+     - 68.18 and 63.98 dBc, missed
      -
      -
    * - 64-sample sine, continuous output's analog error, largest spur to Nyquist, 2 samples
        (project row)
      - transistors
      - at least 55 dBc
-     - 66.56 and 65.16 dBc
-     - 55.13 and 56.37 dBc
-     - 65.97 and 63.73 dBc
+     - 67.30 and 63.75 dBc
+     - 56.59 and 54.87 dBc, missed
+     - 66.31 and 65.09 dBc
    * - full scale at code 255 (project rows)
      - transistors
      - 3.92 to 4.08 mA at tt, 3.88 to 4.12 mA at slow and fast
@@ -377,8 +379,10 @@ The missed rows are open, and the design notes give the attempts on each:
   from fast to slow. Shorter gaps move the track driver's turn-on bump onto the end of reset.
 - The period areas' analog error keeps the reset window's own error, whose area depends on the
   next step. It stands near -66 dBc at tt, short of the 70 dBc project row.
-- At slow the continuous output's analog error meets its 55 dBc row by 0.13 dB on sample 1, with
-  the third harmonic as the largest spur, and the model's analog error there is 13 dB optimistic.
+- At slow the continuous output's analog error misses its 55 dBc row on sample 2 (54.87 dBc;
+  56.59 dBc on sample 1), with the third harmonic as the largest spur. It lies at the end of track
+  and the start of reset, where the track gate's fall kicks the floating output by an amount that
+  curves with the output level. The model's analog error there is 11.6 and 5.7 dB optimistic.
 
 The power-down current row holds for the power-down bench: dac_core and the routed sequencer,
 without the top level's input and output buffers, at the fast corner with the clock running and
@@ -389,18 +393,19 @@ Other figures
 
 These come from the same CI run of 4c04229, from the transistors (schematic blocks, rz_core
 extracted) unless the line names the model. The first two lines come from ``signoff sim`` of the
-sine on d6b4c3b, with the codes and clk through kit buffers, at tt.
+sine on 4ddf468 at tt (10 ps step, codes and clk through kit buffers, record's codes from 3 to
+252).
 
-- Dynamic range on the 64-sample sine (fin = 25/64 fs), mismatch samples 1 and 2: 58.35 and
-  58.82 dBc from the spectrum of the continuous output to Nyquist, 58.25 and 58.48 dBc from the
-  area of each whole period, 59.95 and 59.81 dBc from mid-track samples, 58.44 and 59.74 dBc from
+- Dynamic range on the 64-sample sine (fin = 25/64 fs), mismatch samples 1 and 2: 58.82 and
+  58.91 dBc from the spectrum of the continuous output to Nyquist, 58.54 and 58.57 dBc from the
+  area of each whole period, 59.95 and 59.80 dBc from mid-track samples, 58.44 and 59.74 dBc from
   the model's period areas, and 60.35 dBc for the ideal codes.
 - The continuous output less its fitted linear pulse response to the codes (the analog error,
-  with no quantisation) has its largest spur 66.56 and 65.16 dBc below the fundamental on the
-  same two samples, at bin 14 on both, with the third harmonic at -67.31 and -65.32 dBc. The
-  period areas less the straight line through the codes give 67.66 and 66.47 dBc, and the
-  model's analog error on the same records (no noise draw) 67.05 and 70.07 dBc, 0.6 and 3.6 dB
-  away.
+  with no quantisation) has its largest spur 67.30 and 63.75 dBc below the fundamental on the
+  same two samples, at bin 14 on sample 1 and the third harmonic on sample 2, with the third
+  harmonic at -69.23 and -63.75 dBc. The period areas less the straight line through the codes
+  give 68.18 and 63.98 dBc, and the model's analog error on the same records (no noise draw)
+  67.05 and 70.07 dBc, 1.1 and 6.1 dB away.
 - The model's analog-error SFDR on the 4096-sample record, with the reset error area and
   without it, shows what the cancellation does once the quantisation is taken out:
 
@@ -506,8 +511,8 @@ Long sine record
 The sine bench's 64-sample record is too short to resolve the analog error's harmonics below the
 quantisation, whose spurs there stand at 60.35 dBc. ``make sine-long`` runs the whole circuit
 (schematic blocks, rz_core extracted) on a 512-sample coherent record of 205 cycles (fin = 0.400
-fs, 80.08 MHz at 200 MS/s). The record is the model's own full-scale sine rounded to codes, with no
-search over amplitude or phase, so its ideal codes reach 62.64 dBc. The deck first runs 24
+fs, 80.08 MHz at 200 MS/s). The record is the model's own full-scale sine rounded to codes (0 to
+255), with no search over amplitude or phase, so its ideal codes reach 62.64 dBc. The deck first runs 24
 periods of the same record from code 19, so the 512 samples read are a steady periodic run, and
 the sine bench's post reads it. The model runs on the same record at the same corner and seed
 (``benches/model.py --record 512 --cycles 205``). The configuration, records/sine_long.toml, is
@@ -519,8 +524,9 @@ linear pulse response to the codes. The period areas' figures stand beside them,
 is read from period areas and its gap is taken on those. The transistor runs were made on
 3dca4fe and the model runs on c99f209, whose cells, model and long deck are the same, and the
 table is printed by tools/sine_long.py from those run folders. Those runs drove clk through 50 ohm and
-each code pin through 1 kohm from an ideal bridge, 0.3 ns after the clk edge, before the sine
-benches took the top level's buffers, and they were not rerun.
+each code pin through 1 kohm from an ideal bridge, 0.3 ns after the clk edge, at a 50 ps time
+step. The long deck now drives both through kit buffers at a 10 ps step, as the sine bench does,
+and it was not rerun.
 
 .. list-table::
    :header-rows: 1

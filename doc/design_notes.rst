@@ -1792,25 +1792,28 @@ same deck with avdd and dvdd straight on the pins converged, with each of those 
 those eight nodes of every cell at 0 V beside its other power-down guesses, and converges at
 slow by dynamic gmin stepping.
 
-Sine bench driven as the top level drives dac_core
---------------------------------------------------
+Sine bench driven through kit buffers
+-------------------------------------
 
 The sine bench drove clk from an ideal source through 50 ohm and each code pin from an ideal
 bridge through 1 kohm, 0.3 ns after the clk edge, and the output_sfdr row ran on mismatch samples
-only at tt. A whole-core run driven as the top level drives dac_core (kit buffers on clk and on
-every code pin, codes launched 0.5 ns after the edge) read the continuous output's analog error
+only at tt. A whole-core run with kit buffers ahead of clk and of every code pin (codes launched
+0.5 ns after the edge) read the continuous output's analog error
 at 53.95 dBc at slow on sample 1, with the third harmonic as the largest spur.
 
 The sine benches now drive clk through a kit sg13g2_buf_4 and each code pin through a kit
 sg13g2_buf_1, launched 0.5 ns after the rising clk edge at the source, which is the latest launch
-the datasheet allows. The buffers sit on their own supply, so the power figure is still the
+the datasheet allows. The top level wires clk and the code pins straight to dac_core, so the
+buffers stand for the driver assumed ahead of those pins. The buffers sit on their own supply, so the power figure is still the
 macro's, and they come after xdut in the deck. The kit draws mismatch per instance in netlist
 order, so buffers placed ahead of xdut gave dac_core another draw than the model's block runs
 (tests/test_model_runs.py caught it), and on that draw KLU found no operating point at slow on
 sample 1. With the buffers after xdut, KLU converges at every corner on both samples and Sparse
-fails at slow. output_sfdr now holds at tt, slow and fast on samples 1 and 2.
+fails at slow. At the bench's 50 ps step of then, output_sfdr held at tt, slow and fast on
+samples 1 and 2; at the 10 ps step that the sine benches now take it misses at slow on sample 2
+(Time step of the sine benches).
 
-``signoff sim`` of the sine on d6b4c3b (schematic blocks, rz_core extracted):
+``signoff sim`` of the sine on d6b4c3b (schematic blocks, rz_core extracted, 50 ps step):
 
 ================== ================== ================== ==================
 Analog error SFDR  tt                 slow               fast
@@ -1821,11 +1824,11 @@ model, sample 1    67.05 dBc          68.14 dBc          71.11 dBc
 model, sample 2    70.07 dBc          60.53 dBc          67.02 dBc
 ================== ================== ================== ==================
 
-The row is met at slow by 0.13 dB on sample 1, where the run named above read 53.95 dBc. That
-run also fed its reference from a PMOS mirror, loaded each output with 0.5 pF and released clk_en
-and hold during the run, and what is left of the gap was not traced. The model is 13 dB
-optimistic at slow on sample 1, so the model's sfdr row at slow is not a bound on the transistors
-there (signoff/pending).
+At that step the row was met at slow by 0.13 dB on sample 1, where the run named above read
+53.95 dBc. That run also fed its reference from a PMOS mirror, loaded each output with 0.5 pF
+and released clk_en and hold during the run, and what is left of the gap was not traced. The
+model was 13 dB optimistic at slow on sample 1, so the model's sfdr row at slow is not a bound on
+the transistors there (signoff/pending).
 
 Where the error sits, from a trial deck (the settle bench with rz_core's inner nodes saved, slow,
 not kept): after a full-scale step the period's area is short by about 3 LSB, and most of it lies
@@ -1842,3 +1845,56 @@ project's samples, compared on the same draw):
    times faster: the first period's deficit after a step fell to between a half and a third, and the analog error went from
    57.56 to 60.09 dBc on the second draw, but the first draw found no operating point. Not kept,
    because rz_core's layout, the guesses and every bench would follow it.
+2. The same three devices at three times their width on the project's samples, scaled in place
+   in the extracted rz_core netlist of the slow runs (no wiring redrawn), sine deck at a 20 ps
+   step: the analog error went from 56.36 to 55.21 dBc on sample 1 and from 54.91 to 53.56 dBc
+   on sample 2, and the power rose by 0.7 mW. The precharge's memory is not what sets the third
+   harmonic, and a faster precharge worsens it, so this was left out.
+
+Time step of the sine benches
+-----------------------------
+
+The sine benches took a 50 ps print step, which ngspice also takes as its largest time step. At
+the slow corner the continuous output's analog error (output_sfdr) moved with it by more than
+output_sfdr's margin there. The same decks at four steps (slow corner, schematic blocks, rz_core
+extracted; 50 ps from ``signoff sim`` on d6b4c3b, 20 and 10 ps from ``signoff sim`` of the bench
+with only its step changed, 5 ps from the 20 ps run's deck with only its step changed, run by
+ngspice alone; 50 ps on sample 1 was also rerun that way and read the same 55.13 dBc):
+
+================== ========== ========== ========== ==========
+Analog error SFDR  50 ps      20 ps      10 ps      5 ps
+================== ========== ========== ========== ==========
+sample 1           55.13 dBc  56.36 dBc  56.59 dBc  56.60 dBc
+sample 2           56.37 dBc  54.91 dBc  54.87 dBc  54.88 dBc
+================== ========== ========== ========== ==========
+
+Halving 10 ps moves the figure by 0.01 dB on both samples, and halving 20 ps by 0.23 dB on sample
+1, so both sine benches take 10 ps. The third harmonic (bin 11) is the largest spur in every
+case. A slow run at 10 ps takes about 15 minutes on one thread, against 6 minutes at 50 ps.
+
+``signoff sim`` of the sine on 4ddf468 at 10 ps, each corner on samples 1 and 2 (schematic
+blocks, rz_core extracted, the record's codes from 3 to 252):
+
+=============================== ==================== ==================== ====================
+Figure                          tt                   slow                 fast
+=============================== ==================== ==================== ====================
+output_sfdr, analog error       67.30, 63.75 dBc     56.59, 54.87 dBc     66.31, 65.09 dBc
+largest spur of that error      bin 14, H3           H3, H3               bin 14, bin 14
+model's analog error            67.05, 70.07 dBc     68.14, 60.53 dBc     71.11, 67.02 dBc
+error_sfdr, period areas        68.18, 63.98 dBc     57.49, 55.77 dBc     67.41, 66.16 dBc
+model against transistor SFDR   0.10, 1.17 dB        0.39, 2.32 dB        0.87, 1.47 dB
+=============================== ==================== ==================== ====================
+
+output_sfdr misses 55 dBc at slow on sample 2 by 0.13 dB and is listed in signoff/pending. The
+model's figures do not depend on the bench's step and read as before.
+
+Where the third harmonic sits at slow, from the 10 ps run on sample 2 (a trial script on the
+run's waveforms, not kept): split by tenths of the period from the start of track, the analog
+error's third harmonic lies in the fifth and sixth tenths (-62.2 and -63.0 dBc, in phase, against
+-78.6 dBc or less in every other tenth). That is the end of track and the start of reset. As the
+track gate falls, outp drops from 0.493 to 0.284 V at code 252 and from 0.058 to -0.064 V at code
+3, then floats for about 0.25 ns until the reset switch conducts. The drop is the track switch's
+gate charge and overlap coupling onto the floating output. Its linear part is a gain, but its
+curvature with the output level (the switch threshold's body effect and the junctions on outp)
+stays in the output for the time that outp floats and through the reset discharge. The
+nonoverlap gap, which is gate delays, is longest at slow.

@@ -363,3 +363,8 @@ each now:
        failing bench reads as a failed row), and each
        dac_core guesses file carries the sha256 of the cells it was solved from.
      - tests/test_run_sequencer.py, tests/test_guesses.py
+   * - S15
+     - At a 50 ps step the sine's analog-error SFDR at slow read up to 1.5 dB off.
+     - medium
+     - Both sine benches take 10 ps; halving it moves slow by 0.01 dB.
+     - row output_sfdr; open at slow, 54.87 dBc (signoff/pending)

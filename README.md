@@ -35,14 +35,14 @@ open, all listed in signoff/pending) and SIGNOFF PASS for rz_core.toml.
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | sfdr, 4096 samples, worst of 3 samples | model | 55 dBc | 63.24 dBc | 57.47 dBc | 64.90 dBc |
-| model_agreement (2 samples) | model and transistors | 3 dB | 0.18, 1.26 dB | | |
+| model_agreement (2 samples) | model and transistors | 3 dB | 0.10, 1.17 dB | | |
 | inl, worst of 20 samples | transistors | 0.8 LSB | 0.295 LSB | | |
 | dnl, worst of 20 samples | transistors | 0.5 LSB | 0.159 LSB | | |
 | settle | transistors, extracted core | 1 LSB | 0.044 LSB | 0.011 LSB | 0.059 LSB |
 | wake | transistors and sequencer RTL | 1 us | 0.616 us | 0.616 us | 0.615 us |
 | powerdown_current | transistors and routed sequencer | 10 uA | | | 9.70 uA |
 | power (2 samples) | transistors | 35 mW | 33.2, 32.9 mW | | |
-| function_typical (2 samples) | transistors | 1 LSB | 0.136, 0.106 LSB | | |
+| function_typical (2 samples) | transistors | 1 LSB | 0.136, 0.105 LSB | | |
 | function | transistors | 1 LSB | 0.259 LSB | 0.372 LSB | 0.171 LSB |
 | device_voltage | transistors | 3.63 V | 3.3002 V | 2.9701 V | **3.6303 V, missed** |
 | device_voltage_wake | transistors | 3.63 V | 3.308 V | 3.023 V | **3.6401 V, missed** |
@@ -51,25 +51,28 @@ open, all listed in signoff/pending) and SIGNOFF PASS for rz_core.toml.
 | track_time (project row) | transistors | 2.25 ns | **2.181 ns** | **2.083 ns** | **2.242 ns** |
 | steering_margin (project row) | transistors | 0 ps | 213 ps | 261 ps | 172 ps |
 | tail (project row) | transistors, extracted core | 0.04 LSB | 0.024 LSB | 0.010 LSB | 0.037 LSB |
-| error_sfdr (project row, 2 samples) | transistors | 70 dBc | **67.66, 66.47 dBc** | | |
-| output_sfdr (project row, 2 samples) | transistors | 55 dBc | 66.56, 65.16 dBc | 55.13, 56.37 dBc | 65.97, 63.73 dBc |
+| error_sfdr (project row, 2 samples) | transistors | 70 dBc | **68.18, 63.98 dBc** | | |
+| output_sfdr (project row, 2 samples) | transistors | 55 dBc | 67.30, 63.75 dBc | **56.59, 54.87 dBc, missed** | 66.31, 65.09 dBc |
 | full_scale_typical, full_scale (project rows) | transistors | 3.92 to 4.08 mA, 3.88 to 4.12 mA | 3.996 mA | 3.997 mA | 3.994 mA |
 | sequencer_bench, sequencer_reset | RTL in Icarus | 0, 0 | 0 failures, 0 unknown outputs | | |
 | flow_violations, flow_slack_slow, flow_slack_fast | stock OpenROAD flow | 0, 0 ns, 0 ns | 0 violations, 0.0000 ns at slow and fast | | |
 | track_ron, drawn core alone | extracted layout, bias schematic | 20 to 40 ohm | 26.3 ohm | 27.9 ohm | 25.8 ohm |
 
 - The sine rows (model_agreement, power, function_typical, error_sfdr, output_sfdr) come from
-  `signoff sim` of the sine on d6b4c3b, whose bench drives clk and every code pin through kit
-  buffers, 0.5 ns after the clk edge, as the top level drives dac_core.
-- The sine bench's transistor SFDR from the spectrum of the continuous output is 58.35 and
-  58.82 dBc on mismatch samples 1 and 2 at tt (58.25 and 58.48 dBc from period areas), the
+  `signoff sim` of the sine on 4ddf468, at a 10 ps time step, on a 64-sample record whose codes
+  run from 3 to 252. The top level wires clk and the code pins straight to dac_core; the bench
+  drives them through kit buffers, 0.5 ns after the clk edge, as the driver assumed ahead of
+  those pins.
+- The sine bench's transistor SFDR from the spectrum of the continuous output is 58.82 and
+  58.91 dBc on mismatch samples 1 and 2 at tt (58.54 and 58.57 dBc from period areas), the
   model's on the same record 58.44 and 59.74 dBc, and the ideal codes give 60.35 dBc. The
-  model's analog error is 0.6 and 3.6 dB from the transistors' at tt and 11.9 dB at slow on
-  sample 1, so the project row that would bound that gap is not added (signoff/pending,
+  model's analog error is 1.1 and 6.1 dB from the transistors' at tt and 11.6 and 5.7 dB at
+  slow, so the project row that would bound that gap is not added (signoff/pending,
   error_sfdr_gap, model_error_slow).
-- output_sfdr meets 55 dBc at slow by 0.13 dB on sample 1, where the third harmonic is the
-  largest spur. At the crossings of the ranges (`make crossings`, outside CI, run before the
-  sine bench took the buffers) its lowest was 59.14 dBc, at ss, 2.97 V, 85 C (doc/crossings.rst).
+- output_sfdr misses 55 dBc at slow on sample 2 (54.87 dBc), where the third harmonic is the
+  largest spur (signoff/pending). At the crossings of the ranges (`make crossings`, outside CI,
+  run at a 50 ps step before the sine bench took the buffers) its lowest was 59.14 dBc, at ss,
+  2.97 V, 85 C (doc/crossings.rst).
 - The model's sfdr misses the 62 dBc stretch goal at slow, samples 2 and 3 (58.23 and
   57.47 dBc), where its analog error comes above the quantisation.
 - The flow's setup slack reads 0.0000 ns because a clock-gate latch borrows time.

@@ -1895,6 +1895,7 @@ error's third harmonic lies in the fifth and sixth tenths (-62.2 and -63.0 dBc, 
 track gate falls, outp drops from 0.493 to 0.284 V at code 252 and from 0.058 to -0.064 V at code
 3, then floats for about 0.25 ns until the reset switch conducts. The drop is the track switch's
 gate charge and overlap coupling onto the floating output. Its linear part is a gain, but its
-curvature with the output level (the switch threshold's body effect and the junctions on outp)
-stays in the output for the time that outp floats and through the reset discharge. The
+curvature with the output level stays in the output for the time that outp floats and through
+the reset discharge. Which of the switch's threshold (its bulk is on gnd) and the junctions on
+outp gives most of that curvature was not separated. The
 nonoverlap gap, which is gate delays, is longest at slow.

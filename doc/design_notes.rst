@@ -1899,3 +1899,31 @@ curvature with the output level stays in the output for the time that outp float
 the reset discharge. Which of the switch's threshold (its bulk is on gnd) and the junctions on
 outp gives most of that curvature was not separated. The
 nonoverlap gap, which is gate delays, is longest at slow.
+
+Attempt 3, on that kick (trial worktrees, not kept): a kit MIM from each output to gnd in
+rz_load, so that the kick moves the output by less. Trial decks first, the slow runs' decks at
+20 ps with a linear capacitor added on each output:
+
+================== ========== ========== ==========
+Added per output   none       0.5 pF     1.0 pF
+================== ========== ========== ==========
+sample 1           56.36 dBc  62.68 dBc  68.34 dBc
+sample 2           54.91 dBc  58.18 dBc  62.06 dBc
+================== ========== ========== ==========
+
+With a 0.5 pF MIM (18.26 um square) in rz_load and the guesses solved again, ``signoff sim`` at
+10 ps (transistor figures; the model's block runs were stopped):
+
+- sine, analog error: 62.19 and 58.47 dBc at slow, 68.36 and 63.05 dBc at tt, 67.47 and
+  66.05 dBc at fast; error_sfdr at tt 69.23 and 63.53 dBc, 0.45 dB worse on sample 2.
+- steps: vgs_spread 52.7, 55.9 and 51.6 mV, function 0.382, 0.540 and 0.212 LSB at tt, slow and
+  fast, all within their rows' state before.
+- settle: tail 0.025, 0.0443 and 0.0392 LSB at tt, slow and fast. At slow it was 0.010 LSB and
+  is now over its 0.04 LSB bound.
+
+It mended the slow corner but broke the tail row at slow and worsened the listed error_sfdr miss
+at tt, so it was left out. The larger output capacitance draws more charge through the track
+switch at each track start; how that reaches the tail at slow was not traced. With 0.25 pF
+(12.9 um square) the tail at slow read 0.0225 LSB and the analog error 59.21 and 56.59 dBc at
+slow, but error_sfdr at tt read 68.77 and 63.64 dBc, 0.34 dB worse on sample 2, so that size was
+left out as well.

@@ -378,7 +378,8 @@ The missed rows are open, and the design notes give the attempts on each:
 - Track and reset are short at slow because the nonoverlap gaps are gate delays, which double
   from fast to slow. Shorter gaps move the track driver's turn-on bump onto the end of reset.
 - The period areas' analog error keeps the reset window's own error, whose area depends on the
-  next step. It stands near -66 dBc at tt, short of the 70 dBc project row.
+  next step. It stands at -68.18 and -63.98 dBc at tt on the two samples, short of the 70 dBc
+  project row.
 - At slow the continuous output's analog error misses its 55 dBc row on sample 2 (54.87 dBc;
   56.59 dBc on sample 1), with the third harmonic as the largest spur. It lies at the end of track
   and the start of reset, where the track gate's fall kicks the floating output by an amount that
@@ -442,7 +443,7 @@ Curves
 ------
 
 tools/plots.py (``make plots``) draws these from run folders, and each title names its run. All
-of them but the layout come from the CI run of 4c04229.
+of them but the layout come from the clean-clone CI run of a79fc00.
 
 .. image:: plots/steps_tt.png
 .. image:: plots/sine_tt.png

@@ -83,12 +83,13 @@ open, all listed in signoff/pending) and SIGNOFF PASS for rz_core.toml.
 - `make sine-long` (outside CI) compares the model with a 512-sample transistor record at tt and
   slow; the datasheet gives its table (Long sine record).
 
-The clean-clone `.ci/run` of 512c4f4, with the sine on two samples at tt, slow and fast, took
-64.4 minutes (3861 s) and exited 0: `make test` 46 s, `make layout` 10 s, `signoff run
-signoff/rz_core.toml` 32 s (SIGNOFF PASS) and `signoff run signoff/hairzdac.toml` 63.4 minutes
-(SIGNOFF OPEN, rows 41.8 minutes with the six failures all in signoff/pending, planted faults
-21.6 minutes). The machine was shared with other runs for its first half hour, and the times
-that follow are from the earlier run.
+The clean-clone `.ci/run` of a79fc00, with the sine at a 10 ps step on two samples at tt, slow
+and fast, took 63.3 minutes (3800 s) and exited 0: `make test` 38 s, `make layout` 11 s, `signoff
+run signoff/rz_core.toml` 43 s (SIGNOFF PASS) and `signoff run signoff/hairzdac.toml` 62.5
+minutes (SIGNOFF OPEN, rows 43.6 minutes with the seven failures all in signoff/pending, planted
+faults 18.9 minutes). Its sine figures are those of `signoff sim` on 4ddf468 given above, to the
+last digit, and its sine runs took 19 and 20 minutes at tt, 17 at slow and 15 at fast, from the
+first to the last file of each run folder. The times that follow are from the earlier run.
 
 The clean-clone `.ci/run` of 4c04229 took 85.4 minutes (5125 s) and exited 0, far above the 30 minutes
 that CI aims at: `make test` took 62 s, `make layout` 11 s, `signoff run signoff/rz_core.toml`
@@ -131,7 +132,7 @@ benches ran 24 start-up periods, took 40.0 minutes.
 `make plots` (tools/plots.py, 6 s) draws the plots from run folders and names each run in its
 title (RUN for the sign-off run, SINE_RUN and MODEL_RUN for the sine and model records).
 All of them, the sine record with its model spectrum and the model's 4096-sample record
-included, come from the CI run above. The long sine record's plot comes from the runs of
+included, come from the clean-clone CI run of a79fc00. The long sine record's plot comes from the runs of
 `make sine-long` that the datasheet names (`tools/plots.py --long TRANSISTOR MODEL`). The layout
 picture is made by layout/plot.py from the GDS that `make layout` writes.
 

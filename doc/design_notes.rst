@@ -1927,3 +1927,18 @@ switch at each track start; how that reaches the tail at slow was not traced. Wi
 (12.9 um square) the tail at slow read 0.0225 LSB and the analog error 59.21 and 56.59 dBc at
 slow, but error_sfdr at tt read 68.77 and 63.64 dBc, 0.34 dB worse on sample 2, so that size was
 left out as well.
+
+Model block runs at the sine bench's step
+-----------------------------------------
+
+The model's block transients (the level run and the pseudo-random code run in model/blocks.py)
+take a 50 ps step, the step at which the sine bench read its slow figure 1.5 dB off. A trial on
+the slow runs of the sine at 10 ps (the sine post with the model on the same run folders, with
+only that step in model/blocks.py set to 10 ps, not landed) gave the model's analog error as
+58.15 and 56.25 dBc on samples 1 and 2, against 68.14 and 60.53 dBc at 50 ps. The transistors'
+period areas read 57.49 and 55.77 dBc there, so the gap fell from 10.6 and 4.8 dB to 0.65 and
+0.48 dB, and the model's SFDR came to 59.30 and 58.59 dBc. The model thus carries most of the
+slow third harmonic once its block runs resolve the end of track. Each of the two transients took
+about 17 minutes instead of about 5, and the sign-off runs the model bench nine times and its
+planted fault nine more, so the step was not changed in the model here. The binding sfdr row at
+slow, judged on the model, has not been run with it.

@@ -1804,11 +1804,11 @@ at 53.95 dBc at slow on sample 1, with the third harmonic as the largest spur.
 The sine benches now drive clk through a kit sg13g2_buf_4 and each code pin through a kit
 sg13g2_buf_1, launched 0.5 ns after the rising clk edge at the source, which is the latest launch
 the datasheet allows. The top level wires clk and the code pins straight to dac_core, so the
-buffers stand for the driver assumed ahead of those pins. The buffers sit on their own supply, so the power figure is still the
-macro's, and they come after xdut in the deck. The kit draws mismatch per instance in netlist
-order, so buffers placed ahead of xdut gave dac_core another draw than the model's block runs
-(tests/test_model_runs.py caught it), and on that draw KLU found no operating point at slow on
-sample 1. With the buffers after xdut, KLU converges at every corner on both samples and Sparse
+buffers stand for the driver assumed ahead of those pins. The buffers sit on their own supply,
+so the power figure is still the macro's, and they come after xdut in the deck. The kit draws
+mismatch per instance in netlist order, so buffers placed ahead of xdut gave dac_core another
+draw than the model's block runs (tests/test_model_runs.py caught it), and on that draw KLU found
+no operating point at slow on sample 1. With the buffers after xdut, KLU converges at every corner on both samples and Sparse
 fails at slow. At the bench's 50 ps step of then, output_sfdr held at tt, slow and fast on
 samples 1 and 2; at the 10 ps step that the sine benches now take it misses at slow on sample 2
 (Time step of the sine benches).
@@ -1897,8 +1897,8 @@ track gate falls, outp drops from 0.493 to 0.284 V at code 252 and from 0.058 to
 gate charge and overlap coupling onto the floating output. Its linear part is a gain, but its
 curvature with the output level stays in the output for the time that outp floats and through
 the reset discharge. Which of the switch's threshold (its bulk is on gnd) and the junctions on
-outp gives most of that curvature was not separated. The
-nonoverlap gap, which is gate delays, is longest at slow.
+outp gives most of that curvature was not separated. The nonoverlap gap, which is gate delays,
+is longest at slow.
 
 Attempt 3, on that kick (trial worktrees, not kept): a kit MIM from each output to gnd in
 rz_load, so that the kick moves the output by less. Trial decks first, the slow runs' decks at
@@ -1916,8 +1916,9 @@ With a 0.5 pF MIM (18.26 um square) in rz_load and the guesses solved again, ``s
 
 - sine, analog error: 62.19 and 58.47 dBc at slow, 68.36 and 63.05 dBc at tt, 67.47 and
   66.05 dBc at fast; error_sfdr at tt 69.23 and 63.53 dBc, 0.45 dB worse on sample 2.
-- steps: vgs_spread 52.7, 55.9 and 51.6 mV, function 0.382, 0.540 and 0.212 LSB at tt, slow and
-  fast, all within their rows' state before.
+- steps: vgs_spread 52.7, 55.9 and 51.6 mV at tt, slow and fast, still over its 50 mV bound but
+  lower than 59.0, 59.1 and 53.8 mV; function 0.382, 0.540 and 0.212 LSB, still met but higher
+  than 0.259, 0.372 and 0.171 LSB.
 - settle: tail 0.025, 0.0443 and 0.0392 LSB at tt, slow and fast. At slow it was 0.010 LSB and
   is now over its 0.04 LSB bound.
 

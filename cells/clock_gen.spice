@@ -37,16 +37,21 @@ xcd2_n clk_late clk_late_b gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p
 xcd2_p clk_late clk_late_b dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * NONOVERLAP DELAYS
-* Two inverters a side. The RZ drivers add their own turn-on delay, so a gate crosses its source
-* plus Vth only after the other gate is below its own (68 ps to spare at fast in the steps bench).
+* Reset waits for the end of track through an rppd link between two inverters, and track waits
+* for the end of reset through two inverters. Between the track gate falling below threshold and
+* the reset gate rising above it, the output floats, and the track gate's fall kicks it by an
+* amount that curves with the output level; the longer that float, the larger the third harmonic.
+* A gap of gate delays grows about 2.1 times from fast to slow, and a link's only by its rppd
+* spread, so the link holds the gap at fast while it shrinks at slow.
+xtd1_n td1 t_pre gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u ; mos.csv lv_nmos L=0.13 slow Vgs=1.05: 0.25 mA, about 2 kohm against the link's 10.5 kohm
+xtd1_p td1 t_pre dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u ; mos.csv lv_pmos L=0.13 slow Vgs=1.05: 0.19 mA, about 3 kohm
+xtd_r td1 td_rc gnd rppd w=0.5u l=20u ; 260 ohm/sq: 10.5 kohm (234 to 286 ohm/sq at bcs and wcs) into xtd2's 3 um of gate
+xtd2_n t_del td_rc gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtd2_p t_del td_rc dvdd dvdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xrd1_n rd1 r_pre gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xrd1_p rd1 r_pre dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xrd2_n r_del rd1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xrd2_p r_del rd1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xtd1_n td1 t_pre gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xtd1_p td1 t_pre dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xtd2_n t_del td1 gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xtd2_p t_del td1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
 * LATCH OPEN DELAY
 * Two long-channel inverters, about 0.15 ns each at tt. The latches open while the track gates
@@ -62,11 +67,15 @@ xld2_p r_late ld1 dvdd dvdd sg13_lv_pmos w=0.6u l=0.6u as=0.2p ad=0.2p ps=1.9u p
 xtb1_n tb1 t_pre gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xtb1_p tb1 t_pre dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xtb2_n phi_t tb1 gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xtb2_p phi_t tb1 dvdd dvdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xrb1_n rb1 r_pre gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xrb1_p rb1 r_pre dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtb2_p phi_t tb1 dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=0.6p ps=9.2u pd=4.6u
+* The RZ drivers' turn-on starts at an hv NMOS whose gate is phi_r, with a third of a volt of
+* overdrive at slow, so reset's start follows phi_r's rise far more than track's end follows
+* phi_t's fall. phi_r rises through a stage twice as strong, and falls through the same NMOS as
+* phi_t does.
+xrb1_n rb1 r_pre gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xrb1_p rb1 r_pre dvdd dvdd sg13_lv_pmos w=1.7u l=0.13u as=0.51p ad=0.51p ps=4u pd=4u ; keeps rb1's rise into xrb2's larger gates
 xrb2_n phi_r rb1 gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xrb2_p phi_r rb1 dvdd dvdd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xrb2_p phi_r rb1 dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.2p ad=2.4p ps=9.2u pd=17.2u ; about 0.2 pF of RZ driver gates and wire on phi_r
 * phi_l drives the clock devices of 19 latches (about 90 fF of gates) and its rail. It rises with
 * r_late and falls with r_pre, well before the next track.
 xlb1_n1 lb1 r_pre lb_mid gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u

@@ -21,6 +21,11 @@ PERIOD = 5e-9
 FIRST_EDGE = 1e-9
 LAUNCH = 0.3e-9  # code change after each rising clk edge, as in the benches
 CODE_EDGE = 100e-12
+# The transients' step, which ngspice also takes as its largest. The track gate's fall kicks the
+# floating output at the end of each track by an amount that curves with the output level, and a
+# coarser step leaves most of that curvature out of the error areas (design notes, Model block runs
+# at the sine bench's step).
+STEP = "10p"
 CHECK_FREQUENCY = 100e6  # Hz, above the flicker corner of either device
 NOISE_RATIO = (0.5, 2.0)  # accepted .noise density against 4kTR, in power
 NOISE_START, NOISE_STOP, NOISE_POINTS = 1e3, 1e10, 10  # Hz, Hz, points a decade
@@ -376,7 +381,7 @@ def code_sources(codes):
 
 
 def transient_parts(codes, saved, raw):
-    control = [".control", f"save {' '.join(saved)}", f"tran 50p {stage_stop(codes):.4g}", f"write {raw}", ".endc"]
+    control = [".control", f"save {' '.join(saved)}", f"tran {STEP} {stage_stop(codes):.4g}", f"write {raw}", ".endc"]
     return [f".include {DAC_CORE}", f".include {GUESSES}", (DECKS / "stage.sp").read_text(), "* CODE",
             code_sources(codes), (DECKS / "dut.sp").read_text(), "\n".join(control)]
 

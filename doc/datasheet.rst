@@ -36,10 +36,12 @@ Topologies
      - The 100 ohm rppd track resistor from x and reset resistor from y to gnd a side, and NMOS
        clamps that hold the outputs at gnd while hold is asserted, with their level shifter.
    * - clock_gen
-     - NOR-based nonoverlapping two-phase generator with two-inverter delays a side, track ended
-       two inverters after the gated clock, clock gate on clk_en, track phase blocked by hold, and
-       a phi_l buffer that opens the latches two long-channel inverters after the reset phase
-       rises and closes them as it falls.
+     - NOR-based nonoverlapping two-phase generator: reset waits for the end of track through
+       an rppd link (10.5 kohm) between two inverters, whose delay moves little over the corners,
+       and track waits for the end of reset through two inverters; track ended two inverters
+       after the gated clock, a reset phase buffer with a stronger rising edge, clock gate on
+       clk_en, track phase blocked by hold, and a phi_l buffer that opens the latches two
+       long-channel inverters after the reset phase rises and closes them as it falls.
    * - bias
      - Cascoded NMOS reference mirror from the 50 uA input (the pin is the cascodes' gate
        line), PMOS diode references for vbp and vbleed at 200 uA, a 200 uA resistor string for the cascode gates (0.05 V and 0.45 V), a replica
@@ -361,8 +363,10 @@ OpenROAD flow the sequencer routes with no violation, and its worst slack is 0.0
 and the fast Liberty corner with a 5% derate, because a clock-gate latch borrows time.
 
 The continuous output's analog error is also run at the crossings of the ranges, outside CI
-(``make crossings``, no mismatch): 59.14 dBc at its lowest, at ss, 2.97 V, 85 C, where the third
-harmonic is the largest spur (Crossings of the ranges).
+(``make crossings`` on 3360374, no mismatch, the sine bench's drive through kit buffers):
+65.31 dBc at its lowest crossing, ss at 2.97 V and -40 C with the passives at bcs, and 59.83 dBc
+at the locked slow corner, the third harmonic being the largest spur in every case (Crossings of
+the ranges).
 
 The missed rows are open, and the design notes give the attempts on each:
 
@@ -375,15 +379,12 @@ The missed rows are open, and the design notes give the attempts on each:
 - The RZ gates' Vgs spreads by 30 to 40 mV over the codes through most of each phase. The worst
   point lies at the end of the window, where the gate's fall starts at a level that follows the
   source.
-- Track and reset are short at slow because the nonoverlap gaps are gate delays, which double
-  from fast to slow. Shorter gaps move the track driver's turn-on bump onto the end of reset.
+- Track is short at every corner. The gap before track is gate delays, which double from fast
+  to slow, and shorter gaps there move the track driver's turn-on bump onto the end of reset.
+  The gap before reset is an rppd link, whose delay moves little over the corners.
 - The period areas' analog error keeps the reset window's own error, whose area depends on the
-  next step. It stands at -68.18 and -63.98 dBc at tt on the two samples, short of the 70 dBc
-  project row.
-- At slow the continuous output's analog error misses its 55 dBc row on sample 2 (54.87 dBc;
-  56.59 dBc on sample 1), with the third harmonic as the largest spur. It lies at the end of track
-  and the start of reset, where the track gate's fall kicks the floating output by an amount that
-  curves with the output level. The model's analog error there is 11.6 and 5.7 dB optimistic.
+  next step. It stands at -73.09 and -68.06 dBc at tt on the two samples, short of the 70 dBc
+  project row on sample 2.
 
 The power-down current row holds for the power-down bench: dac_core and the routed sequencer,
 without the top level's input and output buffers, at the fast corner with the clock running and
@@ -512,130 +513,10 @@ Long sine record
 The sine bench's 64-sample record is too short to resolve the analog error's harmonics below the
 quantisation, whose spurs there stand at 60.35 dBc. ``make sine-long`` runs the whole circuit
 (schematic blocks, rz_core extracted) on a 512-sample coherent record of 205 cycles (fin = 0.400
-fs, 80.08 MHz at 200 MS/s). The record is the model's own full-scale sine rounded to codes (0 to
-255), with no search over amplitude or phase, so its ideal codes reach 62.64 dBc. The deck first runs 24
-periods of the same record from code 19, so the 512 samples read are a steady periodic run, and
-the sine bench's post reads it. The model runs on the same record at the same corner and seed
-(``benches/model.py --record 512 --cycles 205``). The configuration, records/sine_long.toml, is
-kept out of CI.
+fs), with 24 start-up periods of the same record, and the model on the same record at the same
+corner and seed (configuration records/sine_long.toml, outside CI). It has not been run on the
+current clock_gen, whose gap at the end of track changed, nor with the model's block runs at
+their 10 ps step, so this datasheet gives no figure from it. Its last runs, on earlier cells with
+a 50 ps step and the earlier drive, are kept in the design notes (Long sine record on the earlier
+cells).
 
-SFDR and the analog-error SFDR are read from the spectrum of the continuous differential output
-to Nyquist, each period averaged in 100 parts; the analog error is that output less its fitted
-linear pulse response to the codes. The period areas' figures stand beside them, since the model
-is read from period areas and its gap is taken on those. The transistor runs were made on
-3dca4fe and the model runs on c99f209, whose cells, model and long deck are the same, and the
-table is printed by tools/sine_long.py from those run folders. Those runs drove clk through 50 ohm and
-each code pin through 1 kohm from an ideal bridge, 0.3 ns after the clk edge, at a 50 ps time
-step. The long deck now drives both through kit buffers at a 10 ps step, as the sine bench does,
-and it was not rerun.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Netlist
-     - SFDR
-     - Ideal codes
-     - Analog-error SFDR
-     - Period areas: SFDR, analog error
-     - Analog-error SFDR without reset
-     - Gap, model less transistors, period areas
-   * - 3dca4fe, tt, no mismatch
-     - schematic blocks, rz_core extracted
-     - 62.68 dBc
-     - 62.64 dBc
-     - 69.59 dBc
-     - 62.95, 74.91 dBc
-     -
-     -
-   * - c99f209, tt, no mismatch
-     - model
-     -
-     -
-     -
-     - 62.80, 66.84 dBc
-     - 62.50
-     - -0.15 dB SFDR, -8.07 dB analog error
-   * - 3dca4fe, tt, sample 1
-     - schematic blocks, rz_core extracted
-     - 62.38 dBc
-     - 62.64 dBc
-     - 70.69 dBc
-     - 62.76, 69.88 dBc
-     -
-     -
-   * - c99f209, tt, sample 1
-     - model
-     -
-     -
-     -
-     - 62.40, 66.51 dBc
-     - 60.02
-     - -0.36 dB SFDR, -3.37 dB analog error
-   * - 3dca4fe, slow, no mismatch
-     - schematic blocks, rz_core extracted
-     - 56.08 dBc
-     - 62.64 dBc
-     - 57.72 dBc
-     - 57.49, 59.45 dBc
-     -
-     -
-   * - c99f209, slow, no mismatch
-     - model
-     -
-     -
-     -
-     - 58.99, 61.33 dBc
-     - 61.04
-     - +1.49 dB SFDR, +1.88 dB analog error
-   * - 3dca4fe, slow, sample 1
-     - schematic blocks, rz_core extracted
-     - 55.42 dBc
-     - 62.64 dBc
-     - 56.83 dBc
-     - 57.14, 59.00 dBc
-     -
-     -
-   * - c99f209, slow, sample 1
-     - model
-     -
-     -
-     -
-     - 62.32, 68.44 dBc
-     - 53.45
-     - +5.18 dB SFDR, +9.44 dB analog error
-
-What the long record shows:
-
-- At slow the transistors' analog error has its largest spur at the folded third harmonic (bin
-  103): -57.72 dBc with no mismatch and -56.83 dBc on sample 1, under -55 dBc. There the analog
-  error comes above the quantisation, and the SFDR reads 56.08 and 55.42 dBc against the ideal
-  codes' 62.64 dBc.
-- At tt the analog error's largest spur is 69.59 dBc below the fundamental with no mismatch and
-  70.69 dBc on sample 1, and the SFDR stays within 0.3 dB of the ideal codes'.
-- The model's SFDR is within 1.5 dB of the transistors' period-area SFDR in three runs and
-  5.2 dB optimistic at slow, sample 1. Its analog error is 8.1 and 3.4 dB pessimistic at tt and
-  1.9 and 9.4 dB optimistic at slow. The model does not carry the third harmonic that the
-  transistors show at slow. Its step residual is fitted on pseudo-random codes; what it most
-  likely lacks there is the dependence of the reset window's error area on the next step, which
-  the transistors show (design notes, Track start after a settled summing node). That was not
-  built or tested.
-- The cancellation shows in the model: leaving out the reset error area costs 4.3 and 6.5 dB of
-  analog-error SFDR at tt (no mismatch and sample 1), 0.3 dB at slow with no mismatch and
-  15.0 dB at slow, sample 1.
-- The transistors' period-area analog error reaches the 70 dBc that the project holds on the
-  64-sample record only at tt with no mismatch (74.91 dBc).
-
-The analog-error spectra of tt, mismatch sample 1, below are drawn by ``tools/plots.py --long``
-from the same run folders: the transistors' from the continuous output and the model's from
-period areas. H5 folds to bin 1 and H3 to bin 103 on this record.
-
-.. image:: plots/long_tt.png
-
-signoff runs mismatch samples at least two at a time, so sample 2 of each corner started once the
-first pair had ended, and it was stopped before its end; it has no figure. A first set of these
-runs, made beside ``make crossings`` and a CI run, passed the configuration's 75-minute limit and
-was stopped; the limit is now 240 minutes. Wall time here, with the four runs side by side and a
-CI run and other work sharing the 8 cores: 73 and 75 minutes for the tt runs and 63 and
-65 minutes for the slow runs of 3dca4fe, and 8 to 29 minutes for each of the six model runs of
-c99f209.

@@ -1810,7 +1810,7 @@ mismatch per instance in netlist order, so buffers placed ahead of xdut gave dac
 draw than the model's block runs (tests/test_model_runs.py caught it), and on that draw KLU found
 no operating point at slow on sample 1. With the buffers after xdut, KLU converges at every corner on both samples and Sparse
 fails at slow. At the bench's 50 ps step of then, output_sfdr held at tt, slow and fast on
-samples 1 and 2; at the 10 ps step that the sine benches now take it misses at slow on sample 2
+samples 1 and 2; at the 10 ps step that the sine benches now take it missed at slow on sample 2 on those cells
 (Time step of the sine benches).
 
 ``signoff sim`` of the sine on d6b4c3b (schematic blocks, rz_core extracted, 50 ps step):
@@ -1827,8 +1827,9 @@ model, sample 2    70.07 dBc          60.53 dBc          67.02 dBc
 At that step the row was met at slow by 0.13 dB on sample 1, where the run named above read
 53.95 dBc. That run also fed its reference from a PMOS mirror, loaded each output with 0.5 pF
 and released clk_en and hold during the run, and what is left of the gap was not traced. The
-model was 13 dB optimistic at slow on sample 1, so the model's sfdr row at slow is not a bound on
-the transistors there (signoff/pending).
+model was 13 dB optimistic at slow on sample 1, so the model's sfdr row at slow was not a bound on
+the transistors there until its block runs took 10 ps (Model block runs at the sine bench's
+step).
 
 Where the error sits, from a trial deck (the settle bench with rz_core's inner nodes saved, slow,
 not kept): after a full-scale step the period's area is short by about 3 LSB, and most of it lies
@@ -1885,8 +1886,9 @@ error_sfdr, period areas        68.18, 63.98 dBc     57.49, 55.77 dBc     67.41,
 model against transistor SFDR   0.10, 1.17 dB        0.39, 2.32 dB        0.87, 1.47 dB
 =============================== ==================== ==================== ====================
 
-output_sfdr misses 55 dBc at slow on sample 2 by 0.13 dB and is listed in signoff/pending. The
-model's figures do not depend on the bench's step and read as before.
+output_sfdr missed 55 dBc at slow on sample 2 by 0.13 dB, until the clock_gen change of Shorter
+float after track at slow. The model's figures do not depend on the bench's step and read as
+before.
 
 Where the third harmonic sits at slow, from the 10 ps run on sample 2 (a trial script on the
 run's waveforms, not kept): split by tenths of the period from the start of track, the analog
@@ -1933,13 +1935,211 @@ Model block runs at the sine bench's step
 -----------------------------------------
 
 The model's block transients (the level run and the pseudo-random code run in model/blocks.py)
-take a 50 ps step, the step at which the sine bench read its slow figure 1.5 dB off. A trial on
+took a 50 ps step, the step at which the sine bench read its slow figure 1.5 dB off. A trial on
 the slow runs of the sine at 10 ps (the sine post with the model on the same run folders, with
-only that step in model/blocks.py set to 10 ps, not landed) gave the model's analog error as
-58.15 and 56.25 dBc on samples 1 and 2, against 68.14 and 60.53 dBc at 50 ps. The transistors'
-period areas read 57.49 and 55.77 dBc there, so the gap fell from 10.6 and 4.8 dB to 0.65 and
-0.48 dB, and the model's SFDR came to 59.30 and 58.59 dBc. The model thus carries most of the
-slow third harmonic once its block runs resolve the end of track. Each of the two transients took
-about 17 minutes instead of about 5, and the sign-off runs the model bench nine times and its
-planted fault nine more, so the step was not changed in the model here. The binding sfdr row at
-slow, judged on the model, has not been run with it.
+only that step in model/blocks.py set to 10 ps) gave the model's analog error as 58.15 and
+56.25 dBc on samples 1 and 2, against 68.14 and 60.53 dBc at 50 ps. The transistors' period
+areas read 57.49 and 55.77 dBc there, so the gap fell from 10.6 and 4.8 dB to 0.65 and 0.48 dB.
+The model thus carries the slow third harmonic once its block runs resolve the end of track.
+
+The step check on the model alone, at slow on the cells of 4ddf468 (50 and 10 ps from the sine
+post on the slow runs of ``signoff sim`` on 4ddf468; 20 and 5 ps from a trial script, not kept,
+that runs the model's block runs with only the step changed on the slow run folders of the
+clean-clone CI run of a79fc00, whose cells are the same, and reads the model's analog error on
+the sine's 64-sample record):
+
+================== ========== ========== ========== ==========
+Model's analog     50 ps      20 ps      10 ps      5 ps
+error SFDR, slow
+================== ========== ========== ========== ==========
+sample 1           68.14 dBc  61.40 dBc  58.15 dBc
+sample 2           60.53 dBc  58.36 dBc  56.25 dBc  56.27 dBc
+================== ========== ========== ========== ==========
+
+Halving 20 ps moves sample 2 by 2.1 dB and halving 10 ps by 0.02 dB, so the model's transients
+take 10 ps. Each of the two transients takes about 17 minutes alone instead of about 5 (26
+minutes at 5 ps beside other runs). The model bench and the sine bench, whose post runs the
+model, allow 90 and 120 minutes, and the long record's model bench 90.
+
+Shorter float after track at slow
+---------------------------------
+
+The slow third harmonic comes from the float between the track gate falling below threshold and
+the reset gate rising above it (Time step of the sine benches). That gap at clk rise was two lv
+inverters and the reset NOR after the track NOR, and the RZ drivers' own turn-on beyond their
+turn-off. A timing script on the steps runs of the CI run of a79fc00 (not kept; edges read at
+half swing, the gates at 0.8 V over their sources) split it: from t_pre falling to r_pre rising
+114, 156 and 256 ps at fast, tt and slow, and the reset driver's turn-on 38, 64 and 84 ps longer
+than the track driver's turn-off. phi_t and phi_r load their 2 um and 4 um buffers with an
+estimated 0.2 pF each and lag t_pre and r_pre by 162 to 355 ps. The RZ driver's turn-on starts at xset_pull,
+an hv NMOS with phi_r on its gate and a third of a volt of overdrive at slow (0.72 V threshold at
+1.08 V), so reset's start follows phi_r's rise far more than track's end follows phi_t's fall.
+
+Trial clock_gen cells (trial worktrees on 557e791 with only clock_gen changed and the guesses
+solved again, ``signoff sim`` of the steps bench; nonoverlap_ps is the steps bench's smallest
+gap, against 151, 261 and 64 ps at tt, slow and fast before):
+
+- An rppd link (3.3 kohm) and a 20 fF MIM from t_pre straight into the reset NOR: 172, 240 and
+  103 ps. t_pre's weak NOR drives the link, and the reset NOR trips only near the bottom of the
+  link's slow ramp, so the gap grew at every corner.
+- Both phase buffers twice as strong: 225 ps at slow and 66 ps at fast. The sine at slow read
+  57.48 and 55.44 dBc on samples 1 and 2, against 56.59 and 54.87 dBc.
+- The reset buffer alone twice as strong: 72 ps at slow and 15 ps at fast, with the function row
+  at fast at 0.67 LSB. The sine at slow read 60.68 and 57.89 dBc, so the gap sets the harmonic,
+  but this leaves fast nearly overlapping.
+- The reset buffer twice as strong, with an rppd link between two 1 um by 2 um inverters in the
+  track-to-reset path: the link's delay moved by 1.17 times from fast to slow, against about 2.1
+  for gate delays. With both edges of phi_r faster, reset ended earlier and the reset phase fell
+  to 2.04, 2.12 and 2.16 ns at slow, tt and fast. With only phi_r's rise faster (xrb1_n and
+  xrb2_p doubled, xrb1_p 1.7 um so rb1 still rises as before) and a 24 um link, the gaps read 132,
+  109 and 67 ps at slow, tt and fast, and the sine at slow read 60.54 and 63.31 dBc and at tt
+  70.24 and 66.79 dBc (error_sfdr 73.10 and 68.07 dBc), but vgs_spread at tt rose from 59.0 to
+  69.6 mV.
+- Link lengths of 18, 20, 22 and 24 um gave vgs_spread at tt of 55.9, 56.8, 58.2 and 69.6 mV and
+  nonoverlap at fast of 46, 52, 59 and 67 ps. vgs_spread moves by several mV with small timing
+  changes, as before (A rail of its own for the RZ drivers, and shorter gaps).
+- The reset NOR's clk_gb NMOS at 0.6, 0.7 and 1 um with links of 20 to 24 um, to end reset and
+  start track sooner: track at slow 2.11 to 2.19 ns, but vgs_spread at slow 57.0 to 67.4 mV,
+  above its 59.1 mV before in all but one of ten cases, and at 0.7 and 1 um the reset phase at
+  fast 2.21 to 2.23 ns, below its 2.242 ns before. Not kept.
+
+The cell keeps the 20 um link (10.5 kohm) between xtd1 and xtd2 at 1 um by 2 um, and the reset
+buffer's rising edge twice as strong. In the trial steps runs it read nonoverlap 110, 94 and
+52 ps at slow, tt and fast, track 2.075, 2.173 and 2.245 ns, reset 2.228, 2.245 and 2.264 ns,
+and vgs_spread 58.9, 56.8 and 54.1 mV. The gap at fast is 12 ps shorter than before. Track at
+slow and tt is 8 ps shorter than before, because both of its edges come later; a 0.5 um by 1 um
+xtd1 did not restore it, and the cause was not separated.
+
+Long sine record on the earlier cells
+-------------------------------------
+
+These runs of ``make sine-long`` predate the clock_gen of Shorter float after track at slow, the
+model's 10 ps step, the 10 ps step of the long deck and its drive through kit buffers. They are
+kept here as they stood in the datasheet; the record has not been run on the current cells.
+
+
+The sine bench's 64-sample record is too short to resolve the analog error's harmonics below the
+quantisation, whose spurs there stand at 60.35 dBc. ``make sine-long`` runs the whole circuit
+(schematic blocks, rz_core extracted) on a 512-sample coherent record of 205 cycles (fin = 0.400
+fs, 80.08 MHz at 200 MS/s). The record is the model's own full-scale sine rounded to codes (0 to
+255), with no search over amplitude or phase, so its ideal codes reach 62.64 dBc. The deck first runs 24
+periods of the same record from code 19, so the 512 samples read are a steady periodic run, and
+the sine bench's post reads it. The model runs on the same record at the same corner and seed
+(``benches/model.py --record 512 --cycles 205``). The configuration, records/sine_long.toml, is
+kept out of CI.
+
+SFDR and the analog-error SFDR are read from the spectrum of the continuous differential output
+to Nyquist, each period averaged in 100 parts; the analog error is that output less its fitted
+linear pulse response to the codes. The period areas' figures stand beside them, since the model
+is read from period areas and its gap is taken on those. The transistor runs were made on
+3dca4fe and the model runs on c99f209, whose cells, model and long deck are the same, and the
+table is printed by tools/sine_long.py from those run folders. Those runs drove clk through 50 ohm and
+each code pin through 1 kohm from an ideal bridge, 0.3 ns after the clk edge, at a 50 ps time
+step. The long deck now drives both through kit buffers at a 10 ps step, as the sine bench does,
+and it has not been run since; the long
+configuration now allows 600 minutes a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Netlist
+     - SFDR
+     - Ideal codes
+     - Analog-error SFDR
+     - Period areas: SFDR, analog error
+     - Analog-error SFDR without reset
+     - Gap, model less transistors, period areas
+   * - 3dca4fe, tt, no mismatch
+     - schematic blocks, rz_core extracted
+     - 62.68 dBc
+     - 62.64 dBc
+     - 69.59 dBc
+     - 62.95, 74.91 dBc
+     -
+     -
+   * - c99f209, tt, no mismatch
+     - model
+     -
+     -
+     -
+     - 62.80, 66.84 dBc
+     - 62.50
+     - -0.15 dB SFDR, -8.07 dB analog error
+   * - 3dca4fe, tt, sample 1
+     - schematic blocks, rz_core extracted
+     - 62.38 dBc
+     - 62.64 dBc
+     - 70.69 dBc
+     - 62.76, 69.88 dBc
+     -
+     -
+   * - c99f209, tt, sample 1
+     - model
+     -
+     -
+     -
+     - 62.40, 66.51 dBc
+     - 60.02
+     - -0.36 dB SFDR, -3.37 dB analog error
+   * - 3dca4fe, slow, no mismatch
+     - schematic blocks, rz_core extracted
+     - 56.08 dBc
+     - 62.64 dBc
+     - 57.72 dBc
+     - 57.49, 59.45 dBc
+     -
+     -
+   * - c99f209, slow, no mismatch
+     - model
+     -
+     -
+     -
+     - 58.99, 61.33 dBc
+     - 61.04
+     - +1.49 dB SFDR, +1.88 dB analog error
+   * - 3dca4fe, slow, sample 1
+     - schematic blocks, rz_core extracted
+     - 55.42 dBc
+     - 62.64 dBc
+     - 56.83 dBc
+     - 57.14, 59.00 dBc
+     -
+     -
+   * - c99f209, slow, sample 1
+     - model
+     -
+     -
+     -
+     - 62.32, 68.44 dBc
+     - 53.45
+     - +5.18 dB SFDR, +9.44 dB analog error
+
+What the long record shows:
+
+- At slow the transistors' analog error has its largest spur at the folded third harmonic (bin
+  103): -57.72 dBc with no mismatch and -56.83 dBc on sample 1, under -55 dBc. There the analog
+  error comes above the quantisation, and the SFDR reads 56.08 and 55.42 dBc against the ideal
+  codes' 62.64 dBc.
+- At tt the analog error's largest spur is 69.59 dBc below the fundamental with no mismatch and
+  70.69 dBc on sample 1, and the SFDR stays within 0.3 dB of the ideal codes'.
+- The model's SFDR is within 1.5 dB of the transistors' period-area SFDR in three runs and
+  5.2 dB optimistic at slow, sample 1. Its analog error is 8.1 and 3.4 dB pessimistic at tt and
+  1.9 and 9.4 dB optimistic at slow. The model does not carry the third harmonic that the
+  transistors show at slow. Its step residual is fitted on pseudo-random codes; what it most
+  likely lacks there is the dependence of the reset window's error area on the next step, which
+  the transistors show (design notes, Track start after a settled summing node). That was not
+  built or tested.
+- The cancellation shows in the model: leaving out the reset error area costs 4.3 and 6.5 dB of
+  analog-error SFDR at tt (no mismatch and sample 1), 0.3 dB at slow with no mismatch and
+  15.0 dB at slow, sample 1.
+- The transistors' period-area analog error reaches the 70 dBc that the project holds on the
+  64-sample record only at tt with no mismatch (74.91 dBc).
+
+signoff runs mismatch samples at least two at a time, so sample 2 of each corner started once the
+first pair had ended, and it was stopped before its end; it has no figure. A first set of these
+runs, made beside ``make crossings`` and a CI run, passed the configuration's 75-minute limit and
+was stopped. Wall time here, with the four runs side by side and a
+CI run and other work sharing the 8 cores: 73 and 75 minutes for the tt runs and 63 and
+65 minutes for the slow runs of 3dca4fe, and 8 to 29 minutes for each of the six model runs of
+c99f209.

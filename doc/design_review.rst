@@ -367,4 +367,9 @@ each now:
      - At a 50 ps step the sine's analog-error SFDR at slow read up to 1.5 dB off.
      - medium
      - Both sine benches take 10 ps; halving it moves slow by 0.01 dB.
-     - row output_sfdr; open at slow, 54.87 dBc (signoff/pending)
+     - row output_sfdr
+   * - S16
+     - Slow third harmonic at -54.9 dBc from the track gate's kick on the output, floating 261 ps.
+     - high
+     - rppd link and faster phi_r rise shorten that float; model transients at 10 ps.
+     - rows output_sfdr and sfdr

@@ -81,7 +81,8 @@ open, all listed in signoff/pending) and SIGNOFF PASS for rz_core.toml.
   short switch finger in the drawn core by LVS.
 - The missed rows are open (signoff/pending), with the reasons and attempts in the design notes.
 - `make sine-long` (outside CI) compares the model with a 512-sample transistor record at tt and
-  slow; the datasheet gives its table (Long sine record).
+  slow. It has not been run on the current cells; its last runs are in the design notes (Long
+  sine record on the earlier cells).
 
 The clean-clone `.ci/run` of a79fc00, with the sine at a 10 ps step on two samples at tt, slow
 and fast, took 63.3 minutes (3800 s) and exited 0: `make test` 38 s, `make layout` 11 s, `signoff
@@ -125,15 +126,13 @@ benches ran 24 start-up periods, took 40.0 minutes.
 
 ![Model, 4096-sample record](doc/plots/model_tt.png)
 
-![Long sine record, analog error, transistors and model](doc/plots/long_tt.png)
-
 ![Drawn rz_core](doc/plots/rz_core_layout.png)
 
 `make plots` (tools/plots.py, 6 s) draws the plots from run folders and names each run in its
 title (RUN for the sign-off run, SINE_RUN and MODEL_RUN for the sine and model records).
 All of them, the sine record with its model spectrum and the model's 4096-sample record
-included, come from the clean-clone CI run of a79fc00. The long sine record's plot comes from the runs of
-`make sine-long` that the datasheet names (`tools/plots.py --long TRANSISTOR MODEL`). The layout
+included, come from the clean-clone CI run of a79fc00. The long sine record has no plot here, since it has not
+been run on the current cells (`tools/plots.py --long TRANSISTOR MODEL` draws one). The layout
 picture is made by layout/plot.py from the GDS that `make layout` writes.
 
 Design failures met so far are in the design notes, the review findings in the design review,

@@ -206,20 +206,18 @@ vbn, where the diode's drain sits.
 Performance
 -----------
 
-Every figure below comes from the sign-off runs that CI made on a clean clone of commit 4c04229
+Every figure below comes from the sign-off runs that CI made on a clean clone of commit 3bd0292
 (``signoff run`` of signoff/hairzdac.toml and signoff/rz_core.toml), unless the line says
 otherwise. Transistor figures simulate the blocks as schematics with estimated wire loads and
 rz_core from its extracted layout. Model figures come from the Python model fed by block runs of
-the same netlists at the row's corner and mismatch seed. The rows marked as project rows are the
-project's own bounds on the RZ stage, the code history, the order of track and steering, the
-continuous output's analog error and full scale, set where the specification's rows need them.
-The benches that read device voltage hold avdd and dvdd at exactly the corner's levels on the
-pins. The rows read from the 64-sample sine (model against transistors, power, sine against a
-straight line and both analog-error rows) come from ``signoff sim`` of the sine on 4ddf468, at a
-10 ps time step, on a 64-sample record whose codes run from 3 to 252. The top level wires clk and
-the code pins straight to dac_core; the bench drives them as the driver assumed ahead of those
-pins does, clk through a kit sg13g2_buf_4 and each code pin through a kit sg13g2_buf_1, 0.5 ns
-after the rising clk edge.
+the same netlists at the row's corner and mismatch seed, whose transients take a 10 ps step. The
+rows marked as project rows are the project's own bounds on the RZ stage, the code history, the
+order of track and steering, the continuous output's analog error and full scale, set where the
+specification's rows need them. The benches that read device voltage hold avdd and dvdd at
+exactly the corner's levels on the pins. The 64-sample sine takes a 10 ps time step, on a record
+whose codes run from 3 to 252. The top level wires clk and the code pins straight to dac_core;
+the sine bench drives them as the driver assumed ahead of those pins does, clk through a kit
+sg13g2_buf_4 and each code pin through a kit sg13g2_buf_1, 0.5 ns after the rising clk edge.
 
 .. list-table::
    :header-rows: 1
@@ -233,33 +231,33 @@ after the rising clk edge.
    * - SFDR, 4096-sample record, fin = 1601/4096 fs, worst of 3 samples
      - model
      - at least 55 dBc (62 dBc stretch)
-     - 63.24 dBc
-     - 57.47 dBc, stretch missed
-     - 64.90 dBc
+     - 67.31 dBc
+     - 62.54 dBc
+     - 67.31 dBc
    * - model against transistor SFDR, 64-sample record, 2 samples
      - model and transistors
      - at most 3 dB
-     - 0.10 and 1.17 dB
+     - 0.84 and 1.18 dB
      -
      -
    * - INL, worst of 20 samples
      - transistors
      - at most 0.8 LSB
-     - 0.295 LSB
+     - 0.219 LSB
      -
      -
    * - DNL, worst of 20 samples
      - transistors
      - at most 0.5 LSB
-     - 0.159 LSB
+     - 0.249 LSB
      -
      -
    * - settle, full scale after zero scale
      - transistors, extracted core
      - at most 1 LSB
-     - 0.044 LSB
-     - 0.011 LSB
-     - 0.059 LSB
+     - 0.045 LSB
+     - 0.017 LSB
+     - 0.060 LSB
    * - wake-up to 0.5 LSB
      - transistors, sequencer RTL
      - at most 1 us
@@ -271,7 +269,7 @@ after the rising clk edge.
      - at most 10 uA
      -
      -
-     - 9.70 uA
+     - 9.71 uA
    * - power, full-scale sine, 2 samples
      - transistors
      - at most 35 mW
@@ -281,15 +279,15 @@ after the rising clk edge.
    * - 64-sample sine against a straight line, 2 samples
      - transistors
      - at most 1 LSB
-     - 0.136 and 0.105 LSB
+     - 0.081 and 0.127 LSB
      -
      -
    * - code steps, worst of track error and residue
      - transistors
      - at most 1 LSB
-     - 0.26 LSB
-     - 0.37 LSB
-     - 0.17 LSB
+     - 0.25 LSB
+     - 0.35 LSB
+     - 0.15 LSB
    * - device voltage, code steps
      - transistors
      - at most 3.63 V
@@ -311,45 +309,45 @@ after the rising clk edge.
    * - RZ switch Vgs spread over the codes (project row)
      - transistors
      - at most 50 mV
-     - 59.0 mV, missed
-     - 59.1 mV, missed
-     - 53.8 mV, missed
+     - 56.7 mV, missed
+     - 56.9 mV, missed
+     - 54.1 mV, missed
    * - shortest track and reset, gates above mid-swing (project row)
      - transistors
      - at least 2.25 ns
-     - 2.181 ns, missed
-     - 2.083 ns, missed
-     - 2.242 ns, missed
+     - 2.173 ns, missed
+     - 2.075 ns, missed
+     - 2.246 ns, missed
    * - track switches off to the first steering gate moving (project row)
      - transistors
      - at least 0 ps
-     - 213 ps
-     - 261 ps
-     - 172 ps
+     - 294 ps
+     - 324 ps
+     - 232 ps
    * - second to fourth sample after full-scale steps up and down (project row)
      - transistors, extracted core
      - at most 0.04 LSB
-     - 0.024 LSB
-     - 0.010 LSB
+     - 0.026 LSB
+     - 0.014 LSB
      - 0.037 LSB
    * - 64-sample sine, period areas' analog error, largest spur, 2 samples (project row)
      - transistors
      - at least 70 dBc
-     - 68.18 and 63.98 dBc, missed
+     - 73.09 and 68.06 dBc, missed on sample 2
      -
      -
    * - 64-sample sine, continuous output's analog error, largest spur to Nyquist, 2 samples
        (project row)
      - transistors
      - at least 55 dBc
-     - 67.30 and 63.75 dBc
-     - 56.59 and 54.87 dBc, missed
-     - 66.31 and 65.09 dBc
+     - 70.32 and 66.52 dBc
+     - 61.01 and 64.23 dBc
+     - 66.82 and 63.39 dBc
    * - full scale at code 255 (project rows)
      - transistors
      - 3.92 to 4.08 mA at tt, 3.88 to 4.12 mA at slow and fast
      - 3.996 mA
-     - 3.997 mA
+     - 3.998 mA
      - 3.994 mA
    * - track switch on-resistance, drawn core alone
      - extracted layout
@@ -393,58 +391,58 @@ the codes static, averaged from 280 to 380 ns after pd rises.
 Other figures
 -------------
 
-These come from the same CI run of 4c04229, from the transistors (schematic blocks, rz_core
-extracted) unless the line names the model. The first two lines come from ``signoff sim`` of the
-sine on 4ddf468 at tt (10 ps step, codes and clk through kit buffers, record's codes from 3 to
-252).
+These come from the same CI run of 3bd0292, from the transistors (schematic blocks, rz_core
+extracted) unless the line names the model. The sine lines are at tt (10 ps step, codes and clk
+through kit buffers, record's codes from 3 to 252).
 
-- Dynamic range on the 64-sample sine (fin = 25/64 fs), mismatch samples 1 and 2: 58.82 and
-  58.91 dBc from the spectrum of the continuous output to Nyquist, 58.54 and 58.57 dBc from the
-  area of each whole period, 59.95 and 59.80 dBc from mid-track samples, 58.44 and 59.74 dBc from
+- Dynamic range on the 64-sample sine (fin = 25/64 fs), mismatch samples 1 and 2: 59.60 and
+  58.07 dBc from the spectrum of the continuous output to Nyquist, 59.25 and 58.83 dBc from the
+  area of each whole period, 60.15 and 59.02 dBc from mid-track samples, 60.09 and 60.02 dBc from
   the model's period areas, and 60.35 dBc for the ideal codes.
 - The continuous output less its fitted linear pulse response to the codes (the analog error,
-  with no quantisation) has its largest spur 67.30 and 63.75 dBc below the fundamental on the
-  same two samples, at bin 14 on sample 1 and the third harmonic on sample 2, with the third
-  harmonic at -69.23 and -63.75 dBc. The period areas less the straight line through the codes
-  give 68.18 and 63.98 dBc, and the model's analog error on the same records (no noise draw)
-  67.05 and 70.07 dBc, 1.1 and 6.1 dB away.
+  with no quantisation) has its largest spur, the third harmonic, 70.32 and 66.52 dBc below the
+  fundamental on the same two samples. The period areas less the straight line through the codes
+  give 73.09 and 68.06 dBc, and the model's analog error on the same records (no noise draw)
+  79.51 and 69.22 dBc, 6.4 and 1.2 dB away.
+- At slow and fast the continuous output's analog error has the third harmonic as its largest
+  spur too: 61.01 and 64.23 dBc at slow, 66.82 and 63.39 dBc at fast.
 - The model's analog-error SFDR on the 4096-sample record, with the reset error area and
   without it, shows what the cancellation does once the quantisation is taken out:
 
   ============ ================== ================== ==================
   Sample       tt                 slow               fast
   ============ ================== ================== ==================
-  1            66.3 / 60.2 dBc    68.1 / 53.7 dBc    71.0 / 67.2 dBc
-  2            67.3 / 67.6 dBc    58.8 / 65.7 dBc    68.2 / 72.1 dBc
-  3            63.2 / 61.3 dBc    57.1 / 50.8 dBc    64.8 / 64.2 dBc
+  1            79.7 / 71.5 dBc    63.5 / 71.0 dBc    76.5 / 71.8 dBc
+  2            69.8 / 65.7 dBc    69.0 / 61.4 dBc    68.1 / 66.1 dBc
+  3            69.0 / 64.5 dBc    69.1 / 58.6 dBc    66.8 / 65.0 dBc
   ============ ================== ================== ==================
 
-  The reset area buys 0.6 to 14.4 dB on six of the nine samples and costs 0.3 to 6.9 dB on the
-  second sample of each corner. The model's sfdr (with quantisation) is below the ideal codes'
-  67.40 dBc where its analog error comes above the quantisation, as at slow.
+  The reset area buys 1.8 to 10.5 dB on eight of the nine samples and costs 7.5 dB at slow on
+  sample 1. The model's sfdr (with quantisation) is below the ideal codes' 67.40 dBc where its
+  analog error comes above the quantisation, as at slow on sample 1 (62.54 dBc).
 - Switch on-resistance in the model's level run, from the conductance of rz_core's own extracted
-  fingers over the middle of each phase: 26.0 to 26.2 ohm (track) at tt, 28.7 to 29.0 ohm at
-  slow and 25.3 to 25.5 ohm at fast.
+  fingers over the middle of each phase at code 128: 26.0 ohm (track) at tt, 28.6 to 28.7 ohm at
+  slow and 25.3 to 25.4 ohm at fast over the three samples.
 - Noise, from the model's block runs: 91 to 92 uV rms differential at x over the track at tt (84
   to 85 uV at fast, 95 to 96 uV at slow), an SNR near 70 dB at full scale. This is an estimate
   from .noise of dac_core at code 0, not a periodic noise analysis, which ngspice does not have.
   The same block runs check that the kit's rppd and the on switch give the 4kTR that their
   resistance predicts.
-- Full scale, the sum of the 19 cells' currents in the model's block runs: 4.00 to 4.10 mA at tt,
-  4.00 to 4.11 mA at slow and 4.00 to 4.08 mA at fast over the three mismatch samples of each
+- Full scale, the sum of the 19 cells' currents in the model's block runs: 3.99 to 4.10 mA at tt,
+  3.99 to 4.12 mA at slow and 3.99 to 4.09 mA at fast over the three mismatch samples of each
   corner.
-- End-of-reset pedestal: each output sits 71 mV below gnd at tt, 33 mV at slow and 115 mV at fast
+- End-of-reset pedestal: each output sits 66 mV below gnd at tt, 27 mV at slow and 107 mV at fast
   between the end of reset and the start of track (code steps, read 100 ps before each track gate
-  crosses mid-swing, printed by tools/plots.py from the CI run's steps folders). It moves by 14 to
+  crosses mid-swing, printed by tools/plots.py from the CI run's steps folders). It moves by 15 to
   28 mV between samples and sides. Its common part appears as a constant offset. The part that
   differs between the outputs is the residue that the code steps row reads, which sets that row's
-  figure at every corner (0.26, 0.37 and 0.17 LSB).
+  figure at every corner (0.25, 0.35 and 0.15 LSB).
 
 Curves
 ------
 
 tools/plots.py (``make plots``) draws these from run folders, and each title names its run. All
-of them but the layout come from the clean-clone CI run of a79fc00.
+of them but the layout come from the clean-clone CI run of 3bd0292.
 
 .. image:: plots/steps_tt.png
 .. image:: plots/sine_tt.png
@@ -502,7 +500,7 @@ driver, and the cross-coupled enable level shifter in bias. The first three are 
 clock period. The level shifter follows bias_en once dvdd is up.
 
 Start-up from power-down is the wake row: 0.616 us at tt and slow and 0.615 us at fast in the CI
-run of 4c04229, with the settled level read after the 1 us window (transistors, schematic blocks,
+run of 3bd0292, with the settled level read after the 1 us window (transistors, schematic blocks,
 rz_core extracted). A supply ramp was not simulated. With avdd up and dvdd still at gnd, both
 pull-downs of the enable level shifter are off and its state is not defined, so pd must be
 asserted while dvdd comes up.

@@ -2010,6 +2010,29 @@ and vgs_spread 58.9, 56.8 and 54.1 mV. The gap at fast is 12 ps shorter than bef
 slow and tt is 8 ps shorter than before, because both of its edges come later; a 0.5 um by 1 um
 xtd1 did not restore it, and the cause was not separated.
 
+The clean-clone CI run of 3bd0292 (``signoff run``, schematic blocks, rz_core extracted; the
+model's block transients at 10 ps), against ``signoff sim`` on 4ddf468 before the change (the
+same sine deck, drive and step; the model's figures then at 50 ps), samples 1 and 2:
+
+=============================== ==================== ==================== ====================
+Figure                          tt                   slow                 fast
+=============================== ==================== ==================== ====================
+output_sfdr, before             67.30, 63.75 dBc     56.59, 54.87 dBc     66.31, 65.09 dBc
+output_sfdr, now                70.32, 66.52 dBc     61.01, 64.23 dBc     66.82, 63.39 dBc
+largest spur of that error      H3, H3               H3, H3               H3, H3
+error_sfdr, before              68.18, 63.98 dBc     57.49, 55.77 dBc     67.41, 66.16 dBc
+error_sfdr, now                 73.09, 68.06 dBc     62.58, 66.57 dBc     69.73, 66.42 dBc
+model's analog error, now       79.51, 69.22 dBc     64.22, 68.64 dBc     75.23, 67.74 dBc
+model against transistor SFDR   0.84, 1.18 dB        0.38, 1.03 dB        1.22, 0.86 dB
+=============================== ==================== ==================== ====================
+
+The third harmonic of the analog error is under -55 dBc at every corner on both samples, at
+-61.01 dBc at its highest (slow, sample 1). At fast sample 2 is 1.7 dB lower than before, still
+8.4 dB over the row. At slow the model's analog error stands 1.65 and 2.07 dB above the
+transistors' period areas (10.6 and 4.8 dB before), and 3.2 and 4.4 dB above the continuous
+output's analog error, which keeps where in the period the error charge arrives. The model's
+sfdr on the 4096-sample record reads 62.54 dBc at its lowest (slow, sample 1).
+
 Long sine record on the earlier cells
 -------------------------------------
 

@@ -90,7 +90,8 @@ finding yet, the table says so.
      - low
      - The planted model fault is a weight error, and the model prints its SFDR with the reset
        area left out.
-     - planted fault binary_cell_seven_units, caught by row sfdr in the CI run of e99ac5b (a
+     - planted fault binary_cell_seven_units, now planted on row dnl, whose static sweep is
+       cheaper than the model's runs at 10 ps; caught by row sfdr in the CI run of e99ac5b (a
        ``signoff sim`` of the patched f36aedb gave 54.2 to 54.5 dBc at tt against 67.3 to
        67.5 dBc, model); sfdr_no_reset_dbc within 0.01 dB of sfdr_dbc
 
@@ -234,7 +235,7 @@ planned fixes (T1 to T5). The circuit findings and what covers each now:
      - The plate is linked to the source one stage ahead of the gate transfer in every driver
        and held there until the gate is off; 4 pF capacitor. The drawn core follows.
      - row vgs_spread (steps, window opened at conduction start), with each code's track less
-       reset error area in its log; open at 59.0, 59.1 and 53.8 mV at tt, slow and fast against 50 mV (signoff/pending)
+       reset error area in its log; open at 56.7, 56.9 and 54.1 mV at tt, slow and fast against 50 mV in the CI run of 3bd0292 (signoff/pending)
    * - S3, T3, T5
      - A full-scale step kicks vlow and com, and the sources' output conductance leaves a
        code-history tail of 0.2 to 0.4 LSB over several samples.
@@ -256,7 +257,7 @@ planned fixes (T1 to T5). The circuit findings and what covers each now:
        (design notes, Cells combined), and RC gaps on both sides met tt and fast but took the
        residue at slow past 1 LSB (design notes, Track time with RC gaps on both sides). Neither
        was kept. Both moved the track driver's turn-on bump onto the end of reset.
-     - row track_time (steps); open at 2.181, 2.083 and 2.242 ns at tt, slow and fast
+     - row track_time (steps); open at 2.173, 2.075 and 2.246 ns at tt, slow and fast in the CI run of 3bd0292
    * - S6, T1
      - Device voltage at fast: vbp kicked above avdd at wake-up and vcas1 below gnd in
        power-down, with several devices tied at the limit.
@@ -283,7 +284,7 @@ planned fixes (T1 to T5). The circuit findings and what covers each now:
      - medium
      - Cascoded NMOS reference mirror (the pin is the cascodes' gate line); the steps bench
        reads full scale as the load resistors' current.
-     - rows full_scale_typical and full_scale (steps); met at 3.996, 3.997 and 3.994 mA at tt, slow and fast
+     - rows full_scale_typical and full_scale (steps); met at 3.996, 3.998 and 3.994 mA at tt, slow and fast in the CI run of 3bd0292
    * - S11
      - Worst-pick tests used opposite values of equal size, so removing abs passed them.
      - medium
@@ -314,11 +315,12 @@ each now:
        terms resolved above three standard errors (design notes, Model from the output stage's
        own transients). The model prints its analog-error SFDR with and without the reset
        error area.
-     - row sfdr (57.5 to 67.5 dBc over tt, slow and fast in the CI run of 4c04229); the
-       sine bench's model half prints model_error_sfdr_dbc and error_sfdr_gap_db, which is met
-       at sample 1 (1.32 dB) and missed at sample 2 (8.01 dB), so the project row
-       error_sfdr_gap is not added and stands in signoff/pending; ``make sine-long`` compares
-       the model with a 512-sample transistor record (datasheet, Long sine record)
+     - row sfdr (62.5 to 67.5 dBc over tt, slow and fast in the CI run of 3bd0292, block
+       transients at 10 ps); the sine bench's model half prints model_error_sfdr_dbc and
+       error_sfdr_gap_db, which is missed at sample 1 (6.42 dB) and met at sample 2 (1.17 dB),
+       so the project row error_sfdr_gap is not added and stands in signoff/pending; ``make
+       sine-long`` compares the model with a 512-sample transistor record, not run on the
+       current cells (design notes, Long sine record on the earlier cells)
    * - S5
      - The model's switch on-resistance came from two typed copies with ideal gate sources.
      - medium

@@ -25,72 +25,70 @@ from dvdd (1.2 V).
 ## Results
 
 The figures below are from the `signoff run signoff/hairzdac.toml` and `signoff run
-signoff/rz_core.toml` that `.ci/run` made on a clean clone of commit 4c04229, with an empty HOME.
+signoff/rz_core.toml` that `.ci/run` made on a clean clone of commit 3bd0292, with an empty HOME.
 The transistor rows simulate the blocks as schematics with estimated wire loads, except rz_core,
 which is simulated from its extracted layout (capacitance only). The model rows come from the
-Python model, fed by block runs of the same netlists. `signoff/pending` lists every row not met,
-with its reason and best figure. That CI run ended in SIGNOFF OPEN for hairzdac.toml (six rows
-open, all listed in signoff/pending) and SIGNOFF PASS for rz_core.toml.
+Python model, fed by block runs of the same netlists at a 10 ps step. `signoff/pending` lists
+every row not met, with its reason and best figure. That CI run ended in SIGNOFF OPEN for
+hairzdac.toml (six rows open, all listed in signoff/pending) and SIGNOFF PASS for rz_core.toml.
 
 | Row | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| sfdr, 4096 samples, worst of 3 samples | model | 55 dBc | 63.24 dBc | 57.47 dBc | 64.90 dBc |
-| model_agreement (2 samples) | model and transistors | 3 dB | 0.10, 1.17 dB | | |
-| inl, worst of 20 samples | transistors | 0.8 LSB | 0.295 LSB | | |
-| dnl, worst of 20 samples | transistors | 0.5 LSB | 0.159 LSB | | |
-| settle | transistors, extracted core | 1 LSB | 0.044 LSB | 0.011 LSB | 0.059 LSB |
+| sfdr, 4096 samples, worst of 3 samples | model | 55 dBc | 67.31 dBc | 62.54 dBc | 67.31 dBc |
+| model_agreement (2 samples) | model and transistors | 3 dB | 0.84, 1.18 dB | | |
+| inl, worst of 20 samples | transistors | 0.8 LSB | 0.219 LSB | | |
+| dnl, worst of 20 samples | transistors | 0.5 LSB | 0.249 LSB | | |
+| settle | transistors, extracted core | 1 LSB | 0.045 LSB | 0.017 LSB | 0.060 LSB |
 | wake | transistors and sequencer RTL | 1 us | 0.616 us | 0.616 us | 0.615 us |
-| powerdown_current | transistors and routed sequencer | 10 uA | | | 9.70 uA |
+| powerdown_current | transistors and routed sequencer | 10 uA | | | 9.71 uA |
 | power (2 samples) | transistors | 35 mW | 33.2, 32.9 mW | | |
-| function_typical (2 samples) | transistors | 1 LSB | 0.136, 0.105 LSB | | |
-| function | transistors | 1 LSB | 0.259 LSB | 0.372 LSB | 0.171 LSB |
+| function_typical (2 samples) | transistors | 1 LSB | 0.081, 0.127 LSB | | |
+| function | transistors | 1 LSB | 0.249 LSB | 0.348 LSB | 0.146 LSB |
 | device_voltage | transistors | 3.63 V | 3.3002 V | 2.9701 V | **3.6303 V, missed** |
 | device_voltage_wake | transistors | 3.63 V | 3.308 V | 3.023 V | **3.6401 V, missed** |
 | device_voltage_powerdown | transistors | 3.63 V | | | **3.6364 V, missed** |
-| vgs_spread (project row) | transistors | 50 mV | **59.0 mV** | **59.1 mV** | **53.8 mV** |
-| track_time (project row) | transistors | 2.25 ns | **2.181 ns** | **2.083 ns** | **2.242 ns** |
-| steering_margin (project row) | transistors | 0 ps | 213 ps | 261 ps | 172 ps |
-| tail (project row) | transistors, extracted core | 0.04 LSB | 0.024 LSB | 0.010 LSB | 0.037 LSB |
-| error_sfdr (project row, 2 samples) | transistors | 70 dBc | **68.18, 63.98 dBc** | | |
-| output_sfdr (project row, 2 samples) | transistors | 55 dBc | 67.30, 63.75 dBc | **56.59, 54.87 dBc, missed** | 66.31, 65.09 dBc |
-| full_scale_typical, full_scale (project rows) | transistors | 3.92 to 4.08 mA, 3.88 to 4.12 mA | 3.996 mA | 3.997 mA | 3.994 mA |
+| vgs_spread (project row) | transistors | 50 mV | **56.7 mV** | **56.9 mV** | **54.1 mV** |
+| track_time (project row) | transistors | 2.25 ns | **2.173 ns** | **2.075 ns** | **2.246 ns** |
+| steering_margin (project row) | transistors | 0 ps | 294 ps | 324 ps | 232 ps |
+| tail (project row) | transistors, extracted core | 0.04 LSB | 0.026 LSB | 0.014 LSB | 0.037 LSB |
+| error_sfdr (project row, 2 samples) | transistors | 70 dBc | 73.09, **68.06 dBc** | | |
+| output_sfdr (project row, 2 samples) | transistors | 55 dBc | 70.32, 66.52 dBc | 61.01, 64.23 dBc | 66.82, 63.39 dBc |
+| full_scale_typical, full_scale (project rows) | transistors | 3.92 to 4.08 mA, 3.88 to 4.12 mA | 3.996 mA | 3.998 mA | 3.994 mA |
 | sequencer_bench, sequencer_reset | RTL in Icarus | 0, 0 | 0 failures, 0 unknown outputs | | |
 | flow_violations, flow_slack_slow, flow_slack_fast | stock OpenROAD flow | 0, 0 ns, 0 ns | 0 violations, 0.0000 ns at slow and fast | | |
 | track_ron, drawn core alone | extracted layout, bias schematic | 20 to 40 ohm | 26.3 ohm | 27.9 ohm | 25.8 ohm |
 
-- The sine rows (model_agreement, power, function_typical, error_sfdr, output_sfdr) come from
-  `signoff sim` of the sine on 4ddf468, at a 10 ps time step, on a 64-sample record whose codes
-  run from 3 to 252. The top level wires clk and the code pins straight to dac_core; the bench
-  drives them through kit buffers, 0.5 ns after the clk edge, as the driver assumed ahead of
-  those pins.
-- The sine bench's transistor SFDR from the spectrum of the continuous output is 58.82 and
-  58.91 dBc on mismatch samples 1 and 2 at tt (58.54 and 58.57 dBc from period areas), the
-  model's on the same record 58.44 and 59.74 dBc, and the ideal codes give 60.35 dBc. The
-  model's analog error is 1.1 and 6.1 dB from the transistors' at tt and 11.6 and 5.7 dB at
-  slow, so the project row that would bound that gap is not added (signoff/pending,
+- The sine rows (model_agreement, power, function_typical, error_sfdr, output_sfdr) run at a
+  10 ps time step on a 64-sample record whose codes run from 3 to 252. The top level wires clk and
+  the code pins straight to dac_core; the bench drives them through kit buffers, 0.5 ns after the
+  clk edge, as the driver assumed ahead of those pins.
+- The sine bench's transistor SFDR from the spectrum of the continuous output is 59.60 and
+  58.07 dBc on mismatch samples 1 and 2 at tt (59.25 and 58.83 dBc from period areas), the
+  model's on the same record 60.09 and 60.02 dBc, and the ideal codes give 60.35 dBc. The
+  model's analog error is 6.4 and 1.2 dB from the transistors' at tt and 1.7 and 2.1 dB at slow
+  (period areas), so the project row that would bound that gap is not added (signoff/pending,
   error_sfdr_gap, model_error_slow).
-- output_sfdr misses 55 dBc at slow on sample 2 (54.87 dBc), where the third harmonic is the
-  largest spur (signoff/pending). At the crossings of the ranges (`make crossings`, outside CI,
-  run at a 50 ps step before the sine bench took the buffers) its lowest was 59.14 dBc, at ss,
-  2.97 V, 85 C (doc/crossings.rst).
-- The model's sfdr misses the 62 dBc stretch goal at slow, samples 2 and 3 (58.23 and
-  57.47 dBc), where its analog error comes above the quantisation.
+- output_sfdr is met at every corner on both samples, with the third harmonic as the largest spur
+  of the analog error in each case (61.01 dBc at its lowest, at slow). At the crossings of the
+  ranges (`make crossings` on 3360374, outside CI, with the same drive and step) its lowest is
+  65.31 dBc, at ss, 2.97 V, -40 C with the passives at bcs (doc/crossings.rst).
 - The flow's setup slack reads 0.0000 ns because a clock-gate latch borrows time.
 - The swapped thermometer cell is caught by the function row, the falling-edge clock gate
-  written as an AND gate by the sequencer bench, the slipped b3 weight by the sfdr row, and the
+  written as an AND gate by the sequencer bench, the slipped b3 weight by the dnl row, and the
   short switch finger in the drawn core by LVS.
 - The missed rows are open (signoff/pending), with the reasons and attempts in the design notes.
 - `make sine-long` (outside CI) compares the model with a 512-sample transistor record at tt and
   slow. It has not been run on the current cells; its last runs are in the design notes (Long
   sine record on the earlier cells).
 
-The clean-clone `.ci/run` of a79fc00, with the sine at a 10 ps step on two samples at tt, slow
-and fast, took 63.3 minutes (3800 s) and exited 0: `make test` 38 s, `make layout` 11 s, `signoff
-run signoff/rz_core.toml` 43 s (SIGNOFF PASS) and `signoff run signoff/hairzdac.toml` 62.5
-minutes (SIGNOFF OPEN, rows 43.6 minutes with the seven failures all in signoff/pending, planted
-faults 18.9 minutes). Its sine figures are those of `signoff sim` on 4ddf468 given above, to the
-last digit, and its sine runs took 19 and 20 minutes at tt, 17 at slow and 15 at fast, from the
-first to the last file of each run folder. The times that follow are from the earlier run.
+The clean-clone `.ci/run` of 3bd0292, with the sine at a 10 ps step on two samples at tt, slow
+and fast and the model's block transients at 10 ps, took 90.2 minutes (5409 s), far above the 30 minutes that CI aims at, and exited 0:
+`make test` 36 s, `make layout` 8 s, `signoff run signoff/rz_core.toml` 46 s (SIGNOFF PASS) and
+`signoff run signoff/hairzdac.toml` 89.4 minutes (SIGNOFF OPEN, rows 64.8 minutes with the six
+failures all in signoff/pending, planted faults 24.6 minutes). From the first to the last file
+of each run folder, the model runs took 9.0 to 21.5 minutes, the sine runs with the model's
+block runs in their post 22.2 to 25.1 minutes, and the 20 static-sweep runs 2.4 to 3.8 minutes.
+The times that follow are from an earlier run, with the model's transients at 50 ps.
 
 The clean-clone `.ci/run` of 4c04229 took 85.4 minutes (5125 s) and exited 0, far above the 30 minutes
 that CI aims at: `make test` took 62 s, `make layout` 11 s, `signoff run signoff/rz_core.toml`
@@ -112,7 +110,7 @@ first quarter hour:
 | flow | 1.7 min (no corner) | | |
 
 The 20-sample static sweep (about 123 run-minutes) and the nine model runs (about 140, each
-with two processes) take most of the cores. The planted b3 weight slip reruns the nine model
+with two processes) take most of the cores. The planted b3 weight slip, then on the sfdr row, reran the nine model
 runs. The clean-clone run of 6a021fe, before the current cells were retimed and before the sine
 benches ran 24 start-up periods, took 40.0 minutes.
 
@@ -131,7 +129,7 @@ benches ran 24 start-up periods, took 40.0 minutes.
 `make plots` (tools/plots.py, 6 s) draws the plots from run folders and names each run in its
 title (RUN for the sign-off run, SINE_RUN and MODEL_RUN for the sine and model records).
 All of them, the sine record with its model spectrum and the model's 4096-sample record
-included, come from the clean-clone CI run of a79fc00. The long sine record has no plot here, since it has not
+included, come from the clean-clone CI run of 3bd0292. The long sine record has no plot here, since it has not
 been run on the current cells (`tools/plots.py --long TRANSISTOR MODEL` draws one). The layout
 picture is made by layout/plot.py from the GDS that `make layout` writes.
 

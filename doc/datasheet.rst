@@ -405,7 +405,10 @@ through kit buffers, record's codes from 3 to 252).
   give 73.09 and 68.06 dBc, and the model's analog error on the same records (no noise draw)
   79.51 and 69.22 dBc, 6.4 and 1.2 dB away.
 - At slow and fast the continuous output's analog error has the third harmonic as its largest
-  spur too: 61.01 and 64.23 dBc at slow, 66.82 and 63.39 dBc at fast.
+  spur too: 61.01 and 64.23 dBc at slow, 66.82 and 63.39 dBc at fast. At slow the model's analog error
+  reads 64.22 and 68.64 dBc, 1.65 and 2.07 dB above the transistors' period areas (62.58 and
+  66.57 dBc) and 3.2 and 4.4 dB above the continuous output's, so a transistor miss at slow by
+  less than that gap would pass the model's sfdr row there.
 - The model's analog-error SFDR on the 4096-sample record, with the reset error area and
   without it, shows what the cancellation does once the quantisation is taken out:
 

@@ -1967,8 +1967,9 @@ Shorter float after track at slow
 The slow third harmonic comes from the float between the track gate falling below threshold and
 the reset gate rising above it (Time step of the sine benches). That gap at clk rise was two lv
 inverters and the reset NOR after the track NOR, and the RZ drivers' own turn-on beyond their
-turn-off. A timing script on the steps runs of the CI run of a79fc00 (not kept; edges read at
-half swing, the gates at 0.8 V over their sources) split it: from t_pre falling to r_pre rising
+turn-off. A timing script on the steps runs of the CI run of a79fc00 (schematic blocks, rz_core
+extracted; the script not kept; edges read at half swing, the gates at 0.8 V over their
+sources) split it: from t_pre falling to r_pre rising
 114, 156 and 256 ps at fast, tt and slow, and the reset driver's turn-on 38, 64 and 84 ps longer
 than the track driver's turn-off. phi_t and phi_r load their 2 um and 4 um buffers with an
 estimated 0.2 pF each and lag t_pre and r_pre by 162 to 355 ps. The RZ driver's turn-on starts at xset_pull,
@@ -1976,7 +1977,8 @@ an hv NMOS with phi_r on its gate and a third of a volt of overdrive at slow (0.
 1.08 V), so reset's start follows phi_r's rise far more than track's end follows phi_t's fall.
 
 Trial clock_gen cells (trial worktrees on 557e791 with only clock_gen changed and the guesses
-solved again, ``signoff sim`` of the steps bench; nonoverlap_ps is the steps bench's smallest
+solved again, ``signoff sim`` of the steps bench and of the sine without the model, schematic
+blocks, rz_core extracted; nonoverlap_ps is the steps bench's smallest
 gap, against 151, 261 and 64 ps at tt, slow and fast before):
 
 - An rppd link (3.3 kohm) and a 20 fF MIM from t_pre straight into the reset NOR: 172, 240 and

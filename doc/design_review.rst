@@ -371,7 +371,8 @@ each now:
      - Both sine benches take 10 ps; halving it moves slow by 0.01 dB.
      - row output_sfdr
    * - S16
-     - Slow third harmonic at -54.9 dBc from the track gate's kick on the output, floating 261 ps.
+     - Slow H3 at -54.9 dBc (signoff sim, 4ddf468, extracted core): the track gate kicks the
+       output, floating 261 ps.
      - high
      - rppd link and faster phi_r rise shorten that float; model transients at 10 ps.
      - rows output_sfdr and sfdr

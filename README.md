@@ -67,7 +67,8 @@ hairzdac.toml (six rows open, all listed in signoff/pending) and SIGNOFF PASS fo
   model's on the same record 60.09 and 60.02 dBc, and the ideal codes give 60.35 dBc. The
   model's analog error is 6.4 and 1.2 dB from the transistors' at tt and 1.7 and 2.1 dB at slow
   (period areas), so the project row that would bound that gap is not added (signoff/pending,
-  error_sfdr_gap, model_error_slow).
+  error_sfdr_gap). At slow the model's analog error stands 3.2 and 4.4 dB above the continuous
+  output's, so a transistor miss there by less than that would pass the model's sfdr row.
 - output_sfdr is met at every corner on both samples, with the third harmonic as the largest spur
   of the analog error in each case (61.01 dBc at its lowest, at slow). At the crossings of the
   ranges (`make crossings` on 3360374, outside CI, with the same drive and step) its lowest is
